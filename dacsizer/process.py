@@ -9,9 +9,11 @@ by local cubics in VGS and VDS, and combined over the sweep's coarser grid the s
 a query outside the table's W, L, VSB, VDS or current range raises ProcessError.
 """
 
+import bisect
 import dataclasses
 import json
 import math
+import operator
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +22,11 @@ KIT = "sky130A"
 TOLERANCE = 1e-9
 SETTLING_STEPS = 100
 MAXIMUM_STEP = 0.5
+HALVINGS = 32
+NEWTON_STEPS = 30
+MEMORY = 256
 BIN_COLUMNS = ["name", "lmin_um", "lmax_um", "wmin_um", "wmax_um"]
+OTHER_NODES = tuple(tuple(other for other in range(4) if other != index) for index in range(4))
 
 
 class ProcessError(ValueError):
@@ -83,6 +89,13 @@ class Device:
                         for corner, curves in _section(transfer, "corners", here).items()}
         if not self._tables:
             raise ProcessError(f"{here}.corners is empty")
+        self._rising = {corner: _rising(table, self._vgs) for corner, table in self._tables.items()}
+        self._segments = {corner: _segments(table, self._vgs) for corner, table in self._tables.items()}
+        self._increasing = {corner: (np.diff(table[0], axis=-1) > 0).all(axis=-1)
+                            for corner, table in self._tables.items()}
+        self._curves, self._memory = {}, {}
+        self._grids = (_Grid.of(self._w, self._w_edges, True), _Grid.of(self._l, self._l_edges, True),
+                       _Grid.of(self._vsb, (), False))
         output, here = _section(data, "output", where), f"{where}.output"
         self.output_w_um = _number(output, "w_um", here)
         self.output_vsb = _number(output, "vsb_v", here)
@@ -122,12 +135,12 @@ class Device:
         return np.concatenate([table, np.gradient(table[2:], self._vgs, axis=-1)])
 
     def _drain_sweep(self, drain, where):
-        """Axes of the drain sweep and, per corner, arrays over (W, L, VSB, row) of VGS and over (W, L, VSB, row,
+        """Axes of the drain sweep and, per corner, arrays over (W, L, VSB, row) of VGS and over (W, L, VSB, 2, row,
         VDS) of ln ID and ln gds/ID less their values at the table's VDS."""
         if not isinstance(drain, dict):
             raise ProcessError(f"{where} is not a table")
         sweep = {key: _axis(drain, key, where, positive=key != "vsb_v") for key in ("w_um", "l_um", "vsb_v", "vds_v")}
-        sweep["places"] = [np.array([_grid_index(whole, value, f"{where}.{key}") for value in sweep[key]])
+        sweep["places"] = [[_grid_index(whole, value, f"{where}.{key}") for value in sweep[key]]
                            for whole, key in ((self._w, "w_um"), (self._l, "l_um"), (self._vsb, "vsb_v"))]
         if _number(drain, "reference_vds_v", where) != self.vds:
             raise ProcessError(f"{where}: reference_vds_v is not the transfer curves' VDS {self.vds:g} V")
@@ -139,7 +152,7 @@ class Device:
         corners = _section(drain, "corners", where)
         if set(corners) != set(self._tables):
             raise ProcessError(f"{where}.corners differ from the transfer curves' corners")
-        sweep["vgs"], sweep["tables"] = {}, {}
+        sweep["vgs"], sweep["tables"], sweep["scales"] = {}, {}, {}
         for corner, curves in corners.items():
             here = f"{where}.corners.{corner}"
             if not isinstance(curves, list):
@@ -163,8 +176,16 @@ class Device:
                 table[(slice(None), *place)] = [logarithms[0], logarithms[1] - logarithms[0]]
             if np.isnan(vgs).any():
                 raise ProcessError(f"{here} misses some of its grid's curves")
-            sweep["vgs"][corner], sweep["tables"][corner] = vgs, table
+            sweep["vgs"][corner], sweep["tables"][corner] = vgs, np.ascontiguousarray(np.moveaxis(table, 0, 3))
+            sweep["scales"][corner] = _scales(vgs)
+        sweep["grids"] = (_Grid.of(sweep["w_um"], self._w_edges, True), _Grid.of(sweep["l_um"], self._l_edges, True),
+                          _Grid.of(sweep["vsb_v"], (), False), _Grid.of(sweep["vds_v"], (), False))
         return sweep
+
+    @property
+    def table_lmax_um(self):
+        """Longest length of the transfer curves, which may fall short of the longest model bin."""
+        return float(self._l[-1])
 
     def output_curves(self, corner):
         """ID-VDS curves at a few L and VGS, at output_w_um and output_vsb."""
@@ -198,28 +219,20 @@ class Device:
         if not id_a > 0:
             raise ProcessError(f"{what}: current {id_a!r} A must be a positive number")
         if vds_v is None:
-            return self._point(what, corner, w_um, l_um, id_a, vsb_v)
+            return self._point(what, corner, w_um, l_um, id_a, vsb_v, self._neighbours(what, corner, w_um, l_um, vsb_v))
         if self._drain is None:
             raise ProcessError(f"{what}: the table has no drain sweep for this device, so VDS stays {self.vds:g} V")
-        sweep = self._drain
-        weights = [_weights(sweep["w_um"], w_um, self._w_edges, True, f"{what}: W (drain sweep)"),
-                   _weights(sweep["l_um"], l_um, self._l_edges, True, f"{what}: L (drain sweep)"),
-                   _weights(sweep["vsb_v"], vsb_v, (), False, f"{what}: VSB (drain sweep)")]
-        places = [(a, b, c, weight_w * weight_l * weight_vsb) for a, weight_w in weights[0]
-                  for b, weight_l in weights[1] for c, weight_vsb in weights[2]]
-        drain_places = [np.array(column, dtype=int) for column in list(zip(*places))[:3]]
-        share = np.array([weight for *_, weight in places])
-        at_vds = sum(weight * sweep["tables"][corner][..., index]
-                     for index, weight in _weights(sweep["vds_v"], vds_v, (), False, f"{what}: VDS (drain sweep)"))
+        drain = self._drain_neighbours(what, corner, w_um, l_um, vsb_v, vds_v)
 
         # Current at the table's VDS that carries id_a at vds_v, by Newton steps on its log. A step is held to
         # MAXIMUM_STEP and kept inside the bracket found so far, because the slope is far from constant in triode.
         low, high, current = -math.inf, math.inf, id_a
+        neighbours = None
         for _ in range(SETTLING_STEPS):
             try:
-                point = self._point(what, corner, w_um, l_um, current, vsb_v)
-                shift_id, shift_gds, slope = self._drain_shift(what, corner, w_um, l_um, current, drain_places,
-                                                               share, at_vds)
+                neighbours = neighbours or self._neighbours(what, corner, w_um, l_um, vsb_v)
+                point, (shift_id, shift_gds, slope) = self._settling_step(what, corner, w_um, l_um, current, vsb_v,
+                                                                          neighbours, drain)
             except ProcessError as error:
                 raise ProcessError(f"{error}, on the way to {id_a:.4g} A at VDS {vds_v:g} V") from None
             residual = math.log(current / id_a) + shift_id
@@ -238,52 +251,126 @@ class Device:
         return OperatingPoint(corner, w_um, l_um, id_a, vsb_v, vds_v, point.vgs, (point.gm_over_id + slope) * id_a,
                               point.gds / current * math.exp(shift_gds) * id_a, point.vdsat)
 
-    def _point(self, what, corner, w_um, l_um, id_a, vsb_v):
-        weights = [_weights(self._w, w_um, self._w_edges, True, f"{what}: W"),
-                   _weights(self._l, l_um, self._l_edges, True, f"{what}: L"),
-                   _weights(self._vsb, vsb_v, (), False, f"{what}: VSB")]
-        places = [(a, b, c, weight_w * weight_l * weight_vsb) for a, weight_w in weights[0]
-                  for b, weight_l in weights[1] for c, weight_vsb in weights[2]]
-        a, b, c = (np.array(column, dtype=int) for column in list(zip(*places))[:3])
-        share = np.array([weight for *_, weight in places])
-        curves = np.moveaxis(self._tables[corner][:, a, b, c, :], 0, 1)
+    def _neighbours(self, what, corner, w_um, l_um, vsb_v):
+        """Grid places around W x L at VSB: their shares, curves (see _crossing), W and L, and whether all their
+        segments rise."""
+        key = (corner, w_um, l_um, vsb_v)
+        neighbours = self._recall(key)
+        if neighbours is None:
+            grids = self._grids
+            places = _places([_weights(grids[0], w_um, f"{what}: W"), _weights(grids[1], l_um, f"{what}: L"),
+                              _weights(grids[2], vsb_v, f"{what}: VSB")])
+            neighbours = self._remember(key, self._gather(corner, places, grids[0].values, grids[1].values))
+        return neighbours
 
-        # each neighbour at the same current per square
-        targets = np.log(id_a * self._w[a] / w_um * l_um / self._l[b])
-        found = _crossing(curves, self._vgs, targets)
+    def _drain_neighbours(self, what, corner, w_um, l_um, vsb_v, vds_v):
+        """The drain sweep's grid places around W x L at VSB like _neighbours, with each place's rows of VGS, the
+        products of each row's distances from _scales, and the sweep's ln ratios of ID and gds/ID at vds_v."""
+        sweep, key = self._drain, ("drain", corner, w_um, l_um, vsb_v)
+        drain = self._recall((*key, vds_v))
+        if drain is None:
+            grids = sweep["grids"]
+            base = self._recall(key)
+            if base is None:
+                places = _places([_weights(grids[0], w_um, f"{what}: W (drain sweep)"),
+                                  _weights(grids[1], l_um, f"{what}: L (drain sweep)"),
+                                  _weights(grids[2], vsb_v, f"{what}: VSB (drain sweep)")])
+                index = tuple(np.array(part) for part in list(zip(*places))[:3])
+                base = self._gather(corner, places, grids[0].values, grids[1].values, sweep["places"])
+                base["table"] = sweep["tables"][corner][index]
+                base["nodes"] = sweep["vgs"][corner][index].tolist()
+                base["scales"] = sweep["scales"][corner][index].tolist()
+                self._remember(key, base)
+            columns, weights = zip(*_weights(grids[3], vds_v, f"{what}: VDS (drain sweep)"))
+            at_vds = base["table"][..., columns[0]:columns[-1] + 1] @ weights
+            drain = self._remember((*key, vds_v), dict(base, at_vds=at_vds.tolist()))
+        return drain
+
+    def _gather(self, corner, places, widths, lengths, transfer=None):
+        """Shares, curves, sizes and rising of grid places (W, L, VSB, share), with transfer mapping them from the
+        drain sweep's grid to the transfer curves'."""
+        curves, sizes = [], []
+        for a, b, c, _ in places:
+            sizes.append((widths[a], lengths[b]))
+            if transfer is not None:
+                a, b, c = transfer[0][a], transfer[1][b], transfer[2][c]
+            curve = self._curves.get((corner, a, b, c))
+            if curve is None:
+                segments = self._segments[corner][a, b, c]
+                curve = self._curves[corner, a, b, c] = (
+                    self._tables[corner][0, a, b, c].tolist(), [None] * len(segments), segments,
+                    bool(self._increasing[corner][a, b, c]), bool(self._rising[corner][a, b, c]))
+            curves.append(curve)
+        return {"share": [share for *_, share in places], "curves": curves, "sizes": sizes,
+                "rising": all(curve[4] for curve in curves)}
+
+    def _recall(self, key):
+        value = self._memory.pop(key, None)
+        if value is not None:
+            self._memory[key] = value
+        return value
+
+    def _remember(self, key, value):
+        if len(self._memory) >= MEMORY:
+            del self._memory[next(iter(self._memory))]
+        self._memory[key] = value
+        return value
+
+    def _settling_step(self, what, corner, w_um, l_um, current, vsb_v, neighbours, drain):
+        """The point at the table's VDS that carries current and the drain sweep's shift there, from one crossing of
+        both sets of curves."""
+        targets = [_targets(current, w_um, l_um, part) for part in (neighbours, drain)]
+        found = _crossing(neighbours["curves"] + drain["curves"], targets[0] + targets[1],
+                          neighbours["rising"] and drain["rising"])
         if found is None:
-            log_id = curves[:, 0]
-            low, high = np.exp(log_id.min(axis=1) - targets).max(), np.exp(log_id.max(axis=1) - targets).min()
-            raise ProcessError(f"{what}: {id_a:.4g} A at W {w_um:g} L {l_um:g} VSB {vsb_v:g} is outside the table's "
-                               f"{id_a * low:.3g} to {id_a * high:.3g} A")
-        vgs, gm_over_id, log_gds_over_id, vdsat = found
-        return OperatingPoint(corner, w_um, l_um, id_a, vsb_v, self.vds, float(share @ vgs),
-                              float(share @ gm_over_id) * id_a, math.exp(float(share @ log_gds_over_id)) * id_a,
-                              float(share @ vdsat))
+            # one of the two raises
+            return (self._point(what, corner, w_um, l_um, current, vsb_v, neighbours),
+                    self._drain_shift(what, w_um, l_um, current, drain))
+        count = len(targets[0])
+        return (self._point(what, corner, w_um, l_um, current, vsb_v, neighbours, [part[:count] for part in found]),
+                self._drain_shift(what, w_um, l_um, current, drain, found[0][count:]))
 
-    def _drain_shift(self, what, corner, w_um, l_um, current, places, share, at_vds):
+    def _point(self, what, corner, w_um, l_um, id_a, vsb_v, neighbours, found=None):
+        if found is None:
+            # each neighbour at the same current per square
+            targets = _targets(id_a, w_um, l_um, neighbours)
+            found = _crossing(neighbours["curves"], targets, neighbours["rising"])
+            if found is None:
+                log_id = np.array([curve[0] for curve in neighbours["curves"]])
+                low, high = np.exp(log_id.min(axis=1) - targets).max(), np.exp(log_id.max(axis=1) - targets).min()
+                raise ProcessError(f"{what}: {id_a:.4g} A at W {w_um:g} L {l_um:g} VSB {vsb_v:g} is outside the "
+                                   f"table's {id_a * low:.3g} to {id_a * high:.3g} A")
+        vgs, gm_over_id, log_gds_over_id, vdsat = found
+        share = neighbours["share"]
+        return OperatingPoint(corner, w_um, l_um, id_a, vsb_v, self.vds, _dot(share, vgs),
+                              _dot(share, gm_over_id) * id_a, math.exp(_dot(share, log_gds_over_id)) * id_a,
+                              _dot(share, vdsat))
+
+    def _drain_shift(self, what, w_um, l_um, current, drain, vgs=None):
         """ln of the drain sweep's ratio of ID at one VDS to ID at the table's VDS, ln of the same ratio of gds/ID,
         and the first's slope in VGS, combined over the sweep's neighbours of W x L, each taken at the VGS that
-        carries current (scaled to its size) at the table's VDS. at_vds holds the sweep's ratios at that VDS."""
-        sweep = self._drain
-        a, b, c = places
-        curves = np.moveaxis(self._tables[corner][:, sweep["places"][0][a], sweep["places"][1][b],
-                                                  sweep["places"][2][c], :], 0, 1)
-        found = _crossing(curves, self._vgs, np.log(current * sweep["w_um"][a] / w_um * l_um / sweep["l_um"][b]))
-        if found is None:
-            raise ProcessError(f"{what}: {current:.4g} A at W {w_um:g} L {l_um:g} is outside the table's current "
-                               f"range on the drain sweep's grid")
-        vgs, nodes = found[0], sweep["vgs"][corner][a, b, c]
-        if (vgs < nodes[:, 0] - TOLERANCE).any() or (vgs > nodes[:, -1] + TOLERANCE).any():
+        carries current (scaled to its size) at the table's VDS. drain holds the neighbours and the sweep's ratios
+        at that VDS."""
+        if vgs is None:
+            found = _crossing(drain["curves"], _targets(current, w_um, l_um, drain), drain["rising"])
+            if found is None:
+                raise ProcessError(f"{what}: {current:.4g} A at W {w_um:g} L {l_um:g} is outside the table's current "
+                                   f"range on the drain sweep's grid")
+            vgs = found[0]
+        nodes = drain["nodes"]
+        if any(point < row[0] - TOLERANCE or point > row[-1] + TOLERANCE for point, row in zip(vgs, nodes)):
             raise ProcessError(f"{what}: {current:.4g} A at W {w_um:g} L {l_um:g} needs VGS "
-                               f"{vgs.min():.3g} to {vgs.max():.3g} V on the drain sweep's grid, outside its rows' "
-                               f"{nodes[:, 0].max():.3g} to {nodes[:, -1].min():.3g} V")
-        value_weights, slope_weights, start = _local_cubic(nodes, vgs)
-        columns = start[:, None] + np.arange(value_weights.shape[1])
-        rows = at_vds[:, a[:, None], b[:, None], c[:, None], columns]
-        values = (rows * value_weights).sum(axis=-1)
-        slopes = (rows[0] * slope_weights).sum(axis=-1)
-        return float(share @ values[0]), float(share @ values[1]), float(share @ slopes)
+                               f"{min(vgs):.3g} to {max(vgs):.3g} V on the drain sweep's grid, outside its rows' "
+                               f"{max(row[0] for row in nodes):.3g} to {min(row[-1] for row in nodes):.3g} V")
+        shift_id = shift_gds = slope = 0.0
+        for share, point, row, scales, (log_id, log_gds) in zip(drain["share"], vgs, nodes, drain["scales"],
+                                                                drain["at_vds"]):
+            start = min(max(bisect.bisect_left(row, point) - 2, 0), len(row) - 4)
+            values, slopes = _local_cubic(row[start:start + 4], scales[start], point)
+            shift_id += share * _dot(values, log_id[start:start + 4])
+            shift_gds += share * _dot(values, log_gds[start:start + 4])
+            slope += share * _dot(slopes, log_id[start:start + 4])
+        return shift_id, shift_gds, slope
 
 
 class Process:
@@ -405,29 +492,50 @@ def _grid_index(axis, value, where):
 
 # interpolation
 
-def _weights(axis, value, edges, logarithmic, what):
+@dataclasses.dataclass(frozen=True)
+class _Grid:
+    """An axis of the table as floats, the nodes its cubics are taken in, and the places of model bin edges on it."""
+
+    values: tuple
+    nodes: tuple
+    logarithmic: bool
+    edges: tuple
+
+    @classmethod
+    def of(cls, axis, edges, logarithmic):
+        places = []
+        for edge in edges:
+            place = np.nonzero(np.abs(axis - edge) <= TOLERANCE * max(1.0, edge))[0]
+            if len(place):
+                places.append((edge, int(place[0])))
+        return cls(tuple(axis.tolist()), tuple((np.log(axis) if logarithmic else axis).tolist()), logarithmic,
+                   tuple(places))
+
+
+def _weights(grid, value, what):
     """[(index, weight)] of a local cubic through the grid points around value, kept inside one model bin.
 
     The models are continuous across bin edges but their slopes are not, so when the grid has points on the edges
     around value only the points between those edges are used, which may leave a straight line.
     """
+    axis = grid.values
     if not axis[0] - TOLERANCE * max(1.0, abs(axis[0])) <= value <= axis[-1] + TOLERANCE * max(1.0, abs(axis[-1])):
         raise ProcessError(f"{what} {value:g} is outside the table's {axis[0]:g} to {axis[-1]:g}")
-    exact = np.nonzero(np.abs(axis - value) <= TOLERANCE * max(1.0, abs(value)))[0]
-    if len(exact):
-        return [(int(exact[0]), 1.0)]
-    above = int(np.searchsorted(axis, value))
+    margin = TOLERANCE * max(1.0, abs(value))
+    for index, node in enumerate(axis):
+        if abs(node - value) <= margin:
+            return [(index, 1.0)]
+    above = bisect.bisect_left(axis, value)
     lowest, highest = 0, len(axis) - 1
-    for edge in edges:
-        place = np.nonzero(np.abs(axis - edge) <= TOLERANCE * max(1.0, edge))[0]
-        if len(place) and edge < value:
-            lowest = max(lowest, int(place[0]))
-        elif len(place) and edge > value:
-            highest = min(highest, int(place[0]))
+    for edge, place in grid.edges:
+        if edge < value:
+            lowest = max(lowest, place)
+        elif edge > value:
+            highest = min(highest, place)
     count = min(4, highest - lowest + 1)
     start = min(max(above - count // 2, lowest), highest + 1 - count)
     chosen = range(start, start + count)
-    nodes, point = (np.log(axis), math.log(value)) if logarithmic else (axis, value)
+    nodes, point = grid.nodes, math.log(value) if grid.logarithmic else value
     weights = []
     for index in chosen:
         weight = 1.0
@@ -438,57 +546,135 @@ def _weights(axis, value, edges, logarithmic, what):
     return weights
 
 
-def _crossing(curves, axis, targets):
-    """VGS, gm/ID, ln gds/ID and vdsat of each curve where its ln ID reaches its target, or None if one does not."""
-    log_id = curves[:, 0]
-    inside = (log_id[:, :-1] <= targets[:, None]) & (targets[:, None] <= log_id[:, 1:])
-    if not inside.any(axis=1).all():
-        return None
-    # The highest crossing is taken because leakage can flatten a curve's lowest currents.
-    segment = inside.shape[1] - 1 - np.argmax(inside[:, ::-1], axis=1)
-    rows = np.arange(len(targets))
-    step = axis[segment + 1] - axis[segment]
-    ends = [log_id[rows, segment], log_id[rows, segment + 1]]
-    slopes = [step * curves[rows, 1, segment], step * curves[rows, 1, segment + 1]]
-    low, high = np.zeros(len(targets)), np.ones(len(targets))
-    for _ in range(32):
-        middle = (low + high) / 2
-        below = _hermite(ends, slopes, middle) < targets
-        low, high = np.where(below, middle, low), np.where(below, high, middle)
-    fraction = (low + high) / 2
+def _places(weights):
+    """Indices (W, L, VSB) of the neighbours that weights over three axes pick, and each neighbour's share."""
+    return [(a, b, c, weight_w * weight_l * weight_vsb) for a, weight_w in weights[0]
+            for b, weight_l in weights[1] for c, weight_vsb in weights[2]]
 
-    vgs = axis[segment] + fraction * step
-    gm_over_id = _hermite_slope(ends, slopes, fraction) / step
-    log_gds_over_id = _hermite([curves[rows, 2, segment], curves[rows, 2, segment + 1]],
-                               [step * curves[rows, 4, segment], step * curves[rows, 4, segment + 1]], fraction)
-    vdsat = _hermite([curves[rows, 3, segment], curves[rows, 3, segment + 1]],
-                     [step * curves[rows, 5, segment], step * curves[rows, 5, segment + 1]], fraction)
+
+def _targets(current, w_um, l_um, neighbours):
+    currents = [current * width / w_um * l_um / length for width, length in neighbours["sizes"]]
+    # a current that underflows is below every curve
+    return [math.log(current) if current else -math.inf for current in currents]
+
+
+def _dot(first, second):
+    return sum(map(operator.mul, first, second))
+
+
+def _crossing(curves, targets, rising):
+    """Lists of VGS, gm/ID, ln gds/ID and vdsat of each curve where its ln ID reaches its target, or None if one
+    does not. A curve is its ln ID over VGS, its segments from _segments as lists (filled on first use) and as an
+    array, whether its ln ID rises from node to node and whether its segments rise throughout."""
+    vgs, gm_over_id, log_gds_over_id, vdsat = [], [], [], []
+    for (log_id, segments, array, increasing, _), target in zip(curves, targets):
+        if not increasing:
+            # The highest crossing is taken because leakage can flatten a curve's lowest currents.
+            index = next((index for index in range(len(log_id) - 2, -1, -1)
+                          if log_id[index] <= target <= log_id[index + 1]), None)
+            if index is None:
+                return None
+        elif log_id[0] <= target <= log_id[-1]:
+            index = min(bisect.bisect_right(log_id, target), len(log_id) - 1) - 1
+        else:
+            return None
+        if segments[index] is None:
+            segments[index] = array[index].tolist()
+        (start, step, bottom, top, first, final, quadratic, cubic, gds, gds_slope, gds_quadratic, gds_cubic,
+         saturation, saturation_slope, saturation_quadratic, saturation_cubic) = segments[index]
+        # Newton is safe only where a segment meets its target once
+        fraction = _fraction(target - bottom, top - bottom, first, quadratic, cubic) if rising else None
+        if fraction is None:
+            fraction = _bisection((bottom, top), (first, final), target)
+        vgs.append(start + fraction * step)
+        gm_over_id.append((first + (2 * quadratic + 3 * cubic * fraction) * fraction) / step)
+        log_gds_over_id.append(((gds_cubic * fraction + gds_quadratic) * fraction + gds_slope) * fraction + gds)
+        vdsat.append(((saturation_cubic * fraction + saturation_quadratic) * fraction + saturation_slope) * fraction
+                     + saturation)
     return vgs, gm_over_id, log_gds_over_id, vdsat
 
 
-def _local_cubic(nodes, points):
-    """Weights and slope weights of the cubic through the four nodes around each point (one row of rising nodes per
-    point), and the first node's index."""
-    start = np.clip((nodes < points[:, None]).sum(axis=1) - 2, 0, nodes.shape[1] - 4)
-    chosen = nodes[np.arange(len(points))[:, None], start[:, None] + np.arange(4)]
-    values, slopes = np.ones((len(points), 4)), np.zeros((len(points), 4))
-    for index in range(4):
-        for other in range(4):
-            if other == index:
-                continue
-            scale = chosen[:, index] - chosen[:, other]
-            slopes[:, index] = (slopes[:, index] * (points - chosen[:, other]) + values[:, index]) / scale
-            values[:, index] *= (points - chosen[:, other]) / scale
-    return values, slopes, start
+def _fraction(gap, rise, slope, quadratic, cubic):
+    """Where a rising cubic segment reaches gap above its start, by Newton steps kept inside a bracket, or None."""
+    curvature, bend = 3 * cubic, 2 * quadratic
+    fraction, low, high = gap / rise, 0.0, 1.0
+    for _ in range(NEWTON_STEPS):
+        residual = ((cubic * fraction + quadratic) * fraction + slope) * fraction - gap
+        if residual < 0:
+            low = fraction
+        else:
+            high = fraction
+        derivative = (curvature * fraction + bend) * fraction + slope
+        following = fraction - residual / derivative if derivative else math.nan
+        if not low <= following <= high:
+            following = (low + high) / 2
+        if abs(following - fraction) < 1e-14:
+            return following
+        fraction = following
+    return None
+
+
+def _bisection(ends, slopes, target):
+    low, high = 0.0, 1.0
+    for _ in range(HALVINGS):
+        middle = (low + high) / 2
+        if _hermite(ends, slopes, middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def _segments(table, axis):
+    """Per curve and VGS segment of a table from _table: the segment's start VGS and width, then, in the segment's
+    fraction, ln ID at both ends, its end slopes and its cubic's square and cube coefficients, and the cubic
+    coefficients of ln gds/ID and of vdsat from the constant up."""
+    step = np.diff(axis)
+    first, last = table[..., :-1], table[..., 1:]
+    starts = [step * first[[1, 4, 5]], step * last[[1, 4, 5]]]
+    rise = last[[0, 2, 3]] - first[[0, 2, 3]]
+    quadratic = 3 * rise - 2 * starts[0] - starts[1]
+    cubic = starts[0] + starts[1] - 2 * rise
+    shape = first.shape[1:]
+    columns = [np.broadcast_to(axis[:-1], shape), np.broadcast_to(step, shape), first[0], last[0], starts[0][0],
+               starts[1][0], quadratic[0], cubic[0]]
+    for channel in (1, 2):
+        columns += [first[channel + 1], starts[0][channel], quadratic[channel], cubic[channel]]
+    return np.stack(columns, axis=-1)
+
+
+def _rising(table, axis):
+    """Whether every Hermite segment of ln ID rises throughout, for each curve of a table over (W, L, VSB)."""
+    step = np.diff(axis)
+    rise = np.diff(table[0], axis=-1)
+    first, last = step * table[1][..., :-1], step * table[1][..., 1:]
+    quadratic = 3 * rise - 2 * first - last
+    cubic = first + last - 2 * rise
+    dip = (cubic > 0) & (0 < -quadratic) & (-quadratic < 3 * cubic) & (quadratic**2 >= 3 * cubic * first)
+    return ((first > 0) & (last > 0) & ~dip).all(axis=-1)
+
+
+def _scales(nodes):
+    """Products of each node's distances to the other three, for every four neighbouring nodes of each row."""
+    windows = np.lib.stride_tricks.sliding_window_view(nodes, 4, axis=-1)
+    return np.stack([np.prod([windows[..., index] - windows[..., other] for other in OTHER_NODES[index]], axis=0)
+                     for index in range(4)], axis=-1)
+
+
+def _local_cubic(nodes, scales, point):
+    """Weights and slope weights at point of the cubic through four nodes, from the products of the nodes'
+    distances."""
+    first, second, third, fourth = (point - node for node in nodes)
+    front, back, fronts, backs = first * second, third * fourth, first + second, third + fourth
+    values = (second * back / scales[0], first * back / scales[1], front * fourth / scales[2],
+              front * third / scales[3])
+    slopes = ((back + second * backs) / scales[0], (back + first * backs) / scales[1],
+              (front + fourth * fronts) / scales[2], (front + third * fronts) / scales[3])
+    return values, slopes
 
 
 def _hermite(values, slopes, s):
-    """Cubic Hermite segments at fraction s, from end values and end slopes (per segment)."""
-    return ((2 * s**3 - 3 * s**2 + 1) * values[0] + (s**3 - 2 * s**2 + s) * slopes[0]
-            + (-2 * s**3 + 3 * s**2) * values[1] + (s**3 - s**2) * slopes[1])
-
-
-def _hermite_slope(values, slopes, s):
-    return ((6 * s**2 - 6 * s) * values[0] + (3 * s**2 - 4 * s + 1) * slopes[0]
-            + (-6 * s**2 + 6 * s) * values[1] + (3 * s**2 - 2 * s) * slopes[1])
-
+    """Cubic Hermite segment at fraction s, from end values and end slopes."""
+    square, cube = s**2, s**3
+    return ((2 * cube - 3 * square + 1) * values[0] + (cube - 2 * square + s) * slopes[0]
+            + (-2 * cube + 3 * square) * values[1] + (cube - square) * slopes[1])

@@ -35,7 +35,7 @@ RUNS_AT_ONCE = 2
 
 DRAIN_W_UM = [0.84, 2, 5]
 DRAIN_L_UM = [0.5, 1, 2, 4, 8, 20]
-DRAIN_VSB_V = [0, 1.2, 2.4]
+DRAIN_VSB_V = [0, 0.4, 1.2, 2.4]
 DRAIN_THRESHOLD_A = 1e-7
 DRAIN_OVERDRIVE_V = [-0.1, 0.2, 0.5, 0.8, 1.1, 1.5, 2]
 DRAIN_VDS_V = [0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.6, 2.0, 2.5]
@@ -44,7 +44,7 @@ DRAIN_VDS_STEP_V = 0.1
 DEVICES = {
     "nfet_g5v0d10v5": {
         "model": "sky130_fd_pr__nfet_g5v0d10v5", "polarity": "n",
-        "w_um": [0.42, 0.6, 0.84, 1, 2, 3, 5], "l_um": [0.5, 0.6, 0.8, 1, 2, 3, 4, 8, 20], "vsb_v": [0, 1.2, 2.4],
+        "w_um": [0.42, 0.6, 0.84, 1, 2, 3, 5], "l_um": [0.5, 0.6, 0.8, 1, 2, 3, 4, 8, 20], "vsb_v": [0, 0.4, 0.8, 1.2, 1.8, 2.4],
         "drain": {"w_um": DRAIN_W_UM, "l_um": DRAIN_L_UM, "vsb_v": DRAIN_VSB_V},
     },
     "pfet_g5v0d10v5": {
