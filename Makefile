@@ -6,7 +6,7 @@ NAME := dac10
 SIZING := build/$(NAME)/sizing.json
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all size netlist layout check-layout check-extracted process signoff rates test
+.PHONY: all size netlist layout check-layout check-extracted process signoff rates sizing-rates test
 
 all: netlist check-layout
 
@@ -33,8 +33,11 @@ process:
 signoff: all
 	signoff run signoff/$(NAME).toml
 
-rates: check-extracted
+rates: check-extracted sizing-rates
 	$(PYTHON) benches/rates.py
+
+sizing-rates:
+	$(PYTHON) benches/sizing_rates.py
 
 test:
 	$(PYTHON) -m pytest -q -rxX

@@ -1,9 +1,10 @@
-"""Sizes the unit current source, the cascode and the switch pair of one dac10 segment.
+"""Sizes the unit current source, the cascode and switch pair of each segment, and the reference mirror.
 
-The unit is the least gate area whose current sigma, from Pelgrom threshold mismatch and the
-table's gm/ID, meets the yield target at every corner. The switch pair and cascode are the least
-area that keeps every stacked device saturated at every corner, with the switch gate at VDD and the
-full output swing on its drain.
+The unit is the least gate area whose current sigma, from Pelgrom threshold mismatch and the table's gm/ID,
+meets the INL and DNL yield at every corner. Each stacked device is solved at its own drain and body voltage,
+with the switch gate at the driver's lowest high level and the output at its lowest, and must keep its vdsat
+plus a margin plus a 3-sigma threshold shift at every corner. The unit and the stack are searched together for
+the least total gate area, and the reference mirror is chosen for the full-scale tolerance that is left.
 """
 
 import dataclasses
@@ -15,21 +16,26 @@ from . import mismatch
 from .process import ProcessError
 from .spec import SpecError
 
-# VDS kept above vdsat by each stacked device at every corner
+# VDS kept above vdsat by each stacked device at every corner, beyond its threshold shift
 SATURATION_MARGIN_V = 0.1
+MISMATCH_SIGMAS = 3
 
 # Unit width floor in kit minimum widths, so that a half-width unit still falls in a model bin
 WIDTH_FLOOR = 2
 
-# Share of the INL limit left for finite output impedance
-IMPEDANCE_INL_LSB = 0.05
-
 UNIT_WIDTH_STEPS = (1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0)
 LENGTH_GRID_UM = 0.05
+LENGTH_STEP = 1.25
 VSB_STEP_V = 0.05
 CASCODE_LENGTHS_UM = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0)
 CASCODE_WIDTHS_UM = (0.84, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0)
 SWITCH_WIDTHS_UM = (0.84, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0)
+SOLVER_STEPS = 40
+# How far below zero the stack search's quick margin figures may fall before a stack is dropped. The quick
+# bound has read up to 32 mV below the solved margins at ff_cold.
+BOUND_SLACK_V = 0.05
+SOLVER_TOLERANCE_V = 1e-5
+MONTE_CARLO_DRAWS = 10_000
 
 
 @dataclasses.dataclass(frozen=True)
@@ -43,15 +49,42 @@ class Part:
         return self.w_um * self.l_um
 
 
-def unit_sigma(device, corner, part, current_a):
+@dataclasses.dataclass(frozen=True)
+class Segments:
+    """Counts of the segments and their units for one split of the bits."""
+
+    bits: int
+    binary_bits: int
+
+    @property
+    def unary_bits(self):
+        return self.bits - self.binary_bits
+
+    @property
+    def unary(self):
+        return 2 ** self.unary_bits - 1
+
+    @property
+    def count(self):
+        return self.unary + self.binary_bits
+
+    @property
+    def largest_units(self):
+        return 2 ** self.binary_bits if self.unary else 2 ** (self.binary_bits - 1)
+
+
+def threshold_sigma_v(device, part):
+    return device.avt_mv_um * 1e-3 / math.sqrt(part.w_um * part.l_um)
+
+
+def unit_sigma(device, corner, part, current_a, vds=None):
     """Relative sigma of the unit current, gm/ID x sigma(VT)."""
-    point = device.operating_point(corner, part.w_um, part.l_um, current_a)
-    sigma_vt = device.avt_mv_um * 1e-3 / math.sqrt(part.w_um * part.l_um)
-    return point.gm_over_id * sigma_vt
+    point = device.operating_point(corner, part.w_um, part.l_um, current_a, vds_v=vds)
+    return point.gm_over_id * threshold_sigma_v(device, part)
 
 
-def _worst_sigma(device, corners, part, current_a):
-    sigmas = {corner: unit_sigma(device, corner, part, current_a) for corner in corners}
+def _worst_sigma(device, corners, part, current_a, drains=None):
+    sigmas = {corner: unit_sigma(device, corner, part, current_a, drains and drains[corner]) for corner in corners}
     return max(sigmas.values()), sigmas
 
 
@@ -60,100 +93,196 @@ def _in_bins(device, part):
     return device.bin(finger, part.l_um) is not None and device.bin(finger / 2, part.l_um) is not None
 
 
+def _fits(device, part):
+    return device.bin(part.w_um / part.fingers, part.l_um) is not None
+
+
+def _longest(device):
+    return min(device.lmax_um, device.table_lmax_um)
+
+
+def _meets(device, corners, width, length, current_a, target):
+    try:
+        return _worst_sigma(device, corners, Part(width, length), current_a)[0] <= target
+    except ProcessError:
+        return False
+
+
 def _shortest_length(device, corners, width, current_a, target):
-    """Shortest length on the layout grid whose worst-corner sigma meets the target, or None."""
-    lengths = []
-    length = math.ceil(device.lmin_um / LENGTH_GRID_UM) * LENGTH_GRID_UM
-    while length <= device.lmax_um + 1e-9:
-        lengths.append(round(length, 4))
-        length *= 1.1
-    for short, long in zip(lengths, lengths[1:] + [device.lmax_um]):
-        try:
-            if _worst_sigma(device, corners, Part(width, long), current_a)[0] > target:
-                continue
-        except ProcessError:
+    """Shortest length on the layout grid whose worst-corner sigma meets the target, or None.
+
+    Lengths are stepped up by LENGTH_STEP from the shortest to the table's longest, and the first step that
+    meets the target is bisected from the one before it. Where the longest length can carry the current and
+    misses the target, no shorter one is tried."""
+    shortest = math.ceil(device.lmin_um / LENGTH_GRID_UM - 1e-6) * LENGTH_GRID_UM
+    longest = math.floor(_longest(device) / LENGTH_GRID_UM + 1e-6) * LENGTH_GRID_UM
+    lengths = [shortest]
+    while lengths[-1] * LENGTH_STEP < longest:
+        lengths.append(lengths[-1] * LENGTH_STEP)
+    lengths.append(longest)
+    try:
+        if _worst_sigma(device, corners, Part(width, longest), current_a)[0] > target:
+            return None
+    except ProcessError:
+        pass
+    for short, long in zip([None, *lengths], lengths):
+        if not _meets(device, corners, width, long, current_a, target):
             continue
+        if short is None:
+            return round(long, 4)
         low, high = short, long
-        while high - low > LENGTH_GRID_UM / 2:
+        while high - low > LENGTH_GRID_UM / 50:
             middle = 0.5 * (low + high)
-            try:
-                meets = _worst_sigma(device, corners, Part(width, middle), current_a)[0] <= target
-            except ProcessError:
-                meets = False
-            low, high = (low, middle) if meets else (middle, high)
-        length = math.ceil(high / LENGTH_GRID_UM - 1e-6) * LENGTH_GRID_UM
-        return round(min(length, device.lmax_um), 4)
+            low, high = (low, middle) if _meets(device, corners, width, middle, current_a, target) else (middle, high)
+        length = round(math.ceil(high / LENGTH_GRID_UM - 1e-6) * LENGTH_GRID_UM, 4)
+        while not _meets(device, corners, width, length, current_a, target):
+            length = round(length + LENGTH_GRID_UM, 4)
+            if length > longest + 1e-9:
+                return None
+        return length
     return None
 
 
-def size_unit(spec, device, corners, target):
-    """Least-area unit meeting the sigma target at every corner, inside a model bin at full and half width."""
-    current = spec.unit_current_a
-    candidates = []
+def unit_candidates(spec, device, corners, target, key="error.inl_lsb", known=None):
+    """Shortest unit meeting the sigma target at each width step, inside a model bin at full and half width.
+    known holds the candidates of targets already searched, for splits that share a target."""
+    known = {} if known is None else known
+    if target in known:
+        return list(known[target])
+    found = []
     for step in UNIT_WIDTH_STEPS:
         width = round(WIDTH_FLOOR * device.wmin_um * step, 4)
-        length = _shortest_length(device, corners, width, current, target)
-        if length is None:
-            continue
-        part = Part(width, length)
-        if _in_bins(device, part):
-            candidates.append(part)
-    if not candidates:
-        raise SpecError(f"{spec.path}: yield.inl_lsb: a unit sigma of {100 * target:.3g} % needs a source longer than "
-                        f"the longest model bin ({device.lmax_um:g} um)")
-    return min(candidates, key=lambda part: (part.area_um2, part.w_um))
+        length = _shortest_length(device, corners, width, spec.unit_current_a, target)
+        if length is not None and _in_bins(device, Part(width, length)):
+            found.append(Part(width, length))
+    if not found:
+        widest = WIDTH_FLOOR * device.wmin_um * UNIT_WIDTH_STEPS[-1]
+        raise SpecError(f"{spec.path}: {key}: a unit sigma of {100 * target:.3g} % is out of reach at every width up to "
+                        f"{widest:g} um and length up to {_longest(device):g} um, in model bins at full and half width")
+    found.sort(key=lambda part: (part.area_um2, part.w_um))
+    known[target] = tuple(found)
+    return found
 
 
 def _point(device, corner, part, current_a, vsb=0.0, vds=None):
     return device.operating_point(corner, part.w_um, part.l_um, current_a, vsb_v=vsb, vds_v=vds)
 
 
-def common_source_voltage(device, corner, vdd, switch, current_a, drain):
-    """Switch source voltage with its gate at VDD, solved with the body effect it sets itself."""
-    source = 0.5 * vdd
-    for _ in range(50):
-        updated = vdd - _point(device, corner, switch, current_a, vsb=source, vds=drain - source).vgs
-        if abs(updated - source) < 1e-5:
-            return updated
-        source = 0.5 * (source + updated)
-    raise ProcessError(f"{device.name} at {corner}: the switch source voltage did not settle in 50 steps")
+def common_source_voltage(device, corner, gate_v, switch, current_a, drain_v):
+    """Switch source voltage with its gate at gate_v, solved with the body effect it sets itself."""
+    def residual(source):
+        return gate_v - source - _point(device, corner, switch, current_a, vsb=source, vds=drain_v - source).vgs
+
+    # secant steps, held short so that no step leaves the table
+    before, after = gate_v - 1.6, gate_v - 1.5
+    error_before, error_after = residual(before), residual(after)
+    for _ in range(SOLVER_STEPS):
+        if abs(error_after) < SOLVER_TOLERANCE_V:
+            return after
+        slope = (error_after - error_before) / (after - before) if after != before else -1.2
+        step = max(-0.3, min(0.3, -error_after / (slope if slope < -0.5 else -1.2)))
+        before, error_before = after, error_after
+        after = after + step
+        error_after = residual(after)
+    raise ProcessError(f"{device.name} at {corner}: the switch source voltage did not settle in {SOLVER_STEPS} steps")
 
 
-def stack(spec, source_device, switch_device, corner, vdd, unit, cascode, switch, units_per_segment):
-    """Bias, margins and unit impedance of one segment's stack at one corner, with the switch gate at VDD
-    and the output at its lowest. The headroom above the unit's and the cascode's vdsat plus margin is
-    split evenly between them, because the unit's output conductance falls steeply with its VDS."""
-    segment_current = units_per_segment * spec.unit_current_a
+class NoRoom(ProcessError):
+    """The unit and the cascode can't both keep their margins, whatever the unit drain voltage."""
+
+
+def _unit_drain(source_device, corner, unit, cascode, unit_current, segment_current, common, shifts, start=None,
+                give_up=None):
+    """Unit drain voltage that leaves the unit and the cascode equal room above vdsat, margin and threshold
+    shift, with each at its own drain and body voltage.
+
+    The sum of the two rooms hardly moves with the drain voltage, so with give_up the search stops as soon as
+    their mean margin falls below it."""
+    drain = start if start and 0 < start < common else common / 2
+    for _ in range(SOLVER_STEPS):
+        unit_point = _point(source_device, corner, unit, unit_current, vds=drain)
+        cascode_point = _point(source_device, corner, cascode, segment_current, vsb=drain, vds=common - drain)
+        unit_room = drain - unit_point.vdsat - shifts["unit"]
+        cascode_room = common - drain - cascode_point.vdsat - shifts["cascode"]
+        if give_up is not None and (unit_room + cascode_room) / 2 - SATURATION_MARGIN_V < give_up:
+            raise NoRoom(f"{source_device.name} at {corner}: no room for the unit and the cascode")
+        step = (cascode_room - unit_room) / 2
+        if abs(step) < SOLVER_TOLERANCE_V:
+            return drain, unit_point, cascode_point
+        drain = min(max(drain + step, 0.5 * drain), common - 0.5 * (common - drain))
+    raise ProcessError(f"{source_device.name} at {corner}: the unit drain voltage did not settle in {SOLVER_STEPS} steps")
+
+
+def threshold_shifts(source_device, switch_device, unit, cascode, switch):
+    """Adverse threshold shifts of MISMATCH_SIGMAS sigma that eat into each device's room above vdsat.
+
+    The unit's drain falls with the cascode's threshold; the cascode's drain (the switch source) falls with the
+    switch's threshold while its source rises as its own falls; the switch's drain room shrinks as its
+    threshold falls."""
+    unit_vt, cascode_vt = threshold_sigma_v(source_device, unit), threshold_sigma_v(source_device, cascode)
+    switch_vt = threshold_sigma_v(switch_device, switch)
+    return {"unit": MISMATCH_SIGMAS * math.hypot(unit_vt, cascode_vt),
+            "cascode": MISMATCH_SIGMAS * math.hypot(cascode_vt, switch_vt),
+            "switch": MISMATCH_SIGMAS * switch_vt}
+
+
+def switch_bias(spec, switch_device, corner, vdd, switch, segment_current):
+    """Switch source voltage and the switch's room above vdsat, with the output at its lowest."""
+    gate = vdd - spec.gate_drop_v
     output_low = vdd - spec.full_scale_ma * 1e-3 * spec.load_ohm
-    common = common_source_voltage(switch_device, corner, vdd, switch, segment_current, output_low)
-    switch_point = _point(switch_device, corner, switch, segment_current, vsb=common, vds=output_low - common)
+    common = common_source_voltage(switch_device, corner, gate, switch, segment_current, output_low)
+    point = _point(switch_device, corner, switch, segment_current, vsb=common, vds=output_low - common)
+    return {"gate": gate, "output_low": output_low, "common": common, "point": point,
+            "room": output_low - common - point.vdsat}
 
-    unit_vdsat = _point(source_device, corner, unit, spec.unit_current_a).vdsat
-    cascode_vdsat = _point(source_device, corner, cascode, segment_current, vsb=unit_vdsat).vdsat
-    slack = common - unit_vdsat - cascode_vdsat - 2 * SATURATION_MARGIN_V
-    unit_vds = unit_vdsat + SATURATION_MARGIN_V + max(slack, 0) / 2
-    unit_point = _point(source_device, corner, unit, spec.unit_current_a, vds=unit_vds)
-    cascode_point = _point(source_device, corner, cascode, segment_current, vsb=unit_vds, vds=common - unit_vds)
+
+def stack(spec, source_device, switch_device, corner, vdd, unit, cascode, switch, segment_units, switched=None,
+          start=None, give_up=None):
+    """Bias, margins and unit impedance of one segment's stack at one corner, with the output at its lowest.
+    give_up ends a stack whose unit and cascode margins fall below it early, with NoRoom."""
+    unit_current = spec.unit_current_a
+    segment_current = segment_units * unit_current
+    switched = switched or switch_bias(spec, switch_device, corner, vdd, switch, segment_current)
+    shifts = threshold_shifts(source_device, switch_device, unit, cascode, switch)
+    common = switched["common"]
+    drain, unit_point, cascode_point = _unit_drain(source_device, corner, unit, cascode, unit_current,
+                                                   segment_current, common, shifts, start, give_up)
 
     # body transconductance from the threshold shift with VSB
-    shifted = _point(source_device, corner, cascode, segment_current, vsb=unit_vds + VSB_STEP_V, vds=common - unit_vds)
+    shifted = _point(source_device, corner, cascode, segment_current, vsb=drain + VSB_STEP_V, vds=common - drain)
     body = cascode_point.gm * (shifted.vgs - cascode_point.vgs) / VSB_STEP_V
-    sources = 1 / (units_per_segment * unit_point.gds)
+    sources = 1 / (segment_units * unit_point.gds)
     segment = sources + (1 + (cascode_point.gm + body) * sources) / cascode_point.gds
+
+    unit_room = drain - unit_point.vdsat
+    cascode_room = common - drain - cascode_point.vdsat
     return {
         "vdd_v": vdd,
+        "switch_gate_v": switched["gate"],
+        "output_low_v": switched["output_low"],
         "common_source_v": common,
-        "switch_vgs_v": vdd - common,
-        "unit_vdsat_v": unit_vdsat,
-        "cascode_vdsat_v": cascode_vdsat,
-        "switch_vdsat_v": switch_point.vdsat,
-        "unit_drain_v": unit_vds,
-        "cascode_gate_v": unit_vds + cascode_point.vgs,
-        "output_low_v": output_low,
-        "stack_margin_v": slack,
-        "switch_margin_v": output_low - common - switch_point.vdsat - SATURATION_MARGIN_V,
-        "unit_impedance_ohm": units_per_segment * segment,
+        "switch_vgs_v": switched["gate"] - common,
+        "unit_drain_v": drain,
+        "unit_vgs_v": unit_point.vgs,
+        "cascode_gate_v": drain + cascode_point.vgs,
+        "unit_vdsat_v": unit_point.vdsat,
+        "cascode_vdsat_v": cascode_point.vdsat,
+        "switch_vdsat_v": switched["point"].vdsat,
+        "unit_room_v": unit_room,
+        "cascode_room_v": cascode_room,
+        "switch_room_v": switched["room"],
+        "unit_shift_v": shifts["unit"],
+        "cascode_shift_v": shifts["cascode"],
+        "switch_shift_v": shifts["switch"],
+        "unit_margin_v": unit_room - SATURATION_MARGIN_V - shifts["unit"],
+        "cascode_margin_v": cascode_room - SATURATION_MARGIN_V - shifts["cascode"],
+        "switch_margin_v": switched["room"] - SATURATION_MARGIN_V - shifts["switch"],
+        "unit_impedance_ohm": segment_units * segment,
     }
+
+
+def saturated(room):
+    return min(room["unit_margin_v"], room["cascode_margin_v"], room["switch_margin_v"]) >= 0
 
 
 def impedance_inl(units, load_ohm, load_mismatch, impedance):
@@ -168,108 +297,407 @@ def impedance_inl(units, load_ohm, load_mismatch, impedance):
 
 
 def required_impedance(spec):
-    """Least unit impedance that keeps impedance_inl within its share of the INL limit."""
+    """Least unit impedance that keeps impedance_inl within the specification's impedance share."""
     low, high = 1e3, 1e15
     for _ in range(100):
         middle = math.sqrt(low * high)
-        if impedance_inl(spec.units, spec.load_ohm, spec.load_mismatch_pct / 100, middle) > IMPEDANCE_INL_LSB:
+        if impedance_inl(spec.units, spec.load_ohm, spec.load_mismatch_pct / 100, middle) > spec.impedance_lsb:
             low = middle
         else:
             high = middle
     return high
 
 
-def size_stack(spec, source_device, switch_device, corners, unit, units_per_segment):
-    """Least total area of cascode and switch pair that keeps the stack saturated at every corner."""
-    needed = required_impedance(spec)
+def _cascodes(device):
+    return [Part(width, length) for length in CASCODE_LENGTHS_UM for width in CASCODE_WIDTHS_UM
+            if _fits(device, Part(width, length))]
+
+
+def _switches(device):
+    return [Part(width, device.lmin_um) for width in SWITCH_WIDTHS_UM if _fits(device, Part(width, device.lmin_um))]
+
+
+def _biased(biases, spec, switch_device, corners, switch, name, segment_current):
+    """switch_bias remembered in biases, or None where the table can't bias the switch."""
+    if (switch, name) not in biases:
+        try:
+            biases[switch, name] = switch_bias(spec, switch_device, name, corners[name]["vdd"], switch,
+                                               segment_current)
+        except ProcessError:
+            biases[switch, name] = None
+    return biases[switch, name]
+
+
+def _floor(device, corner, part, current_a, vsb=0.0):
+    """vdsat at the table's VDS, a little below its value at the lower VDS that the stack gives."""
+    try:
+        return _point(device, corner, part, current_a, vsb=vsb).vdsat
+    except ProcessError:
+        return math.inf
+
+
+def size_stack(spec, source_device, switch_device, corners, unit, segment_units, needed, biases=None):
+    """Least total area of cascode and switch pair that keeps the stack saturated at every corner, or None.
+
+    Pairs are tried in order of area. A wider switch only raises its source, which gives the unit and the cascode
+    more room and the cascode more impedance, so a cascode is first tried once with the widest switch and dropped
+    if it fails there. A pair is solved in full only where a quick bound leaves it room: the unit and the cascode
+    must fit below the switch source with their vdsat at the table's VDS, the cascode's at the lowest body
+    voltage it can have."""
+    segment_current = segment_units * spec.unit_current_a
+    cascodes = _cascodes(source_device)
+    switches = _switches(switch_device)
+    biases = {} if biases is None else biases
+    drains = {}
+
+    def biased(switch, name):
+        return _biased(biases, spec, switch_device, corners, switch, name, segment_current)
+
+    def solved(cascode, switch, name):
+        switched = biased(switch, name)
+        if switched is None:
+            return None
+        try:
+            room = stack(spec, source_device, switch_device, name, corners[name]["vdd"], unit, cascode, switch,
+                         segment_units, switched, drains.get(name), -BOUND_SLACK_V)
+        except ProcessError:
+            return None
+        drains[name] = room["unit_drain_v"]
+        return room
+
+    def holds(room, with_switch=True):
+        if room is None or room["unit_impedance_ohm"] < needed:
+            return False
+        return min(room["unit_margin_v"], room["cascode_margin_v"]) >= 0 and (
+            not with_switch or room["switch_margin_v"] >= 0)
+
+    unit_floor = {name: _floor(source_device, name, unit, spec.unit_current_a) for name in corners}
+    cascode_floor = {}
+
+    def bound(cascode, switch, name):
+        switched = biased(switch, name)
+        shifts = threshold_shifts(source_device, switch_device, unit, cascode, switch)
+        if switched is None or switched["room"] - SATURATION_MARGIN_V - shifts["switch"] < 0:
+            return -math.inf
+        if (cascode, name) not in cascode_floor:
+            lowest = unit_floor[name] + SATURATION_MARGIN_V
+            cascode_floor[cascode, name] = _floor(source_device, name, cascode, segment_current, vsb=lowest)
+        return (switched["common"] - unit_floor[name] - cascode_floor[cascode, name] - 2 * SATURATION_MARGIN_V
+                - shifts["unit"] - shifts["cascode"])
+
+    # corners in the order that failed last, so a failing pair is mostly dropped after one solve
+    order = list(corners)
+
+    def held(cascode, switch, with_switch=True):
+        rooms = {}
+        for name in order:
+            hopeful = not with_switch or bound(cascode, switch, name) >= -BOUND_SLACK_V
+            room = solved(cascode, switch, name) if hopeful else None
+            if not holds(room, with_switch):
+                order.remove(name)
+                order.insert(0, name)
+                return None
+            rooms[name] = room
+        return rooms
+
+    widest, screened = switches[-1], {}
+    candidates = sorted(((cascode, switch) for switch in switches for cascode in cascodes),
+                        key=lambda pair: (pair[0].area_um2 + 2 * pair[1].area_um2, pair[1].w_um, pair[0].l_um))
+    for cascode, switch in candidates:
+        if cascode not in screened:
+            screened[cascode] = switch == widest or held(cascode, widest, with_switch=False) is not None
+        if not screened[cascode]:
+            continue
+        rooms = held(cascode, switch)
+        if rooms is not None:
+            return cascode, switch, {name: rooms[name] for name in corners}
+    return None
+
+
+def _hopeless(spec, source, switch_device, corners, units, segment_units, biases):
+    """Whether even the best of each part leaves no room at some corner: the highest switch source of any switch
+    that keeps its own margin, less the least vdsat of any unit and of any cascode at the table's VDS, the
+    margins and the least threshold shifts. Loosened by BOUND_SLACK_V like the bound of size_stack."""
+    segment_current = segment_units * spec.unit_current_a
+    switches = _switches(switch_device)
+    cascodes = _cascodes(source)
+    largest = max(cascodes, key=lambda part: part.area_um2)
+    for name in corners:
+        commons = []
+        for switch in switches:
+            switched = _biased(biases, spec, switch_device, corners, switch, name, segment_current)
+            if switched and switched["room"] - SATURATION_MARGIN_V - MISMATCH_SIGMAS * threshold_sigma_v(
+                    switch_device, switch) >= 0:
+                commons.append((switched["common"], switch))
+        if not commons:
+            return True
+        common, switch = max(commons, key=lambda pair: pair[0])
+        unit_floor = min(_floor(source, name, unit, spec.unit_current_a) for unit in units)
+        cascode_floor = min(_floor(source, name, cascode, segment_current, vsb=unit_floor + SATURATION_MARGIN_V)
+                            for cascode in cascodes)
+        shifts = min((threshold_shifts(source, switch_device, unit, largest, switch) for unit in units),
+                     key=lambda shift: shift["unit"] + shift["cascode"])
+        room = common - unit_floor - cascode_floor - 2 * SATURATION_MARGIN_V - shifts["unit"] - shifts["cascode"]
+        if room < -BOUND_SLACK_V:
+            return True
+    return False
+
+
+def size_unit_and_stack(spec, source, switch_device, corners, target, segments, needed, key="error.inl_lsb",
+                        known=None):
+    """Least total gate area of all units and all segment stacks, trying wider units when a narrow one leaves
+    no stack that stays saturated."""
     best = None
-    for switch_width in SWITCH_WIDTHS_UM:
-        switch = Part(switch_width, switch_device.lmin_um)
-        for cascode_length in CASCODE_LENGTHS_UM:
-            for cascode_width in CASCODE_WIDTHS_UM:
-                cascode = Part(cascode_width, cascode_length)
-                area = cascode.area_um2 + 2 * switch.area_um2
-                if best and area >= best[0]:
-                    continue
-                if not (_fits(source_device, cascode) and _fits(switch_device, switch)):
-                    continue
-                try:
-                    rooms = {name: stack(spec, source_device, switch_device, name, corner["vdd"], unit, cascode,
-                                         switch, units_per_segment) for name, corner in corners.items()}
-                except ProcessError:
-                    continue
-                if all(room["stack_margin_v"] >= 0 and room["switch_margin_v"] >= 0
-                       and room["unit_impedance_ohm"] >= needed for room in rooms.values()):
-                    best = (area, cascode, switch, rooms)
+    stack_floor = 3 * min(CASCODE_WIDTHS_UM) * source.lmin_um
+    units = unit_candidates(spec, source, corners, target, key, known)
+    biases = {}
+    hopeless = _hopeless(spec, source, switch_device, corners, units, segments.largest_units, biases)
+    for unit in [] if hopeless else units:
+        if best and spec.units * unit.area_um2 + segments.count * stack_floor >= best[0]:
+            break
+        while True:
+            found = size_stack(spec, source, switch_device, corners, unit, segments.largest_units, needed, biases)
+            if found is None:
+                break
+            cascode, switch, rooms = found
+            drains = {name: room["unit_drain_v"] for name, room in rooms.items()}
+            # the unit is sized at the table's VDS, so its sigma is checked again at its real drain
+            if _worst_sigma(source, corners, unit, spec.unit_current_a, drains)[0] <= target:
+                break
+            unit = Part(unit.w_um, round(unit.l_um + LENGTH_GRID_UM, 4))
+            if unit.l_um > _longest(source) or not _in_bins(source, unit):
+                found = None
+                break
+        if found is None:
+            continue
+        total = spec.units * unit.area_um2 + segments.count * (cascode.area_um2 + 2 * switch.area_um2)
+        if best is None or total < best[0]:
+            best = (total, unit, cascode, switch, rooms)
     if best is None:
-        raise SpecError(f"{spec.path}: dac.full_scale_ma: {spec.full_scale_ma:g} mA leaves no cascode and switch "
-                        f"that stay saturated, with the unit impedance the INL needs, at every corner")
+        raise SpecError(f"{spec.path}: dac.full_scale_ma and segmentation.binary_bits: the largest segment of "
+                        f"{segments.largest_units} units carries {segments.largest_units * spec.unit_current_a * 1e3:.3g} "
+                        f"mA, and no unit, cascode and switch stay saturated with their mismatch, with the unit "
+                        f"impedance the INL needs, at every corner")
     return best[1:]
 
 
-def _fits(device, part):
-    return device.bin(part.w_um / part.fingers, part.l_um) is not None
+def unit_current_at(device, corner, part, vgs, vds, guess):
+    """Current of one unit at a given VGS and VDS, by Newton steps on its log from the table's VGS."""
+    current = guess
+    for _ in range(SOLVER_STEPS):
+        point = _point(device, corner, part, current, vds=vds)
+        if abs(point.vgs - vgs) < 1e-7:
+            return current
+        current *= math.exp(max(-0.5, min(0.5, point.gm_over_id * (vgs - point.vgs))))
+    raise ProcessError(f"{device.name} at {corner}: the unit current at VGS {vgs:.4g} V did not settle")
+
+
+def reference_bias(spec, device, corner, unit, cascode, room, count, cascodes):
+    """Gate voltage that the reference sets with IREF shared by its units, and their drain voltage.
+    With cascodes, each of that many copies of the segment's cascode carries an equal part of IREF."""
+    iref = spec.iref_ua * 1e-6
+    share = iref / count
+    if not cascodes:
+        vgs = room["unit_vgs_v"]
+        for _ in range(SOLVER_STEPS):
+            updated = _point(device, corner, unit, share, vds=vgs).vgs
+            if abs(updated - vgs) < 1e-7:
+                return updated, updated
+            vgs = updated
+        raise ProcessError(f"{device.name} at {corner}: the diode reference did not settle")
+    drain = room["unit_drain_v"]
+    for _ in range(SOLVER_STEPS):
+        vgs = _point(device, corner, unit, share, vds=drain).vgs
+        updated = room["cascode_gate_v"] - _point(device, corner, cascode, iref / cascodes, vsb=drain,
+                                                  vds=vgs - drain).vgs
+        if abs(updated - drain) < 1e-7:
+            return vgs, updated
+        drain = updated
+    raise ProcessError(f"{device.name} at {corner}: the cascoded reference did not settle")
+
+
+def size_reference(spec, device, corners, unit, cascode, rooms, sigmas, segment_units):
+    """The reference mirror: how many units share IREF and whether they are cascoded.
+
+    The count is IREF over the unit current, rounded, and nothing else can lower the reference's mismatch,
+    since a larger device would sit in another model bin than the array's units. Of the diode and the
+    cascoded mirror, the one with the smaller worst full-scale error over the corners is taken."""
+    count = round(spec.iref_ua * 1e-6 / spec.unit_current_a)
+    if count < 1:
+        raise SpecError(f"{spec.path}: bias.iref_ua: {spec.iref_ua:g} uA is less than half a unit current")
+    mismatch_pct = {name: 100 * MISMATCH_SIGMAS * sigma * math.sqrt(1 / count + 1 / spec.units)
+                    for name, sigma in sigmas.items()}
+    if max(mismatch_pct.values()) > spec.reference_mismatch_share_pct:
+        raise SpecError(f"{spec.path}: bias.mismatch_share_pct: a reference of {count} units gives "
+                        f"{max(mismatch_pct.values()):.2f} % of full scale at 3 sigma, past "
+                        f"{spec.reference_mismatch_share_pct:g} %")
+    cascodes = max(1, round(spec.iref_ua * 1e-6 / (segment_units * spec.unit_current_a)))
+
+    target = spec.full_scale_ma
+    options = {}
+    for copies in (0, cascodes):
+        try:
+            figures = {}
+            for name in corners:
+                vgs, drain = reference_bias(spec, device, name, unit, cascode, rooms[name], count, copies)
+                current = unit_current_at(device, name, unit, vgs, rooms[name]["unit_drain_v"],
+                                          spec.iref_ua * 1e-6 / count)
+                figures[name] = {"bias_v": vgs, "reference_drain_v": drain,
+                                 "full_scale_ma": 1e3 * current * spec.units}
+        except ProcessError:
+            continue
+        options[copies] = (max(abs(figure["full_scale_ma"] / target - 1) for figure in figures.values()), figures)
+    if not options:
+        raise SpecError(f"{spec.path}: bias.iref_ua: neither a diode nor a cascoded reference of {count} units "
+                        f"can carry {spec.iref_ua:g} uA at every corner")
+    copies = min(options, key=lambda key: options[key][0])
+    worst, figures = options[copies]
+    if 100 * worst > spec.corner_share_pct:
+        raise SpecError(f"{spec.path}: bias.iref_ua: a reference of {count} units sets the full scale "
+                        f"{100 * worst:.2f} % away from {target:g} mA, past the {spec.corner_share_pct:g} % left for "
+                        f"the ratio and the corners")
+    other = [options[key][0] for key in options if key != copies]
+    kinds = {"diode": 0, "cascoded": cascodes}
+    return {
+        "units": count,
+        "cascodes": copies,
+        "unit_current_ua": round(spec.iref_ua / count, 4),
+        "worst_error_pct": round(100 * worst, 3),
+        "other_worst_error_pct": round(100 * other[0], 3) if other else None,
+        "full_scale_ma_by_kind": {kind: {name: round(figure["full_scale_ma"], 4)
+                                         for name, figure in options[key][1].items()} if key in options else None
+                                  for kind, key in kinds.items()},
+        "corners": {name: {"bias_v": round(figure["bias_v"], 4),
+                           "reference_drain_v": round(figure["reference_drain_v"], 4),
+                           "full_scale_ma": round(figure["full_scale_ma"], 4),
+                           "mismatch_3sigma_pct": round(mismatch_pct[name], 3)}
+                    for name, figure in figures.items()},
+    }
 
 
 def array_shape(units_per_segment):
-    """Rows and columns of the drawn unit array, one unary segment and at least 4 x 4."""
-    rows = max(4, 2 ** math.ceil(math.log2(units_per_segment) / 2))
-    return rows, max(4, math.ceil(units_per_segment / rows))
+    """Rows and columns of the drawn unit array of one segment, square or twice as many rows as columns."""
+    rows = 2 ** math.ceil(math.log2(units_per_segment) / 2)
+    return rows, units_per_segment // rows
 
 
-def size(spec, process):
-    """The whole sizing as the dictionary that sizing.json holds."""
+@dataclasses.dataclass(frozen=True)
+class Split:
+    """The unit and the stack of one split of the bits, and what set them."""
+
+    segments: Segments
+    inl_target: float
+    dnl_target: float
+    needed_ohm: float
+    unit: Part
+    cascode: Part
+    switch: Part
+    rooms: dict
+
+    @property
+    def target(self):
+        return min(self.inl_target, self.dnl_target)
+
+    @property
+    def area_um2(self):
+        stack = self.cascode.area_um2 + 2 * self.switch.area_um2
+        return (2 ** self.segments.bits - 1) * self.unit.area_um2 + self.segments.count * stack
+
+
+def size_split(spec, process, binary_bits, known=None):
+    """Unit, cascode and switch pair for one split of the bits, at the yield target of both rows. known carries
+    the unit candidates from split to split."""
+    source = process.device(spec.source_device)
+    switch_device = process.device(spec.switch_device)
+    segments = Segments(spec.bits, binary_bits)
+    sample_yield = mismatch.per_sample_yield(spec.all_pass, spec.samples)
+    inl_target = mismatch.sigma_for_yield(spec.units, spec.mismatch_inl_lsb, sample_yield)
+    dnl_target = mismatch.sigma_for_dnl(segments.unary_bits, binary_bits, spec.mismatch_dnl_lsb, sample_yield)
+    key = "error.inl_lsb" if inl_target <= dnl_target else "error.dnl_lsb"
+    needed = required_impedance(spec)
+    unit, cascode, switch, rooms = size_unit_and_stack(spec, source, switch_device, process.corners,
+                                                       min(inl_target, dnl_target), segments, needed, key, known)
+    return Split(segments, inl_target, dnl_target, needed, unit, cascode, switch, rooms)
+
+
+def size(spec, process, split=None):
+    """The whole sizing as the dictionary that sizing.json holds, from the split of the bits that the spec
+    names, or from one already sized."""
     source = process.device(spec.source_device)
     switch_device = process.device(spec.switch_device)
     corners = process.corners
+    split = split or size_split(spec, process, spec.binary_bits)
+    segments, unit, cascode, switch, rooms = split.segments, split.unit, split.cascode, split.switch, split.rooms
+    inl_target, dnl_target, target, needed = split.inl_target, split.dnl_target, split.target, split.needed_ohm
     sample_yield = mismatch.per_sample_yield(spec.all_pass, spec.samples)
-    target = mismatch.sigma_for_yield(spec.units, spec.inl_lsb, sample_yield)
-
-    unit = size_unit(spec, source, corners, target)
-    worst, sigmas = _worst_sigma(source, corners, unit, spec.unit_current_a)
+    drains = {name: room["unit_drain_v"] for name, room in rooms.items()}
+    worst, sigmas = _worst_sigma(source, corners, unit, spec.unit_current_a, drains)
     governing = max(sigmas, key=sigmas.get)
-    units_per_segment = 2 ** spec.binary_bits
-    cascode, switch, rooms = size_stack(spec, source, switch_device, corners, unit, units_per_segment)
-    rows, columns = array_shape(units_per_segment)
+    reference = size_reference(spec, source, corners, unit, cascode, rooms, sigmas, segments.largest_units)
+    rows, columns = array_shape(segments.largest_units)
 
     per_corner = {}
     for name in corners:
-        point = source.operating_point(name, unit.w_um, unit.l_um, spec.unit_current_a)
+        point = _point(source, name, unit, spec.unit_current_a, vds=drains[name])
         per_corner[name] = {
             "gm_over_id": round(point.gm_over_id, 4),
             "vgs_v": round(point.vgs, 4),
             "sigma_unit_pct": round(100 * sigmas[name], 4),
-            "inl_yield": round(mismatch.inl_yield(sigmas[name], spec.units, spec.inl_lsb), 6),
-            "median_worst_inl_lsb": round(mismatch.median_worst_of(sigmas[name], spec.units, spec.samples), 4),
+            "inl_yield": round(mismatch.inl_yield(sigmas[name], spec.units, spec.mismatch_inl_lsb), 6),
+            "dnl_yield": round(mismatch.dnl_yield(sigmas[name], segments.unary_bits, spec.binary_bits,
+                                                  spec.mismatch_dnl_lsb), 6),
+            "median_worst_inl_lsb": round(mismatch.median_worst_inl(sigmas[name], spec.units, spec.samples), 4),
+            "median_worst_dnl_lsb": round(mismatch.median_worst_dnl(sigmas[name], segments.unary_bits,
+                                                                    spec.binary_bits, spec.samples), 4),
             "unit_impedance_ohm": float(f"{rooms[name]['unit_impedance_ohm']:.4g}"),
+            "impedance_inl_lsb": float(f"{impedance_inl(spec.units, spec.load_ohm, spec.load_mismatch_pct / 100, rooms[name]['unit_impedance_ohm']):.3g}"),
             "headroom": {key: round(value, 4) for key, value in rooms[name].items() if key != "unit_impedance_ohm"},
         }
+    worst_inl, worst_dnl = mismatch.transfer_errors(worst, segments.unary_bits, spec.binary_bits,
+                                                    MONTE_CARLO_DRAWS, seed=1)
 
     def part(device, piece, current):
         return {"device": device.model, "w_um": piece.w_um, "l_um": piece.l_um, "fingers": piece.fingers,
                 "current_ua": round(current * 1e6, 4), "bin": device.bin(piece.w_um / piece.fingers, piece.l_um)}
 
-    segment_current = units_per_segment * spec.unit_current_a
+    segment_current = segments.largest_units * spec.unit_current_a
     unit_entry = part(source, unit, spec.unit_current_a)
     unit_entry["half_width_bin"] = source.bin(unit.w_um / unit.fingers / 2, unit.l_um)
+    stack_area = cascode.area_um2 + 2 * switch.area_um2
     return {
         "generated_by": f"dacsizer size {spec.path}",
         "name": spec.name,
         "kit": spec.kit,
         "process_table": str(spec.process),
-        "spec": {"bits": spec.bits, "full_scale_ma": spec.full_scale_ma, "load_ohm": spec.load_ohm,
-                 "load_mismatch_pct": spec.load_mismatch_pct,
-                 "vdd_v": spec.vdd_v, "iref_ua": spec.iref_ua, "update_rate_msps": spec.update_rate_msps},
-        "yield": {"inl_lsb": spec.inl_lsb, "samples": spec.samples, "all_pass": spec.all_pass,
-                  "per_sample": round(sample_yield, 6), "sigma_unit_target_pct": round(100 * target, 4),
-                  "monte_carlo_yield": mismatch.monte_carlo_yield(worst, spec.units, spec.inl_lsb)},
+        "spec": {"bits": spec.bits, "full_scale_ma": spec.full_scale_ma,
+                 "full_scale_tolerance_pct": spec.full_scale_tolerance_pct, "load_ohm": spec.load_ohm,
+                 "load_mismatch_pct": spec.load_mismatch_pct, "vdd_v": spec.vdd_v,
+                 "switch_gate_drop_v": spec.gate_drop_v},
+        "error": {"inl_lsb": spec.inl_lsb, "dnl_lsb": spec.dnl_lsb, "impedance_lsb": spec.impedance_lsb,
+                  "gradient_inl_lsb": spec.gradient_inl_lsb, "gradient_dnl_lsb": spec.gradient_dnl_lsb,
+                  "mismatch_inl_lsb": round(spec.mismatch_inl_lsb, 6),
+                  "mismatch_dnl_lsb": round(spec.mismatch_dnl_lsb, 6)},
+        "yield": {"samples": spec.samples, "all_pass": spec.all_pass, "per_sample": round(sample_yield, 6),
+                  "sigma_inl_target_pct": round(100 * inl_target, 4),
+                  "sigma_dnl_target_pct": round(100 * dnl_target, 4),
+                  "sigma_unit_target_pct": round(100 * target, 4),
+                  "monte_carlo_inl_yield": float(np.mean(worst_inl < spec.mismatch_inl_lsb)),
+                  "monte_carlo_dnl_yield": float(np.mean(worst_dnl < spec.mismatch_dnl_lsb)),
+                  "monte_carlo_median_worst_inl_lsb": round(mismatch.median_worst(worst_inl, spec.samples), 4),
+                  "monte_carlo_median_worst_dnl_lsb": round(mismatch.median_worst(worst_dnl, spec.samples), 4)},
         "governing_corner": governing,
-        "segmentation": {"unary_bits": spec.bits - spec.binary_bits, "binary_bits": spec.binary_bits,
-                         "units_per_segment": units_per_segment},
+        "segmentation": {"unary_bits": segments.unary_bits, "binary_bits": spec.binary_bits,
+                         "unary_segments": segments.unary, "segments": segments.count,
+                         "units_per_segment": segments.largest_units},
         "unit": unit_entry,
         "cascode": part(source, cascode, segment_current),
         "switch": part(switch_device, switch, segment_current),
-        "required_unit_impedance_ohm": float(f"{required_impedance(spec):.4g}"),
+        "reference": reference,
+        "gate_area_um2": {"units": round(spec.units * unit.area_um2, 2),
+                          "stacks": round(segments.count * stack_area, 2),
+                          "reference": round(reference["units"] * unit.area_um2
+                                             + reference["cascodes"] * cascode.area_um2, 2)},
+        "required_unit_impedance_ohm": float(f"{needed:.4g}"),
         "array": {"rows": rows, "columns": columns, "dummy_rings": 1},
         "corners": per_corner,
     }

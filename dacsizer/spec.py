@@ -18,16 +18,23 @@ class Spec:
     kit: str
     process: Path
     bits: int
-    update_rate_msps: float
     full_scale_ma: float
+    full_scale_tolerance_pct: float
     load_ohm: float
     load_mismatch_pct: float
     vdd_v: float
-    iref_ua: float
     binary_bits: int
     inl_lsb: float
+    dnl_lsb: float
+    impedance_lsb: float
+    gradient_inl_lsb: float
+    gradient_dnl_lsb: float
     samples: int
     all_pass: float
+    gate_drop_v: float
+    iref_ua: float
+    iref_share_pct: float
+    reference_mismatch_share_pct: float
     source_device: str
     switch_device: str
 
@@ -38,6 +45,23 @@ class Spec:
     @property
     def unit_current_a(self):
         return self.full_scale_ma * 1e-3 / self.units
+
+    @property
+    def unary_bits(self):
+        return self.bits - self.binary_bits
+
+    @property
+    def mismatch_inl_lsb(self):
+        return self.inl_lsb - self.impedance_lsb - self.gradient_inl_lsb
+
+    @property
+    def mismatch_dnl_lsb(self):
+        return self.dnl_lsb - self.impedance_lsb - self.gradient_dnl_lsb
+
+    @property
+    def corner_share_pct(self):
+        """Share of the full-scale tolerance left for the mirror ratio and the corners."""
+        return self.full_scale_tolerance_pct - self.iref_share_pct - self.reference_mismatch_share_pct
 
 
 def _get(table, key, path):
@@ -84,22 +108,44 @@ def load(path):
     bits = _number(table, "dac.bits", path, 4, 14, integer=True)
     binary_bits = _number(table, "segmentation.binary_bits", path, 0, bits, integer=True)
 
-    return Spec(
+    block = Spec(
         path=path,
         name=_text(table, "name", path),
         kit=kit,
         process=Path(_text(table, "process", path)),
         bits=bits,
-        update_rate_msps=_number(table, "dac.update_rate_msps", path, 0, 1e4, strict=True),
         full_scale_ma=_number(table, "dac.full_scale_ma", path, 0, 1e3, strict=True),
+        full_scale_tolerance_pct=_number(table, "dac.full_scale_tolerance_pct", path, 0, 100, strict=True),
         load_ohm=_number(table, "dac.load_ohm", path, 0, 1e6, strict=True),
         load_mismatch_pct=_number(table, "dac.load_mismatch_pct", path, 0, 100),
         vdd_v=_number(table, "dac.vdd_v", path, 0, 10, strict=True),
-        iref_ua=_number(table, "dac.iref_ua", path, 0, 1e4, strict=True),
         binary_bits=binary_bits,
-        inl_lsb=_number(table, "yield.inl_lsb", path, 0, 1e3, strict=True),
+        inl_lsb=_number(table, "error.inl_lsb", path, 0, 1e3, strict=True),
+        dnl_lsb=_number(table, "error.dnl_lsb", path, 0, 1, strict=True),
+        impedance_lsb=_number(table, "error.impedance_lsb", path, 0, 1e3),
+        gradient_inl_lsb=_number(table, "error.gradient_inl_lsb", path, 0, 1e3),
+        gradient_dnl_lsb=_number(table, "error.gradient_dnl_lsb", path, 0, 1e3),
         samples=_number(table, "yield.samples", path, 1, 10_000, integer=True),
         all_pass=_number(table, "yield.target", path, 0, 1, strict=True),
+        gate_drop_v=_number(table, "driver.high_drop_v", path, 0, 1),
+        iref_ua=_number(table, "bias.iref_ua", path, 0, 1e4, strict=True),
+        iref_share_pct=_number(table, "bias.iref_share_pct", path, 0, 100),
+        reference_mismatch_share_pct=_number(table, "bias.mismatch_share_pct", path, 0, 100, strict=True),
         source_device=_text(table, "devices.source", path),
         switch_device=_text(table, "devices.switch", path),
     )
+
+    # shares against their limits
+    if block.mismatch_inl_lsb <= 0:
+        raise SpecError(f"{path}: error.inl_lsb: the impedance and gradient shares "
+                        f"({block.impedance_lsb:g} + {block.gradient_inl_lsb:g} LSB) leave nothing of "
+                        f"{block.inl_lsb:g} LSB for mismatch")
+    if block.mismatch_dnl_lsb <= 0:
+        raise SpecError(f"{path}: error.dnl_lsb: the impedance and gradient shares "
+                        f"({block.impedance_lsb:g} + {block.gradient_dnl_lsb:g} LSB) leave nothing of "
+                        f"{block.dnl_lsb:g} LSB for mismatch")
+    if block.corner_share_pct <= 0:
+        raise SpecError(f"{path}: dac.full_scale_tolerance_pct: the IREF and mismatch shares "
+                        f"({block.iref_share_pct:g} + {block.reference_mismatch_share_pct:g} %) leave nothing of "
+                        f"{block.full_scale_tolerance_pct:g} % for the ratio and the corners")
+    return block

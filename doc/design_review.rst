@@ -1,8 +1,9 @@
 Design review of dac10
 ======================
 
-This table carries the findings of the design review of the dac10 plan, and the cases of the
-second reading of the plan, into the project. Each row names the test or run that covers it. A
+This table carries the findings of the design review of the dac10 plan, the cases of the second
+reading of the plan, and the cases found when the first cells' sizing was read and run, into the
+project. Each row names the test or run that covers it. A
 row is open while that test or run does not exist yet, and each open row has a line in
 ``signoff/pending``.
 
@@ -85,8 +86,9 @@ row is open while that test or run does not exist yet, and each open row has a l
      - low
      - The tool solves the switch source voltage with its own body effect, at the worst output
        voltage, at every corner.
-     - ``tests/test_ngspice.py`` compares the switch source and the unit drain with an ngspice
-       operating point of the segment's stack at each corner, within 20 mV
+     - ``tests/test_ngspice.py`` compares the switch source, the unit drain and each device's VDS
+       less vdsat with an ngspice operating point of the segment's stack at each corner, within
+       10 mV
      - closed
    * - S1
      - No sign-off row exercises the decoder. A swap of two data bits in both the decoder and its
@@ -97,3 +99,61 @@ row is open while that test or run does not exist yet, and each open row has a l
        form I(k) from the measured currents of the segments that they select.
      - static bench, once the decoder exists
      - open
+   * - H1
+     - The stack was solved at the table's VDS of 1.0 V, with the cascode's vdsat taken at a VSB
+       equal to the unit's vdsat. At ss_hot the cascode really sits at VDS 0.61 V and VSB 0.71 V,
+       so the reported 70 mV stack margin was about 36 mV, and an 8-bit 1 mA stack sat 0.075 V
+       above vdsat in ngspice.
+     - high
+     - Each device is solved at its own drain and body voltage. The process table's VSB grid went
+       from 0, 1.2 and 2.4 V to 0, 0.4, 0.8, 1.2, 1.8 and 2.4 V, because interpolating the body
+       effect over the coarse grid was off by up to 5 mV in VGS.
+     - ``tests/test_ngspice.py``: each device's VDS less vdsat within 10 mV of ngspice at each
+       corner, for dac10 and for the 8-bit 1 mA case, whose cascode now keeps the rule
+     - closed
+   * - H2
+     - The switch gate was taken at VDD and mismatch was left out of the headroom. With the gate
+       at 2.9 V at ss_hot and a 3-sigma shift of cascode and switch, the old stack left the rule.
+     - high
+     - ``driver.high_drop_v`` in the specification (0.1 V for dac10), and every device keeps
+       vdsat plus 0.1 V plus a 3-sigma threshold shift of the devices that squeeze it.
+     - ``tests/test_sizing.py`` (the old 0.84/0.5 stack is refused, and a 0.1 V lower gate
+       takes 0.1 V off the margins); ``tests/test_ngspice.py`` runs the stack at ss_hot with the
+       kit's mismatch on ten seeds
+     - closed in the tool; the driver must still meet its high level
+   * - H3
+     - The unit search ignored headroom, so a 10-bit 10 mA spec was refused though a wider unit
+       fits.
+     - medium
+     - The unit and the stack are searched together, wider units after narrower ones.
+     - ``tests/test_sizing.py`` with ``tests/cases/spec_10ma.toml``, which takes a 1.68 um unit
+       after the 0.84 um one leaves no stack
+     - closed
+   * - E1
+     - DNL was neither an input nor a check. At 4 + 4 bits the carries pass with 0.958 a
+       sample, so all 40 samples pass about 18 % of the time.
+     - high
+     - ``error.dnl_lsb`` in the specification. The carries' joint law gives a second sigma
+       target, and the unit meets the smaller of the two.
+     - ``tests/test_mismatch.py`` (law against a hand calculation and the Monte Carlo);
+       ``tests/test_sizing.py`` with ``tests/cases/spec_8bit_1ma.toml``
+     - closed for the split in the spec; the segmentation search is not built yet
+   * - E2
+     - The 0.05 LSB impedance share of the INL was fixed in code, so a smaller limit could be
+       overspent, and nothing held the gradients.
+     - medium
+     - The specification gives both limits and the impedance and gradient shares, mismatch gets
+       the rest, and shares that leave nothing are refused. The cascode is sized for the
+       impedance share.
+     - ``tests/test_spec.py`` (shares at and just inside each limit); ``tests/test_sizing.py``
+     - closed in the tool; the gradient shares wait for the array's gradient study
+   * - B1
+     - How the full scale holds over corners was not written, and IREF / 1.955 uA is 10.23, not
+       a whole number.
+     - medium
+     - The reference is IREF over the unit current in whole units, diode-connected or cascoded by
+       the tool's choice, and the 10 % is split between IREF, reference mismatch and the ratio
+       and corners (section "Bias and full scale" of the design of dac10).
+     - ``tests/test_sizing.py`` (shares just past and just inside); ``tests/test_ngspice.py``
+       matches each corner's full scale within 0.5 %
+     - closed in the tool; the bias cell is not drawn yet

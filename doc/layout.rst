@@ -147,7 +147,7 @@ Results
 -------
 
 The sizes below come from ``make layout`` on the sizing of ``specs/dac10.toml`` (unit 0.84/5.95,
-cascode 0.84/0.5, switches 0.84/0.5, array 4 x 4 with one dummy ring).
+cascode 1.5/0.5, switches 0.84/0.5, array 4 x 4 with one dummy ring).
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +157,7 @@ cascode 0.84/0.5, switches 0.84/0.5, array 4 x 4 with one dummy ring).
    * - ``dac10_unit``
      - 7.380 x 2.385
    * - ``dac10_cascode_switch``
-     - 5.050 x 2.385
+     - 5.050 x 3.045
    * - ``dac10_unit_array``
      - 44.310 x 15.550
 
@@ -170,3 +170,8 @@ The half-width unit of the planted fault was drawn in a copy of the project whos
 ``build/dac10/sizing.json`` had ``unit.w_um`` set to 0.42. There ``dacsizer netlist``,
 ``python3 -m layout.generate`` and ``signoff run signoff/dac10.toml --only drc,lvs,pex`` passed
 drc, lvs and pex for all three cells.
+
+A segment of one unit (every bit unary), of two, of eight or of 32 units (the shapes 1 x 1, 2 x 1,
+4 x 2 and 8 x 4 that the tool gives those splits) was drawn from copies of the test sizing, and
+``python3 -m layout.guard_ring`` found each ring closed and tied to VSS. These arrays were not run
+through sign-off, which draws only the 4 x 4 array of dac10.

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from dacsizer import mismatch
@@ -50,3 +51,69 @@ def test_worst_of_batch_grows_with_sigma():
     small = mismatch.median_worst_of(0.01, 1023, 40, draws=4000, seed=2)
     large = mismatch.median_worst_of(0.02, 1023, 40, draws=4000, seed=2)
     assert large == pytest.approx(2 * small, rel=0.01)
+
+
+def test_dnl_yield_by_hand_when_the_carries_barely_share():
+    # With 3 binary bits the carry sigma is sqrt(2^4 - 1) sigma_u = 3.873 x 3.103 % = 0.1202 LSB, so one carry
+    # stays within 0.5 LSB with 1 - 2 Q(4.160) = 0.999968, and 31 carries nearly independently give 0.99901.
+    sigma = 0.03103
+    assert mismatch.dnl_yield(sigma, 5, 3, 0.5) == pytest.approx(0.99901, abs=2e-4)
+
+
+def test_dnl_law_agrees_with_monte_carlo_where_the_carries_share_the_binary_error():
+    # At 4 + 4 the shared binary error matters: independent carries would give 0.944
+    law = mismatch.dnl_yield(0.03103, 4, 4, 0.5)
+    _, worst_dnl = mismatch.transfer_errors(0.03103, 4, 4, draws=20_000, seed=3)
+    assert law == pytest.approx(0.958, abs=0.003)
+    assert float((worst_dnl < 0.5).mean()) == pytest.approx(law, abs=0.005)
+
+
+@pytest.mark.parametrize("unary, binary", [(6, 4), (10, 0), (0, 6)])
+def test_dnl_sigma_gives_its_yield_in_monte_carlo(unary, binary):
+    sigma = mismatch.sigma_for_dnl(unary, binary, 0.47, 0.99)
+    _, worst_dnl = mismatch.transfer_errors(sigma, unary, binary, draws=10_000, seed=4)
+    assert float((worst_dnl < 0.47).mean()) == pytest.approx(0.99, abs=0.004)
+
+
+def test_dnl_yield_falls_with_sigma_and_rises_with_the_bound():
+    assert mismatch.dnl_yield(0.05, 6, 4, 0.47) < mismatch.dnl_yield(0.04, 6, 4, 0.47)
+    assert mismatch.dnl_yield(0.05, 6, 4, 0.40) < mismatch.dnl_yield(0.05, 6, 4, 0.47)
+
+
+def test_segmented_inl_agrees_with_the_bridge():
+    worst_inl, _ = mismatch.transfer_errors(0.02, 6, 4, draws=10_000, seed=6)
+    assert float((worst_inl < 0.95).mean()) == pytest.approx(mismatch.inl_yield(0.02, 1023, 0.95), abs=0.012)
+
+
+def test_median_worst_picks_the_largest_of_each_batch_in_either_order():
+    assert mismatch.median_worst([0.1, 0.3, 0.2, 0.5, 0.4, 0.6], 2) == pytest.approx(0.5)
+    assert mismatch.median_worst([0.3, 0.1, 0.5, 0.2, 0.6, 0.4], 2) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("probability", [0, 1])
+def test_dnl_inverse_refuses_a_probability_outside_zero_to_one(probability):
+    with pytest.raises(ValueError):
+        mismatch.sigma_for_dnl(6, 4, 0.47, probability)
+
+
+@pytest.mark.parametrize("worst", [[0.1], [0.1, float("nan")]])
+def test_median_worst_refuses_too_few_or_garbled_draws(worst):
+    with pytest.raises(ValueError):
+        mismatch.median_worst(worst, 2)
+
+
+@pytest.mark.parametrize("unary, binary", [(6, 4), (10, 0), (0, 6), (3, 3)])
+def test_segmented_extremes_agree_with_the_whole_transfer(unary, binary):
+    """The worst INL and DNL from the extremes of the two parts against every code of the same draws."""
+    worst_inl, worst_dnl = mismatch.transfer_errors(0.03, unary, binary, draws=500, seed=8)
+    generator = np.random.default_rng(8)
+    size, codes = 2 ** binary, 2 ** (unary + binary)
+    weights = 2.0 ** np.arange(binary)
+    unary_currents = size + 0.03 * math.sqrt(size) * generator.standard_normal((500, 2 ** unary - 1))
+    binary_currents = weights + 0.03 * np.sqrt(weights) * generator.standard_normal((500, binary))
+    levels = np.concatenate([np.zeros((500, 1)), np.cumsum(unary_currents, axis=1)], axis=1)
+    parts = binary_currents @ ((np.arange(size)[:, None] >> np.arange(binary)) & 1).T
+    transfer = (levels[:, :, None] + parts[:, None, :]).reshape(500, -1)
+    lsb = transfer[:, -1:] / (codes - 1)
+    assert worst_inl == pytest.approx(np.abs(transfer / lsb - np.arange(codes)).max(axis=1), abs=1e-9)
+    assert worst_dnl == pytest.approx(np.abs(np.diff(transfer, axis=1) / lsb - 1).max(axis=1), abs=1e-9)

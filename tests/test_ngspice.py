@@ -1,22 +1,34 @@
 """Second simulations, in ngspice on the kit's models, of figures the sizing tool takes from its table."""
 
 import json
+import math
 import statistics
 
 import pytest
 
-from dacsizer import cli, netlist, spice
-from conftest import ROOT
+from dacsizer import cli, netlist, sizing as sizer, spice
+from conftest import CASES, ROOT
 
 UNITS = 300
 SEED = 11
+MISMATCH_SEEDS = range(1, 11)
+MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
+
+
+def sized(tmp_path_factory, path):
+    build = tmp_path_factory.mktemp("build")
+    assert cli.main(["size", str(path), "--build", str(build)]) == 0
+    return json.loads(next(build.glob("*/sizing.json")).read_text())
 
 
 @pytest.fixture(scope="module")
 def sizing(tmp_path_factory):
-    build = tmp_path_factory.mktemp("build")
-    assert cli.main(["size", str(ROOT / "specs" / "dac10.toml"), "--build", str(build)]) == 0
-    return json.loads((build / "dac10" / "sizing.json").read_text())
+    return sized(tmp_path_factory, ROOT / "specs" / "dac10.toml")
+
+
+@pytest.fixture(scope="module")
+def eight_bit(tmp_path_factory):
+    return sized(tmp_path_factory, CASES / "spec_8bit_1ma.toml")
 
 
 @pytest.fixture(scope="module")
@@ -24,9 +36,13 @@ def corners():
     return json.loads((ROOT / "process" / "sky130_g5v0d10v5.json").read_text())["corners"]
 
 
-def header(corners, corner, mismatch):
+def header(corners, corner, mismatch, seed=SEED):
     lines = [f"* at {corner}", *spice.model_lines(corners[corner], mismatch), f".temp {corners[corner]['temp']}"]
-    return lines + [f".option seed={SEED}"] * mismatch
+    return lines + [f".option seed={seed}"] * mismatch
+
+
+def probe(instance, quantity):
+    return f"@m.{instance}.m{MODEL}[{quantity}]"
 
 
 @pytest.fixture(scope="module")
@@ -35,10 +51,10 @@ def simulated_sigma(sizing, corners, tmp_path_factory):
     unit = sizing["unit"]
     found = {}
     for corner in corners:
-        figures = sizing["corners"][corner]
-        lines = header(corners, corner, True) + [f"vg g 0 {figures['vgs_v']}"]
+        room = sizing["corners"][corner]["headroom"]
+        lines = header(corners, corner, True) + [f"vg g 0 {room['unit_vgs_v']}"]
         for index in range(UNITS):
-            lines.append(f"vd{index} d{index} 0 {figures['headroom']['unit_drain_v']}")
+            lines.append(f"vd{index} d{index} 0 {room['unit_drain_v']}")
             lines.append(f"xu{index} d{index} g 0 0 {unit['device']} w={unit['w_um']} l={unit['l_um']}")
         lines += [".control", "op", *(f"print i(vd{index})" for index in range(UNITS)), ".endc", ".end"]
         output = spice.run("\n".join(lines) + "\n", tmp_path_factory.mktemp(corner))
@@ -65,26 +81,76 @@ def test_governing_corner_has_the_largest_simulated_sigma(sizing, simulated_sigm
     assert max(simulated_sigma, key=lambda corner: simulated_sigma[corner][0]) == sizing["governing_corner"]
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
-def test_headroom_against_operating_point(sizing, corners, corner, tmp_path):
-    """The segment's stack at the tool's bias with OUTP at the lowest output voltage and the off switch's gate at ground."""
+def stack_deck(sizing, corners, corner, mismatch=False, seed=SEED):
+    """One segment's units, cascode and switch pair at the tool's biases, the on switch's drain at the lowest
+    output voltage and the off switch's gate at ground."""
     room = sizing["corners"][corner]["headroom"]
-    vdd = corners[corner]["vdd"]
-    lines = header(corners, corner, False)
+    lines = header(corners, corner, mismatch, seed)
     lines += [line for text in netlist.texts(sizing).values() for line in text.splitlines()]
     lines += [
-        f"vdd vdd 0 {vdd}",
-        f"vbias vbias 0 {sizing['corners'][corner]['vgs_v']}",
+        f"vbias vbias 0 {room['unit_vgs_v']}",
         f"vcas vcas 0 {room['cascode_gate_v']}",
+        f"vgate swp 0 {room['switch_gate_v']}",
         f"vp outp 0 {room['output_low_v']}",
-        "rn vdd outn 50",
+        f"vn outn 0 {room['vdd_v']}",
         "xarray s vbias 0 dac10_unit_array",
-        "xstack s vcas vdd 0 outp outn 0 dac10_cascode_switch",
-        ".control", "op", "print v(s) v(xstack.com)", ".endc", ".end",
+        "xstack s vcas swp 0 outp outn 0 dac10_cascode_switch",
+        ".control", "op",
+        f"print v(s) v(xstack.com) {probe('xstack.xmc', 'vdsat')} {probe('xstack.xmp', 'vdsat')}",
+        *(f"print {probe(f'xarray.xu{row}_{column}', 'vdsat')}" for row in range(sizing["array"]["rows"])
+          for column in range(sizing["array"]["columns"])),
+        ".endc", ".end",
     ]
-    output = spice.run("\n".join(lines) + "\n", tmp_path)
-    assert spice.values(output, "v(xstack.com)")[0] == pytest.approx(room["common_source_v"], abs=0.02)
-    assert spice.values(output, "v(s)")[0] == pytest.approx(room["unit_drain_v"], abs=0.02)
+    return "\n".join(lines) + "\n"
+
+
+def simulated_rooms(sizing, output):
+    """VDS less vdsat of the unit with the largest vdsat and of the cascode, the two node voltages and the on
+    switch's vdsat."""
+    drain, common = spice.values(output, "v(s)")[0], spice.values(output, "v(xstack.com)")[0]
+    units = [spice.values(output, probe(f"xarray.xu{row}_{column}", "vdsat"))[0]
+             for row in range(sizing["array"]["rows"]) for column in range(sizing["array"]["columns"])]
+    return {"unit": drain - max(units), "cascode": common - drain - spice.values(output, probe("xstack.xmc", "vdsat"))[0],
+            "drain": drain, "common": common, "switch_vdsat": spice.values(output, probe("xstack.xmp", "vdsat"))[0]}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_stack_rooms_against_an_operating_point(sizing, corners, corner, tmp_path):
+    """VDS less vdsat of each device of the stack, the tool's against ngspice's, within 10 mV."""
+    room = sizing["corners"][corner]["headroom"]
+    found = simulated_rooms(sizing, spice.run(stack_deck(sizing, corners, corner), tmp_path))
+    assert found["drain"] == pytest.approx(room["unit_drain_v"], abs=0.01)
+    assert found["common"] == pytest.approx(room["common_source_v"], abs=0.01)
+    assert found["cascode"] == pytest.approx(room["cascode_room_v"], abs=0.01)
+    assert found["unit"] == pytest.approx(room["unit_room_v"], abs=0.01)
+    switch_room = room["output_low_v"] - found["common"] - found["switch_vdsat"]
+    assert switch_room == pytest.approx(room["switch_room_v"], abs=0.01)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_eight_bit_stack_keeps_the_rule_in_ngspice(eight_bit, corners, corner, tmp_path):
+    # This stack was once 0.075 V above vdsat at ss_hot in ngspice, under the 0.1 V rule
+    room = eight_bit["corners"][corner]["headroom"]
+    found = simulated_rooms(eight_bit, spice.run(stack_deck(eight_bit, corners, corner), tmp_path))
+    assert found["cascode"] == pytest.approx(room["cascode_room_v"], abs=0.01)
+    assert found["cascode"] >= sizer.SATURATION_MARGIN_V + room["cascode_shift_v"] - 0.01
+    assert found["unit"] >= sizer.SATURATION_MARGIN_V + room["unit_shift_v"] - 0.01
+
+
+def test_stack_with_mismatch_keeps_the_rule_at_ss_hot(sizing, corners, tmp_path, capsys):
+    """Ten seeds of the kit's mismatch on the segment's stack at ss_hot; the least room of each device is printed
+    for doc/budget.rst."""
+    least = {"unit": math.inf, "cascode": math.inf, "switch": math.inf}
+    output_low = sizing["corners"]["ss_hot"]["headroom"]["output_low_v"]
+    for seed in MISMATCH_SEEDS:
+        output = spice.run(stack_deck(sizing, corners, "ss_hot", True, seed), tmp_path / str(seed))
+        found = simulated_rooms(sizing, output)
+        found["switch"] = output_low - found["common"] - found["switch_vdsat"]
+        least = {key: min(value, found[key]) for key, value in least.items()}
+    with capsys.disabled():
+        print("\nleast VDS - vdsat over ten seeds at ss_hot: "
+              + ", ".join(f"{key} {value:.3f} V" for key, value in least.items()))
+    assert min(least.values()) >= sizer.SATURATION_MARGIN_V
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
@@ -96,7 +162,7 @@ def test_unit_impedance_against_a_drain_sweep(sizing, corners, corner, tmp_path)
     lines = header(corners, corner, False)
     lines += netlist.texts(sizing)["dac10_unit_array"].splitlines()
     lines += [
-        f"vbias vbias 0 {sizing['corners'][corner]['vgs_v']}",
+        f"vbias vbias 0 {room['unit_vgs_v']}",
         f"vcas vcas 0 {room['cascode_gate_v']}",
         f"vcom com 0 {room['common_source_v'] - 0.01}",
         "xarray s vbias 0 dac10_unit_array",
@@ -111,3 +177,31 @@ def test_unit_impedance_against_a_drain_sweep(sizing, corners, corner, tmp_path)
     units = sizing["segmentation"]["units_per_segment"]
     simulated = units * 0.02 / abs(high - low)
     assert simulated == pytest.approx(sizing["corners"][corner]["unit_impedance_ohm"], rel=0.2)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_full_scale_of_the_reference_against_an_operating_point(sizing, corners, corner, tmp_path):
+    """IREF of 20 uA into the chosen reference, and one segment's units at the stack's drain voltage; the full
+    scale is the segment's current times the segments a full scale holds."""
+    reference = sizing["reference"]
+    unit = sizing["unit"]
+    room = sizing["corners"][corner]["headroom"]
+    lines = header(corners, corner, False)
+    lines += netlist.texts(sizing)["dac10_unit_array"].splitlines()
+    lines.append("iref 0 ref 20u")
+    if reference["cascodes"]:
+        cascode = sizing["cascode"]
+        lines.append(f"vcas vcas 0 {room['cascode_gate_v']}")
+        lines += [f"xc{index} ref vcas low 0 {cascode['device']} w={cascode['w_um']} l={cascode['l_um']}"
+                  for index in range(reference["cascodes"])]
+        bottom = "low"
+    else:
+        bottom = "ref"
+    lines += [f"xr{index} {bottom} ref 0 0 {unit['device']} w={unit['w_um']} l={unit['l_um']}"
+              for index in range(reference["units"])]
+    lines += [f"vd d 0 {room['unit_drain_v']}", "xarray d ref 0 dac10_unit_array",
+              ".control", "op", "print i(vd)", ".endc", ".end"]
+    current = -spice.values(spice.run("\n".join(lines) + "\n", tmp_path), "i(vd)")[0]
+    units = sizing["array"]["rows"] * sizing["array"]["columns"]
+    full_scale = 1e3 * current * (2 ** sizing["spec"]["bits"] - 1) / units
+    assert full_scale == pytest.approx(reference["corners"][corner]["full_scale_ma"], rel=0.005)

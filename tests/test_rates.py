@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from benches import rates
+from benches import rates, sizing_rates
 from conftest import CASES
 
 
@@ -31,3 +31,11 @@ def test_missing_or_garbled_report_fails(tmp_path, text):
         report.write_text(text)
     with pytest.raises(rates.RateError):
         rates.check_times(report)
+
+
+@pytest.mark.parametrize("case, splits, finished", [("spec_all_binary_6bit.toml", 7, "sized"),
+                                                    ("spec_12bit.toml", 0, "refused")])
+def test_sizing_rates_count_the_splits_that_size(case, splits, finished):
+    block, seconds, sized, finishing, outcome = sizing_rates.measure(CASES / case)
+    assert (sized, outcome) == (splits, finished)
+    assert seconds > 0 and finishing > 0

@@ -1,10 +1,11 @@
 import json
+import math
 
 import pytest
 
 from dacsizer import cli, mismatch, sizing, spec
 from dacsizer.process import Process
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 
 @pytest.fixture(scope="module")
@@ -18,22 +19,41 @@ def process(block):
 
 
 @pytest.fixture(scope="module")
+def nfet(process):
+    return process.device("nfet_g5v0d10v5")
+
+
+@pytest.fixture(scope="module")
 def result(block, process):
     return sizing.size(block, process)
 
 
-def test_unit_is_twice_the_kit_minimum_and_its_half_is_in_a_bin(result, process):
-    device = process.device("nfet_g5v0d10v5")
+def sized(case, process):
+    return sizing.size(spec.load(CASES / case), process)
+
+
+def edited(tmp_path, *edits):
+    text = (ROOT / "specs" / "dac10.toml").read_text()
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new, 1)
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    return path
+
+
+# unit
+
+def test_unit_is_twice_the_kit_minimum_and_its_half_is_in_a_bin(result, nfet):
     unit = result["unit"]
-    assert unit["w_um"] >= 2 * device.wmin_um
-    assert unit["bin"] == device.bin(unit["w_um"], unit["l_um"]) is not None
-    assert unit["half_width_bin"] == device.bin(unit["w_um"] / 2, unit["l_um"]) is not None
+    assert unit["w_um"] >= 2 * nfet.wmin_um
+    assert unit["bin"] == nfet.bin(unit["w_um"], unit["l_um"]) is not None
+    assert unit["half_width_bin"] == nfet.bin(unit["w_um"] / 2, unit["l_um"]) is not None
 
 
-def test_a_unit_at_the_kit_minimum_is_refused_for_its_half_width(process):
-    device = process.device("nfet_g5v0d10v5")
-    assert not sizing._in_bins(device, sizing.Part(device.wmin_um, 6.0))
-    assert sizing._in_bins(device, sizing.Part(2 * device.wmin_um, 6.0))
+def test_a_unit_at_the_kit_minimum_is_refused_for_its_half_width(nfet):
+    assert not sizing._in_bins(nfet, sizing.Part(nfet.wmin_um, 6.0))
+    assert sizing._in_bins(nfet, sizing.Part(2 * nfet.wmin_um, 6.0))
 
 
 def test_unit_meets_the_sigma_target_at_every_corner(result):
@@ -41,10 +61,9 @@ def test_unit_meets_the_sigma_target_at_every_corner(result):
     assert all(corner["sigma_unit_pct"] <= target for corner in result["corners"].values())
 
 
-def test_unit_one_grid_step_shorter_misses_the_target(result, block, process):
-    device = process.device("nfet_g5v0d10v5")
+def test_unit_one_grid_step_shorter_misses_the_target(result, block, process, nfet):
     shorter = sizing.Part(result["unit"]["w_um"], result["unit"]["l_um"] - sizing.LENGTH_GRID_UM)
-    worst = max(sizing.unit_sigma(device, corner, shorter, block.unit_current_a) for corner in process.corners)
+    worst = max(sizing.unit_sigma(nfet, corner, shorter, block.unit_current_a) for corner in process.corners)
     assert 100 * worst > result["yield"]["sigma_unit_target_pct"]
 
 
@@ -54,29 +73,143 @@ def test_governing_corner_has_the_highest_gm_over_id(result):
     assert result["governing_corner"] == "ff_cold"
 
 
-def test_stack_is_saturated_at_every_corner(result):
+def test_a_unit_that_needs_between_18_7_and_20_um_is_found(process, nfet):
+    # The length search used to stop at 18.7 um and refuse this spec, naming the 20.2 um bin edge
+    found = sized("spec_long_unit.toml", process)
+    assert found["unit"]["w_um"] == pytest.approx(0.84)
+    assert 18.7 < found["unit"]["l_um"] <= nfet.table_lmax_um
+
+
+def test_a_unit_out_of_reach_names_the_widths_and_lengths_tried(process):
+    with pytest.raises(spec.SpecError, match="error.inl_lsb: .* out of reach at every width up to 3.36 um and "
+                                             "length up to 20 um"):
+        sized("spec_12bit.toml", process)
+
+
+# stack
+
+def test_stack_is_saturated_with_mismatch_at_every_corner(result):
     for corner in result["corners"].values():
-        assert corner["headroom"]["stack_margin_v"] >= 0
-        assert corner["headroom"]["switch_margin_v"] >= 0
+        room = corner["headroom"]
+        for device in ("unit", "cascode", "switch"):
+            assert room[f"{device}_margin_v"] >= 0
+            assert room[f"{device}_room_v"] >= sizing.SATURATION_MARGIN_V + room[f"{device}_shift_v"]
         assert corner["unit_impedance_ohm"] >= result["required_unit_impedance_ohm"]
 
 
+def test_each_device_sits_at_its_own_drain_and_body_voltage(result, block, nfet):
+    for name, corner in result["corners"].items():
+        room = corner["headroom"]
+        unit = sizing.Part(result["unit"]["w_um"], result["unit"]["l_um"])
+        cascode = sizing.Part(result["cascode"]["w_um"], result["cascode"]["l_um"])
+        segment = result["segmentation"]["units_per_segment"] * block.unit_current_a
+        at_drain = nfet.operating_point(name, unit.w_um, unit.l_um, block.unit_current_a,
+                                        vds_v=room["unit_drain_v"])
+        lifted = nfet.operating_point(name, cascode.w_um, cascode.l_um, segment, vsb_v=room["unit_drain_v"],
+                                      vds_v=room["common_source_v"] - room["unit_drain_v"])
+        assert room["unit_vgs_v"] == pytest.approx(at_drain.vgs, abs=1e-4)
+        assert room["cascode_vdsat_v"] == pytest.approx(lifted.vdsat, abs=1e-4)
+        assert room["cascode_gate_v"] == pytest.approx(room["unit_drain_v"] + lifted.vgs, abs=1e-4)
+
+
+def test_unit_and_cascode_get_equal_margins(result):
+    for corner in result["corners"].values():
+        room = corner["headroom"]
+        assert room["unit_margin_v"] == pytest.approx(room["cascode_margin_v"], abs=1e-3)
+
+
+def test_switch_gate_sits_at_the_drivers_lowest_high_level(result, block):
+    for corner in result["corners"].values():
+        room = corner["headroom"]
+        assert room["switch_gate_v"] == pytest.approx(room["vdd_v"] - block.gate_drop_v)
+        assert room["common_source_v"] == pytest.approx(room["switch_gate_v"] - room["switch_vgs_v"], abs=1e-4)
+
+
+def test_the_first_stack_fails_with_mismatch_and_a_lower_switch_gate(block, process, nfet):
+    # cascode and switches of 0.84/0.5 were chosen with the gate at VDD and no threshold shift
+    unit, small = sizing.Part(0.84, 5.95), sizing.Part(0.84, 0.5)
+    room = sizing.stack(block, nfet, nfet, "ss_hot", 3.0, unit, small, small, 16)
+    assert room["cascode_room_v"] > 0
+    assert room["cascode_margin_v"] < 0
+    assert not sizing.saturated(room)
+
+
+def test_a_lower_switch_gate_eats_the_margin_one_for_one(block, process, nfet, result, tmp_path):
+    unit = sizing.Part(result["unit"]["w_um"], result["unit"]["l_um"])
+    cascode = sizing.Part(result["cascode"]["w_um"], result["cascode"]["l_um"])
+    switch = sizing.Part(result["switch"]["w_um"], result["switch"]["l_um"])
+    lower = spec.load(edited(tmp_path, ("high_drop_v = 0.1", "high_drop_v = 0.2")))
+    base = sizing.stack(block, nfet, nfet, "ss_hot", 3.0, unit, cascode, switch, 16)
+    dropped = sizing.stack(lower, nfet, nfet, "ss_hot", 3.0, unit, cascode, switch, 16)
+    moved = (base["unit_margin_v"] + base["cascode_margin_v"]) - (dropped["unit_margin_v"] + dropped["cascode_margin_v"])
+    assert moved == pytest.approx(0.1, abs=0.02)
+    assert not sizing.saturated(dropped)
+
+
+def test_no_smaller_stack_holds(result, block, process, nfet):
+    """Every cascode and switch pair of less area than the chosen one fails at some corner, solved in full."""
+    unit = sizing.Part(result["unit"]["w_um"], result["unit"]["l_um"])
+    chosen = result["cascode"]["w_um"] * result["cascode"]["l_um"] + 2 * result["switch"]["w_um"] * result["switch"]["l_um"]
+    needed = result["required_unit_impedance_ohm"]
+    tried = 0
+    for switch_width in sizing.SWITCH_WIDTHS_UM:
+        for cascode_length in sizing.CASCODE_LENGTHS_UM:
+            for cascode_width in sizing.CASCODE_WIDTHS_UM:
+                cascode, switch = sizing.Part(cascode_width, cascode_length), sizing.Part(switch_width, 0.5)
+                if cascode.area_um2 + 2 * switch.area_um2 >= chosen - 1e-9:
+                    continue
+                tried += 1
+                holds = True
+                for name, corner in process.corners.items():
+                    try:
+                        room = sizing.stack(block, nfet, nfet, name, corner["vdd"], unit, cascode, switch, 16)
+                    except sizing.ProcessError:
+                        holds = False
+                        break
+                    holds &= sizing.saturated(room) and room["unit_impedance_ohm"] >= needed
+                assert not holds, (cascode, switch)
+    assert tried > 0
+
+
+def test_a_wider_unit_is_tried_when_the_narrowest_leaves_no_stack(process, nfet):
+    # At 10 mA the narrowest unit that meets the sigma target leaves no saturated stack at ss_hot
+    found = sized("spec_10ma.toml", process)
+    block = spec.load(CASES / "spec_10ma.toml")
+    narrowest = sizing.unit_candidates(block, nfet, process.corners, found["yield"]["sigma_unit_target_pct"] / 100)[0]
+    assert found["unit"]["w_um"] > narrowest.w_um
+    assert sizing.size_stack(block, nfet, nfet, process.corners, narrowest, 16,
+                             found["required_unit_impedance_ohm"]) is None
+    assert all(min(corner["headroom"][f"{device}_margin_v"] for device in ("unit", "cascode", "switch")) >= 0
+               for corner in found["corners"].values())
+
+
+# error budget
+
 def test_predicted_worst_of_forty_by_hand(result):
     # The worst of 40 has the distribution K(x / (sigma sqrt(N)))^40, so its median solves
-    # 1 - 2 exp(-2 y^2) = 0.5^(1/40), y = 1.5423, and x = 1.5423 x 0.01545 x sqrt(1023) = 0.762 LSB.
+    # 1 - 2 exp(-2 y^2) = 0.5^(1/40), y = 1.5423, and x = 1.5423 x 0.01546 x sqrt(1023) = 0.763 LSB.
     corner = result["corners"][result["governing_corner"]]
-    assert corner["sigma_unit_pct"] == pytest.approx(1.545, abs=0.01)
-    assert corner["median_worst_inl_lsb"] == pytest.approx(0.762, abs=0.03)
-    assert result["yield"]["monte_carlo_yield"] == pytest.approx(mismatch.per_sample_yield(0.95, 40), abs=0.002)
+    assert corner["sigma_unit_pct"] == pytest.approx(1.546, abs=0.01)
+    assert corner["median_worst_inl_lsb"] == pytest.approx(0.763, abs=0.005)
+    assert result["yield"]["monte_carlo_median_worst_inl_lsb"] == pytest.approx(0.763, abs=0.03)
+    assert result["yield"]["monte_carlo_inl_yield"] == pytest.approx(mismatch.per_sample_yield(0.95, 40), abs=0.002)
 
 
-def test_layout_keys_are_written(tmp_path):
-    assert cli.main(["size", str(ROOT / "specs" / "dac10.toml"), "--build", str(tmp_path)]) == 0
-    written = json.loads((tmp_path / "dac10" / "sizing.json").read_text())
-    for part in ("unit", "cascode", "switch"):
-        assert {"w_um", "l_um", "fingers", "device"} <= set(written[part])
-    assert written["array"] == {"rows": 4, "columns": 4, "dummy_rings": 1}
-    assert (tmp_path / "dac10" / "sizing.md").read_text().startswith("# dac10 sizing")
+def test_mismatch_gets_what_the_systematic_shares_leave(result):
+    error = result["error"]
+    assert error["mismatch_inl_lsb"] == pytest.approx(1.0 - 0.01 - 0.04)
+    assert error["mismatch_dnl_lsb"] == pytest.approx(0.5 - 0.01 - 0.02)
+
+
+def test_dnl_sets_the_unit_where_the_carries_are_wide(process):
+    # At 4 + 4 bits the INL alone would allow 3.10 %, but the carries then pass with 0.958 a sample
+    found = sized("spec_8bit_1ma.toml", process)
+    yields = found["yield"]
+    assert yields["sigma_dnl_target_pct"] < yields["sigma_inl_target_pct"]
+    assert yields["sigma_unit_target_pct"] == yields["sigma_dnl_target_pct"]
+    for corner in found["corners"].values():
+        assert corner["dnl_yield"] >= yields["per_sample"] - 1e-6
+    assert yields["monte_carlo_dnl_yield"] == pytest.approx(yields["per_sample"], abs=0.002)
 
 
 def test_impedance_inl_by_hand():
@@ -86,7 +219,108 @@ def test_impedance_inl_by_hand():
     assert sizing.impedance_inl(1023, 50.0, 0.0, 1e7) == pytest.approx(0.00128, rel=0.02)
 
 
-def test_required_impedance_sits_at_the_inl_share(block):
+def test_required_impedance_sits_at_the_impedance_share(block):
     needed = sizing.required_impedance(block)
-    assert sizing.impedance_inl(block.units, block.load_ohm, block.load_mismatch_pct / 100, needed) <= 0.05
-    assert sizing.impedance_inl(block.units, block.load_ohm, block.load_mismatch_pct / 100, 0.99 * needed) > 0.05
+    share = block.impedance_lsb
+    assert sizing.impedance_inl(block.units, block.load_ohm, block.load_mismatch_pct / 100, needed) <= share
+    assert sizing.impedance_inl(block.units, block.load_ohm, block.load_mismatch_pct / 100, 0.99 * needed) > share
+
+
+def test_impedance_inl_stays_in_its_share_at_every_corner(result):
+    assert all(corner["impedance_inl_lsb"] <= result["error"]["impedance_lsb"]
+               for corner in result["corners"].values())
+
+
+# splits
+
+def test_all_unary_draws_one_unit_a_segment(process):
+    found = sized("spec_all_unary.toml", process)
+    assert found["segmentation"]["units_per_segment"] == 1
+    assert found["array"]["rows"] * found["array"]["columns"] == 1
+
+
+def test_all_binary_sizes_for_the_msb_segment(process):
+    found = sized("spec_all_binary_6bit.toml", process)
+    assert found["segmentation"]["units_per_segment"] == 32
+    assert found["segmentation"]["segments"] == 6
+    assert found["array"]["rows"] * found["array"]["columns"] == 32
+
+
+def test_all_binary_at_2_ma_names_the_split(process):
+    with pytest.raises(spec.SpecError, match="segmentation.binary_bits: the largest segment of 512 units"):
+        sized("spec_all_binary.toml", process)
+
+
+@pytest.mark.parametrize("units, shape", [(1, (1, 1)), (2, (2, 1)), (8, (4, 2)), (16, (4, 4)), (32, (8, 4))])
+def test_array_shape_holds_the_segment_exactly(units, shape):
+    assert sizing.array_shape(units) == shape
+
+
+# reference
+
+def test_reference_shares_iref_among_whole_units(result):
+    reference = result["reference"]
+    assert reference["units"] == 10
+    assert reference["unit_current_ua"] == pytest.approx(2.0)
+
+
+def test_reference_takes_the_kind_with_the_smaller_worst_error(result):
+    reference = result["reference"]
+    assert reference["worst_error_pct"] <= reference["other_worst_error_pct"]
+    errors = [abs(corner["full_scale_ma"] / 2.0 - 1) * 100 for corner in reference["corners"].values()]
+    assert max(errors) == pytest.approx(reference["worst_error_pct"], abs=0.01)
+
+
+def test_reference_fits_its_shares_of_the_full_scale_tolerance(result, block):
+    reference = result["reference"]
+    assert reference["worst_error_pct"] <= block.corner_share_pct
+    assert all(corner["mismatch_3sigma_pct"] <= block.reference_mismatch_share_pct
+               for corner in reference["corners"].values())
+
+
+def test_reference_mismatch_by_hand(result):
+    # 3 x 1.546 % x sqrt(1/10 + 1/1023) = 1.474 % at ff_cold
+    assert result["reference"]["corners"]["ff_cold"]["mismatch_3sigma_pct"] == pytest.approx(1.474, abs=0.01)
+
+
+# dac10's reference is 1.96 % off at its worst corner and has 1.47 % of mismatch at 3 sigma
+@pytest.mark.parametrize("edit, reason", [
+    (("mismatch_share_pct = 2.0", "mismatch_share_pct = 1.45"), "bias.mismatch_share_pct: a reference of 10 units"),
+    (("iref_share_pct = 5.0", "iref_share_pct = 6.1"), "bias.iref_ua: a reference of 10 units sets the full scale"),
+    (("iref_ua = 20.0", "iref_ua = 0.9"), "bias.iref_ua: 0.9 uA is less than half a unit current"),
+])
+def test_a_reference_past_its_share_is_refused(tmp_path, process, edit, reason):
+    with pytest.raises(spec.SpecError, match=reason):
+        sizing.size(spec.load(edited(tmp_path, edit)), process)
+
+
+@pytest.mark.parametrize("edit", [("mismatch_share_pct = 2.0", "mismatch_share_pct = 1.5"),
+                                  ("iref_share_pct = 5.0", "iref_share_pct = 5.95")])
+def test_a_reference_just_inside_its_share_is_taken(tmp_path, process, edit):
+    assert sizing.size(spec.load(edited(tmp_path, edit)), process)["reference"]["units"] == 10
+
+
+# output
+
+def test_layout_keys_are_written(tmp_path):
+    assert cli.main(["size", str(ROOT / "specs" / "dac10.toml"), "--build", str(tmp_path)]) == 0
+    written = json.loads((tmp_path / "dac10" / "sizing.json").read_text())
+    for part in ("unit", "cascode", "switch"):
+        assert {"w_um", "l_um", "fingers", "device"} <= set(written[part])
+    assert written["array"] == {"rows": 4, "columns": 4, "dummy_rings": 1}
+    text = (tmp_path / "dac10" / "sizing.md").read_text()
+    assert text.startswith("# dac10 sizing")
+    assert "## Reference" in text and "## Error budget" in text
+    assert math.isfinite(written["corners"]["ss_hot"]["headroom"]["cascode_margin_v"])
+
+
+@pytest.mark.parametrize("case", ["spec_8bit_1ma.toml", "spec_all_binary_6bit.toml"])
+def test_quick_bounds_drop_no_stack_that_holds(case, process, nfet, monkeypatch):
+    """The same stack with the quick bound and the early end of the drain solve switched off."""
+    block = spec.load(CASES / case)
+    split = sizing.size_split(block, process, block.binary_bits)
+    monkeypatch.setattr(sizing, "BOUND_SLACK_V", 10.0)
+    slow = sizing.size_stack(block, nfet, nfet, process.corners, split.unit, split.segments.largest_units,
+                             split.needed_ohm)
+    assert slow is not None
+    assert (slow[0], slow[1]) == (split.cascode, split.switch)

@@ -11,8 +11,12 @@ REFUSED = [
     ("spec_bits_15.toml", "dac.bits: 15 is outside 4 to 14"),
     ("spec_bits_3.toml", "dac.bits: 3 is outside 4 to 14"),
     ("spec_nokit.toml", "kit: nokit is not a kit on this machine"),
-    ("spec_sigma_unreachable.toml", "yield.inl_lsb:"),
-    ("spec_full_scale_headroom.toml", "dac.full_scale_ma:"),
+    ("spec_sigma_unreachable.toml", "error.inl_lsb:"),
+    ("spec_full_scale_headroom.toml", "dac.full_scale_ma and segmentation.binary_bits:"),
+    ("spec_dnl_missing.toml", "error.dnl_lsb: missing"),
+    ("spec_inl_shares_full.toml", "error.inl_lsb: the impedance and gradient shares (0.01 + 0.99 LSB) leave nothing"),
+    ("spec_dnl_shares_full.toml", "error.dnl_lsb: the impedance and gradient shares (0.01 + 0.49 LSB) leave nothing"),
+    ("spec_full_scale_shares_full.toml", "dac.full_scale_tolerance_pct: the IREF and mismatch shares"),
     ("spec_absent.toml", "no such file"),
 ]
 
@@ -27,9 +31,16 @@ def test_bad_spec_is_refused_in_one_line_and_writes_nothing(case, reason, tmp_pa
     assert not build.exists() or not any(build.rglob("*.*"))
 
 
-@pytest.mark.parametrize("case", ["spec_bits_14.toml", "spec_yield_just_below_one.toml"])
+@pytest.mark.parametrize("case", ["spec_bits_14.toml", "spec_yield_just_below_one.toml", "spec_inl_shares_nearly_full.toml",
+                                  "spec_dnl_shares_nearly_full.toml"])
 def test_edge_of_range_is_read(case):
     spec.load(CASES / case)
+
+
+def test_mismatch_shares_are_what_the_systematic_shares_leave():
+    block = spec.load(CASES / "spec_inl_shares_nearly_full.toml")
+    assert block.mismatch_inl_lsb == pytest.approx(0.001)
+    assert block.mismatch_dnl_lsb == pytest.approx(0.47)
 
 
 def test_default_spec_is_read():

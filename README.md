@@ -3,7 +3,8 @@
 `dacsizer` sizes current-steering and resistive DACs on one process point of SKY130: the 5 V
 transistors `nfet_g5v0d10v5` and `pfet_g5v0d10v5` at 3.3 V, with the kit's poly resistors. From a
 block specification it picks the unit current source from Pelgrom mismatch at the corner where it
-matters most, sizes the cascode and the switch pair for headroom and output impedance, and writes
+matters most, for the INL and the DNL, sizes the cascode and the switch pair for headroom with
+mismatch and for output impedance, chooses the reference mirror from IREF, and writes
 `sizing.json`, a readable `sizing.md` and the ngspice netlists. The layout generator reads the same
 `sizing.json` and draws the cells with laygo2 on our own SKY130 technology.
 
@@ -19,8 +20,9 @@ The first block is dac10, the transmit-baseband DAC of our SKY130 test radio: 10
 | `make test` | runs the unit tests, builds as `make` does, counts the unit sources of the extracted array, prints `signoff/pending` and runs `signoff run signoff/dac10.toml` |
 
 Other targets are `make process`, which regenerates the committed process table
-`process/sky130_g5v0d10v5.json` from ngspice sweeps, and `make rates`, which measures what a bench
-run costs on this machine. After `pip install .` the tool runs as `dacsizer size specs/dac10.toml`,
+`process/sky130_g5v0d10v5.json` from ngspice sweeps, `make rates`, which measures what a bench
+run costs on this machine, and `make sizing-rates`, which times the sizing of a fixed set of specs
+at every split of their bits. After `pip install .` the tool runs as `dacsizer size specs/dac10.toml`,
 `dacsizer netlist` and `dacsizer count-units`.
 
 ## Tools the project needs
