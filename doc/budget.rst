@@ -37,7 +37,7 @@ each check in the report of ``signoff run signoff/dac10.toml`` on the same build
      - 6.3 s
      - ``time signoff run signoff/dac10.toml``
    * - ``.ci/run`` on a clean clone with an empty HOME, Python packages included
-     - 61 s
+     - 80 s
      - ``time .ci/run``
 
 The section "Budgets" of the architecture document counted 10 s a run for loading the models. That figure holds when the models come through
@@ -72,7 +72,28 @@ figures). It is a benchmark and gates nothing.
    * - spec
      - splits that size
      - whole search (s)
-SIZING_ROWS
+   * - ``specs/dac10.toml``
+     - 8 of 11
+     - 3.0
+   * - ``tests/cases/spec_8bit_1ma.toml``
+     - 7 of 9
+     - 2.7
+   * - ``tests/cases/spec_10ma.toml``
+     - 5 of 11
+     - 4.5
+   * - ``tests/cases/spec_12bit_8ma.toml``
+     - 6 of 13
+     - 6.1
+   * - ``tests/cases/spec_12bit.toml``
+     - 0 of 13
+     - 0.8
+   * - ``tests/cases/spec_all_binary_6bit.toml``
+     - 7 of 7
+     - 1.9
+
+Every spec finished its whole search within 10 s in this run. The 12-bit 2 mA spec is refused at every split,
+because its 0.49 uA unit sits so deep in weak inversion that no unit of the widths tried reaches
+its sigma within 20 um of length.
 
 Chain budget
 ------------

@@ -38,5 +38,5 @@ failed stands in `signoff/pending`, which also lists every part of the block tha
 
 ## Run time
 
-`time .ci/run` on a clean clone with an empty HOME took 61 s on 8 cores, the Python installation included. On a 2-core
+`time .ci/run` on a clean clone with an empty HOME took 80 s on 8 cores, the Python installation included. On a 2-core
 machine the same run takes about three times as long.
