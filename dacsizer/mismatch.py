@@ -160,28 +160,3 @@ def median_worst(worst, samples):
     if batches < 1 or not np.isfinite(worst).all():
         raise ValueError(f"{len(worst)} finite draws are needed for batches of {samples}")
     return float(np.median(worst[:batches * samples].reshape(batches, samples).max(axis=1)))
-
-
-def worst_inl_samples(sigma_unit, units, draws, seed):
-    """Largest |endpoint INL| in LSB of each of the draws, from a Monte Carlo of the thermometer transfer."""
-    generator = np.random.default_rng(seed)
-    worst = np.empty(draws)
-    chunk = max(1, 2_000_000 // units)
-    for start in range(0, draws, chunk):
-        count = min(chunk, draws - start)
-        currents = 1 + sigma_unit * generator.standard_normal((count, units))
-        transfer = np.concatenate([np.zeros((count, 1)), np.cumsum(currents, axis=1)], axis=1)
-        lsb = transfer[:, -1:] / units
-        codes = np.arange(units + 1)
-        worst[start:start + count] = np.abs(transfer / lsb - codes).max(axis=1)
-    return worst
-
-
-def monte_carlo_yield(sigma_unit, units, bound_lsb, draws=10_000, seed=1):
-    return float(np.mean(worst_inl_samples(sigma_unit, units, draws, seed) < bound_lsb))
-
-
-def median_worst_of(sigma_unit, units, samples, draws=10_000, seed=1):
-    """Median over batches of the worst INL of a batch of the given number of samples."""
-    worst = worst_inl_samples(sigma_unit, units, draws - draws % samples, seed)
-    return float(np.median(worst.reshape(-1, samples).max(axis=1)))

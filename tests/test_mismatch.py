@@ -29,27 +29,32 @@ def test_unit_sigma_by_hand():
     assert mismatch.sigma_for_yield(1023, 0.95, sample) == pytest.approx(0.95 / (x * math.sqrt(1023)), rel=1e-4)
 
 
+def thermometer_yield(sigma, bound, draws, seed):
+    """Monte Carlo INL yield of a 10-bit thermometer transfer, every unit its own segment."""
+    return float((mismatch.transfer_errors(sigma, 10, 0, draws, seed)[0] < bound).mean())
+
+
 def test_bridge_law_agrees_with_monte_carlo_near_the_target():
     law = mismatch.inl_yield(0.02, 1023, 0.95)
-    drawn = mismatch.monte_carlo_yield(0.02, 1023, 0.95, draws=10_000, seed=3)
+    drawn = thermometer_yield(0.02, 0.95, 10_000, 3)
     assert drawn == pytest.approx(law, abs=0.01)
 
 
 def test_bridge_law_is_conservative_at_low_yield():
     # The transfer has 1023 discrete steps, whose largest deviation lies a little below the continuous supremum
     law = mismatch.inl_yield(0.03, 1023, 0.95)
-    drawn = mismatch.monte_carlo_yield(0.03, 1023, 0.95, draws=10_000, seed=3)
+    drawn = thermometer_yield(0.03, 0.95, 10_000, 3)
     assert law < drawn < law + 0.03
 
 
 def test_bridge_sigma_gives_its_yield_in_monte_carlo():
     sigma = mismatch.sigma_for_yield(1023, 0.95, 0.99)
-    assert mismatch.monte_carlo_yield(sigma, 1023, 0.95, draws=10_000, seed=5) == pytest.approx(0.99, abs=0.004)
+    assert thermometer_yield(sigma, 0.95, 10_000, 5) == pytest.approx(0.99, abs=0.004)
 
 
 def test_worst_of_batch_grows_with_sigma():
-    small = mismatch.median_worst_of(0.01, 1023, 40, draws=4000, seed=2)
-    large = mismatch.median_worst_of(0.02, 1023, 40, draws=4000, seed=2)
+    small = mismatch.median_worst(mismatch.transfer_errors(0.01, 10, 0, 4000, 2)[0], 40)
+    large = mismatch.median_worst(mismatch.transfer_errors(0.02, 10, 0, 4000, 2)[0], 40)
     assert large == pytest.approx(2 * small, rel=0.01)
 
 
