@@ -598,11 +598,6 @@ class Split:
     def target(self):
         return min(self.inl_target, self.dnl_target)
 
-    @property
-    def area_um2(self):
-        stack = self.cascode.area_um2 + 2 * self.switch.area_um2
-        return (2 ** self.segments.bits - 1) * self.unit.area_um2 + self.segments.count * stack
-
 
 def size_split(spec, process, binary_bits, known=None):
     """Unit, cascode and switch pair for one split of the bits, at the yield target of both rows. known carries
