@@ -639,16 +639,16 @@ def size(spec, process, split=None):
             "vgs_v": round(point.vgs, 4),
             "sigma_unit_pct": round(100 * sigmas[name], 4),
             "inl_yield": round(mismatch.inl_yield(sigmas[name], spec.units, spec.mismatch_inl_lsb), 6),
-            "dnl_yield": round(mismatch.dnl_yield(sigmas[name], segments.unary_bits, spec.binary_bits,
+            "dnl_yield": round(mismatch.dnl_yield(sigmas[name], segments.unary_bits, segments.binary_bits,
                                                   spec.mismatch_dnl_lsb), 6),
             "median_worst_inl_lsb": round(mismatch.median_worst_inl(sigmas[name], spec.units, spec.samples), 4),
             "median_worst_dnl_lsb": round(mismatch.median_worst_dnl(sigmas[name], segments.unary_bits,
-                                                                    spec.binary_bits, spec.samples), 4),
+                                                                    segments.binary_bits, spec.samples), 4),
             "unit_impedance_ohm": float(f"{rooms[name]['unit_impedance_ohm']:.4g}"),
             "impedance_inl_lsb": float(f"{impedance_inl(spec.units, spec.load_ohm, spec.load_mismatch_pct / 100, rooms[name]['unit_impedance_ohm']):.3g}"),
             "headroom": {key: round(value, 4) for key, value in rooms[name].items() if key != "unit_impedance_ohm"},
         }
-    worst_inl, worst_dnl = mismatch.transfer_errors(worst, segments.unary_bits, spec.binary_bits,
+    worst_inl, worst_dnl = mismatch.transfer_errors(worst, segments.unary_bits, segments.binary_bits,
                                                     MONTE_CARLO_DRAWS, seed=1)
 
     def part(device, piece, current):
@@ -681,7 +681,7 @@ def size(spec, process, split=None):
                   "monte_carlo_median_worst_inl_lsb": round(mismatch.median_worst(worst_inl, spec.samples), 4),
                   "monte_carlo_median_worst_dnl_lsb": round(mismatch.median_worst(worst_dnl, spec.samples), 4)},
         "governing_corner": governing,
-        "segmentation": {"unary_bits": segments.unary_bits, "binary_bits": spec.binary_bits,
+        "segmentation": {"unary_bits": segments.unary_bits, "binary_bits": segments.binary_bits,
                          "unary_segments": segments.unary, "segments": segments.count,
                          "units_per_segment": segments.largest_units},
         "unit": unit_entry,

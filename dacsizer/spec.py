@@ -47,10 +47,6 @@ class Spec:
         return self.full_scale_ma * 1e-3 / self.units
 
     @property
-    def unary_bits(self):
-        return self.bits - self.binary_bits
-
-    @property
     def mismatch_inl_lsb(self):
         return self.inl_lsb - self.impedance_lsb - self.gradient_inl_lsb
 

@@ -324,3 +324,11 @@ def test_quick_bounds_drop_no_stack_that_holds(case, process, nfet, monkeypatch)
                              split.needed_ohm)
     assert slow is not None
     assert (slow[0], slow[1]) == (split.cascode, split.switch)
+
+
+def test_a_split_sized_elsewhere_is_reported_as_itself(block, process):
+    split = sizing.size_split(block, process, 5)
+    found = sizing.size(block, process, split)
+    assert found["segmentation"]["binary_bits"] == 5
+    assert found["segmentation"]["units_per_segment"] == 32
+    assert found["yield"]["sigma_dnl_target_pct"] == pytest.approx(100 * split.dnl_target, abs=1e-4)
