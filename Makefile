@@ -1,9 +1,10 @@
-# dac10 flow: size, netlist, layout, guard-ring check, tests and sign-off
+# Size, netlist, layout, guard-ring check, tests and sign-off of one block
 
 PYTHON ?= python3
-SPEC ?= specs/dac10.toml
-NAME := dac10
-SIZING := build/$(NAME)/sizing.json
+BLOCK ?= dac10
+SPEC := specs/$(BLOCK).toml
+SIZING := build/$(BLOCK)/sizing.json
+ARRAY := $(BLOCK)_unit_array
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all size netlist layout check-layout check-extracted process signoff rates sizing-rates test
@@ -14,34 +15,34 @@ size:
 	$(PYTHON) -m dacsizer size $(SPEC)
 
 netlist: size
-	$(PYTHON) -m dacsizer netlist --sizing $(SIZING)
+	$(PYTHON) -m dacsizer netlist $(SIZING)
 
 layout: size
 	$(PYTHON) -m layout.generate $(SIZING) build/gds
 
 check-layout: layout
-	$(PYTHON) -m layout.guard_ring build/gds/dac10_unit_array.gds
+	$(PYTHON) -m checks.guard_ring build/gds/$(ARRAY).gds
 
 # Every unit source must stay its own device after extraction
 check-extracted: all
-	signoff extract signoff/$(NAME).toml dac10_unit_array
-	$(PYTHON) -m dacsizer count-units build/extracted/dac10_unit_array.spice --sizing $(SIZING)
+	signoff extract signoff/$(BLOCK).toml $(ARRAY)
+	$(PYTHON) -m dacsizer count-units build/extracted/$(ARRAY).spice $(SIZING)
 
 process:
 	$(PYTHON) process/characterise.py signoff/dac10.limits.toml process/sky130_g5v0d10v5.json
 
 signoff: all
-	signoff run signoff/$(NAME).toml
+	signoff run signoff/$(BLOCK).toml
 
 rates: check-extracted sizing-rates
-	$(PYTHON) benches/rates.py
+	$(PYTHON) budget/run_rates.py
 
 sizing-rates:
-	$(PYTHON) benches/sizing_rates.py
+	$(PYTHON) budget/sizing_rates.py
 
 test:
 	$(PYTHON) -m pytest -q -rxX
 	$(MAKE) check-extracted
 	@echo "Open items in signoff/pending:"
 	@grep -v '^#' signoff/pending | grep . || echo "none"
-	signoff run signoff/$(NAME).toml
+	signoff run signoff/$(BLOCK).toml

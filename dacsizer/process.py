@@ -399,9 +399,11 @@ class Process:
     @classmethod
     def load(cls, path):
         try:
-            text = Path(path).read_text()
+            text = Path(path).read_bytes().decode("utf-8")
         except OSError as error:
             raise ProcessError(f"{path}: cannot read ({error.strerror})") from None
+        except UnicodeDecodeError:
+            raise ProcessError(f"{path}: not UTF-8 text") from None
         try:
             data = json.loads(text)
         except ValueError as error:

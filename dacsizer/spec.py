@@ -1,6 +1,8 @@
 """Block specification as the designer writes it in specs/NAME.toml."""
 
 import dataclasses
+import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -22,7 +24,6 @@ class Spec:
     full_scale_tolerance_pct: float
     load_ohm: float
     load_mismatch_pct: float
-    vdd_v: float
     binary_bits: int
     inl_lsb: float
     dnl_lsb: float
@@ -60,76 +61,128 @@ class Spec:
         return self.full_scale_tolerance_pct - self.iref_share_pct - self.reference_mismatch_share_pct
 
 
-def _get(table, key, path):
-    node = table
-    for part in key.split("."):
-        if not isinstance(node, dict) or part not in node:
-            raise SpecError(f"{path}: {key}: missing")
-        node = node[part]
-    return node
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
-def _number(table, key, path, low=None, high=None, strict=False, integer=False):
-    value = _get(table, key, path)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or (integer and not isinstance(value, int)):
-        kind = "a whole number" if integer else "a number"
-        raise SpecError(f"{path}: {key}: {value!r} is not {kind}")
-    if strict and not (low < value < high):
-        raise SpecError(f"{path}: {key}: {value} is not strictly between {low:g} and {high:g}")
-    if low is not None and value < low or high is not None and value > high:
-        span = f"{low:g} to {high:g}" if high is not None else f"at least {low:g}"
-        raise SpecError(f"{path}: {key}: {value} is outside {span}")
+def cell_name(value, key):
+    """A plain cell name, since names become file and subcircuit names."""
+    if not isinstance(value, str) or not NAME.fullmatch(value):
+        raise SpecError(f"{key}: {value!r} is not a plain cell name (a letter, then letters, digits or _)")
     return value
 
 
-def _text(table, key, path):
-    value = _get(table, key, path)
-    if not isinstance(value, str) or not value:
-        raise SpecError(f"{path}: {key}: {value!r} is not a name")
-    return value
+class _Reader:
+    """Reads keys from the parsed table and remembers them, so that any key left over is refused."""
+
+    def __init__(self, table, path):
+        self.table, self.path, self.read = table, path, set()
+
+    def get(self, key):
+        node = self.table
+        for part in key.split("."):
+            if not isinstance(node, dict) or part not in node:
+                raise SpecError(f"{self.path}: {key}: missing")
+            node = node[part]
+        self.read.add(key)
+        return node
+
+    def number(self, key, low=None, high=None, strict=False, integer=False):
+        value = self.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or (integer and not isinstance(value, int)):
+            kind = "a whole number" if integer else "a number"
+            raise SpecError(f"{self.path}: {key}: {value!r} is not {kind}")
+        if not math.isfinite(value):
+            raise SpecError(f"{self.path}: {key}: {value} is not a finite number")
+        if strict and not (low < value < high):
+            raise SpecError(f"{self.path}: {key}: {value} is not strictly between {low:g} and {high:g}")
+        if low is not None and value < low or high is not None and value > high:
+            span = f"{low:g} to {high:g}" if high is not None else f"at least {low:g}"
+            raise SpecError(f"{self.path}: {key}: {value} is outside {span}")
+        return value
+
+    def text(self, key):
+        value = self.get(key)
+        if not isinstance(value, str) or not value:
+            raise SpecError(f"{self.path}: {key}: {value!r} is not a name")
+        return value
+
+    def name(self, key):
+        try:
+            return cell_name(self.get(key), key)
+        except SpecError as error:
+            raise SpecError(f"{self.path}: {error}") from None
+
+    def leftover(self):
+        keys = []
+
+        def walk(node, prefix):
+            for key, value in node.items():
+                dotted = f"{prefix}{key}"
+                if dotted in self.read:
+                    continue
+                if isinstance(value, dict) and any(read.startswith(dotted + ".") for read in self.read):
+                    walk(value, dotted + ".")
+                else:
+                    keys.append(dotted)
+
+        walk(self.table, "")
+        return keys
+
+
+def _parse(path):
+    try:
+        return tomllib.loads(path.read_bytes().decode("utf-8"))
+    except FileNotFoundError:
+        raise SpecError(f"{path}: no such file") from None
+    except IsADirectoryError:
+        raise SpecError(f"{path}: is a folder, not a specification") from None
+    except UnicodeDecodeError:
+        raise SpecError(f"{path}: not UTF-8 text") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not a TOML file ({error})") from None
+    except OSError as error:
+        raise SpecError(f"{path}: {error.strerror}") from None
 
 
 def load(path):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SpecError(f"{path}: no such file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SpecError(f"{path}: not a TOML file ({error})") from None
+    read = _Reader(_parse(path), path)
 
-    kit = _text(table, "kit", path)
+    kit = read.text("kit")
     if kit not in KITS:
         raise SpecError(f"{path}: kit: {kit} is not a kit on this machine ({', '.join(KITS)})")
-    bits = _number(table, "dac.bits", path, 4, 14, integer=True)
-    binary_bits = _number(table, "segmentation.binary_bits", path, 0, bits, integer=True)
+    bits = read.number("dac.bits", 4, 14, integer=True)
+    binary_bits = read.number("segmentation.binary_bits", 0, bits, integer=True)
 
     block = Spec(
         path=path,
-        name=_text(table, "name", path),
+        name=read.name("name"),
         kit=kit,
-        process=Path(_text(table, "process", path)),
+        process=path.parent / read.text("process"),
         bits=bits,
-        full_scale_ma=_number(table, "dac.full_scale_ma", path, 0, 1e3, strict=True),
-        full_scale_tolerance_pct=_number(table, "dac.full_scale_tolerance_pct", path, 0, 100, strict=True),
-        load_ohm=_number(table, "dac.load_ohm", path, 0, 1e6, strict=True),
-        load_mismatch_pct=_number(table, "dac.load_mismatch_pct", path, 0, 100),
-        vdd_v=_number(table, "dac.vdd_v", path, 0, 10, strict=True),
+        full_scale_ma=read.number("dac.full_scale_ma", 0, 1e3, strict=True),
+        full_scale_tolerance_pct=read.number("dac.full_scale_tolerance_pct", 0, 100, strict=True),
+        load_ohm=read.number("dac.load_ohm", 0, 1e6, strict=True),
+        load_mismatch_pct=read.number("dac.load_mismatch_pct", 0, 100),
         binary_bits=binary_bits,
-        inl_lsb=_number(table, "error.inl_lsb", path, 0, 1e3, strict=True),
-        dnl_lsb=_number(table, "error.dnl_lsb", path, 0, 1, strict=True),
-        impedance_lsb=_number(table, "error.impedance_lsb", path, 0, 1e3),
-        gradient_inl_lsb=_number(table, "error.gradient_inl_lsb", path, 0, 1e3),
-        gradient_dnl_lsb=_number(table, "error.gradient_dnl_lsb", path, 0, 1e3),
-        samples=_number(table, "yield.samples", path, 1, 10_000, integer=True),
-        all_pass=_number(table, "yield.target", path, 0, 1, strict=True),
-        gate_drop_v=_number(table, "driver.high_drop_v", path, 0, 1),
-        iref_ua=_number(table, "bias.iref_ua", path, 0, 1e4, strict=True),
-        iref_share_pct=_number(table, "bias.iref_share_pct", path, 0, 100),
-        reference_mismatch_share_pct=_number(table, "bias.mismatch_share_pct", path, 0, 100, strict=True),
-        source_device=_text(table, "devices.source", path),
-        switch_device=_text(table, "devices.switch", path),
+        inl_lsb=read.number("error.inl_lsb", 0, 1e3, strict=True),
+        dnl_lsb=read.number("error.dnl_lsb", 0, 1, strict=True),
+        impedance_lsb=read.number("error.impedance_lsb", 0, 1e3),
+        gradient_inl_lsb=read.number("error.gradient_inl_lsb", 0, 1e3),
+        gradient_dnl_lsb=read.number("error.gradient_dnl_lsb", 0, 1e3),
+        samples=read.number("yield.samples", 1, 10_000, integer=True),
+        all_pass=read.number("yield.target", 0, 1, strict=True),
+        gate_drop_v=read.number("driver.high_drop_v", 0, 1),
+        iref_ua=read.number("bias.iref_ua", 0, 1e4, strict=True),
+        iref_share_pct=read.number("bias.iref_share_pct", 0, 100),
+        reference_mismatch_share_pct=read.number("bias.mismatch_share_pct", 0, 100, strict=True),
+        source_device=read.name("devices.source"),
+        switch_device=read.name("devices.switch"),
     )
+
+    unknown = read.leftover()
+    if unknown:
+        raise SpecError(f"{path}: {unknown[0]}: not a key of the specification")
 
     # shares against their limits
     if block.mismatch_inl_lsb <= 0:

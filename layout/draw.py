@@ -1,7 +1,4 @@
-"""Helpers shared by the dac10 cell generators."""
-
-import json
-from pathlib import Path
+"""Helpers shared by the cell generators."""
 
 import numpy as np
 from laygo2.object.database import Design
@@ -10,52 +7,9 @@ from laygo2.object.physical import Pin
 from layout import sky130_tech
 from layout.sky130_tech import rules
 
-LIBNAME = "dac10"
-PARTS = ("unit", "cascode", "switch")
-
-
-class SizingError(ValueError):
-    pass
-
 
 class LayoutError(ValueError):
     pass
-
-
-def read_sizing(path):
-    """Read sizing.json and return it after checking the keys the layout uses."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"{path}: no such file")
-    try:
-        sizing = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"{path}: not JSON ({error})") from None
-    check_sizing(sizing, path)
-    return sizing
-
-
-def check_sizing(sizing, source="sizing"):
-    if not isinstance(sizing, dict):
-        raise SizingError(f"{source}: expected an object at the top")
-    for part in PARTS:
-        entry = sizing.get(part)
-        if not isinstance(entry, dict):
-            raise SizingError(f"{source}: missing '{part}'")
-        for key in ("w_um", "l_um"):
-            value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-                raise SizingError(f"{source}: {part}.{key} must be a positive number, got {value!r}")
-        fingers = entry.get("fingers", 1)
-        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-            raise SizingError(f"{source}: {part}.fingers must be a positive integer, got {fingers!r}")
-    array = sizing.get("array")
-    if not isinstance(array, dict):
-        raise SizingError(f"{source}: missing 'array'")
-    for key, least in (("rows", 1), ("columns", 1), ("dummy_rings", 0)):
-        value = array.get(key)
-        if isinstance(value, bool) or not isinstance(value, int) or value < least:
-            raise SizingError(f"{source}: array.{key} must be an integer of at least {least}, got {value!r}")
 
 
 def mos_params(part):
@@ -64,8 +18,8 @@ def mos_params(part):
     return {"w": sky130_tech.nm(part["w_um"] / fingers), "l": sky130_tech.nm(part["l_um"]), "nf": fingers}
 
 
-def new_design(name):
-    return Design(name=name, libname=LIBNAME)
+def new_design(name, sizing):
+    return Design(name=name, libname=sizing["name"])
 
 
 def terminals(instance, kind):

@@ -1,26 +1,39 @@
-"""Write the drawn dac10 cells from a sizing.json: python3 -m layout.generate SIZING_JSON OUT_DIR."""
+"""Draws a block's cells from its sizing.json: python3 -m layout.generate SIZING_JSON OUT_DIR."""
 
+import importlib
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
-from layout import dac10_cascode_switch, dac10_unit, dac10_unit_array, draw, sky130_tech
+from dacsizer.current_steering import sizing_json
+from dacsizer.publish import PublishError, replace_together
+from layout import draw, sky130_tech
 from layout.sky130_tech.gds import ExportError
 from layout.sky130_tech.templates import TemplateError
 
-GENERATORS = (dac10_unit, dac10_cascode_switch, dac10_unit_array)
+
+def generators(sizing):
+    block = sizing["name"]
+    try:
+        return importlib.import_module(f"blocks.{block}.layout").GENERATORS
+    except ModuleNotFoundError:
+        raise draw.LayoutError(f"no layout generators for block {block} (blocks/{block}/layout)") from None
 
 
 def designs(sizing):
     templates, grids = sky130_tech.load()
-    return [generator.generate(sizing, templates, grids) for generator in GENERATORS]
+    return [generator.generate(sizing, templates, grids) for generator in generators(sizing)]
 
 
 def write(sizing, folder):
-    draw.check_sizing(sizing)
-    folder = Path(folder)
-    return [sky130_tech.export(design, folder / f"{design.name}.gds") for design in designs(sizing)]
+    """Draw every cell, then replace the GDS files of the set together, or none of them."""
+    sizing_json.check(sizing)
+    drawn = designs(sizing)
+    with replace_together(folder) as scratch:
+        for design in drawn:
+            sky130_tech.export(design, scratch / f"{design.name}.gds")
+    return [Path(folder) / f"{design.name}.gds" for design in drawn]
 
 
 def size_um(path):
@@ -37,9 +50,12 @@ def main(argv=None):
         print("usage: python3 -m layout.generate SIZING_JSON OUT_DIR", file=sys.stderr)
         return 2
     try:
-        paths = write(draw.read_sizing(argv[0]), argv[1])
-    except (draw.SizingError, draw.LayoutError, TemplateError, ExportError) as error:
+        paths = write(sizing_json.read(argv[0]), argv[1])
+    except (sizing_json.SizingError, draw.LayoutError, TemplateError, ExportError, PublishError) as error:
         print(f"layout: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"layout: {error.filename or argv[1]}: {error.strerror or error}", file=sys.stderr)
         return 1
     for path in paths:
         width, height = size_um(path)

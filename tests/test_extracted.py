@@ -3,7 +3,8 @@ import json
 
 import pytest
 
-from dacsizer import cli, extracted, netlist
+from dacsizer import cli
+from dacsizer.current_steering import extracted, netlist
 from conftest import CASES
 
 SIZING = json.loads((CASES / "sizing_dac10.json").read_text())
@@ -54,6 +55,6 @@ def test_unreadable_netlist_fails(case, reason):
 def test_command_line_fails_on_a_merge(tmp_path, capsys):
     sizing = tmp_path / "sizing.json"
     sizing.write_text(json.dumps(SIZING))
-    assert cli.main(["count-units", str(CASES / "extracted_array_merged.spice"), "--sizing", str(sizing)]) == 1
+    assert cli.main(["count-units", str(CASES / "extracted_array_merged.spice"), str(sizing)]) == 1
     assert "3 unit sources" in capsys.readouterr().err
-    assert cli.main(["count-units", str(CASES / "extracted_array_good.spice"), "--sizing", str(sizing)]) == 0
+    assert cli.main(["count-units", str(CASES / "extracted_array_good.spice"), str(sizing)]) == 0

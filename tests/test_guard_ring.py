@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import ROOT
-from layout import guard_ring
+from checks import guard_ring
 from tests.cases.guard_ring_cases import CASES
 
 
@@ -69,7 +69,7 @@ def test_truncated_file(tmp_path, capsys):
 def test_command_line(tmp_path):
     passing = build(CASES["closed"][0], tmp_path / "closed.gds")
     failing = build(CASES["gap"][0], tmp_path / "gap.gds")
-    run = [sys.executable, "-m", "layout.guard_ring"]
+    run = [sys.executable, "-m", "checks.guard_ring"]
     good = subprocess.run(run + [str(passing)], cwd=ROOT, capture_output=True, text=True)
     bad = subprocess.run(run + [str(failing)], cwd=ROOT, capture_output=True, text=True)
     assert good.returncode == 0 and good.stdout.count("\n") == 1

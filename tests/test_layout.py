@@ -9,7 +9,10 @@ import klayout.db as kdb
 import pytest
 
 from conftest import CASES, ROOT
-from layout import dac10_cascode_switch, dac10_unit, dac10_unit_array, draw, generate, guard_ring, sky130_tech
+from blocks.dac10.layout import dac10_cascode_switch, dac10_unit, dac10_unit_array
+from checks import guard_ring
+from dacsizer.current_steering import sizing_json
+from layout import draw, generate, sky130_tech
 from layout.sky130_tech import gds, templates
 
 FIXTURE = CASES / "sizing_dac10.json"
@@ -150,7 +153,7 @@ def test_bus_height_is_the_lowest_column_centre():
 def test_bad_sizing(tmp_path, change, message):
     data = json.loads(FIXTURE.read_text())
     change(data)
-    with pytest.raises(draw.SizingError, match=re.escape(message)):
+    with pytest.raises(sizing_json.SizingError, match=re.escape(message)):
         generate.write(data, tmp_path)
     assert not list(tmp_path.iterdir())
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from dacsizer import mismatch
+from dacsizer.current_steering import mismatch
 
 
 def test_kolmogorov_against_its_table():

@@ -3,7 +3,8 @@ import re
 
 import pytest
 
-from dacsizer import cli, netlist
+from dacsizer import cli
+from dacsizer.current_steering import netlist
 from conftest import CASES
 
 SIZING = json.loads((CASES / "sizing_dac10.json").read_text())
@@ -25,24 +26,25 @@ def test_a_multiplied_unit_source_is_refused(card):
 
 
 def test_ports_in_subcircuit_headers():
-    for cell, text in netlist.texts(SIZING).items():
-        assert f".subckt {cell} {netlist.PORTS[cell]}" in text
+    for role, ports in netlist.PORTS.items():
+        cell = netlist.cell(SIZING, role)
+        assert f".subckt {cell} {ports}" in netlist.texts(SIZING)[cell]
 
 
 def test_block_netlist_holds_every_cell():
     text = netlist.block_text(SIZING)
-    assert all(f".subckt {cell} " in text for cell in netlist.CELLS)
+    assert all(f".subckt {cell} " in text for cell in netlist.cells(SIZING))
 
 
 def test_missing_sizing_is_refused(tmp_path, capsys):
-    assert cli.main(["netlist", "--sizing", str(tmp_path / "sizing.json")]) == 1
+    assert cli.main(["netlist", str(tmp_path / "sizing.json")]) == 1
     assert "no such file" in capsys.readouterr().err
 
 
 def test_garbled_sizing_is_refused(tmp_path, capsys):
     path = tmp_path / "sizing.json"
     path.write_text('{"unit": {"w_um": 0.84,')
-    assert cli.main(["netlist", "--sizing", str(path)]) == 1
+    assert cli.main(["netlist", str(path)]) == 1
     assert "not JSON" in capsys.readouterr().err
     assert sorted(tmp_path.iterdir()) == [path]
 
@@ -51,5 +53,5 @@ def test_sizing_without_a_part_is_refused(tmp_path, capsys):
     broken = {key: value for key, value in SIZING.items() if key != "switch"}
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(broken))
-    assert cli.main(["netlist", "--sizing", str(path)]) == 1
+    assert cli.main(["netlist", str(path)]) == 1
     assert "switch" in capsys.readouterr().err

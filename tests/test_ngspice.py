@@ -6,7 +6,8 @@ import statistics
 
 import pytest
 
-from dacsizer import cli, netlist, sizing as sizer, spice
+from dacsizer import cli, spice
+from dacsizer.current_steering import netlist, sizing as sizer
 from conftest import CASES, ROOT
 
 UNITS = 300
@@ -93,8 +94,8 @@ def stack_deck(sizing, corners, corner, mismatch=False, seed=SEED):
         f"vgate swp 0 {room['switch_gate_v']}",
         f"vp outp 0 {room['output_low_v']}",
         f"vn outn 0 {room['vdd_v']}",
-        "xarray s vbias 0 dac10_unit_array",
-        "xstack s vcas swp 0 outp outn 0 dac10_cascode_switch",
+        f"xarray s vbias 0 {netlist.cell(sizing, 'unit_array')}",
+        f"xstack s vcas swp 0 outp outn 0 {netlist.cell(sizing, 'cascode_switch')}",
         ".control", "op",
         f"print v(s) v(xstack.com) {probe('xstack.xmc', 'vdsat')} {probe('xstack.xmp', 'vdsat')}",
         *(f"print {probe(f'xarray.xu{row}_{column}', 'vdsat')}" for row in range(sizing["array"]["rows"])
@@ -160,12 +161,12 @@ def test_unit_impedance_against_a_drain_sweep(sizing, corners, corner, tmp_path)
     room = sizing["corners"][corner]["headroom"]
     cascode = sizing["cascode"]
     lines = header(corners, corner, False)
-    lines += netlist.texts(sizing)["dac10_unit_array"].splitlines()
+    lines += netlist.texts(sizing)[netlist.cell(sizing, 'unit_array')].splitlines()
     lines += [
         f"vbias vbias 0 {room['unit_vgs_v']}",
         f"vcas vcas 0 {room['cascode_gate_v']}",
         f"vcom com 0 {room['common_source_v'] - 0.01}",
-        "xarray s vbias 0 dac10_unit_array",
+        f"xarray s vbias 0 {netlist.cell(sizing, 'unit_array')}",
         f"xc com vcas s 0 {cascode['device']} w={cascode['w_um']} l={cascode['l_um']}",
         ".option reltol=1e-7 abstol=1e-16 vntol=1e-12",
         ".control",
@@ -187,7 +188,7 @@ def test_full_scale_of_the_reference_against_an_operating_point(sizing, corners,
     unit = sizing["unit"]
     room = sizing["corners"][corner]["headroom"]
     lines = header(corners, corner, False)
-    lines += netlist.texts(sizing)["dac10_unit_array"].splitlines()
+    lines += netlist.texts(sizing)[netlist.cell(sizing, 'unit_array')].splitlines()
     lines.append("iref 0 ref 20u")
     if reference["cascodes"]:
         cascode = sizing["cascode"]
@@ -199,7 +200,7 @@ def test_full_scale_of_the_reference_against_an_operating_point(sizing, corners,
         bottom = "ref"
     lines += [f"xr{index} {bottom} ref 0 0 {unit['device']} w={unit['w_um']} l={unit['l_um']}"
               for index in range(reference["units"])]
-    lines += [f"vd d 0 {room['unit_drain_v']}", "xarray d ref 0 dac10_unit_array",
+    lines += [f"vd d 0 {room['unit_drain_v']}", f"xarray d ref 0 {netlist.cell(sizing, 'unit_array')}",
               ".control", "op", "print i(vd)", ".endc", ".end"]
     current = -spice.values(spice.run("\n".join(lines) + "\n", tmp_path), "i(vd)")[0]
     units = sizing["array"]["rows"] * sizing["array"]["columns"]

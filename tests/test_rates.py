@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from benches import rates, sizing_rates
+from budget import run_rates as rates, sizing_rates
 from conftest import CASES
 
 

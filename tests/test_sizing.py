@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from dacsizer import cli, mismatch, sizing, spec
+from dacsizer import cli, spec
+from dacsizer.current_steering import mismatch, sizing
 from dacsizer.process import Process
 from conftest import CASES, ROOT
 

@@ -1,7 +1,7 @@
 # A 12-bit 2 mA DAC split 7 + 5, whose 0.49 uA unit sits so deep in weak inversion that no unit reaches its sigma
 name = "dac12"
 kit = "sky130A"
-process = "process/sky130_g5v0d10v5.json"
+process = "../../process/sky130_g5v0d10v5.json"
 
 [dac]
 bits = 12
@@ -10,7 +10,6 @@ full_scale_tolerance_pct = 10.0
 load_ohm = 50.0
 # A 12-bit 2 mA DAC split 7 + 5, whose 0.49 uA unit sits so deep in weak inversion that no unit reaches its sigma
 load_mismatch_pct = 2.0
-vdd_v = 3.3
 
 # A 12-bit 2 mA DAC split 7 + 5, whose 0.49 uA unit sits so deep in weak inversion that no unit reaches its sigma
 [segmentation]

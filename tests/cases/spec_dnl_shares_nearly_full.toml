@@ -1,7 +1,7 @@
 # dac10 whose impedance and gradient shares leave 0.001 LSB of DNL for mismatch
 name = "dac10"
 kit = "sky130A"
-process = "process/sky130_g5v0d10v5.json"
+process = "../../process/sky130_g5v0d10v5.json"
 
 [dac]
 bits = 10
@@ -10,7 +10,6 @@ full_scale_tolerance_pct = 10.0
 load_ohm = 50.0
 # Largest difference between the two poly loads, which lets output impedance bend the differential transfer
 load_mismatch_pct = 2.0
-vdd_v = 3.3
 
 # Unary MSBs and binary LSBs, held here until the tool searches the split itself
 [segmentation]

@@ -13,7 +13,8 @@ if __name__ == "__main__":
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from dacsizer import sizing, spec  # noqa: E402
+from dacsizer import spec  # noqa: E402
+from dacsizer.current_steering import sizing  # noqa: E402
 from dacsizer.process import Process, ProcessError  # noqa: E402
 
 SPECS = (

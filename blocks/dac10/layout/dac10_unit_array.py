@@ -29,7 +29,7 @@ def unit_count(sizing):
 
 
 def generate(sizing, templates, grids):
-    design = draw.new_design(NAME)
+    design = draw.new_design(NAME, sizing)
     placement = grids["placement_basic"]
     array = sizing["array"]
     rings = array["dummy_rings"]

@@ -8,7 +8,7 @@ PORTS = ("S", "VCAS", "SWP", "SWN", "OUTP", "OUTN", "VSS")
 
 
 def generate(sizing, templates, grids):
-    design = draw.new_design(NAME)
+    design = draw.new_design(NAME, sizing)
     placement = grids["placement_basic"]
 
     # placement: cascode, then the switch to OUTP, then the switch to OUTN

@@ -13,8 +13,8 @@ import math
 import numpy as np
 
 from . import mismatch
-from .process import ProcessError
-from .spec import SpecError
+from ..process import ProcessError
+from ..spec import SpecError
 
 # VDS kept above vdsat by each stacked device at every corner, beyond its threshold shift
 SATURATION_MARGIN_V = 0.1
@@ -666,7 +666,7 @@ def size(spec, process, split=None):
         "process_table": str(spec.process),
         "spec": {"bits": spec.bits, "full_scale_ma": spec.full_scale_ma,
                  "full_scale_tolerance_pct": spec.full_scale_tolerance_pct, "load_ohm": spec.load_ohm,
-                 "load_mismatch_pct": spec.load_mismatch_pct, "vdd_v": spec.vdd_v,
+                 "load_mismatch_pct": spec.load_mismatch_pct,
                  "switch_gate_drop_v": spec.gate_drop_v},
         "error": {"inl_lsb": spec.inl_lsb, "dnl_lsb": spec.dnl_lsb, "impedance_lsb": spec.impedance_lsb,
                   "gradient_inl_lsb": spec.gradient_inl_lsb, "gradient_dnl_lsb": spec.gradient_dnl_lsb,

@@ -1,16 +1,13 @@
-"""Counts the unit sources of the extracted unit array against the array in sizing.json.
-
-An extractor that merged parallel units into one device, or gave one a multiplier, would let
-them share one mismatch draw in every bench that simulates the extracted netlist.
-"""
+"""Counts the unit sources of an extracted unit array against the array in sizing.json."""
 
 import re
 from pathlib import Path
 
-from .netlist import NetlistError
+from .netlist import NetlistError, cell
 
-PARAMETER = re.compile(r"(\w+)\s*=\s*([-+0-9.eE]+)([a-zA-Z]*)")
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)")
 SCALE = {"": 1.0, "u": 1.0, "n": 1e-3}
+TOLERANCE = 0.01
 
 
 def devices(text, where):
@@ -21,35 +18,51 @@ def devices(text, where):
             cards[-1] += " " + line[1:]
         elif line.strip() and not line.lstrip().startswith("*"):
             cards.append(line.strip())
+
     found = []
     for card in cards:
         if not card.upper().startswith("X"):
             continue
-        words = card.split()
+        words = re.sub(r"\s*=\s*", "=", card).split()
         plain = [word for word in words if "=" not in word]
-        if len(plain) != 6 or "=" in card and not PARAMETER.search(card):
+        if len(plain) != 6:
             raise NetlistError(f"{where}: can't read the device card '{card[:80]}'")
         parameters = {}
-        for name, value, suffix in PARAMETER.findall(card):
-            if suffix.lower() not in SCALE:
-                raise NetlistError(f"{where}: can't read {name}={value}{suffix} in '{card[:80]}'")
-            parameters[name.lower()] = float(value) * SCALE[suffix.lower()]
+        for word in words[6:]:
+            name, _, value = word.partition("=")
+            number = NUMBER.fullmatch(value)
+            if not name or not number or number[2].lower() not in SCALE:
+                raise NetlistError(f"{where}: can't read {word} in '{card[:80]}'")
+            parameters[name.lower()] = float(number[1]) * SCALE[number[2].lower()]
         found.append((plain[0], plain[1:5], plain[5], parameters))
     return found
 
 
-def check(netlist_path, sizing):
-    """Lines describing each fault; none when the extracted array holds one device per unit source."""
-    path = Path(netlist_path)
+def _read(path):
     try:
-        text = path.read_text()
+        return path.read_bytes().decode("utf-8")
     except FileNotFoundError:
         raise NetlistError(f"{path}: no such file") from None
-    if ".subckt dac10_unit_array" not in text.lower().replace("\t", " "):
-        raise NetlistError(f"{path}: no subcircuit dac10_unit_array")
+    except IsADirectoryError:
+        raise NetlistError(f"{path}: is a folder, not a netlist") from None
+    except UnicodeDecodeError:
+        raise NetlistError(f"{path}: not UTF-8 text") from None
+
+
+def check(netlist_path, sizing):
+    """Lines describing each fault; none when the extracted array holds one device per unit source and dummy.
+
+    An extractor that merged parallel units into one device, or gave one a multiplier, would let them
+    share one mismatch draw in every bench that simulates the extracted netlist.
+    """
+    path = Path(netlist_path)
+    text = _read(path)
+    array_cell = cell(sizing, "unit_array")
+    if f".subckt {array_cell.lower()} " not in text.lower().replace("\t", " "):
+        raise NetlistError(f"{path}: no subcircuit {array_cell}")
     unit, array = sizing["unit"], sizing["array"]
     expected = array["rows"] * array["columns"]
-    rings = array.get("dummy_rings", 0)
+    rings = array["dummy_rings"]
     dummies = (array["rows"] + 2 * rings) * (array["columns"] + 2 * rings) - expected
 
     faults, active, idle = [], [], []
@@ -59,13 +72,15 @@ def check(netlist_path, sizing):
             continue
         if parameters.get("m", 1) != 1 or parameters.get("mult", 1) != 1:
             faults.append(f"{name}: carries a multiplier, so its units would share one mismatch draw")
-        (active if gate == "VBIAS" else idle).append((name, parameters))
-    for name, parameters in active:
+        (active if gate == "VBIAS" else idle).append(name)
+
+        # dummies must match the units they stand beside
         width, length = parameters.get("w"), parameters.get("l")
         if width is None or length is None:
             faults.append(f"{name}: no w or l")
-        elif abs(width / unit["w_um"] - 1) > 0.01 or abs(length / unit["l_um"] - 1) > 0.01:
+        elif abs(width / unit["w_um"] - 1) > TOLERANCE or abs(length / unit["l_um"] - 1) > TOLERANCE:
             faults.append(f"{name}: w={width:g} l={length:g} is not one unit (w={unit['w_um']:g} l={unit['l_um']:g})")
+
     if len(active) != expected:
         faults.append(f"{len(active)} unit sources on VBIAS, where the array has {expected}")
     if len(idle) != dummies:

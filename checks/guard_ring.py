@@ -159,7 +159,7 @@ def check(path):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: python3 -m layout.guard_ring CELL.gds", file=sys.stderr)
+        print("usage: python3 -m checks.guard_ring CELL.gds", file=sys.stderr)
         return 2
     faults, summary = check(argv[0])
     for fault in faults:

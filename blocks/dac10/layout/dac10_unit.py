@@ -8,7 +8,7 @@ PORTS = ("D", "VBIAS", "VSS")
 
 
 def generate(sizing, templates, grids):
-    design = draw.new_design(NAME)
+    design = draw.new_design(NAME, sizing)
     placement = grids["placement_basic"]
 
     # placement

@@ -1,0 +1,1 @@
+"""dac10, the transmit-baseband DAC of the test radio."""

@@ -1,0 +1,1 @@
+"""Segmented current-steering DACs: sizing, mismatch, netlists and the extracted-array count."""
