@@ -58,3 +58,30 @@ def test_command_line_fails_on_a_merge(tmp_path, capsys):
     assert cli.main(["count-units", str(CASES / "extracted_array_merged.spice"), str(sizing)]) == 1
     assert "3 unit sources" in capsys.readouterr().err
     assert cli.main(["count-units", str(CASES / "extracted_array_good.spice"), str(sizing)]) == 0
+
+
+def test_a_dummy_of_another_size_fails():
+    faults, _ = extracted.check(CASES / "extracted_array_wide_dummy.spice", SIZING)
+    assert any("X4: w=50 l=0.5 is not one unit" in line for line in faults)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("extracted_array_bad_number.spice", "can't read ps=."),
+    ("extracted_array_non_utf8.spice", "not UTF-8 text"),
+])
+def test_unreadable_card_or_text_fails_in_one_line(tmp_path, capsys, case, reason):
+    sizing = tmp_path / "sizing.json"
+    sizing.write_text(json.dumps(SIZING))
+    assert cli.main(["count-units", str(CASES / case), str(sizing)]) == 1
+    error = capsys.readouterr().err
+    assert len(error.strip().splitlines()) == 1 and reason in error
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("sizing_unit_width_zero.json", "unit.w_um must be a positive number, got 0"),
+    ("sizing_unit_width_text.json", "unit.w_um must be a positive number, got '0.84'"),
+])
+def test_count_units_refuses_a_bad_sizing_in_one_line(capsys, case, reason):
+    assert cli.main(["count-units", str(CASES / "extracted_array_good.spice"), str(CASES / case)]) == 1
+    error = capsys.readouterr().err
+    assert len(error.strip().splitlines()) == 1 and reason in error

@@ -175,3 +175,28 @@ def test_missing_and_garbled_sizing(tmp_path, capsys):
     assert "not JSON" in capsys.readouterr().err
     assert generate.main([str(garbled)]) == 2
     assert not (tmp_path / "none").exists()
+
+
+def test_a_failed_write_leaves_the_whole_gds_set_as_it_was(tmp_path, capsys):
+    folder = tmp_path / "gds"
+    generate.write(json.loads(FIXTURE.read_text()), folder)
+    blocked = folder / "dac10_unit_array.gds"
+    blocked.unlink()
+    blocked.mkdir()
+    before = {path.name: path.read_bytes() for path in folder.iterdir() if path.is_file()}
+    wider = tmp_path / "sizing.json"
+    wider.write_text(FIXTURE.read_text().replace('"w_um": 0.84', '"w_um": 1.68'))
+
+    assert generate.main([str(wider), str(folder)]) == 1
+    error = capsys.readouterr().err
+    assert len(error.strip().splitlines()) == 1 and "is a folder" in error
+    assert {path.name: path.read_bytes() for path in folder.iterdir() if path.is_file()} == before
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["gds", "sizing.json"]
+
+
+def test_a_sizing_of_another_block_has_no_generators(tmp_path, capsys):
+    other = tmp_path / "sizing.json"
+    other.write_text(FIXTURE.read_text().replace('"name": "dac10"', '"name": "dac8"'))
+    assert generate.main([str(other), str(tmp_path / "gds")]) == 1
+    assert "no layout generators for block dac8" in capsys.readouterr().err
+    assert not (tmp_path / "gds").exists()

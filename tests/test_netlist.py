@@ -55,3 +55,54 @@ def test_sizing_without_a_part_is_refused(tmp_path, capsys):
     path.write_text(json.dumps(broken))
     assert cli.main(["netlist", str(path)]) == 1
     assert "switch" in capsys.readouterr().err
+
+
+BAD_SIZINGS = [
+    ("sizing_unit_width_zero.json", "unit.w_um must be a positive number, got 0"),
+    ("sizing_unit_width_negative.json", "unit.w_um must be a positive number, got -0.84"),
+    ("sizing_unit_width_nan.json", "NaN is not a number that sizing.json may hold"),
+    ("sizing_unit_width_text.json", "unit.w_um must be a positive number, got '0.84'"),
+    ("sizing_rows_zero.json", "array.rows must be an integer of at least 1, got 0"),
+    ("sizing_rows_negative.json", "array.rows must be an integer of at least 1, got -3"),
+    ("sizing_name_escape.json", "name: '../../escape' is not a plain cell name"),
+    ("sizing_name_absolute.json", "name: '/tmp/escape' is not a plain cell name"),
+    ("sizing_non_utf8.json", "not UTF-8 text"),
+]
+
+
+def snapshot(folder):
+    return {path: path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+@pytest.mark.parametrize("case, reason", BAD_SIZINGS)
+def test_bad_sizing_leaves_the_netlists_as_they_were(tmp_path, capsys, case, reason):
+    good = tmp_path / "sizing.json"
+    good.write_text((CASES / "sizing_dac10.json").read_text())
+    assert cli.main(["netlist", str(good)]) == 0
+    before = snapshot(tmp_path)
+    good.write_bytes((CASES / case).read_bytes())
+    before[good] = good.read_bytes()
+    capsys.readouterr()
+
+    assert cli.main(["netlist", str(good)]) == 1
+    error = capsys.readouterr().err
+    assert len(error.strip().splitlines()) == 1 and reason in error
+    assert snapshot(tmp_path) == before
+    assert not (tmp_path.parent / "escape").exists()
+
+
+def test_a_failed_write_leaves_the_whole_set_as_it_was(tmp_path, capsys):
+    path = tmp_path / "sizing.json"
+    path.write_text((CASES / "sizing_dac10.json").read_text())
+    assert cli.main(["netlist", str(path)]) == 0
+    blocked = tmp_path / "cells" / "dac10_unit_array.spice"
+    blocked.unlink()
+    blocked.mkdir()
+    before = snapshot(tmp_path)
+    path.write_text((CASES / "sizing_dac10.json").read_text().replace('"w_um": 0.84', '"w_um": 1.68'))
+    before[path] = path.read_bytes()
+    capsys.readouterr()
+
+    assert cli.main(["netlist", str(path)]) == 1
+    assert "is a folder" in capsys.readouterr().err
+    assert snapshot(tmp_path) == before

@@ -18,6 +18,17 @@ REFUSED = [
     ("spec_dnl_shares_full.toml", "error.dnl_lsb: the impedance and gradient shares (0.01 + 0.49 LSB) leave nothing"),
     ("spec_full_scale_shares_full.toml", "dac.full_scale_tolerance_pct: the IREF and mismatch shares"),
     ("spec_absent.toml", "no such file"),
+    ("spec_load_mismatch_nan.toml", "dac.load_mismatch_pct: nan is not a finite number"),
+    ("spec_yield_nan.toml", "yield.target: nan is not a finite number"),
+    ("spec_full_scale_inf.toml", "dac.full_scale_ma: inf is not a finite number"),
+    ("spec_unknown_table.toml", "yeild: not a key of the specification"),
+    ("spec_second_full_scale.toml", "dac.full_scale_mA: not a key of the specification"),
+    ("spec_vdd.toml", "dac.vdd_v: not a key of the specification"),
+    ("spec_name_escape.toml", "name: '../../escape' is not a plain cell name"),
+    ("spec_name_absolute.toml", "name: '/tmp/escape' is not a plain cell name"),
+    ("spec_non_utf8.toml", "not UTF-8 text"),
+    ("spec_process_non_utf8.toml", "process_table_non_utf8.json: not UTF-8 text"),
+    ("", "is a folder, not a specification"),
 ]
 
 
@@ -54,3 +65,18 @@ def test_wrong_type_names_the_key(tmp_path):
     path.write_text((ROOT / "specs" / "dac10.toml").read_text().replace("bits = 10", 'bits = "ten"'))
     with pytest.raises(spec.SpecError, match="dac.bits: 'ten' is not a whole number"):
         spec.load(path)
+
+
+def test_unwritable_build_folder_is_refused_in_one_line(tmp_path, capsys):
+    blocker = tmp_path / "file"
+    blocker.write_text("a file where the build folder's parent should be\n")
+    assert cli.main(["size", str(ROOT / "specs" / "dac10.toml"), "--build", str(blocker / "build")]) == 1
+    error = capsys.readouterr().err
+    assert len(error.strip().splitlines()) == 1
+    assert str(blocker) in error
+
+
+def test_process_table_is_found_from_the_spec_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["size", str(ROOT / "specs" / "dac10.toml"), "--build", "build"]) == 0
+    assert (tmp_path / "build" / "dac10" / "sizing.json").is_file()
