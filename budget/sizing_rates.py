@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-# one core and one thread, before numpy loads
+# one core, before numpy loads
 if __name__ == "__main__":
     for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
         os.environ[variable] = "1"

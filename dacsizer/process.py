@@ -1,13 +1,4 @@
-"""Process table of the 5 V transistors: corners, mismatch coefficients, model bins and operating points.
-
-The table is written by process/characterise.py from ngspice sweeps at one VDS. For an operating point, each
-neighbouring grid curve is solved for the VGS that carries the same current per square, on cubic Hermite segments
-of log ID whose slopes are the simulated gm/ID, and the results are combined by local cubic interpolation in log W,
-log L and VSB that stays inside one model bin. At another VDS, the drain sweep's ratios of ID and gds to their values
-at the table's VDS move that point: they are read at each sweep curve's VGS for the point's current per square,
-by local cubics in VGS and VDS, and combined over the sweep's coarser grid the same way. Nothing is extrapolated:
-a query outside the table's W, L, VSB, VDS or current range raises ProcessError.
-"""
+"""Process table of the 5 V transistors: corners, mismatch coefficients, model bins and operating points."""
 
 import bisect
 import dataclasses
@@ -65,6 +56,9 @@ class OutputCurve:
 
 
 class Device:
+    """One transistor's curves. An operating point is solved on cubic Hermite segments of log ID, whose slopes are
+    the simulated gm/ID, and combined in log W, log L and VSB without leaving a model bin or extrapolating."""
+
     def __init__(self, name, data, path):
         self.name = name
         self._path = path
@@ -332,7 +326,7 @@ class Device:
 
     def _point(self, what, corner, w_um, l_um, id_a, vsb_v, neighbours, found=None):
         if found is None:
-            # each neighbour at the same current per square
+            # same current per square
             targets = _targets(id_a, w_um, l_um, neighbours)
             found = _crossing(neighbours["curves"], targets, neighbours["rising"])
             if found is None:
@@ -556,7 +550,7 @@ def _places(weights):
 
 def _targets(current, w_um, l_um, neighbours):
     currents = [current * width / w_um * l_um / length for width, length in neighbours["sizes"]]
-    # a current that underflows is below every curve
+    # underflow below every curve
     return [math.log(current) if current else -math.inf for current in currents]
 
 
@@ -584,7 +578,7 @@ def _crossing(curves, targets, rising):
             segments[index] = array[index].tolist()
         (start, step, bottom, top, first, final, quadratic, cubic, gds, gds_slope, gds_quadratic, gds_cubic,
          saturation, saturation_slope, saturation_quadratic, saturation_cubic) = segments[index]
-        # Newton is safe only where a segment meets its target once
+        # Newton on single crossings
         fraction = _fraction(target - bottom, top - bottom, first, quadratic, cubic) if rising else None
         if fraction is None:
             fraction = _bisection((bottom, top), (first, final), target)

@@ -31,7 +31,7 @@ def _commit(scratch, folder, backup):
             placed.append((target, saved))
             os.replace(scratch / relative, target)
     except OSError as error:
-        # put back every file of the old set
+        # restore the old set
         for target, saved in reversed(placed):
             if target.exists() or target.is_symlink():
                 target.unlink()

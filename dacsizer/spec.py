@@ -180,6 +180,7 @@ def load(path):
         switch_device=read.name("devices.switch"),
     )
 
+    # keys not read
     unknown = read.leftover()
     if unknown:
         raise SpecError(f"{path}: {unknown[0]}: not a key of the specification")

@@ -98,7 +98,7 @@ INL and DNL rows passes all 40 sign-off samples with probability 0.95. At ff_col
 right at that target, so the yield has no room for systematic error beyond its shares. A
 systematic 0.05 LSB on top of the shares would take the chance that all 40 samples pass the INL
 row from 0.95 to about 0.90. The array's gradient study must therefore show that the gradients
-stay within their 0.04 LSB.
+stay within their shares.
 
 The DNL is decided at the carries from the binary LSBs into the next unary segment, where the step
 holds one unary segment's error and, with the opposite sign, all the binary segments' errors. All
@@ -113,7 +113,8 @@ Stack and headroom
 
 Each segment stacks its units, a cascode and the on switch between ground and the output. The tool
 solves the three at every corner with the output at its lowest, VDD less 100 mV, and the switch
-gate at its lowest high level. Each device is solved at its own drain and body voltage. The switch
+gate at its lowest high level. VDD is each corner's supply in the process table, 3.0 V at ss_hot
+and 3.6 V at ff_cold, so the specification holds no supply of its own. Each device is solved at its own drain and body voltage. The switch
 source follows from the switch's VGS with its own body effect, and the unit drain is set where the
 unit and the cascode have equal margins.
 
@@ -175,9 +176,5 @@ cell that holds the reference and the cascode gate voltage is not drawn yet.
 Decoder
 -------
 
-The static bench forces the segments one at a time behind the decoder, so by itself it cannot
-see a wrong code mapping. A swap of two data bits made in both the decoder and its schematic
-passes LVS and leaves the codes 0 and 1023 of the dynamic bench unchanged. Every sign-off run must
-therefore apply all 1024 codes at D in DC, read the decoder outputs, and form I(k) from the
-measured currents of the segments that those outputs select. This stands in ``signoff/pending``
-until the decoder exists.
+The decoder is not designed yet. Row S1 of the design review of dac10 says how every sign-off run
+must exercise its code mapping.

@@ -75,9 +75,10 @@ The placement grid is the 5 nm manufacturing grid, so templates abut exactly.
 Generators
 ----------
 
-Each cell has a short generator in ``layout`` that places template instances on the placement
-grid, routes on its routing grid and labels its ports. ``layout/generate.py`` runs the three
-generators and exports the designs.
+Each cell has a short generator in ``blocks/dac10/layout`` that places template instances on the
+placement grid, routes on its routing grid and labels its ports. ``python3 -m layout.generate``
+finds the generators of the block that sizing.json names, draws every cell and then replaces the
+block's GDS files together, so that a failed write leaves the old set whole.
 
 .. list-table::
    :header-rows: 1

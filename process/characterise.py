@@ -1,11 +1,4 @@
-"""Characterise the kit's 5 V transistors into the process table that dacsizer sizes from.
-
-The corners come from the locked limits file, and the threshold mismatch coefficients and model bins are read
-from the kit's model files. ngspice runs one DC deck per corner and device, each holding a grid of W, L and VSB,
-and the table records ID, gm/ID, gds/ID and vdsat against VGS at a fixed VDS, plus ID-VDS curves at a few VGS.
-For the NMOS a second deck per corner sweeps VDS on a coarser grid, at a few overdrives above each device's
-threshold, and the table records ID and gds there as ratios to their values at the fixed VDS.
-"""
+"""Characterises the kit's 5 V transistors into the process table that dacsizer sizes from."""
 
 import argparse
 import concurrent.futures
@@ -417,7 +410,7 @@ def characterise(limits, command):
     devices = {name: device_facts(device, texts, shown, terms) for name, device in DEVICES.items()}
     found = corners(limits)
 
-    # A failed run leaves its folder behind with the deck and the log.
+    # A failed run keeps its folder, with the deck and the log.
     scratch = Path(tempfile.mkdtemp(prefix="characterise."))
     with concurrent.futures.ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         jobs = {(name, corner_name): pool.submit(run, scratch / f"{name}.{corner_name}",
@@ -425,7 +418,7 @@ def characterise(limits, command):
                 for name, device in DEVICES.items() for corner_name, corner in found.items()}
         results = {key: job.result() for key, job in jobs.items()}
 
-        # drain sweeps at overdrives above the thresholds found on the transfer sweeps
+        # drain sweeps
         rows = {(name, corner_name): drain_rows(f"{name} at {corner_name}", device, results[name, corner_name][0])
                 for name, device in DEVICES.items() if "drain" in device for corner_name in found}
         jobs = {key: pool.submit(run, scratch / f"{key[0]}.{key[1]}.drain",

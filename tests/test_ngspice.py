@@ -130,7 +130,6 @@ def test_stack_rooms_against_an_operating_point(sizing, corners, corner, tmp_pat
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 def test_eight_bit_stack_keeps_the_rule_in_ngspice(eight_bit, corners, corner, tmp_path):
-    # This stack was once 0.075 V above vdsat at ss_hot in ngspice, under the 0.1 V rule
     room = eight_bit["corners"][corner]["headroom"]
     found = simulated_rooms(eight_bit, spice.run(stack_deck(eight_bit, corners, corner), tmp_path))
     assert found["cascode"] == pytest.approx(room["cascode_room_v"], abs=0.01)

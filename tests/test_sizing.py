@@ -75,7 +75,6 @@ def test_governing_corner_has_the_highest_gm_over_id(result):
 
 
 def test_a_unit_that_needs_between_18_7_and_20_um_is_found(process, nfet):
-    # The length search used to stop at 18.7 um and refuse this spec, naming the 20.2 um bin edge
     found = sized("spec_long_unit.toml", process)
     assert found["unit"]["w_um"] == pytest.approx(0.84)
     assert 18.7 < found["unit"]["l_um"] <= nfet.table_lmax_um
@@ -127,7 +126,7 @@ def test_switch_gate_sits_at_the_drivers_lowest_high_level(result, block):
 
 
 def test_the_first_stack_fails_with_mismatch_and_a_lower_switch_gate(block, process, nfet):
-    # cascode and switches of 0.84/0.5 were chosen with the gate at VDD and no threshold shift
+    # the first sizing's stack
     unit, small = sizing.Part(0.84, 5.95), sizing.Part(0.84, 0.5)
     room = sizing.stack(block, nfet, nfet, "ss_hot", 3.0, unit, small, small, 16)
     assert room["cascode_room_v"] > 0
@@ -173,7 +172,6 @@ def test_no_smaller_stack_holds(result, block, process, nfet):
 
 
 def test_a_wider_unit_is_tried_when_the_narrowest_leaves_no_stack(process, nfet):
-    # At 10 mA the narrowest unit that meets the sigma target leaves no saturated stack at ss_hot
     found = sized("spec_10ma.toml", process)
     block = spec.load(CASES / "spec_10ma.toml")
     narrowest = sizing.unit_candidates(block, nfet, process.corners, found["yield"]["sigma_unit_target_pct"] / 100)[0]

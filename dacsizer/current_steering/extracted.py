@@ -74,7 +74,7 @@ def check(netlist_path, sizing):
             faults.append(f"{name}: carries a multiplier, so its units would share one mismatch draw")
         (active if gate == "VBIAS" else idle).append(name)
 
-        # dummies must match the units they stand beside
+        # size of units and dummies
         width, length = parameters.get("w"), parameters.get("l")
         if width is None or length is None:
             faults.append(f"{name}: no w or l")

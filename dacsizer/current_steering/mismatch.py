@@ -1,11 +1,4 @@
-"""INL and DNL yield of a segmented unit-element DAC from threshold mismatch.
-
-The endpoint INL of N independent unit errors is a Brownian bridge, so the chance that its largest
-magnitude stays below a bound follows the Kolmogorov distribution of the bridge's supremum. The DNL
-is decided at the carries from the binary LSBs to the next unary segment, which share the binary
-segments' errors, and at the steps inside the binary part. A numpy Monte Carlo of the whole
-segmented transfer is the second opinion on both laws.
-"""
+"""INL and DNL yield of a segmented unit-element DAC from threshold mismatch."""
 
 import functools
 import math

@@ -1,8 +1,4 @@
-"""Transistor-level schematics of a current-steering block's drawn cells, written from sizing.json.
-
-Every unit source is its own kit instance. The kit draws one threshold sample per subcircuit
-instance, so a multiplier would give all the units it covers one shared draw.
-"""
+"""Transistor-level schematics of a current-steering block's drawn cells, written from sizing.json."""
 
 import re
 

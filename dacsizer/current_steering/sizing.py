@@ -1,11 +1,4 @@
-"""Sizes the unit current source, the cascode and switch pair of each segment, and the reference mirror.
-
-The unit is the least gate area whose current sigma, from Pelgrom threshold mismatch and the table's gm/ID,
-meets the INL and DNL yield at every corner. Each stacked device is solved at its own drain and body voltage,
-with the switch gate at the driver's lowest high level and the output at its lowest, and must keep its vdsat
-plus a margin plus a 3-sigma threshold shift at every corner. The unit and the stack are searched together for
-the least total gate area, and the reference mirror is chosen for the full-scale tolerance that is left.
-"""
+"""Sizes the unit current source, each segment's cascode and switch pair, and the reference mirror."""
 
 import dataclasses
 import math
@@ -173,7 +166,7 @@ def common_source_voltage(device, corner, gate_v, switch, current_a, drain_v):
     def residual(source):
         return gate_v - source - _point(device, corner, switch, current_a, vsb=source, vds=drain_v - source).vgs
 
-    # secant steps, held short so that no step leaves the table
+    # short secant steps
     before, after = gate_v - 1.6, gate_v - 1.5
     error_before, error_after = residual(before), residual(after)
     for _ in range(SOLVER_STEPS):
@@ -248,7 +241,7 @@ def stack(spec, source_device, switch_device, corner, vdd, unit, cascode, switch
     drain, unit_point, cascode_point = _unit_drain(source_device, corner, unit, cascode, unit_current,
                                                    segment_current, common, shifts, start, give_up)
 
-    # body transconductance from the threshold shift with VSB
+    # body transconductance
     shifted = _point(source_device, corner, cascode, segment_current, vsb=drain + VSB_STEP_V, vds=common - drain)
     body = cascode_point.gm * (shifted.vgs - cascode_point.vgs) / VSB_STEP_V
     sources = 1 / (segment_units * unit_point.gds)
@@ -385,7 +378,7 @@ def size_stack(spec, source_device, switch_device, corners, unit, segment_units,
         return (switched["common"] - unit_floor[name] - cascode_floor[cascode, name] - 2 * SATURATION_MARGIN_V
                 - shifts["unit"] - shifts["cascode"])
 
-    # corners in the order that failed last, so a failing pair is mostly dropped after one solve
+    # last failing corner first
     order = list(corners)
 
     def held(cascode, switch, with_switch=True):
@@ -461,7 +454,7 @@ def size_unit_and_stack(spec, source, switch_device, corners, target, segments, 
                 break
             cascode, switch, rooms = found
             drains = {name: room["unit_drain_v"] for name, room in rooms.items()}
-            # the unit is sized at the table's VDS, so its sigma is checked again at its real drain
+            # sigma at the real drain
             if _worst_sigma(source, corners, unit, spec.unit_current_a, drains)[0] <= target:
                 break
             unit = Part(unit.w_um, round(unit.l_um + LENGTH_GRID_UM, 4))

@@ -48,11 +48,14 @@ def check(sizing, source="sizing.json"):
     """Refuse a sizing that would write a wrong netlist or layout, naming the first bad key."""
     if not isinstance(sizing, dict):
         raise SizingError(f"{source}: expected an object at the top")
+
+    # block name
     try:
         cell_name(sizing.get("name"), "name")
     except SpecError as error:
         raise SizingError(f"{source}: {error}") from None
 
+    # devices
     for part in PARTS:
         entry = sizing.get(part)
         if not isinstance(entry, dict):
@@ -67,6 +70,7 @@ def check(sizing, source="sizing.json"):
         if not _whole(entry.get("fingers", 1), 1):
             raise SizingError(f"{source}: {part}.fingers must be a positive integer, got {entry.get('fingers')!r}")
 
+    # array
     array = sizing.get("array")
     if not isinstance(array, dict):
         raise SizingError(f"{source}: missing 'array'")

@@ -1,11 +1,4 @@
-"""GDS writer for laygo2 designs on the kit's layer numbers, built on klayout.db.
-
-laygo2's gdspy export writes pin labels on layer 0 and drops Text objects, while Magic and the
-guard-ring check read port names from the met1 label layer (68/5). This writer flattens each
-design into one top cell named after the design: rectangles with their wire extensions, the
-shapes of virtual instances moved to their place, and each top-level pin as a pin rectangle
-with a text label on the label purpose of the same metal.
-"""
+"""GDS writer for laygo2 designs on the kit's layer numbers, built on klayout.db."""
 
 from pathlib import Path
 
@@ -35,6 +28,9 @@ def read_layermap(path=LAYERMAP):
 
 
 class Writer:
+    """Flattens a design into one top cell named after it. laygo2's own gdspy export puts pin labels on
+    layer 0 and drops texts, so Magic would see no ports; pins go on the metal's pin and label purposes here."""
+
     def __init__(self, layermap):
         self.layermap = layermap
         self.layout = kdb.Layout()

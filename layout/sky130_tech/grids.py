@@ -1,11 +1,4 @@
-"""Grids of the sky130_tech package: one placement grid and routing grids built on a cell's tracks.
-
-The placement grid is the 5 nm manufacturing grid, so templates abut exactly on their bounding
-boxes. The gate length of the g5v0d10v5 devices sets the pitch of their source and drain columns,
-so a routing grid is made for each cell from the track positions its templates report: vertical
-tracks carry the met1 columns or met2 spines, horizontal tracks the met2 buses or met1 rails, and
-via1 joins met1 and met2 where a route asks for it.
-"""
+"""Grids of the sky130_tech package: the placement grid and routing grids built on a cell's tracks."""
 
 import numpy as np
 from laygo2.object.database import GridLibrary
@@ -13,7 +6,7 @@ from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid
 
 from . import rules as r
 
-# width and end extension of a wire, by layer and direction
+# wire width and extension
 TRACKS = {
     ("met1", "vertical"): (r.COLUMN_MET1, 0),
     ("met2", "vertical"): (r.BUS_MET2, r.BUS_MET2 // 2),

@@ -1,10 +1,4 @@
-"""Templates of the sky130_tech package: the g5v0d10v5 NMOS, the p+ substrate tap, the p+ guard ring and via1.
-
-Each template is a laygo2 UserDefinedTemplate that draws its shapes as a VirtualInstance with its
-origin at the lower left corner of its bounding box. Sizes are integers in nanometres on the 5 nm
-grid. The NMOS and the tap stack in rows: a tap's top edge meets the bottom edge of the NMOS above
-it and an NMOS's top edge meets the next tap, which keeps every spacing between rows legal.
-"""
+"""Templates of the sky130_tech package: the g5v0d10v5 NMOS, the p+ tap, the p+ guard ring and via1."""
 
 import numpy as np
 from laygo2.object.database import TemplateLibrary

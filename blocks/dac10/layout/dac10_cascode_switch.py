@@ -11,7 +11,7 @@ def generate(sizing, templates, grids):
     design = draw.new_design(NAME, sizing)
     placement = grids["placement_basic"]
 
-    # placement: cascode, then the switch to OUTP, then the switch to OUTN
+    # placement, cascode first
     mos = templates["nmos_g5v0d10v5"]
     cascode = mos.generate(name="MC", params=draw.mos_params(sizing["cascode"]))
     switch_p = mos.generate(name="MP", params=draw.mos_params(sizing["switch"]))
@@ -21,7 +21,7 @@ def generate(sizing, templates, grids):
     design.place(tap, placement, [0, 0])
     design.place(devices, placement, placement.mn.top_left(tap))
 
-    # nets on the source and drain columns; COM joins the cascode drain and both switch sources
+    # nets of the columns
     nets = {
         "COM": draw.terminals(cascode, "D") + draw.terminals(switch_p, "S") + draw.terminals(switch_n, "S"),
         "S": draw.terminals(cascode, "S"),
@@ -29,7 +29,7 @@ def generate(sizing, templates, grids):
         "OUTN": draw.terminals(switch_n, "D"),
     }
 
-    # met2 buses: COM alone at mid height, or COM low and the other joined nets one bus pitch above
+    # met2 bus heights
     columns = [pin for pins in nets.values() for pin in pins]
     joined = {net: pins for net, pins in nets.items() if net == "COM" or len(pins) > 1}
     heights = dict.fromkeys(joined, draw.bus_y(columns))
@@ -45,7 +45,7 @@ def generate(sizing, templates, grids):
     horizontal = sorted(set(heights.values()))
     grid = routing_grid("routing_cascode_switch", templates, vertical, [(y, "met2") for y in horizontal])
 
-    # buses with a via on every column of their net
+    # buses and their vias
     for net, pins in joined.items():
         row = draw.track(grid, y=heights[net])
         tracks = [draw.track(grid, x=draw.center(pin)[0]) for pin in pins]

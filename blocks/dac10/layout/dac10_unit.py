@@ -17,7 +17,7 @@ def generate(sizing, templates, grids):
     design.place(tap, placement, [0, 0])
     design.place(device, placement, placement.mn.top_left(tap))
 
-    # routing grid on the device's columns
+    # routing grid
     sources, drains = draw.terminals(device, "S"), draw.terminals(device, "D")
     rail_y = int(draw.center(tap.pins["B"])[1])
     bus = draw.bus_y(drains)
@@ -25,12 +25,12 @@ def generate(sizing, templates, grids):
     grid = routing_grid("routing_unit", templates, vertical, [(rail_y, "met1"), (bus, "met2")])
     rail, bus_track = draw.track(grid, y=rail_y), draw.track(grid, y=bus)
 
-    # sources and body to the tap
+    # sources to the tap
     for pin in sources:
         column = draw.track(grid, x=draw.center(pin)[0])
         design.route(grid=grid, mn=[[column, rail], [column, bus_track]])
 
-    # drains joined on met2 when there are several fingers
+    # drains joined on met2
     if len(drains) > 1:
         first, last = (draw.track(grid, x=draw.center(pin)[0]) for pin in (drains[0], drains[-1]))
         design.route(grid=grid, mn=[[first, bus_track], [last, bus_track]])

@@ -1,11 +1,4 @@
-"""dac10_unit_array: the active unit sources inside rings of dummy units and a p+ guard ring.
-
-Rows of unit devices sit on rows of substrate taps. Active units share drain D (met2 bus per row
-on a met2 spine at the left) and gate VBIAS (met2 per row on a spine at the right); every source
-and body is on VSS. Dummy units tie drain and source down to their row's tap and gate up to the
-tap of the row above, or to the guard ring on the top row. The met1 rails of the row taps run
-into the guard ring's met1 on both sides, which carries the VSS port.
-"""
+"""dac10_unit_array: the active unit sources inside rings of dummy units and a p+ guard ring."""
 
 from layout import draw
 from layout.sky130_tech import rules, routing_grid
@@ -38,7 +31,7 @@ def generate(sizing, templates, grids):
     def active(row, column):
         return rings <= row < rows - rings and rings <= column < columns - rings
 
-    # placement: a tap row under each row of units
+    # placement
     params = draw.mos_params(sizing["unit"])
     taps, units = [], []
     y = 0
@@ -61,7 +54,7 @@ def generate(sizing, templates, grids):
                                                                 "height": outer[3] - outer[1]})
     design.place(ring, placement, placement.mn([outer[0], outer[1]]))
 
-    # routing grid: ring sides, spines and every unit column and gate
+    # routing grid
     ring_left, ring_right = outer[0] + band // 2, outer[2] - band // 2
     drain_spine, gate_spine = -SPINE_OFFSET, width + SPINE_OFFSET
     vertical = [(ring_left, "met1"), (drain_spine, "met2"), (gate_spine, "met2"), (ring_right, "met1")]
@@ -77,12 +70,12 @@ def generate(sizing, templates, grids):
     def at(shape, y):
         return [draw.track(grid, x=draw.center(shape)[0]), draw.track(grid, y=y)]
 
-    # VSS rails across the array into the ring
+    # VSS rails
     for y in rails[:-1]:
         design.route(grid=grid, mn=[[draw.track(grid, x=ring_left), draw.track(grid, y=y)],
                                     [draw.track(grid, x=ring_right), draw.track(grid, y=y)]])
 
-    # sources of every unit, and drains and gates of the dummies, to VSS
+    # sources and dummies to VSS
     for row, row_units in enumerate(units):
         for column, unit in enumerate(row_units):
             tied = draw.terminals(unit, "S") + ([] if active(row, column) else draw.terminals(unit, "D"))
@@ -91,7 +84,7 @@ def generate(sizing, templates, grids):
             if not active(row, column):
                 design.route(grid=grid, mn=[at(unit.pins["G"], gates[row]), at(unit.pins["G"], rails[row + 1])])
 
-    # D: a met2 bus on each active row, joined on the left spine
+    # drain buses and spine
     active_rows = range(rings, rows - rings)
     for row in active_rows:
         drains = [pin for column in range(rings, columns - rings) for pin in draw.terminals(units[row][column], "D")]
@@ -103,7 +96,7 @@ def generate(sizing, templates, grids):
         design.route(grid=grid, mn=[[spine, draw.track(grid, y=buses[active_rows[0]])],
                                     [spine, draw.track(grid, y=buses[active_rows[-1]])]])
 
-    # VBIAS: a met2 line on each active row, joined on the right spine
+    # gate lines and spine
     for row in active_rows:
         strips = [units[row][column].pins["G"] for column in range(rings, columns - rings)]
         line = draw.track(grid, y=gates[row])

@@ -1,12 +1,13 @@
 # alr-dac-sizer
 
-`dacsizer` sizes current-steering and resistive DACs on one process point of SKY130: the 5 V
-transistors `nfet_g5v0d10v5` and `pfet_g5v0d10v5` at 3.3 V, with the kit's poly resistors. From a
-block specification it picks the unit current source from Pelgrom mismatch at the corner where it
-matters most, for the INL and the DNL, sizes the cascode and the switch pair for headroom with
-mismatch and for output impedance, chooses the reference mirror from IREF, and writes
-`sizing.json`, a readable `sizing.md` and the ngspice netlists. The layout generator reads the same
-`sizing.json` and draws the cells with laygo2 on our own SKY130 technology.
+`dacsizer` sizes segmented current-steering DACs on one process point of SKY130, the 5 V
+transistors `nfet_g5v0d10v5` and `pfet_g5v0d10v5` at 3.3 V. From a block specification it picks
+the unit current source from Pelgrom mismatch at the corner where it matters most, for the INL and
+the DNL, sizes the cascode and the switch pair for headroom with mismatch and for output
+impedance, chooses the reference mirror from IREF, and writes `sizing.json`, a readable
+`sizing.md` and the ngspice netlists. The layout generators read the same `sizing.json` and draw
+the cells with laygo2 on our own SKY130 technology. Resistive DACs, the R-2R trim DAC and the
+string DAC of phase 2, are not sized yet.
 
 The first block is dac10, the transmit-baseband DAC of our SKY130 test radio: 10 bits, 50 MS/s,
 2 mA into 2 x 50 ohm. Its specification is `specs/dac10.toml`, and its locked limits are in
@@ -23,7 +24,24 @@ Other targets are `make process`, which regenerates the committed process table
 `process/sky130_g5v0d10v5.json` from ngspice sweeps, `make rates`, which measures what a bench
 run costs on this machine, and `make sizing-rates`, which times the sizing of a fixed set of specs
 at every split of their bits. After `pip install .` the tool runs as `dacsizer size specs/dac10.toml`,
-`dacsizer netlist` and `dacsizer count-units`.
+`dacsizer netlist build/dac10/sizing.json` and `dacsizer count-units NETLIST SIZING_JSON`.
+
+## Files
+
+| folder | what it holds |
+| --- | --- |
+| `dacsizer/` | the tool's command line, the specification and process-table readers, and the ngspice runner |
+| `dacsizer/current_steering/` | the current-steering architecture: sizing, mismatch laws, the sizing.json reader, netlists and the extracted-array count |
+| `layout/` | our SKY130 technology for laygo2 (`layout/sky130_tech`), drawing helpers and the command that draws a block's cells |
+| `blocks/dac10/` | dac10's own layout generators, one a cell, under `layout/` |
+| `checks/` | our own layout checks, today the guard-ring check |
+| `budget/` | the scripts that measure run and sizing rates |
+| `specs/`, `signoff/`, `process/` | block specifications, sign-off configuration with the locked limits and the pending list, and the committed process table with its generator |
+| `doc/`, `tests/` | design documents, and unit tests with their inputs in `tests/cases/` |
+
+A new architecture, such as the R-2R DAC of phase 2, gets its own module beside
+`dacsizer/current_steering/`, and a new block gets its own folder under `blocks/` with its
+generators and benches.
 
 ## Tools the project needs
 
@@ -36,7 +54,5 @@ DRC, LVS and extraction of the drawn cells and the benches of every row of the s
 Only a last line of `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that all that
 failed stands in `signoff/pending`, which also lists every part of the block that is not built yet.
 
-## Run time
-
-`time .ci/run` on a clean clone with an empty HOME took 80 s on 8 cores, the Python installation included. On a 2-core
-machine the same run takes about three times as long.
+The time of a CI run and of each bench is in "Budgets and rates of dac10", section "Rates on this
+machine".
