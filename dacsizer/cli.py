@@ -15,8 +15,11 @@ def command_size(arguments):
     block = spec.load(arguments.spec)
     process = Process.load(block.process)
     result = sizing.size(block, process)
-    write_texts({"sizing.json": json.dumps(result, indent=1, allow_nan=False) + "\n",
-                 "sizing.md": report.markdown(result)}, Path(arguments.build) / block.name)
+    try:
+        text = json.dumps(result, indent=1, allow_nan=False) + "\n"
+    except ValueError:
+        raise spec.SpecError(f"{block.path}: the sizing holds a figure that is not a finite number") from None
+    write_texts({"sizing.json": text, "sizing.md": report.markdown(result)}, Path(arguments.build) / block.name)
     unit = result["unit"]
     print(f"{block.name}: unit W {unit['w_um']:g} um L {unit['l_um']:g} um, sigma "
           f"{result['corners'][result['governing_corner']]['sigma_unit_pct']:.3f} % at {result['governing_corner']}")

@@ -80,3 +80,14 @@ def test_process_table_is_found_from_the_spec_folder(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert cli.main(["size", str(ROOT / "specs" / "dac10.toml"), "--build", "build"]) == 0
     assert (tmp_path / "build" / "dac10" / "sizing.json").is_file()
+
+
+@pytest.mark.parametrize("name", ["dac10", "a", "dac_10", "Trim6"])
+def test_plain_cell_names_are_read(name):
+    assert spec.cell_name(name, "name") == name
+
+
+@pytest.mark.parametrize("name", ["10dac", "dac-10", "dac10 ", "", "dac/10", "..", None, 10])
+def test_names_that_are_not_plain_cell_names_are_refused(name):
+    with pytest.raises(spec.SpecError, match="is not a plain cell name"):
+        spec.cell_name(name, "name")
