@@ -21,7 +21,7 @@ layout: size
 	$(PYTHON) -m layout.generate $(SIZING) build/gds
 
 check-layout: layout
-	$(PYTHON) -m checks.guard_ring build/gds/$(ARRAY).gds
+	$(PYTHON) -m checks.guard_ring build/gds/$(ARRAY).gds $(ARRAY)
 
 # Every unit source must stay its own device after extraction
 check-extracted: all

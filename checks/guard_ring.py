@@ -1,28 +1,28 @@
-"""Check that a cell's p+ guard ring is closed, encloses every gate and is tied to VSS.
-
-The top cell of the GDS is read flat. The ring is a loop of p+ tap (tap under psdm) whose
-hull holds every gate (poly over diff); of several such loops the innermost is judged. It is
-tied when no stretch of it longer than MAX_CONTACT_GAP_UM lacks licon1 and the li1 over those
-contacts reaches, through mcon, met1, via and met2, a met1 shape labelled VSS in the top cell.
-"""
+"""Checks that a cell's p+ guard ring is closed, encloses every gate and reaches VSS at every contact."""
 
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
-TAP = (65, 44)
-PSDM = (94, 20)
-DIFF = (65, 20)
-POLY = (66, 20)
-LICON1 = (66, 44)
-LI1 = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA = (68, 44)
-MET2 = (69, 20)
-MET1_LABELS = [(68, 5), (68, 20), (68, 16)]
+from layout.sky130_tech.gds import read_layermap
+
+LAYERS = read_layermap()
+TAP = LAYERS["tap", "drawing"]
+PSDM = LAYERS["psdm", "drawing"]
+DIFF = LAYERS["diff", "drawing"]
+POLY = LAYERS["poly", "drawing"]
+LICON1 = LAYERS["licon1", "drawing"]
+LI1 = LAYERS["li1", "drawing"]
+MCON = LAYERS["mcon", "drawing"]
+MET1 = LAYERS["met1", "drawing"]
+VIA = LAYERS["via", "drawing"]
+MET2 = LAYERS["met2", "drawing"]
+MET1_LABELS = [LAYERS["met1", purpose] for purpose in ("label", "drawing", "pin")]
 GROUND = "VSS"
+
+# GDSII files open with a HEADER record: length 6, record type 0x00, data type 0x02.
+GDSII_HEADER = bytes([0x00, 0x06, 0x00, 0x02])
 
 # Longest stretch of ring allowed without licon1. This is our own limit, not a kit rule.
 MAX_CONTACT_GAP_UM = 10.0
@@ -32,20 +32,34 @@ class LayoutError(Exception):
     pass
 
 
-def read_top_cell(path):
+def read_top_cell(path, name):
+    # file and format
     if not Path(path).is_file():
         raise LayoutError(f"no such file: {path}")
+    try:
+        with open(path, "rb") as stream:
+            start = stream.read(len(GDSII_HEADER))
+    except OSError as error:
+        raise LayoutError(f"cannot read {path}: {error.strerror}") from None
+    if start != GDSII_HEADER:
+        raise LayoutError(f"cannot read {path}: not a GDSII file")
+
+    # layout
     layout = kdb.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as error:
         raise LayoutError(f"cannot read {path}: {error}") from None
+
+    # one top cell of the name asked
     tops = layout.top_cells()
     if not tops:
         raise LayoutError(f"no top cell in {path}")
     if len(tops) > 1:
         names = ", ".join(cell.name for cell in tops)
         raise LayoutError(f"more than one top cell in {path}: {names}")
+    if tops[0].name != name:
+        raise LayoutError(f"top cell is {tops[0].name}, not {name}, in {path}")
     return layout, tops[0]
 
 
@@ -73,6 +87,11 @@ def micron_point(layout, region):
     return f"({center.x * layout.dbu:.3f}, {center.y * layout.dbu:.3f})"
 
 
+def lowest_contact(layout, contacts):
+    lowest = min(contacts.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+    return micron_point(layout, kdb.Region(lowest))
+
+
 def find_loop(ptap, gates):
     """Innermost p+ tap polygon with a hole whose hull holds every gate."""
     loops = []
@@ -87,9 +106,10 @@ def find_loop(ptap, gates):
     return kdb.Region(min(loops, key=lambda loop: loop[0])[1])
 
 
-def reaches_ground(conductors, cuts, start, labels):
-    """Flood from the li1 at start through the cuts; true once a VSS-labelled met1 is reached."""
-    reached = [start] + [kdb.Region() for _ in cuts]
+def grounded(conductors, cuts, labels):
+    """Conductors joined through the cuts to a met1 shape under a VSS label, lowest level first."""
+    reached = [kdb.Region() for _ in conductors]
+    reached[1] = conductors[1].interacting(labels)
     for _ in range(sum(conductor.count() for conductor in conductors) + 1):
         before = sum(region.count() for region in reached)
         for level, cut in enumerate(cuts):
@@ -99,30 +119,38 @@ def reaches_ground(conductors, cuts, start, labels):
             reached[level] = conductors[level].overlapping(down) | reached[level]
         if sum(region.count() for region in reached) == before:
             break
-    return not reached[1].interacting(labels).is_empty()
+    return reached
 
 
-def check(path):
-    """Return (faults, summary) for the GDS at path."""
+def check(path, name):
+    """Return (faults, summary) for the top cell name in the GDS at path.
+
+    The innermost closed p+ tap loop around all gates is the ring, and the li1, met1 and met2
+    reached from the met1 under the VSS label must cover every licon1 on it.
+    """
     try:
-        layout, top = read_top_cell(path)
+        layout, top = read_top_cell(path, name)
     except LayoutError as error:
         return [f"guard ring: {error}"], None
 
     def region(layer):
         return flat_region(layout, top, layer)
 
+    # gates to enclose
+    gates = region(POLY) & region(DIFF)
+    if gates.is_empty():
+        return [f"guard ring: no gates (poly over diff) in top cell {top.name}, nothing to enclose"], None
+    plural = "" if gates.count() == 1 else "s"
+
     # Pieces that touch only at a corner stay apart, so such a ring counts as open.
     ptap = (region(TAP) & region(PSDM)).merged(True, 0)
-    gates = region(POLY) & region(DIFF)
-    plural = "" if gates.count() == 1 else "s"
 
     # closed loop around the gates
     loop = find_loop(ptap, gates)
     if loop is None:
         if ptap.is_empty():
             return [f"guard ring missing: no p+ tap (tap {TAP[0]}/{TAP[1]} under psdm {PSDM[0]}/{PSDM[1]})"], None
-        if gates.is_empty() or gates.bbox().inside(ptap.bbox()):
+        if gates.bbox().inside(ptap.bbox()):
             return [f"guard ring open: p+ tap around the {gates.count()} gate{plural} does not close a loop "
                     f"({ptap.count()} piece{'' if ptap.count() == 1 else 's'})"], None
         outside = gates.not_inside(ptap.hulls())
@@ -140,28 +168,34 @@ def check(path):
         faults.append(f"guard ring not tied: more than {MAX_CONTACT_GAP_UM:g} um of ring without licon1 "
                       f"near {micron_point(layout, bare)}")
 
-    # path to a VSS label
+    # every contact down from the VSS label
     conductors = [region(LI1), region(MET1), region(MET2)]
     cuts = [region(MCON), region(VIA)]
     labels = ground_labels(layout, top)
-    start = conductors[0].overlapping(contacts)
-    if start.is_empty():
+    total = contacts.count()
+    if conductors[0].overlapping(contacts).is_empty():
         faults.append("guard ring not tied: no li1 over the ring's licon1")
     elif labels.is_empty():
         faults.append(f"guard ring not tied: no {GROUND} label on met1 in top cell {top.name}")
-    elif not reaches_ground(conductors, cuts, start, labels):
-        faults.append(f"guard ring not tied: ring li1 does not reach the met1 labelled {GROUND}")
+    else:
+        untied = contacts.not_inside(grounded(conductors, cuts, labels)[0])
+        if untied.count() == total:
+            faults.append(f"guard ring not tied: ring li1 does not reach the met1 labelled {GROUND} "
+                          f"at any of its {total} contacts")
+        elif not untied.is_empty():
+            faults.append(f"guard ring not tied: ring li1 does not reach the met1 labelled {GROUND} "
+                          f"at {untied.count()} of {total} contacts, the lowest near {lowest_contact(layout, untied)}")
     if faults:
         return faults, None
-    return [], f"guard ring: closed around {gates.count()} gate{plural}, {contacts.count()} contacts, tied to {GROUND}"
+    return [], f"guard ring: closed around {gates.count()} gate{plural}, {total} of {total} contacts tied to {GROUND}"
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m checks.guard_ring CELL.gds", file=sys.stderr)
+    if len(argv) != 2:
+        print("usage: python3 -m checks.guard_ring CELL.gds CELL_NAME", file=sys.stderr)
         return 2
-    faults, summary = check(argv[0])
+    faults, summary = check(*argv)
     for fault in faults:
         print(fault, file=sys.stderr)
     if faults:

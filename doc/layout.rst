@@ -119,8 +119,21 @@ A continuous p+ guard ring surrounds the dummies. It is one closed loop of tap u
 licon1 contacts along every side, li1 over the contacts, mcon and a met1 strap. The met1 rails of
 the row taps run into the ring's met1 on both sides, and the VSS port is labelled on the ring's
 bottom side. The row taps stop 0.7 um short of the ring, so that the only closed p+ loop is the
-ring itself. ``make check-layout`` reads the array's GDS and fails when the ring is missing, open
-or not tied.
+ring itself.
+
+``make check-layout`` runs ``python3 -m checks.guard_ring build/gds/dac10_unit_array.gds
+dac10_unit_array``. The check reads GDSII only, and the file must hold one top cell of the name
+given. It takes its layer numbers from ``layout/sky130_tech/sky130_tech.layermap`` and fails, with
+one line per fault, when:
+
+- the top cell has no gate (poly over diff), so there is nothing to enclose;
+- no closed loop of p+ tap (tap under psdm) holds every gate; of several, the innermost is judged;
+- more than 10 um of the ring has no licon1;
+- any licon1 of the ring is not covered by li1 that reaches, through mcon, met1, via and met2, the
+  met1 under a VSS label of the top cell (on met1 label, drawing or pin). The fault gives how
+  many contacts do not reach and where the lowest of them is.
+
+It exits 1 on faults, 2 on a wrong command line, and 0 with one summary line on a pass.
 
 Fallbacks to klayout.db
 -----------------------
@@ -162,9 +175,9 @@ cascode 1.5/0.5, switches 0.84/0.5, array 4 x 4 with one dummy ring).
      - 44.310 x 15.550
 
 ``signoff run signoff/dac10.toml`` passes drc, lvs and pex for all three cells, and the array's
-LVS matches 16 devices and 3 ports. ``make check-layout`` reports the ring closed around 36 gates
-with 340 contacts and tied to VSS, and ``make check-extracted`` counts 16 unit sources and 20
-dummies in the extracted array, one device each.
+LVS matches 16 devices and 3 ports. ``make check-layout`` prints ``guard ring: closed around
+36 gates, 340 of 340 contacts tied to VSS``, and ``make check-extracted`` counts 16 unit sources
+and 20 dummies in the extracted array, one device each.
 
 The half-width unit of the planted fault was drawn in a copy of the project whose
 ``build/dac10/sizing.json`` had ``unit.w_um`` set to 0.42. There ``dacsizer netlist``,
@@ -173,5 +186,6 @@ drc, lvs and pex for all three cells.
 
 A segment of one unit (every bit unary), of two, of eight or of 32 units (the shapes 1 x 1, 2 x 1,
 4 x 2 and 8 x 4 that the tool gives those splits) was drawn from copies of the test sizing, and
-``python3 -m layout.guard_ring`` found each ring closed and tied to VSS. These arrays were not run
-through sign-off, which draws only the 4 x 4 array of dac10.
+``python3 -m checks.guard_ring`` found each ring closed around all its gates with every contact
+tied to VSS. These arrays were not run through sign-off, which draws only the 4 x 4 array of
+dac10.

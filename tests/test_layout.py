@@ -11,6 +11,7 @@ import pytest
 from conftest import CASES, ROOT
 from blocks.dac10.layout import dac10_cascode_switch, dac10_unit, dac10_unit_array
 from checks import guard_ring
+from tests.cases.guard_ring_cases import ARRAY_CASES
 from dacsizer.current_steering import sizing_json
 from layout import draw, generate, sky130_tech
 from layout.sky130_tech import gds, templates
@@ -100,9 +101,23 @@ def test_array_holds_active_and_dummy_units(written):
 
 
 def test_array_guard_ring(written):
-    faults, summary = guard_ring.check(written / "dac10_unit_array.gds")
+    faults, summary = guard_ring.check(written / "dac10_unit_array.gds", "dac10_unit_array")
     assert faults == []
-    assert summary.startswith("guard ring: closed around 36 gates")
+    assert summary == "guard ring: closed around 36 gates, 342 of 342 contacts tied to VSS"
+
+
+@pytest.mark.parametrize("name", sorted(ARRAY_CASES))
+def test_array_guard_ring_faults(written, tmp_path, name):
+    edit, file_format, expected = ARRAY_CASES[name]
+    layout, (cell,) = top_cell(written / "dac10_unit_array.gds")
+    edit(layout, cell)
+    options = kdb.SaveLayoutOptions()
+    options.format = file_format
+    path = tmp_path / "dac10_unit_array.gds"
+    layout.write(str(path), options)
+    faults, summary = guard_ring.check(path, "dac10_unit_array")
+    assert len(faults) == 1 and faults[0].startswith(expected), faults
+    assert summary is None
 
 
 def write_unit(data, path):
