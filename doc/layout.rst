@@ -36,10 +36,9 @@ templates module and a grids module. It lives in ``layout/sky130_tech``.
    * - ``gds.py``
      - the GDS writer, built on klayout.db
 
-The layer numbers are those of the kit's KLayout layer properties (sky130A.lyp), for example
-diff 65/20, tap 65/44, poly 66/20, licon1 66/44, li1 67/20, mcon 67/44, met1 68/20, via 68/44,
-met2 69/20, nsdm 93/44, psdm 94/20, npc 95/20, hvi 75/20, hvntm 125/20, met1 pin 68/16 and
-met1 label 68/5. ``tests/test_layout.py`` compares every entry of the table with that file.
+The layer table ``sky130_tech.layermap`` holds the GDS numbers of the kit's KLayout layer
+properties (sky130A.lyp), and ``tests/test_layout.py`` compares every entry with that file. The
+writer, the guard-ring check and the tests all read their numbers from this one table.
 
 .. list-table:: Templates
    :header-rows: 1
@@ -97,8 +96,8 @@ block's GDS files together, so that a failed write leaves the old set whole.
      - D VBIAS VSS
      - rows x columns active units, one ring of dummy units and a p+ guard ring
 
-Each port is labelled in the top cell by a met1 pin rectangle (68/16) over met1 and a text of the
-port's name on met1 label (68/5). A device with several fingers is split into fingers of
+Each port is labelled in the top cell by a rectangle on met1 pin over met1 and a text of the
+port's name on met1 label. A device with several fingers is split into fingers of
 ``w_um / fingers``. The sizing of the planted fault halves the unit width to 0.42 um, the kit's
 least width for this device, and the generator draws it like any other width.
 
@@ -149,8 +148,8 @@ laygo2 draws every shape of the cells. One step falls back to klayout.db.
    * - GDS export (``layout/sky130_tech/gds.py``)
      - laygo2's gdspy export (``laygo2.interface.gdspy.export``) writes pin labels on layer
        0/0 and drops ``Text`` objects, while Magic and the guard-ring check read port names
-       from met1 label 68/5. Our writer flattens each design into one top cell named after the
-       design and writes each top-level pin as a 68/16 rectangle with its 68/5 text.
+       from met1 label. Our writer flattens each design into one top cell named after the
+       design and writes each top-level pin as a met1 pin rectangle with its met1 label text.
 
 The thick-oxide marker and the guard ring's corners needed no fallback. The hvi rectangle of each
 template covers its whole bounding box, so abutting templates give one marker that never ends

@@ -18,7 +18,7 @@ from layout.sky130_tech import gds, templates
 
 FIXTURE = CASES / "sizing_dac10.json"
 CELLS = {module.NAME: module.PORTS for module in (dac10_unit, dac10_cascode_switch, dac10_unit_array)}
-GATE_DIFF = {"poly": (66, 20), "diff": (65, 20)}
+LAYERS = gds.read_layermap()
 TECH = sky130_tech.load()
 
 
@@ -41,7 +41,7 @@ def region(layout, cell, layer):
     return kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def labels(layout, cell, layer=(68, 5)):
+def labels(layout, cell, layer=LAYERS["met1", "label"]):
     index = layout.find_layer(*layer)
     return [] if index is None else [shape.text for shape in cell.shapes(index).each(kdb.Shapes.STexts)]
 
@@ -82,7 +82,7 @@ def test_ports_labelled_on_met1(written):
         layout, (cell,) = top_cell(written / f"{name}.gds")
         texts = labels(layout, cell)
         assert sorted(text.string for text in texts) == sorted(ports)
-        pins, metal = region(layout, cell, (68, 16)), region(layout, cell, (68, 20))
+        pins, metal = region(layout, cell, LAYERS["met1", "pin"]), region(layout, cell, LAYERS["met1", "drawing"])
         for text in texts:
             spot = kdb.Region(kdb.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
             assert not (spot & pins).is_empty(), text.string
@@ -91,13 +91,13 @@ def test_ports_labelled_on_met1(written):
 
 def test_array_holds_active_and_dummy_units(written):
     layout, (cell,) = top_cell(written / "dac10_unit_array.gds")
-    gates = region(layout, cell, GATE_DIFF["poly"]) & region(layout, cell, GATE_DIFF["diff"])
+    gates = region(layout, cell, LAYERS["poly", "drawing"]) & region(layout, cell, LAYERS["diff", "drawing"])
     array = json.loads(FIXTURE.read_text())["array"]
     total = (array["rows"] + 2 * array["dummy_rings"]) * (array["columns"] + 2 * array["dummy_rings"])
     assert gates.count() == total == dac10_unit_array.unit_count(json.loads(FIXTURE.read_text()))[0]
     assert total - array["rows"] * array["columns"] == 20
     # one drain via and one gate via on each active unit, none on a dummy
-    assert region(layout, cell, (68, 44)).count() == 2 * array["rows"] * array["columns"]
+    assert region(layout, cell, LAYERS["via", "drawing"]).count() == 2 * array["rows"] * array["columns"]
 
 
 def test_array_guard_ring(written):
@@ -126,7 +126,7 @@ def write_unit(data, path):
 
 def test_half_width_unit(tmp_path):
     layout, (cell,) = top_cell(write_unit(sizing(unit__w_um=0.42), tmp_path / "dac10_unit.gds"))
-    diff = region(layout, cell, GATE_DIFF["diff"])
+    diff = region(layout, cell, LAYERS["diff", "drawing"])
     assert diff.count() == 1
     assert diff.bbox().height() == 420
 
