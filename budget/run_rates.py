@@ -1,8 +1,8 @@
-"""Measures what a bench run costs on this machine: model load and one DC point on the extracted
-unit array, and each sign-off check's wall time from the last sign-off report."""
+"""Measures what a bench run of dac10 costs on this machine."""
 
 import argparse
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dacsizer import spice  # noqa: E402
 
 POINTS = 20
+BLOCK_DEVICES = 4000
 LOADING = re.compile(r"^Netlist loading time\s*=\s*([0-9.eE+-]+)\s*$", re.M)
 SINCE = re.compile(r"^elapsed time since last call \(seconds\)\s*=\s*([0-9.eE+-]+)\s*$", re.M)
 
@@ -21,7 +22,7 @@ class RateError(ValueError):
 
 
 def parse_rusage(output, points):
-    """Model load time and the mean time of one DC point, from the deck's two rusage reports."""
+    """ngspice's netlist loading time and the mean time of one DC point, from the deck's two rusage reports."""
     loading = LOADING.findall(output)
     since = SINCE.findall(output)
     if not loading or len(since) != 2:
@@ -32,19 +33,43 @@ def parse_rusage(output, points):
         raise RateError("ngspice's rusage report holds a value that is not a number") from None
 
 
-def deck(netlist, corner, sizing, whole_library=False):
-    """The extracted array at the unit's bias, loaded with mismatch, then POINTS operating points.
+def extracted(netlist):
+    """The extracted array as one instance, and its device count."""
+    text = Path(netlist).read_text()
+    count = len(re.findall(r"^X\S*\s.*\ssky130_fd_pr__\S+", text, re.M | re.I))
+    if count == 0:
+        raise RateError(f"{netlist}: no kit devices")
+    return [f".include {Path(netlist).resolve()}", "xarray d vbias 0 dac10_unit_array"], count
+
+
+def units(unit, active, dummies):
+    """One kit instance per unit: active units share drain and gate, dummies are tied to ground."""
+    size = f"{unit['device']} w={unit['w_um']} l={unit['l_um']}"
+    return ([f"xu{index} d vbias 0 0 {size}" for index in range(active)]
+            + [f"xdummy{index} 0 0 0 0 {size}" for index in range(dummies)])
+
+
+def whole_array(sizing):
+    """Every unit source of the block on a square grid, the grid's spare cells and the rings as dummies."""
+    segmentation = sizing["segmentation"]
+    active = 2 ** (segmentation["unary_bits"] + segmentation["binary_bits"]) - 1
+    side = math.isqrt(active - 1) + 1
+    outer = side + 2 * sizing["array"]["dummy_rings"]
+    return active, outer * outer - active
+
+
+def deck(circuit, corner, sizing, whole_library=False):
+    """A circuit at the unit's bias, loaded with mismatch, then POINTS operating points.
     With whole_library the models come through .lib, which makes ngspice read every section's files."""
     figures = sizing["corners"]["tt"]
     models = [f".lib {spice.library_path()} {corner['process']}_mm"] if whole_library else spice.model_lines(corner, True)
     return "\n".join([
-        "* rates on the extracted unit array",
+        "* rates of a bench run",
         *models,
         ".option seed=1",
-        f".include {Path(netlist).resolve()}",
+        *circuit,
         f"vbias vbias 0 {figures['vgs_v']}",
         f"vd d 0 {figures['headroom']['unit_drain_v']}",
-        "xarray d vbias 0 dac10_unit_array",
         ".control",
         "rusage everything",
         "op",
@@ -55,6 +80,13 @@ def deck(netlist, corner, sizing, whole_library=False):
         ".end",
         "",
     ])
+
+
+def measure(name, text, folder):
+    """Wall time, peak memory in bytes and mean DC point of one ngspice run in its own folder."""
+    output, seconds, peak = spice.run_measured(text, Path(folder) / name, name)
+    _, point = parse_rusage(output, POINTS)
+    return seconds, peak, point
 
 
 def check_times(report):
@@ -73,27 +105,45 @@ def main(argv=None):
     parser.add_argument("--sizing", default="build/dac10/sizing.json")
     parser.add_argument("--process", default="process/sky130_g5v0d10v5.json")
     parser.add_argument("--report", default="build/signoff/dac10/report.json")
+    parser.add_argument("--folder", default="build/rates")
     arguments = parser.parse_args(argv)
+    rows = []
     try:
         if not Path(arguments.netlist).is_file():
             raise RateError(f"{arguments.netlist}: no such file; run signoff extract first")
         sizing = json.loads(Path(arguments.sizing).read_text())
         corner = json.loads(Path(arguments.process).read_text())["corners"]["tt"]
-        output = spice.run(deck(arguments.netlist, corner, sizing), "build/rates", "rates")
-        loading, point = parse_rusage(output, POINTS)
-        output = spice.run(deck(arguments.netlist, corner, sizing, True), "build/rates", "whole_library")
-        whole_loading, _ = parse_rusage(output, POINTS)
         times = check_times(arguments.report)
-    except (RateError, spice.SpiceError, OSError, KeyError, json.JSONDecodeError) as error:
+
+        # circuits
+        array, array_devices = extracted(arguments.netlist)
+        active, dummies = whole_array(sizing)
+        runs = [
+            ("extracted_array", "extracted unit array", array_devices, array, False),
+            ("whole_library", "the same through .lib of the whole library", array_devices, array, True),
+            ("whole_array", f"whole array, {active} units and {dummies} dummies", active + dummies,
+             units(sizing["unit"], active, dummies), False),
+            ("block", "whole block", BLOCK_DEVICES, units(sizing["unit"], BLOCK_DEVICES, 0), False),
+        ]
+
+        # runs, one at a time
+        for name, label, devices, circuit, whole_library in runs:
+            seconds, peak, point = measure(name, deck(circuit, corner, sizing, whole_library), arguments.folder)
+            rows.append((label, devices, seconds, peak, point))
+    except (RateError, spice.SpiceError, OSError, KeyError, TypeError, json.JSONDecodeError) as error:
         print(f"rates: {error}", file=sys.stderr)
         return 1
-    print("| step | wall time (s) |")
+
+    print(f"ngspice runs with mismatch at tt, one op then {POINTS} timed")
+    print("| run | devices | wall time (s) | peak memory (GB) | DC point (ms) |")
+    print("| --- | --- | --- | --- | --- |")
+    for label, devices, seconds, peak, point in rows:
+        print(f"| {label} | {devices} | {seconds:.2f} | {peak / 1e9:.2f} | {point * 1e3:.1f} |")
+    print()
+    print("| signoff check | wall time (s) |")
     print("| --- | --- |")
-    print(f"| model load with mismatch, extracted unit array, tt | {loading:.2f} |")
-    print(f"| the same through .lib of the whole library | {whole_loading:.2f} |")
-    print(f"| one DC operating point, mean of {POINTS} | {point:.4f} |")
     for name, seconds in sorted(times.items()):
-        print(f"| signoff check {name} | {seconds:.1f} |")
+        print(f"| {name} | {seconds:.1f} |")
     return 0
 
 

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -10,6 +11,26 @@ ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|could not find|simulation interru
                     r"too (few|many) parameters|undefined parameter|timestep too small|singular matrix|"
                     r"not converge|aborted")
 SETTINGS = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+# A child's ru_maxrss starts at the memory of the process that started it, so a small launcher starts
+# the command and reports its exit code, wall time and peak memory; the peak is never under the
+# launcher's own 6 MB
+LAUNCHER = """
+import os, sys, time
+figures = int(sys.argv[1])
+start = time.perf_counter()
+pid = os.fork()
+if pid == 0:
+    os.close(figures)
+    try:
+        os.execvp(sys.argv[2], sys.argv[2:])
+    except OSError as error:
+        print(error, file=sys.stderr)
+    os._exit(127)
+_, status, usage = os.wait4(pid, 0)
+seconds = time.perf_counter() - start
+os.write(figures, f"{os.waitstatus_to_exitcode(status)} {seconds!r} {usage.ru_maxrss}".encode())
+"""
 
 
 class SpiceError(RuntimeError):
@@ -54,22 +75,58 @@ def model_lines(corner, mismatch=False, library=None):
     return text.split("\n")
 
 
-def run(deck, folder, name="deck"):
-    """Run a deck in batch mode on one thread in its own folder and return what it printed."""
+def _write(deck, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(SETTINGS) + "\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), PDK="sky130A")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / f"{name}.out").write_text(output)
+    return path, dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), PDK="sky130A")
+
+
+def _check(path, output, code):
+    (path.parent / f"{path.stem}.out").write_text(output)
     problems = [line.strip() for line in output.split("\n") if ERRORS.search(line)]
-    if done.returncode != 0 or problems:
-        reason = "; ".join(problems[:2]) or f"exit code {done.returncode}"
+    if code != 0 or problems:
+        reason = "; ".join(problems[:2]) or f"exit code {code}"
         raise SpiceError(f"ngspice failed on {path}: {reason}")
     return output
+
+
+def run(deck, folder, name="deck"):
+    """Run a deck in batch mode on one thread in its own folder and return what it printed."""
+    path, environment = _write(deck, folder, name)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=environment, capture_output=True,
+                          text=True)
+    return _check(path, done.stdout + done.stderr, done.returncode)
+
+
+def measure(command, folder, environment=None):
+    """Run a command as a grandchild and return its exit code, what it printed, its wall time in seconds
+    and its peak resident memory in bytes."""
+    read, write = os.pipe()
+    with os.fdopen(read) as pipe:
+        try:
+            done = subprocess.run([sys.executable, "-I", "-S", "-c", LAUNCHER, str(write), *map(str, command)],
+                                  cwd=folder, env=environment, capture_output=True, pass_fds=(write,))
+        finally:
+            os.close(write)
+        figures = pipe.read()
+    output = done.stdout.decode(errors="replace") + done.stderr.decode(errors="replace")
+    try:
+        code, seconds, peak = figures.split()
+
+        # ru_maxrss is in KiB on Linux
+        return int(code), output, float(seconds), int(peak) * 1024
+    except ValueError:
+        raise SpiceError(f"no wall time or memory for {command[0]}: {output.strip()[-300:]}") from None
+
+
+def run_measured(deck, folder, name="deck"):
+    """As run, and also the run's wall time in seconds and ngspice's peak resident memory in bytes."""
+    path, environment = _write(deck, folder, name)
+    code, output, seconds, peak = measure(["ngspice", "-b", path.name], path.parent, environment)
+    return _check(path, output, code), seconds, peak
 
 
 def values(output, name):

@@ -4,10 +4,47 @@ Budgets and rates of dac10
 Rates on this machine
 ---------------------
 
-The table gives what the first runs cost on this machine, which has 8 cores. The first three rows
-come from ``make rates``, which loads the kit's mismatch models at tt with the extracted unit
-array (36 devices) and times 20 operating points. The sign-off rows come from the ``seconds`` of
-each check in the report of ``signoff run signoff/dac10.toml`` on the same build.
+This machine has 8 cores. The first table comes from one run of ``make rates``. It starts each
+ngspice run as a child and takes the run's whole wall time and its peak resident memory (GB of
+10^9 bytes) from the child's rusage. Each deck loads the kit's mismatch models at tt, runs one
+operating point and then 20 more, and the last column is the mean of those 20 from ngspice's
+``rusage``. The wall time holds all 21 points. The whole array is the 1023 unit sources on a
+32 x 32 grid, with the grid's spare cell and one ring as dummies, every device its own instance
+of the kit's transistor at the unit's W and L. The 4,000-device deck of the same transistor stands
+for the whole block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - devices
+     - wall time (s)
+     - peak memory (GB)
+     - DC point (ms)
+   * - extracted unit array
+     - 36
+     - 0.30
+     - 0.04
+     - 1.2
+   * - the same through ``.lib`` of the whole library
+     - 36
+     - 5.56
+     - 0.08
+     - 1.1
+   * - whole array, 1023 units and 133 dummies
+     - 1156
+     - 7.66
+     - 0.53
+     - 256
+   * - whole block
+     - 4000
+     - 205.51
+     - 1.80
+     - 9171
+
+The sign-off rows come from the ``seconds`` of each check in the report of
+``signoff run signoff/dac10.toml`` on the same build, and the whole sign-off run from ``time`` of
+that command. The ``.ci/run`` row is from an earlier run and was not repeated with these.
 
 .. list-table::
    :header-rows: 1
@@ -15,23 +52,17 @@ each check in the report of ``signoff run signoff/dac10.toml`` on the same build
    * - step
      - wall time
      - run
-   * - model load with mismatch, written-out library section
-     - 0.26 s
-     - ``make rates``
-   * - model load through ``.lib`` of the whole library
-     - 6.6 s
-     - ``make rates``
-   * - one DC operating point of the extracted array
-     - 1.1 ms
-     - ``make rates``
    * - sign-off drc of the three drawn cells
-     - 5.9 s
+     - 5.5 s
      - ``signoff run signoff/dac10.toml``
    * - sign-off lvs of the three drawn cells
-     - 1.0 s
+     - 1.4 s
      - ``signoff run signoff/dac10.toml``
    * - sign-off pex of the three drawn cells
-     - 1.0 s
+     - 1.3 s
+     - ``signoff run signoff/dac10.toml``
+   * - sign-off lock of the locked files
+     - 0.1 s
      - ``signoff run signoff/dac10.toml``
    * - whole sign-off run
      - 6.3 s
@@ -40,12 +71,22 @@ each check in the report of ``signoff run signoff/dac10.toml`` on the same build
      - 80 s
      - ``time .ci/run``
 
-The section "Budgets" of the architecture document counted 10 s a run for loading the models. That figure holds when the models come through
-``.lib`` of the kit's combined library, because ngspice then reads the files of every section.
-Sign-off and our own decks write out the one section they need, which loads in a quarter of a
-second. The static Monte Carlo is therefore set by the size of the netlist rather than by the
-model load. These rates are for a 36-device array. The first run on the whole extracted block will
-replace them, since the block holds about 2,000 transistors.
+What the figures show, with ngspice's own timings from the same run's output under
+``build/rates/``:
+
+- The fixed cost of a run is ngspice expanding the kit's model bins for every instance, not
+  reading the netlist. ngspice's "Netlist loading time" is 0.21 s for the extracted array, but
+  before the first operating point it spends 2.2 s on the whole array and 12.4 s on the
+  4,000-device deck, of which its "Subckt and Param expansion" is 1.9 s and 11.8 s. Wall time and
+  memory therefore grow with the instance count.
+- Through ``.lib`` of the kit's combined library ngspice reads the files of every section, which
+  costs 5.6 s on 36 devices. Sign-off and our own decks write out the one section they need.
+- The DC point grows faster than the instance count, because every unit shares the drain and gate
+  nodes and ngspice's Sparse 1.3 solver reorders the matrix at each ``op``. Reordering took 165 s
+  of the 183 s of the 4,000-device deck's 20 points.
+- The section "Budgets" of the architecture document counted 10 s a run for loading the models.
+  A run of the whole block costs about 12 s and 1.8 GB before its first point, and about 9 s for
+  each further ``op``.
 
 Headroom with mismatch
 ----------------------

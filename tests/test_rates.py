@@ -1,8 +1,10 @@
 import json
+import sys
 
 import pytest
 
 from budget import run_rates as rates, sizing_rates
+from dacsizer import spice
 from conftest import CASES
 
 
@@ -39,3 +41,46 @@ def test_sizing_rates_count_the_splits_that_size(case, splits, finished):
     block, seconds, sized, finishing, outcome = sizing_rates.measure(CASES / case)
     assert (sized, outcome) == (splits, finished)
     assert seconds > 0 and finishing > 0
+
+
+def test_measure_gives_wall_time_and_peak_memory_of_a_child(tmp_path):
+    parent = b"x" * 500_000_000
+    code, output, seconds, peak = spice.measure([sys.executable, CASES / "rates_child.py"], tmp_path)
+    assert (code, output.strip()) == (0, "200000000")
+    assert 0.3 <= seconds < 3
+    assert 200e6 <= peak < 400e6 < len(parent)
+
+
+def test_command_that_cannot_start_gives_its_exit_code(tmp_path):
+    assert spice.measure(["no-such-command"], tmp_path)[0] == 127
+
+
+def test_measured_ngspice_run_of_one_resistor(tmp_path):
+    output, seconds, peak = spice.run_measured((CASES / "rates_resistor.sp").read_text(), tmp_path, "resistor")
+    assert spice.values(output, "i(v1)") == [pytest.approx(-1e-3)]
+    assert 0 < seconds < 10
+    assert 1e6 < peak < 1e9
+
+
+def test_deck_that_ngspice_fails_on_gives_no_figure(tmp_path):
+    with pytest.raises(spice.SpiceError, match="ngspice failed"):
+        rates.measure("broken", (CASES / "rates_broken.sp").read_text(), tmp_path)
+
+
+def test_run_without_rusage_gives_no_figure(tmp_path):
+    with pytest.raises(rates.RateError, match="rusage report"):
+        rates.measure("resistor", (CASES / "rates_resistor.sp").read_text(), tmp_path)
+
+
+def test_whole_array_is_every_unit_and_a_ring_of_dummies():
+    sizing = json.loads((CASES / "sizing_dac10.json").read_text())
+    active, dummies = rates.whole_array(sizing)
+    assert (active, dummies) == (1023, 34 * 34 - 1023)
+    lines = rates.units(sizing["unit"], active, dummies)
+    assert len(lines) == 34 * 34 and len(set(line.split()[0] for line in lines)) == len(lines)
+    assert not any(" m=" in line or "mult=" in line for line in lines)
+
+
+def test_extracted_array_counts_its_devices():
+    _, devices = rates.extracted(CASES / "extracted_array_good.spice")
+    assert devices == 16
