@@ -2,7 +2,8 @@ Design review of dac10
 ======================
 
 This table carries the findings of the design review of the dac10 plan, the cases of the second
-reading of the plan, and the cases found when the first cells' sizing was read and run, into the
+reading of the plan, the cases found when the first cells' sizing was read and run, and the
+faults found when our own checks and command line were probed with bad input, into the
 project. Each row names the test or run that covers it. A
 row is open while that test or run does not exist yet, and each open row has a line in
 ``signoff/pending``.
@@ -157,3 +158,49 @@ row is open while that test or run does not exist yet, and each open row has a l
      - ``tests/test_sizing.py`` (shares just past and just inside); ``tests/test_ngspice.py``
        matches each corner's full scale within 0.5 %
      - closed in the tool; the bias cell is not drawn yet
+   * - G1
+     - The guard-ring check flooded from all ring li1 at once, so a ring cut across both side legs
+       passed with most of its contacts cut off from VSS.
+     - high
+     - The check floods once from the met1 under the VSS label, and every ring contact must sit on
+       li1 that the flood reached.
+     - ``tests/test_guard_ring.py`` (cases ``legs_cut_above_bottom`` and ``one_contact_untied``);
+       ``tests/test_layout.py::test_array_guard_ring_faults`` on a cut copy of the drawn array
+     - closed
+   * - G2
+     - A ring around no gates passed, and so did a cell whose top cell had another name or a file
+       in OASIS under a GDS name.
+     - medium
+     - No gates is a fault, the top cell must be the cell asked about, and only GDSII is read.
+     - ``tests/test_guard_ring.py`` (``poly_removed``, ``poly_on_datatype_0``, ``ring_only``,
+       ``renamed_top_cell``, ``test_oasis_named_gds``); the same edits of the drawn array in
+       ``tests/test_layout.py``
+     - closed
+   * - I1
+     - Bad numbers and names reached the outputs. A sizing.json with a zero, negative or NaN width
+       or no rows replaced good netlists, a name like ``../../escape`` wrote outside the build
+       folder, and the spec took NaN, unknown keys and an unused ``vdd_v``.
+     - high
+     - One reader of sizing.json serves the netlist writer, the unit counter and the layout. Names
+       must be plain cell names, numbers finite, and every key known. The spec has no supply of
+       its own and names its process table from its own folder.
+     - ``tests/test_netlist.py``, ``tests/test_spec.py`` and ``tests/test_extracted.py``, with
+       each bad input kept in ``tests/cases``
+     - closed
+   * - I2
+     - A failed write left a mixed set of GDS files or netlists, and unreadable or unwritable files
+       ended in tracebacks.
+     - medium
+     - Each output set is written to a scratch folder and replaces the old set together, or is
+       rolled back. Each unreadable input gives one line naming the file or key.
+     - ``tests/test_layout.py::test_a_failed_write_leaves_the_whole_gds_set_as_it_was``,
+       ``tests/test_netlist.py::test_a_failed_write_leaves_the_whole_set_as_it_was``
+     - closed
+   * - T1
+     - The rate table gave ngspice's netlist loading time as the cost of a run, far below the
+       wall time and memory of a run of the whole array.
+     - medium
+     - Each run's whole wall time and peak memory are measured and given for 36, 1156 and 4,000
+       devices (section "Rates on this machine" of "Budgets and rates of dac10").
+     - ``tests/test_rates.py``; ``make rates``
+     - closed
