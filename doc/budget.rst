@@ -44,7 +44,8 @@ for the whole block.
 
 The sign-off rows come from the ``seconds`` of each check in the report of
 ``signoff run signoff/dac10.toml`` on the same build, and the whole sign-off run from ``time`` of
-that command. The ``.ci/run`` row is from an earlier run and was not repeated with these.
+that command. The ``.ci/run`` row is ``time .ci/run`` on a clean clone of the same tree, with
+PDK_ROOT unset.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +69,7 @@ that command. The ``.ci/run`` row is from an earlier run and was not repeated wi
      - 6.3 s
      - ``time signoff run signoff/dac10.toml``
    * - ``.ci/run`` on a clean clone with an empty HOME, Python packages included
-     - 80 s
+     - 96 s
      - ``time .ci/run``
 
 What the figures show, with ngspice's own timings from the same run's output under
