@@ -6,6 +6,8 @@ import re
 import tomllib
 from pathlib import Path
 
+from .files import read_text
+
 KITS = ("sky130A",)
 
 
@@ -130,18 +132,11 @@ class _Reader:
 
 
 def _parse(path):
+    text = read_text(path, SpecError, "a specification")
     try:
-        return tomllib.loads(path.read_bytes().decode("utf-8"))
-    except FileNotFoundError:
-        raise SpecError(f"{path}: no such file") from None
-    except IsADirectoryError:
-        raise SpecError(f"{path}: is a folder, not a specification") from None
-    except UnicodeDecodeError:
-        raise SpecError(f"{path}: not UTF-8 text") from None
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"{path}: not a TOML file ({error})") from None
-    except OSError as error:
-        raise SpecError(f"{path}: {error.strerror}") from None
 
 
 def load(path):

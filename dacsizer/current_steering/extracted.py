@@ -3,6 +3,7 @@
 import re
 from pathlib import Path
 
+from ..files import read_text
 from .netlist import NetlistError, cell
 
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)")
@@ -38,17 +39,6 @@ def devices(text, where):
     return found
 
 
-def _read(path):
-    try:
-        return path.read_bytes().decode("utf-8")
-    except FileNotFoundError:
-        raise NetlistError(f"{path}: no such file") from None
-    except IsADirectoryError:
-        raise NetlistError(f"{path}: is a folder, not a netlist") from None
-    except UnicodeDecodeError:
-        raise NetlistError(f"{path}: not UTF-8 text") from None
-
-
 def check(netlist_path, sizing):
     """Lines describing each fault; none when the extracted array holds one device per unit source and dummy.
 
@@ -56,7 +46,7 @@ def check(netlist_path, sizing):
     share one mismatch draw in every bench that simulates the extracted netlist.
     """
     path = Path(netlist_path)
-    text = _read(path)
+    text = read_text(path, NetlistError, "a netlist")
     array_cell = cell(sizing, "unit_array")
     if f".subckt {array_cell.lower()} " not in text.lower().replace("\t", " "):
         raise NetlistError(f"{path}: no subcircuit {array_cell}")

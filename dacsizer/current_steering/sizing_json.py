@@ -4,6 +4,7 @@ import json
 import math
 from pathlib import Path
 
+from ..files import read_text
 from ..spec import SpecError, cell_name
 
 PARTS = ("unit", "cascode", "switch")
@@ -19,15 +20,9 @@ def _refuse_constant(constant):
 
 def read(path):
     path = Path(path)
+    text = read_text(path, SizingError, "sizing.json", "no such file; run 'dacsizer size' first")
     try:
-        text = path.read_bytes().decode("utf-8")
         sizing = json.loads(text, parse_constant=_refuse_constant)
-    except FileNotFoundError:
-        raise SizingError(f"{path}: no such file; run 'dacsizer size' first") from None
-    except IsADirectoryError:
-        raise SizingError(f"{path}: is a folder, not sizing.json") from None
-    except UnicodeDecodeError:
-        raise SizingError(f"{path}: not UTF-8 text") from None
     except json.JSONDecodeError as error:
         raise SizingError(f"{path}: not JSON ({error})") from None
     except SizingError as error:
