@@ -17,7 +17,10 @@ def generators(sizing):
     block = sizing["name"]
     try:
         return importlib.import_module(f"blocks.{block}.layout").GENERATORS
-    except ModuleNotFoundError:
+    except ModuleNotFoundError as error:
+        # a module missing inside the generators is their own fault, not a missing block
+        if error.name not in (f"blocks.{block}", f"blocks.{block}.layout"):
+            raise
         raise draw.LayoutError(f"no layout generators for block {block} (blocks/{block}/layout)") from None
 
 
