@@ -367,6 +367,32 @@ class Device:
         return shift_id, shift_gds, slope
 
 
+class LoadResistor:
+    """Sheet resistance and electrical width offset of the kit's load resistor at each corner."""
+
+    def __init__(self, data, where):
+        self.model = _text(data, "model", where)
+        self._corners = {}
+        for name, entry in _section(data, "corners", where).items():
+            here = f"{where}.corners.{name}"
+            if not isinstance(entry, dict):
+                raise ProcessError(f"{here} is not a table")
+            sheet = _number(entry, "sheet_ohm", here)
+            if not sheet > 0:
+                raise ProcessError(f"{here}.sheet_ohm must be positive, not {sheet}")
+            self._corners[name] = {"sheet_ohm": sheet, "width_offset_um": _number(entry, "width_offset_um", here)}
+        self._where = where
+
+    def corner(self, name):
+        if name not in self._corners:
+            raise ProcessError(f"{self._where}: no corner {name!r}")
+        return dict(self._corners[name])
+
+    def resistance(self, corner, w_um, l_um):
+        entry = self.corner(corner)
+        return entry["sheet_ohm"] * l_um / (w_um + entry["width_offset_um"])
+
+
 class Process:
     def __init__(self, path, data):
         self.path = Path(path)
@@ -384,6 +410,7 @@ class Process:
                                    "cap": _text(corner, "cap", here)}
         if not self._corners:
             raise ProcessError(f"{where}: corners is empty")
+        self._load = data.get("load_resistor")
         devices = _section(data, "devices", where)
         self._devices = {name: Device(name, _section(devices, name, f"{where}: devices"), where) for name in devices}
         for name, device in self._devices.items():
@@ -409,6 +436,22 @@ class Process:
     @property
     def corners(self):
         return {name: dict(corner) for name, corner in self._corners.items()}
+
+    @property
+    def load_resistor(self):
+        if self._load is None:
+            raise ProcessError(f"{self.path}: no load_resistor table; run 'make process'")
+        load = LoadResistor(self._load, f"{self.path}: load_resistor")
+        if set(load._corners) != set(self._corners):
+            raise ProcessError(f"{self.path}: load_resistor.corners differ from corners")
+        return load
+
+    def polarity(self, polarity):
+        """The table's one device of the given polarity."""
+        found = [device for device in self._devices.values() if device.polarity == polarity]
+        if len(found) != 1:
+            raise ProcessError(f"{self.path}: {len(found)} devices of polarity {polarity!r}, not one")
+        return found[0]
 
     def device(self, name):
         if name not in self._devices:

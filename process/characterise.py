@@ -55,6 +55,10 @@ OUTPUT_L_UM = [0.5, 1, 4, 16]
 OUTPUT_VGS_V = [1.2, 1.8, 2.4]
 OUTPUT_VDS_STEP_V = 0.2
 QUANTITIES = ("id", "gm", "gds", "vdsat")
+LOAD_RESISTOR = "sky130_fd_pr__res_generic_po"
+# Two widths at one length give the sheet resistance and the electrical width offset
+LOAD_RESISTOR_W_UM = (5, 20)
+LOAD_RESISTOR_L_UM = 20
 
 
 class CharacteriseError(Exception):
@@ -249,6 +253,27 @@ def drain_deck(name, device, corner, rows):
     return "\n".join([*lines, ".endc", ".end"]) + "\n"
 
 
+def resistor_deck(corner):
+    """One volt across each width of the load resistor; the source currents give the resistances."""
+    lines = [*header(LOAD_RESISTOR, corner)]
+    for index, w in enumerate(LOAD_RESISTOR_W_UM):
+        lines += [f"vr{index} r{index} 0 1", f"xr{index} r{index} 0 {LOAD_RESISTOR} w={w} l={LOAD_RESISTOR_L_UM}"]
+    saves = [f"i(vr{index})" for index in range(len(LOAD_RESISTOR_W_UM))]
+    return "\n".join([*lines, ".control", "set wr_vecnames", "set wr_singlescale", "op",
+                      "wrdata resistor.txt " + " ".join(saves), ".endc", ".end"]) + "\n"
+
+
+def resistor_fit(name, table):
+    """Sheet resistance and width offset of R = sheet * l / (w + offset) through the two widths."""
+    conductances = [-vector(table, f"i(vr{index})", 1, name)[0] for index in range(len(LOAD_RESISTOR_W_UM))]
+    (narrow, wide), (g_narrow, g_wide) = LOAD_RESISTOR_W_UM, conductances
+    if min(conductances) <= 0 or g_wide <= g_narrow:
+        raise CharacteriseError(f"{name}: the load resistor's conductance does not grow with its width")
+    sheet = (wide - narrow) / (LOAD_RESISTOR_L_UM * (g_wide - g_narrow))
+    return {"sheet_ohm": significant(sheet, 6),
+            "width_offset_um": significant(sheet * LOAD_RESISTOR_L_UM * g_narrow - narrow, 4)}
+
+
 def run(folder, text, outputs):
     try:
         spice.run(text, folder)
@@ -426,6 +451,11 @@ def characterise(limits, command):
                                  [f"drain{row}.txt" for row in range(len(DRAIN_OVERDRIVE_V))])
                 for key in rows}
         drains = {key: job.result() for key, job in jobs.items()}
+        jobs = {corner_name: pool.submit(run, scratch / f"resistor.{corner_name}", resistor_deck(corner),
+                                         ["resistor.txt"])
+                for corner_name, corner in found.items()}
+        loads = {corner_name: resistor_fit(f"{LOAD_RESISTOR} at {corner_name}", job.result()[0])
+                 for corner_name, job in jobs.items()}
     shutil.rmtree(scratch)
 
     for name, device in DEVICES.items():
@@ -471,6 +501,8 @@ def characterise(limits, command):
                        "Mismatch enters each subcircuit as coefficient*AGAUSS/divided_by, with l and w in um, "
                        "so avt_v_um is the threshold's sigma times the root of the gate area.",
         "resistor_matching": {"source": shown["models_global.spice"], "terms": resistors},
+        "load_resistor": {"model": LOAD_RESISTOR, "length_um": LOAD_RESISTOR_L_UM,
+                          "widths_um": list(LOAD_RESISTOR_W_UM), "corners": loads},
         "devices": devices,
     }
 

@@ -33,7 +33,9 @@ def test_ports_in_subcircuit_headers():
 
 def test_block_netlist_holds_every_cell():
     text = netlist.block_text(SIZING)
-    assert all(f".subckt {cell} " in text for cell in netlist.cells(SIZING))
+    roles = ("unit", "cascode_switch", "inverter", "nand2", "nor2", "aoi21", "latch", "driver", "decoder", "bias", "load")
+    assert all(f".subckt dac10_{role} " in text for role in roles)
+    assert ".subckt dac10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 CLK IREF OUTP OUTN VLOAD VDD VSS" in text
 
 
 def test_missing_sizing_is_refused(tmp_path, capsys):

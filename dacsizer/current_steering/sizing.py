@@ -688,4 +688,21 @@ def size(spec, process, split=None):
         "required_unit_impedance_ohm": float(f"{needed:.4g}"),
         "array": {"rows": rows, "columns": columns, "dummy_rings": 1},
         "corners": per_corner,
+        **periphery(spec, process, split),
+    }
+
+
+def periphery(spec, process, split):
+    """Cascode bias, logic devices and loads, which every split shares in kind."""
+    from . import bias
+
+    source = process.device(spec.source_device)
+    switch_device = process.device(spec.switch_device)
+    pmos = process.polarity("p")
+    return {
+        "cascode_bias": bias.size_cascode_bias(spec, source, switch_device, pmos, process.corners, split.unit,
+                                               split.cascode, split.switch, split.rooms,
+                                               split.segments.largest_units),
+        "logic": bias.logic_sizes(switch_device, pmos),
+        "load": bias.size_loads(spec, process),
     }

@@ -1,0 +1,193 @@
+"""Cascode gate bias, logic device sizes and output loads of a current-steering block.
+
+The cascode gate comes from a copy of one segment's units, which sinks the segment current from a PMOS
+mirror into a stack of two diodes. The upper diode is a copy of the segment cascode, so it sets the cascode
+gate one cascode VGS above the lower diode, as in the array. The lower diode is a row of wide short fingers in
+weak inversion, sized so that the unit drain lands where the stack's tightest corner wants it. Its VGS falls
+with temperature, and so does the unit drain that the tightest corner (low supply, hot) needs."""
+
+import math
+
+from . import sizing as stack_sizing
+from ..process import ProcessError
+from ..spec import SpecError
+
+DIODE_WIDTHS_UM = (1.0, 5.0)
+DIODE_FINGERS = range(1, 33)
+WIDTH_GRID_UM = 0.01
+MIRROR_LENGTHS_UM = (1.0, 2.0, 4.0)
+MIRROR_WIDTHS_UM = (1.0, 2.0, 5.0)
+MIRROR_FINGERS = (1, 2, 4, 8)
+SOLVER_STEPS = 60
+
+# Logic devices: gates and latches use the plain pair; the driver's last stage pulls up hard and down softly,
+# so its outputs rise faster than they fall and cross high, keeping one switch of the pair on
+LOGIC_SIZES = {"n": (0.84, 0.5), "p": (1.68, 0.5), "driver_up": (2.0, 0.5), "driver_down": (0.42, 0.5)}
+
+LOAD_WIDTH_UM = 10.0
+LENGTH_GRID_UM = 0.01
+
+
+def _diode_vgs(device, corner, w_um, l_um, current, vsb=0.0):
+    """VGS of a diode-connected finger, with its drain at its gate."""
+    vgs = device.operating_point(corner, w_um, l_um, current, vsb_v=vsb).vgs
+    for _ in range(SOLVER_STEPS):
+        updated = device.operating_point(corner, w_um, l_um, current, vsb_v=vsb, vds_v=vgs).vgs
+        if abs(updated - vgs) < 1e-7:
+            return updated
+        vgs = updated
+    raise ProcessError(f"{device.name} at {corner}: the diode of {w_um:g}/{l_um:g} did not settle")
+
+
+def cascode_gate(source, corner, diode, fingers, cascode, current):
+    """Lower diode voltage and cascode gate voltage of the bias stack at one corner."""
+    lower = _diode_vgs(source, corner, diode[0], diode[1], current / fingers)
+    upper = _diode_vgs(source, corner, cascode.w_um, cascode.l_um, current, vsb=lower)
+    return lower, lower + upper
+
+
+def unit_drain(source, corner, cascode, segment_current, gate, common):
+    """Unit drain voltage of a segment whose cascode gate sits at gate, by bisection."""
+    low, high = 0.0, min(gate, common)
+    for _ in range(SOLVER_STEPS):
+        drain = 0.5 * (low + high)
+        vgs = source.operating_point(corner, cascode.w_um, cascode.l_um, segment_current, vsb_v=drain,
+                                     vds_v=max(common - drain, 0.2)).vgs
+        low, high = (drain, high) if drain + vgs < gate else (low, drain)
+    return 0.5 * (low + high)
+
+
+def margins(spec, source, switch_device, corner, unit, cascode, switch, room, drain):
+    """Unit and cascode margins of the largest segment's stack with the unit drain at drain."""
+    segment_current = room["segment_current_a"]
+    shifts = stack_sizing.threshold_shifts(source, switch_device, unit, cascode, switch)
+    unit_point = source.operating_point(corner, unit.w_um, unit.l_um, spec.unit_current_a, vds_v=drain)
+    common = room["common_source_v"]
+    cascode_point = source.operating_point(corner, cascode.w_um, cascode.l_um, segment_current, vsb_v=drain,
+                                           vds_v=max(common - drain, 0.2))
+    return {
+        "unit_margin_v": drain - unit_point.vdsat - stack_sizing.SATURATION_MARGIN_V - shifts["unit"],
+        "cascode_margin_v": (common - drain - cascode_point.vdsat - stack_sizing.SATURATION_MARGIN_V
+                             - shifts["cascode"]),
+    }
+
+
+def _evaluate(spec, source, switch_device, corners, unit, cascode, switch, rooms, diode, fingers, current):
+    found = {}
+    for name in corners:
+        room = rooms[name]
+        lower, gate = cascode_gate(source, name, diode, fingers, cascode, current)
+        drain = unit_drain(source, name, cascode, room["segment_current_a"], gate, room["common_source_v"])
+        found[name] = {"diode_v": lower, "cascode_gate_v": gate, "unit_drain_v": drain,
+                       **margins(spec, source, switch_device, name, unit, cascode, switch, room, drain)}
+    return found
+
+
+def _least(found):
+    return min(min(entry["unit_margin_v"], entry["cascode_margin_v"]) for entry in found.values())
+
+
+def _fitted_widths(drain_at, target):
+    """The two finger widths on the grid whose unit drains bracket target, or none. A wider diode sits lower."""
+    widths = [round(WIDTH_GRID_UM * step, 4) for step in range(round(DIODE_WIDTHS_UM[0] / WIDTH_GRID_UM),
+                                                                  round(DIODE_WIDTHS_UM[1] / WIDTH_GRID_UM) + 1)]
+    low, high = 0, len(widths) - 1
+    try:
+        if drain_at(widths[high]) > target:
+            return ()
+        if drain_at(widths[low]) <= target:
+            return (widths[low],)
+        while high - low > 1:
+            middle = (low + high) // 2
+            low, high = (middle, high) if drain_at(widths[middle]) > target else (low, middle)
+    except ProcessError:
+        return ()
+    return widths[low], widths[high]
+
+
+def size_cascode_bias(spec, source, switch_device, pmos, corners, unit, cascode, switch, rooms, segment_units):
+    """Lower diode and PMOS mirror of the cascode bias, and the stack margins that the bias leaves.
+
+    The lower diode's width is fitted so that the unit drain at the corner with the least equal margin is
+    the one the stack sizing solved, and the fewest fingers whose margins hold at every corner win."""
+    current = segment_units * spec.unit_current_a
+    rooms = {name: {**room, "segment_current_a": current} for name, room in rooms.items()}
+    tightest = min(rooms, key=lambda name: min(rooms[name]["unit_margin_v"], rooms[name]["cascode_margin_v"]))
+    length = source.lmin_um
+    target_drain = rooms[tightest]["unit_drain_v"]
+    best = None
+    room = rooms[tightest]
+    for fingers in DIODE_FINGERS:
+        def drain_at(width):
+            gate = cascode_gate(source, tightest, (width, length), fingers, cascode, current)[1]
+            return unit_drain(source, tightest, cascode, current, gate, room["common_source_v"])
+
+        for width in _fitted_widths(drain_at, target_drain):
+            try:
+                found = _evaluate(spec, source, switch_device, corners, unit, cascode, switch, rooms,
+                                  (width, length), fingers, current)
+            except ProcessError:
+                continue
+            if best is None or _least(found) > _least(best[2]):
+                best = (fingers, width, found)
+        if best and _least(best[2]) >= 0:
+            break
+    if best is None or _least(best[2]) < 0:
+        least = f"{1e3 * _least(best[2]):.1f} mV" if best else "no diode in the table's widths"
+        raise SpecError(f"{spec.path}: driver.high_drop_v and dac.full_scale_ma: no lower diode of the cascode "
+                        f"bias keeps the unit and the cascode margins at every corner (best {least})")
+    fingers, width, found = best
+    mirror = _size_mirror(spec, pmos, corners, found, current)
+    return {
+        "copy_units": segment_units,
+        "current_ua": round(current * 1e6, 4),
+        "diode": {"device": source.model, "w_um": width, "l_um": length, "fingers": fingers,
+                  "bin": source.bin(width, length)},
+        "mirror": mirror,
+        "fitted_at": tightest,
+        "corners": {name: {key: round(value, 4) for key, value in entry.items()} for name, entry in found.items()},
+    }
+
+
+def _size_mirror(spec, pmos, corners, found, current):
+    """Longest, then smallest, PMOS pair whose output keeps 0.1 V above vdsat below the cascode gate at every
+    corner, since a long mirror copies the current best across the drop from its diode to the cascode gate."""
+    options = sorted(((w, l, fingers) for w in MIRROR_WIDTHS_UM for l in MIRROR_LENGTHS_UM
+                      for fingers in MIRROR_FINGERS), key=lambda size: (-size[1], size[0] * size[2]))
+    for w, l, fingers in options:
+        if pmos.bin(w, l) is None:
+            continue
+        try:
+            rooms = {}
+            for name, corner in corners.items():
+                point = pmos.operating_point(name, w, l, current / fingers)
+                rooms[name] = corner["vdd"] - found[name]["cascode_gate_v"] - point.vdsat
+        except ProcessError:
+            continue
+        if min(rooms.values()) >= stack_sizing.SATURATION_MARGIN_V:
+            return {"device": pmos.model, "w_um": w, "l_um": l, "fingers": fingers, "bin": pmos.bin(w, l),
+                    "room_v": {name: round(room, 4) for name, room in rooms.items()}}
+    raise SpecError(f"{spec.path}: dac.full_scale_ma: no PMOS of the cascode bias mirror stays saturated below the "
+                    f"cascode gate at every corner")
+
+
+def logic_sizes(nmos, pmos):
+    parts = {}
+    for role, (w, l) in LOGIC_SIZES.items():
+        device = pmos if role in ("p", "driver_up") else nmos
+        parts[role] = {"device": device.model, "w_um": w, "l_um": l, "bin": device.bin(w, l)}
+    return parts
+
+
+def size_loads(spec, process):
+    """Length of each poly load at LOAD_WIDTH_UM for the specification's load at tt, and its value per corner."""
+    resistor = process.load_resistor
+    typical = resistor.corner("tt")
+    length = round(spec.load_ohm * (LOAD_WIDTH_UM + typical["width_offset_um"]) / typical["sheet_ohm"]
+                   / LENGTH_GRID_UM) * LENGTH_GRID_UM
+    return {
+        "device": resistor.model,
+        "w_um": LOAD_WIDTH_UM,
+        "l_um": round(length, 4),
+        "ohm": {name: round(resistor.resistance(name, LOAD_WIDTH_UM, length), 3) for name in process.corners},
+    }
