@@ -205,3 +205,25 @@ def test_full_scale_of_the_reference_against_an_operating_point(sizing, corners,
     units = sizing["array"]["rows"] * sizing["array"]["columns"]
     full_scale = 1e3 * current * (2 ** sizing["spec"]["bits"] - 1) / units
     assert full_scale == pytest.approx(reference["corners"][corner]["full_scale_ma"], rel=0.005)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_cascode_bias_against_an_operating_point(sizing, corners, corner, tmp_path):
+    """The bias cell from 20 uA of IREF, and one segment with its switch gate at VDD and its output at its
+    lowest: the cascode gate and the unit drain, the tool's against ngspice's, within 10 mV."""
+    from dacsizer.current_steering import block
+
+    room = sizing["corners"][corner]["headroom"]
+    predicted = sizing["cascode_bias"]["corners"][corner]
+    lines = header(corners, corner, False)
+    lines += [line for text in netlist.texts(sizing).values() for line in text.splitlines()]
+    lines += block.bias(sizing)
+    lines += [f"vdd vdd 0 {room['vdd_v']}", "iref vdd iref 20u", f"vp outp 0 {room['output_low_v']}",
+              f"vn outn 0 {room['vdd_v']}",
+              f"xbias iref vcas vdd 0 {block.name(sizing, 'bias')}",
+              f"xarray s iref 0 {netlist.cell(sizing, 'unit_array')}",
+              f"xstack s vcas vdd 0 outp outn 0 {netlist.cell(sizing, 'cascode_switch')}",
+              ".control", "op", "print v(vcas) v(s)", ".endc", ".end"]
+    output = spice.run("\n".join(lines) + "\n", tmp_path)
+    assert spice.values(output, "v(vcas)")[0] == pytest.approx(predicted["cascode_gate_v"], abs=0.01)
+    assert spice.values(output, "v(s)")[0] == pytest.approx(predicted["unit_drain_v"], abs=0.01)
