@@ -227,3 +227,38 @@ def test_cascode_bias_against_an_operating_point(sizing, corners, corner, tmp_pa
     output = spice.run("\n".join(lines) + "\n", tmp_path)
     assert spice.values(output, "v(vcas)")[0] == pytest.approx(predicted["cascode_gate_v"], abs=0.01)
     assert spice.values(output, "v(s)")[0] == pytest.approx(predicted["unit_drain_v"], abs=0.01)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_driver_outputs_cross_where_both_switches_conduct(sizing, corners, corner, tmp_path):
+    """Latch and driver switching both ways, with 5 fF on each output: the two switch gates cross above the
+    switch source plus the VGS at which a switch carries 1 % of the segment current, so that the cascode always
+    has a switch on."""
+    from dacsizer.current_steering import block
+    from dacsizer.process import Process
+
+    room = sizing["corners"][corner]["headroom"]
+    vdd = room["vdd_v"]
+    lines = header(corners, corner, False)
+    lines += [*block.gates(sizing), *block.latch(sizing), *block.driver(sizing)]
+    lines += [f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vd d 0 pulse(0 {vdd} 12n 0.2n 0.2n 20n 40n)",
+              f"vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 10n 20n)",
+              f"xcb clk clkb vdd vss {block.name(sizing, 'inverter')}",
+              f"xci clkb clki vdd vss {block.name(sizing, 'inverter')}",
+              f"xl d clki clkb q qb vdd vss {block.name(sizing, 'latch')}",
+              f"xd q qb swp swn vdd vss {block.name(sizing, 'driver')}", "cp swp 0 5f", "cn swn 0 5f",
+              ".control", "tran 5p 60n",
+              "meas tran rise_at when v(swp)=v(swn) td=15n cross=1", "meas tran rise_v find v(swp) at=rise_at",
+              "meas tran fall_at when v(swp)=v(swn) td=35n cross=1", "meas tran fall_v find v(swp) at=fall_at",
+              ".endc", ".end"]
+    output = spice.run("\n".join(lines) + "\n", tmp_path)
+    switch = sizing["switch"]
+    device = Process.load(ROOT / "process" / "sky130_g5v0d10v5.json").device("nfet_g5v0d10v5")
+    segment_current = 1e-6 * switch["current_ua"]
+    common = room["common_source_v"]
+    conducting = device.operating_point(corner, switch["w_um"], switch["l_um"], 0.01 * segment_current,
+                                        vsb_v=common).vgs
+    for name in ("rise_v", "fall_v"):
+        crossing = float(spice.values(output, name)[0])
+        print(f"{corner} {name} {crossing:.3f} V against {common + conducting:.3f} V")
+        assert crossing > common + conducting

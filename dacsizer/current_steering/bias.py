@@ -22,7 +22,7 @@ SOLVER_STEPS = 60
 
 # Logic devices: gates and latches use the plain pair; the driver's last stage pulls up hard and down softly,
 # so its outputs rise faster than they fall and cross high, keeping one switch of the pair on
-LOGIC_SIZES = {"n": (0.84, 0.5), "p": (1.68, 0.5), "driver_up": (2.0, 0.5), "driver_down": (0.42, 0.5)}
+LOGIC_SIZES = {"n": (0.84, 0.5), "p": (1.68, 0.5), "driver_up": (4.0, 0.5), "driver_down": (0.42, 2.0)}
 
 LOAD_WIDTH_UM = 10.0
 LENGTH_GRID_UM = 0.01

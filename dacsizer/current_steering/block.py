@@ -101,13 +101,17 @@ def latch(sizing):
 
 
 def driver(sizing):
-    """Two skewed inverters: SWP is the complement of Q and SWN the complement of QB."""
+    """Two skewed inverters: SWP is the complement of Q and SWN the complement of QB. QB leads Q by one
+    inverter in the latch, so QB passes an always-on transmission gate first, which delays it by about as much."""
+    n, p = sizing["logic"]["n"], sizing["logic"]["p"]
     up, down = sizing["logic"]["driver_up"], sizing["logic"]["driver_down"]
     cell = _Cell(name(sizing, "driver"), "Q QB SWP SWN VDD VSS")
+    cell.add(_device("MNT", "QB", "VDD", "QD", NMOS_BODY, n))
+    cell.add(_device("MPT", "QB", "VSS", "QD", PMOS_BODY, p))
     cell.add(_device("MPP", "SWP", "Q", "VDD", PMOS_BODY, up))
     cell.add(_device("MNP", "SWP", "Q", "VSS", NMOS_BODY, down))
-    cell.add(_device("MPN", "SWN", "QB", "VDD", PMOS_BODY, up))
-    cell.add(_device("MNN", "SWN", "QB", "VSS", NMOS_BODY, down))
+    cell.add(_device("MPN", "SWN", "QD", "VDD", PMOS_BODY, up))
+    cell.add(_device("MNN", "SWN", "QD", "VSS", NMOS_BODY, down))
     return cell.done()
 
 

@@ -10,7 +10,7 @@ reaches its latch through the same kind of gate."""
 # Devices of each gate, and of the latch and driver of one segment
 GATE_DEVICES = {"inverter": 2, "nand2": 4, "nor2": 4, "aoi21": 6}
 LATCH_DEVICES = 8
-DRIVER_DEVICES = 4
+DRIVER_DEVICES = 6
 # Two inverters make the clock and its complement for every latch
 CLOCK_DEVICES = 4
 
