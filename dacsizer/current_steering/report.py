@@ -119,4 +119,32 @@ def markdown(sizing):
           for kind, figures in reference["full_scale_ma_by_kind"].items() if figures),
         ["mismatch, 3 sigma (%)", *(f"{reference['corners'][name]['mismatch_3sigma_pct']:.2f}" for name in names)],
     ])
+    lines += periphery(sizing, names)
     return "\n".join(lines)
+
+
+def periphery(sizing, names):
+    bias, logic, load = sizing["cascode_bias"], sizing["logic"], sizing["load"]
+    diode, mirror = bias["diode"], bias["mirror"]
+    lines = ["## Cascode bias", "",
+             f"A copy of one segment, {bias['copy_units']} units on the reference's gate, sinks "
+             f"{bias['current_ua']:g} uA from a PMOS mirror of {mirror['fingers']} fingers of "
+             f"{mirror['w_um']:g}/{mirror['l_um']:g}. The mirror feeds a copy of the segment cascode, diode-connected, "
+             f"on a lower diode of {diode['fingers']} fingers of {diode['w_um']:g}/{diode['l_um']:g}. The lower "
+             f"diode's width is fitted at {bias['fitted_at']}, where the stack is tightest, so that the unit drain "
+             f"lands where the stack sizing put it. The margins below are those of the largest segment's stack "
+             f"with the cascode gate that the bias gives.", ""]
+    rows = [("lower diode (V)", "diode_v"), ("cascode gate (V)", "cascode_gate_v"),
+            ("unit drain (V)", "unit_drain_v"), ("unit margin (V)", "unit_margin_v"),
+            ("cascode margin (V)", "cascode_margin_v")]
+    lines += _table(["voltage", *names], [[label, *(f"{bias['corners'][name][key]:.3f}" for name in names)]
+                                          for label, key in rows])
+    lines += ["## Logic and loads", ""]
+    labels = {"n": "gate and latch NMOS", "p": "gate and latch PMOS", "driver_up": "driver pull-up",
+              "driver_down": "driver pull-down"}
+    lines += _table(["device", "model", "W (um)", "L (um)", "model bin"],
+                    [[label, logic[role]["device"], f"{logic[role]['w_um']:g}", f"{logic[role]['l_um']:g}",
+                      logic[role]["bin"]] for role, label in labels.items()])
+    lines += [f"Each output's load is a {load['device']} of {load['w_um']:g} by {load['l_um']:g} um, which gives "
+              + ", ".join(f"{load['ohm'][name]:.2f} ohm at {name}" for name in names) + ".", ""]
+    return lines
