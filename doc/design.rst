@@ -60,12 +60,16 @@ headroom at each corner.
    * - ``dac10_unit_array``
      - the units of one unary segment inside a ring of dummies and a p+ guard ring
      - drawn, passes DRC, LVS and extraction in ``signoff run``
-   * - decoder, latches, drivers, bias, loads and the top cell
-     - the rest of the block
-     - not designed yet, each a row of ``signoff/pending``
+   * - ``dac10_decoder``, ``dac10_latch``, ``dac10_driver``, ``dac10_bias``, ``dac10_load`` and
+       the gates ``dac10_inverter``, ``dac10_nand2``, ``dac10_nor2``, ``dac10_aoi21``
+     - the periphery
+     - schematic only, not drawn
+   * - ``dac10``
+     - the whole block
+     - schematic only, ``build/dac10/dac10.spice``, which the static bench simulates
 
-The run ends in SIGNOFF OPEN, because most rows of the specification have no bench yet, so none of
-these cells is signed off.
+The run ends in SIGNOFF OPEN, because the top cell has no layout yet and several rows of the
+specification have no bench yet, so none of these cells is signed off.
 
 Error budget
 ------------
@@ -173,8 +177,129 @@ cascoded, so the tool takes the diode. These figures come from ``dacsizer size s
 and ``tests/test_ngspice.py`` matches each corner's full scale within 0.5 % in ngspice. The bias
 cell that holds the reference and the cascode gate voltage is not drawn yet.
 
+Whole schematic
+---------------
+
+``dacsizer netlist`` writes ``build/dac10/dac10.spice`` from ``sizing.json``. It holds only the
+kit's ``nfet_g5v0d10v5``, ``pfet_g5v0d10v5`` and ``res_generic_po``, with no ideal element. Every
+unit source is its own instance of ``dac10_unit``, 1023 in all, and each segment has one
+``dac10_cascode_switch``, one latch and one driver. The netlist follows whatever split the
+sizing chose, and ``tests/test_block.py`` writes it for eight splits.
+
 Decoder
 -------
 
-The decoder is not designed yet. Row S1 of the design review of dac10 says how every sign-off run
-must exercise its code mapping.
+The unary bits split into row bits, the upper half rounded up, and column bits. For dac10 these
+are D9 to D7 and D6 to D4. Each group is decoded into thermometer lines by a tree of two-input
+gates. Line j of a k-bit group is high when the group's value is at least j. Adding the group's
+top bit to a tree of k - 1 bits gives line 2^(k-1) as that bit itself, the lines below it as the
+bit OR the line of the smaller tree, and the lines above as the bit AND a line of the smaller
+tree. Each gate is a NAND2 or NOR2 and an inverter.
+
+Unary segment s = 8r + c is on when the unary code exceeds s, that is when the row is above r, or
+at r with the column above c. Its local decode is one AOI21 of row line r, column line c + 1 and
+row line r + 1, with row line 0 tied high and the last lines tied low. The AOI21's output is high
+when the segment is off. Each binary bit passes through as many inverter pairs as the deeper
+decoder has levels, and then an AOI21 wired as an inverter, so every segment's data reaches its
+latch through the same kind of gate.
+
+``tests/test_block.py`` evaluates the written decoder gate by gate for every code of eight splits
+and checks that the segments it turns on carry exactly the code's units. A swap of two column
+lines fails that test. Row S1 of the design review of dac10 asks for the same mapping to be
+exercised in every sign-off run, which the static bench does for 69 of the 1024 codes.
+
+Latch and driver
+----------------
+
+Each segment has a transmission-gate latch that is transparent while CLK is high, so D must be
+stable while CLK is high and may change while it is low. The latch outputs change right after the
+rising edge, which aligns all switch edges. In DC a bench holds CLK high and sees the decoder
+straight through. Two inverters make the latch clocks CLKI and CLKB for every latch.
+
+The driver's two inverters pull up with a 4/0.5 PMOS and down with a 0.42/2 NMOS, so each output
+rises faster than it falls and the two switch gates cross high. The latch's QB leads its Q by one
+inverter, so QB passes an always-on transmission gate in the driver first. A switch gate goes to
+VDD, which meets the high level that the sizing takes, 0.1 V below VDD.
+
+``tests/test_ngspice.py`` switches one latch and driver both ways with 5 fF on each output and
+reads where the two gates cross. Each crossing must lie above the switch source plus the VGS at
+which a switch carries 1 % of the segment current, so the cascode always has a switch on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - crossing, switching on (V)
+     - crossing, switching off (V)
+     - least crossing allowed (V)
+   * - tt
+     - 3.274
+     - 3.186
+     - 2.691
+   * - ss_hot
+     - 2.977
+     - 2.937
+     - 2.216
+   * - ff_cold
+     - 3.569
+     - 3.394
+     - 3.109
+
+These come from ``pytest tests/test_ngspice.py -k driver_outputs -s`` on the schematic. The
+extracted cells and their delays are not characterised yet.
+
+Cascode bias
+------------
+
+A copy of one segment, 16 units on the reference's gate, sinks the segment current from a PMOS
+mirror. The mirror feeds a copy of the segment cascode, diode-connected, on a lower diode of wide
+short fingers. The upper diode sets the cascode gate one cascode VGS above the lower diode, as in
+the array, so the lower diode's voltage stands for the unit drain. The lower diode works in weak
+inversion, where its VGS falls with temperature, and the unit drain that the stack needs is
+lowest at ss_hot, where VDD is low and the temperature high. The tool fits the finger width at
+the corner with the least margin and takes the fewest fingers whose margins hold at every corner.
+For dac10 it takes 7 fingers of 4.59/0.5 and a mirror of 8 fingers of 2/4. The mirror is the
+longest that stays 0.1 V above vdsat, so that it copies the current well across the drop from its
+diode to the cascode gate.
+
+``tests/test_ngspice.py`` runs the bias cell from 20 uA of IREF with one segment at each corner
+and compares the cascode gate and the unit drain with the tool's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cascode gate, tool (V)
+     - cascode gate, ngspice (V)
+     - unit drain, tool (V)
+     - unit drain, ngspice (V)
+   * - tt
+     - 2.148
+     - 2.154
+     - 0.804
+     - 0.811
+   * - ss_hot
+     - 2.146
+     - 2.145
+     - 0.714
+     - 0.721
+   * - ff_cold
+     - 2.111
+     - 2.119
+     - 0.845
+     - 0.852
+
+The unit drain sits about 7 mV above the tool's figure at every corner. At ss_hot the tool leaves
+the unit and the cascode 1 mV above their rule of 0.1 V plus a 3-sigma threshold shift, so in
+ngspice the cascode keeps its 0.1 V above vdsat but about 6 mV less than the 3-sigma allowance on
+top. We have not resized the stack for this.
+
+Loads
+-----
+
+Each output's load is one ``res_generic_po`` 10 um wide, whose length the tool takes from the
+sheet resistance and width offset that ``make process`` fits from two widths of the kit's model at
+each corner. For dac10 it is 10.32 um long, which gives 50.0 ohm at tt, 63.4 ohm at ss_hot and
+41.2 ohm at ff_cold. The stack sizing takes the lowest output as VDD less the full scale into
+50 ohm, so at ss_hot the real output sits 27 mV lower than it assumes, against a switch margin of
+about 1 V.
