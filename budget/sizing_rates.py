@@ -1,5 +1,6 @@
 """Wall time of the sizing of a fixed set of specs, at every split of their bits, on one core."""
 
+import dataclasses
 import os
 import sys
 import time
@@ -14,7 +15,7 @@ if __name__ == "__main__":
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dacsizer import spec  # noqa: E402
-from dacsizer.current_steering import sizing  # noqa: E402
+from dacsizer.current_steering import mismatch, sizing  # noqa: E402
 from dacsizer.process import Process, ProcessError  # noqa: E402
 
 SPECS = (
@@ -29,29 +30,31 @@ BUDGET_S = 10.0
 
 
 def measure(path):
-    """Seconds spent on every split, how many splits sized, and the seconds that finishing the spec's own split
-    takes (reference, Monte Carlo and corner figures)."""
+    """Seconds that the segmentation search spends on every split, how many splits sized, and the seconds that
+    finishing the chosen split takes (reference, Monte Carlo and corner figures). The search tries every split
+    even where the spec pins one, and the pinned split is the one finished."""
     block = spec.load(path)
     process = Process.load(block.process)
+
+    # cold caches, as in a run of its own
+    for cached in (mismatch.sigma_for_yield, mismatch.sigma_for_dnl, mismatch._binary_draws):
+        cached.cache_clear()
+
     start = time.perf_counter()
-    found, known = {}, {}
-    for binary_bits in range(block.bits + 1):
-        try:
-            found[binary_bits] = sizing.size_split(block, process, binary_bits, known)
-        except (spec.SpecError, ProcessError):
-            pass
+    candidates = sizing.search(dataclasses.replace(block, binary_bits=None), process)
     splits = time.perf_counter() - start
     start = time.perf_counter()
     try:
-        sizing.size(block, process, found.get(block.binary_bits))
+        sizing.size(block, process, candidates)
         finished = "sized"
     except (spec.SpecError, ProcessError):
         finished = "refused"
-    return block, splits, len(found), time.perf_counter() - start, finished
+    sized = sum(candidate.sized for candidate in candidates)
+    return block, splits, sized, time.perf_counter() - start, finished
 
 
 def main():
-    print("| spec | bits | splits sized | all splits (s) | finishing its own split (s) | whole search (s) |")
+    print("| spec | bits | splits sized | all splits (s) | finishing the chosen split (s) | whole search (s) |")
     print("| --- | --- | --- | --- | --- | --- |")
     over = []
     for path in SPECS:

@@ -20,8 +20,9 @@ def command_size(arguments):
     except ValueError:
         raise spec.SpecError(f"{block.path}: the sizing holds a figure that is not a finite number") from None
     write_texts({"sizing.json": text, "sizing.md": report.markdown(result)}, Path(arguments.build) / block.name)
-    unit = result["unit"]
-    print(f"{block.name}: unit W {unit['w_um']:g} um L {unit['l_um']:g} um, sigma "
+    unit, split = result["unit"], result["segmentation"]
+    print(f"{block.name}: {split['unary_bits']} unary and {split['binary_bits']} binary bits by "
+          f"{split['chosen_by']}, unit W {unit['w_um']:g} um L {unit['l_um']:g} um, sigma "
           f"{result['corners'][result['governing_corner']]['sigma_unit_pct']:.3f} % at {result['governing_corner']}")
 
 

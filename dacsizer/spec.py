@@ -26,7 +26,8 @@ class Spec:
     full_scale_tolerance_pct: float
     load_ohm: float
     load_mismatch_pct: float
-    binary_bits: int
+    # None leaves the split of the bits to the segmentation search
+    binary_bits: int | None
     inl_lsb: float
     dnl_lsb: float
     impedance_lsb: float
@@ -74,10 +75,11 @@ def cell_name(value, key):
 
 
 class _Reader:
-    """Reads keys from the parsed table and remembers them, so that any key left over is refused."""
+    """Reads keys from the parsed table and remembers them, so that any key left over is refused. A table
+    asked for an optional key is known even when the key is absent, so a misspelt key in it is named."""
 
     def __init__(self, table, path):
-        self.table, self.path, self.read = table, path, set()
+        self.table, self.path, self.read, self.tables = table, path, set(), set()
 
     def get(self, key):
         node = self.table
@@ -87,6 +89,16 @@ class _Reader:
             node = node[part]
         self.read.add(key)
         return node
+
+    def has(self, key):
+        parts = key.split(".")
+        self.tables.update(".".join(parts[:end]) for end in range(1, len(parts)))
+        node = self.table
+        for part in parts:
+            if not isinstance(node, dict) or part not in node:
+                return False
+            node = node[part]
+        return True
 
     def number(self, key, low=None, high=None, strict=False, integer=False):
         value = self.get(key)
@@ -122,7 +134,8 @@ class _Reader:
                 dotted = f"{prefix}{key}"
                 if dotted in self.read:
                     continue
-                if isinstance(value, dict) and any(read.startswith(dotted + ".") for read in self.read):
+                if isinstance(value, dict) and (dotted in self.tables
+                                                or any(read.startswith(dotted + ".") for read in self.read)):
                     walk(value, dotted + ".")
                 else:
                     keys.append(dotted)
@@ -147,7 +160,8 @@ def load(path):
     if kit not in KITS:
         raise SpecError(f"{path}: kit: {kit} is not a kit on this machine ({', '.join(KITS)})")
     bits = read.number("dac.bits", 4, 14, integer=True)
-    binary_bits = read.number("segmentation.binary_bits", 0, bits, integer=True)
+    binary_bits = (read.number("segmentation.binary_bits", 0, bits, integer=True)
+                   if read.has("segmentation.binary_bits") else None)
 
     block = Spec(
         path=path,

@@ -13,6 +13,12 @@ def test_kolmogorov_against_its_table():
     assert mismatch.kolmogorov_inverse(0.95) == pytest.approx(1.3581, abs=2e-4)
 
 
+def test_kolmogorov_series_summed_by_hand():
+    # At x = 1 the terms exp(-2 j^2) are 0.1353352832, 0.0003354626, 0.0000000152 and 1.3e-14, so
+    # K(1) = 1 - 2 (0.1353352832 - 0.0003354626 + 0.0000000152) = 1 - 2 x 0.1349998358 = 0.7300003284
+    assert mismatch.kolmogorov(1.0) == pytest.approx(0.7300003284, abs=1e-9)
+
+
 @pytest.mark.parametrize("probability", [0, 1, -0.1, 1.5])
 def test_inverse_refuses_a_probability_outside_zero_to_one(probability):
     with pytest.raises(ValueError):

@@ -35,7 +35,8 @@ def test_missing_or_garbled_report_fails(tmp_path, text):
         rates.check_times(report)
 
 
-@pytest.mark.parametrize("case, splits, finished", [("spec_all_binary_6bit.toml", 7, "sized"),
+# The 6-bit spec's units below 5 binary bits are so small that its reference misses its mismatch share
+@pytest.mark.parametrize("case, splits, finished", [("spec_all_binary_6bit.toml", 2, "sized"),
                                                     ("spec_12bit.toml", 0, "refused")])
 def test_sizing_rates_count_the_splits_that_size(case, splits, finished):
     block, seconds, sized, finishing, outcome = sizing_rates.measure(CASES / case)

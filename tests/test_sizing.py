@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 
@@ -25,16 +26,34 @@ def nfet(process):
 
 
 @pytest.fixture(scope="module")
-def result(block, process):
-    return sizing.size(block, process)
+def candidates(block, process):
+    return sizing.search(block, process)
+
+
+@pytest.fixture(scope="module")
+def result(block, process, candidates):
+    return sizing.size(block, process, candidates)
+
+
+@pytest.fixture(scope="module")
+def four_binary(block, process, candidates):
+    """dac10 pinned at 4 binary bits, where both kinds of reference bias at every corner."""
+    return sizing.size(dataclasses.replace(block, binary_bits=4), process, candidates)
+
+
+def at_its_split(block, process):
+    """A spec at the split it pins, sized without the other splits of the segmentation table."""
+    return sizing.size(block, process, [sizing.size_candidate(block, process, block.binary_bits)])
 
 
 def sized(case, process):
-    return sizing.size(spec.load(CASES / case), process)
+    return at_its_split(spec.load(CASES / case), process)
 
 
-def edited(tmp_path, *edits):
+def edited(tmp_path, *edits, binary_bits=None):
     text = (ROOT / "specs" / "dac10.toml").read_text()
+    if binary_bits is not None:
+        text = text.replace("[error]", f"[segmentation]\nbinary_bits = {binary_bits}\n\n[error]", 1)
     for old, new in edits:
         assert old in text
         text = text.replace(old, new, 1)
@@ -138,9 +157,10 @@ def test_a_lower_switch_gate_eats_the_margin_one_for_one(block, process, nfet, r
     unit = sizing.Part(result["unit"]["w_um"], result["unit"]["l_um"])
     cascode = sizing.Part(result["cascode"]["w_um"], result["cascode"]["l_um"])
     switch = sizing.Part(result["switch"]["w_um"], result["switch"]["l_um"])
+    units = result["segmentation"]["units_per_segment"]
     lower = spec.load(edited(tmp_path, ("high_drop_v = 0.1", "high_drop_v = 0.2")))
-    base = sizing.stack(block, nfet, nfet, "ss_hot", 3.0, unit, cascode, switch, 16)
-    dropped = sizing.stack(lower, nfet, nfet, "ss_hot", 3.0, unit, cascode, switch, 16)
+    base = sizing.stack(block, nfet, nfet, "ss_hot", 3.0, unit, cascode, switch, units)
+    dropped = sizing.stack(lower, nfet, nfet, "ss_hot", 3.0, unit, cascode, switch, units)
     moved = (base["unit_margin_v"] + base["cascode_margin_v"]) - (dropped["unit_margin_v"] + dropped["cascode_margin_v"])
     assert moved == pytest.approx(0.1, abs=0.02)
     assert not sizing.saturated(dropped)
@@ -151,6 +171,7 @@ def test_no_smaller_stack_holds(result, block, process, nfet):
     unit = sizing.Part(result["unit"]["w_um"], result["unit"]["l_um"])
     chosen = result["cascode"]["w_um"] * result["cascode"]["l_um"] + 2 * result["switch"]["w_um"] * result["switch"]["l_um"]
     needed = result["required_unit_impedance_ohm"]
+    units = result["segmentation"]["units_per_segment"]
     tried = 0
     for switch_width in sizing.SWITCH_WIDTHS_UM:
         for cascode_length in sizing.CASCODE_LENGTHS_UM:
@@ -162,7 +183,7 @@ def test_no_smaller_stack_holds(result, block, process, nfet):
                 holds = True
                 for name, corner in process.corners.items():
                     try:
-                        room = sizing.stack(block, nfet, nfet, name, corner["vdd"], unit, cascode, switch, 16)
+                        room = sizing.stack(block, nfet, nfet, name, corner["vdd"], unit, cascode, switch, units)
                     except sizing.ProcessError:
                         holds = False
                         break
@@ -186,12 +207,19 @@ def test_a_wider_unit_is_tried_when_the_narrowest_leaves_no_stack(process, nfet)
 
 def test_predicted_worst_of_forty_by_hand(result):
     # The worst of 40 has the distribution K(x / (sigma sqrt(N)))^40, so its median solves
-    # 1 - 2 exp(-2 y^2) = 0.5^(1/40), y = 1.5423, and x = 1.5423 x 0.01546 x sqrt(1023) = 0.763 LSB.
+    # 1 - 2 exp(-2 y^2) = 0.5^(1/40), y = 1.5423, and x = 1.5423 x 0.014582 x sqrt(1023) = 0.7193 LSB.
     corner = result["corners"][result["governing_corner"]]
-    assert corner["sigma_unit_pct"] == pytest.approx(1.546, abs=0.01)
-    assert corner["median_worst_inl_lsb"] == pytest.approx(0.763, abs=0.005)
-    assert result["yield"]["monte_carlo_median_worst_inl_lsb"] == pytest.approx(0.763, abs=0.03)
-    assert result["yield"]["monte_carlo_inl_yield"] == pytest.approx(mismatch.per_sample_yield(0.95, 40), abs=0.002)
+    assert corner["sigma_unit_pct"] == pytest.approx(1.4582, abs=0.001)
+    assert corner["median_worst_inl_lsb"] == pytest.approx(0.7193, abs=0.002)
+    assert result["yield"]["monte_carlo_median_worst_inl_lsb"] == pytest.approx(0.7193, abs=0.03)
+
+
+def test_monte_carlo_of_the_sizing_meets_its_laws(result):
+    # 10^4 draws at p near 0.999 have a binomial sigma of about 0.0004, so 0.002 is five of them
+    corner = result["corners"][result["governing_corner"]]
+    assert result["yield"]["monte_carlo_inl_yield"] == pytest.approx(corner["inl_yield"], abs=0.002)
+    assert result["yield"]["monte_carlo_dnl_yield"] == pytest.approx(corner["dnl_yield"], abs=0.002)
+    assert result["yield"]["monte_carlo_dnl_yield"] == pytest.approx(mismatch.per_sample_yield(0.95, 40), abs=0.002)
 
 
 def test_mismatch_gets_what_the_systematic_shares_leave(result):
@@ -263,11 +291,19 @@ def test_reference_shares_iref_among_whole_units(result):
     assert reference["unit_current_ua"] == pytest.approx(2.0)
 
 
-def test_reference_takes_the_kind_with_the_smaller_worst_error(result):
-    reference = result["reference"]
-    assert reference["worst_error_pct"] <= reference["other_worst_error_pct"]
+def test_reference_takes_the_kind_with_the_smaller_worst_error(four_binary):
+    reference = four_binary["reference"]
+    assert reference["worst_error_pct"] < reference["other_worst_error_pct"]
     errors = [abs(corner["full_scale_ma"] / 2.0 - 1) * 100 for corner in reference["corners"].values()]
     assert max(errors) == pytest.approx(reference["worst_error_pct"], abs=0.01)
+
+
+def test_reference_takes_the_only_kind_that_biases(result):
+    # At 32 units a segment, one copy of the segment's cascode can't carry IREF at every corner
+    reference = result["reference"]
+    assert reference["cascodes"] == 0
+    assert reference["full_scale_ma_by_kind"]["cascoded"] is None
+    assert reference["other_worst_error_pct"] is None
 
 
 def test_reference_fits_its_shares_of_the_full_scale_tolerance(result, block):
@@ -278,25 +314,26 @@ def test_reference_fits_its_shares_of_the_full_scale_tolerance(result, block):
 
 
 def test_reference_mismatch_by_hand(result):
-    # 3 x 1.546 % x sqrt(1/10 + 1/1023) = 1.474 % at ff_cold
-    assert result["reference"]["corners"]["ff_cold"]["mismatch_3sigma_pct"] == pytest.approx(1.474, abs=0.01)
+    # 3 x 1.4582 % x sqrt(1/10 + 1/1023) = 1.390 % at ff_cold
+    assert result["reference"]["corners"]["ff_cold"]["mismatch_3sigma_pct"] == pytest.approx(1.390, abs=0.002)
 
 
-# dac10's reference is 1.96 % off at its worst corner and has 1.47 % of mismatch at 3 sigma
+# At its chosen 5 + 5 split dac10's reference is 1.965 % off at its worst corner and has 1.390 % of mismatch at
+# 3 sigma. The split is pinned, so that the search can't move away from a refused reference.
 @pytest.mark.parametrize("edit, reason", [
-    (("mismatch_share_pct = 2.0", "mismatch_share_pct = 1.45"), "bias.mismatch_share_pct: a reference of 10 units"),
-    (("iref_share_pct = 5.0", "iref_share_pct = 6.1"), "bias.iref_ua: a reference of 10 units sets the full scale"),
+    (("mismatch_share_pct = 2.0", "mismatch_share_pct = 1.38"), "bias.mismatch_share_pct: a reference of 10 units"),
+    (("iref_share_pct = 5.0", "iref_share_pct = 6.05"), "bias.iref_ua: a reference of 10 units sets the full scale"),
     (("iref_ua = 20.0", "iref_ua = 0.9"), "bias.iref_ua: 0.9 uA is less than half a unit current"),
 ])
 def test_a_reference_past_its_share_is_refused(tmp_path, process, edit, reason):
     with pytest.raises(spec.SpecError, match=reason):
-        sizing.size(spec.load(edited(tmp_path, edit)), process)
+        at_its_split(spec.load(edited(tmp_path, edit, binary_bits=5)), process)
 
 
-@pytest.mark.parametrize("edit", [("mismatch_share_pct = 2.0", "mismatch_share_pct = 1.5"),
-                                  ("iref_share_pct = 5.0", "iref_share_pct = 5.95")])
+@pytest.mark.parametrize("edit", [("mismatch_share_pct = 2.0", "mismatch_share_pct = 1.40"),
+                                  ("iref_share_pct = 5.0", "iref_share_pct = 6.0")])
 def test_a_reference_just_inside_its_share_is_taken(tmp_path, process, edit):
-    assert sizing.size(spec.load(edited(tmp_path, edit)), process)["reference"]["units"] == 10
+    assert at_its_split(spec.load(edited(tmp_path, edit, binary_bits=5)), process)["reference"]["units"] == 10
 
 
 # output
@@ -306,10 +343,10 @@ def test_layout_keys_are_written(tmp_path):
     written = json.loads((tmp_path / "dac10" / "sizing.json").read_text())
     for part in ("unit", "cascode", "switch"):
         assert {"w_um", "l_um", "fingers", "device"} <= set(written[part])
-    assert written["array"] == {"rows": 4, "columns": 4, "dummy_rings": 1}
+    assert written["array"] == {"rows": 8, "columns": 4, "dummy_rings": 1}
     text = (tmp_path / "dac10" / "sizing.md").read_text()
     assert text.startswith("# dac10 sizing")
-    assert "## Reference" in text and "## Error budget" in text
+    assert "## Reference" in text and "## Error budget" in text and "## Segmentation" in text
     assert math.isfinite(written["corners"]["ss_hot"]["headroom"]["cascode_margin_v"])
 
 
@@ -325,9 +362,10 @@ def test_quick_bounds_drop_no_stack_that_holds(case, process, nfet, monkeypatch)
     assert (slow[0], slow[1]) == (split.cascode, split.switch)
 
 
-def test_a_split_sized_elsewhere_is_reported_as_itself(block, process):
-    split = sizing.size_split(block, process, 5)
-    found = sizing.size(block, process, split)
-    assert found["segmentation"]["binary_bits"] == 5
-    assert found["segmentation"]["units_per_segment"] == 32
-    assert found["yield"]["sigma_dnl_target_pct"] == pytest.approx(100 * split.dnl_target, abs=1e-4)
+def test_a_pinned_split_is_reported_as_itself(four_binary, candidates):
+    split = candidates[4].split
+    assert four_binary["segmentation"]["binary_bits"] == 4
+    assert four_binary["segmentation"]["units_per_segment"] == 16
+    assert four_binary["segmentation"]["chosen_by"] == "segmentation.binary_bits"
+    assert four_binary["yield"]["sigma_dnl_target_pct"] == pytest.approx(100 * split.dnl_target, abs=1e-4)
+    assert (four_binary["cascode"]["w_um"], four_binary["cascode"]["l_um"]) == (split.cascode.w_um, split.cascode.l_um)

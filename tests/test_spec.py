@@ -13,6 +13,8 @@ REFUSED = [
     ("spec_nokit.toml", "kit: nokit is not a kit on this machine"),
     ("spec_sigma_unreachable.toml", "error.inl_lsb:"),
     ("spec_full_scale_headroom.toml", "dac.full_scale_ma and segmentation.binary_bits:"),
+    ("spec_binary_bits_11.toml", "segmentation.binary_bits: 11 is outside 0 to 10"),
+    ("spec_binary_bits_misspelt.toml", "segmentation.binary_bit: not a key of the specification"),
     ("spec_dnl_missing.toml", "error.dnl_lsb: missing"),
     ("spec_inl_shares_full.toml", "error.inl_lsb: the impedance and gradient shares (0.01 + 0.99 LSB) leave nothing"),
     ("spec_dnl_shares_full.toml", "error.dnl_lsb: the impedance and gradient shares (0.01 + 0.49 LSB) leave nothing"),
@@ -43,9 +45,20 @@ def test_bad_spec_is_refused_in_one_line_and_writes_nothing(case, reason, tmp_pa
 
 
 @pytest.mark.parametrize("case", ["spec_bits_14.toml", "spec_yield_just_below_one.toml", "spec_inl_shares_nearly_full.toml",
-                                  "spec_dnl_shares_nearly_full.toml"])
+                                  "spec_dnl_shares_nearly_full.toml", "spec_all_binary.toml"])
 def test_edge_of_range_is_read(case):
     spec.load(CASES / case)
+
+
+def test_a_spec_without_a_split_leaves_it_to_the_search():
+    assert spec.load(ROOT / "specs" / "dac10.toml").binary_bits is None
+    assert spec.load(CASES / "spec_all_binary.toml").binary_bits == 10
+
+
+def test_an_empty_segmentation_table_leaves_the_split_to_the_search(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_text((ROOT / "specs" / "dac10.toml").read_text().replace("[error]", "[segmentation]\n\n[error]", 1))
+    assert spec.load(path).binary_bits is None
 
 
 def test_mismatch_shares_are_what_the_systematic_shares_leave():

@@ -43,6 +43,8 @@ def inl_yield(sigma_unit, units, bound_lsb):
     return kolmogorov(bound_lsb / (sigma_unit * math.sqrt(units)))
 
 
+# A segmentation search asks for the same targets at every split
+@functools.lru_cache(maxsize=256)
 def sigma_for_yield(units, bound_lsb, probability):
     """Largest relative unit sigma that keeps max |INL| below the bound with the given probability."""
     return bound_lsb / (kolmogorov_inverse(probability) * math.sqrt(units))
@@ -88,6 +90,7 @@ def dnl_yield(sigma_unit, unary_bits, binary_bits, bound_lsb, draws=BINARY_DRAWS
     return float(passing.mean())
 
 
+@functools.lru_cache(maxsize=256)
 def sigma_for_dnl(unary_bits, binary_bits, bound_lsb, probability):
     """Largest relative unit sigma that keeps max |DNL| below the bound with the given probability."""
     if not 0 < probability < 1:

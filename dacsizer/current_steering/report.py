@@ -11,6 +11,50 @@ def _table(header, rows):
     return [_row(header), _row(["---"] * len(header)), *map(_row, rows), ""]
 
 
+def _part(entry, name):
+    return f"{entry[name]['w_um']:g}/{entry[name]['l_um']:g}" if name in entry else "-"
+
+
+def _state(entry):
+    if "refused" in entry:
+        return f"refused: {entry['refused']}"
+    marks = [mark for mark, flag in (("pinned", entry["pinned"]), ("chosen", entry["chosen"])) if flag]
+    return ", ".join(marks) or "sized"
+
+
+def segmentation_lines(segmentation):
+    """The table of every split and what its figures rest on."""
+    splits = segmentation["splits"]
+    model = segmentation["area_model"]
+    sized = [entry for entry in splits if "refused" not in entry]
+    chosen = next(entry for entry in splits if entry["chosen"])
+    tried = f"The tool tried all {len(splits)} splits of the bits, and {len(sized)} of them size."
+    if segmentation["chosen_by"] == "least total area":
+        how = f"{tried} It takes the one of least total area, {chosen['binary_bits']} binary bits."
+    else:
+        how = f"segmentation.binary_bits pins the split at {chosen['binary_bits']} binary bits. {tried}"
+    lines = ["## Segmentation", "",
+             f"{how} Each split is sized to the smaller of its INL and DNL sigma targets at every corner, and the "
+             f"area is that of the unit sources, a cascode and switch pair per segment, the reference and the "
+             f"digital periphery.", ""]
+    rows = []
+    for entry in splits:
+        area = entry.get("area_um2")
+        figures = [f"{area[name]:.0f}" for name in ("units", "stacks", "reference", "digital", "total")] if area \
+            else ["-"] * 5
+        rows.append([entry["binary_bits"], entry["unary_bits"], entry["segments"], entry["units_per_segment"],
+                     _part(entry, "unit"), f"{entry['sigma_unit_target_pct']:.3f}", entry["target_set_by"],
+                     _part(entry, "cascode"), _part(entry, "switch"), *figures, _state(entry)])
+    lines += _table(["binary bits", "unary bits", "segments", "units in the largest", "unit W/L (um)",
+                     "sigma target (%)", "target set by", "cascode W/L (um)", "switch W/L (um)", "units (um2)",
+                     "stacks (um2)", "reference (um2)", "digital, estimate (um2)", "total (um2)", "state"], rows)
+    lines += [f"The analog areas come from a footprint of (W + {model['footprint_width_um']:g} um) x "
+              f"(L + {model['footprint_length_um']:g} um) per device, fitted to the drawn cells "
+              f"{' and '.join(model['fitted_to'])} as signed off. The digital areas are estimates from device "
+              f"counts, at {model['logic_device_um2']:g} um2 a device, because no logic cell is drawn yet.", ""]
+    return lines
+
+
 def markdown(sizing):
     corners = sizing["corners"]
     names = list(corners)
@@ -63,8 +107,9 @@ def markdown(sizing):
               f"{sizing['governing_corner']}, where gm/ID and so the unit sigma are highest. The cascode and the "
               f"switch pair of every segment are sized for the largest segment. Gate area is "
               f"{area['units']:g} um2 in the units, {area['stacks']:g} um2 in the stacks and "
-              f"{area['reference']:g} um2 in the reference.", "",
-              "## Corners", ""]
+              f"{area['reference']:g} um2 in the reference.", ""]
+    lines += segmentation_lines(segmentation)
+    lines += ["## Corners", ""]
     rows = [
         ("gm/ID of the unit (1/V)", "gm_over_id", "{:.3f}"),
         ("VGS of the unit (V)", "vgs_v", "{:.3f}"),

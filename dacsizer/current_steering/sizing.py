@@ -1,11 +1,12 @@
-"""Sizes the unit current source, each segment's cascode and switch pair, and the reference mirror."""
+"""Sizes the unit current source, each segment's cascode and switch pair, and the reference mirror, at every
+split of the bits into unary and binary segments."""
 
 import dataclasses
 import math
 
 import numpy as np
 
-from . import mismatch
+from . import mismatch, segmentation
 from ..process import ProcessError
 from ..spec import SpecError
 
@@ -592,15 +593,20 @@ class Split:
         return min(self.inl_target, self.dnl_target)
 
 
+def sigma_targets(spec, segments):
+    """Largest unit sigma that the INL row allows, and the DNL row at this split."""
+    sample_yield = mismatch.per_sample_yield(spec.all_pass, spec.samples)
+    return (mismatch.sigma_for_yield(spec.units, spec.mismatch_inl_lsb, sample_yield),
+            mismatch.sigma_for_dnl(segments.unary_bits, segments.binary_bits, spec.mismatch_dnl_lsb, sample_yield))
+
+
 def size_split(spec, process, binary_bits, known=None):
     """Unit, cascode and switch pair for one split of the bits, at the yield target of both rows. known carries
     the unit candidates from split to split."""
     source = process.device(spec.source_device)
     switch_device = process.device(spec.switch_device)
     segments = Segments(spec.bits, binary_bits)
-    sample_yield = mismatch.per_sample_yield(spec.all_pass, spec.samples)
-    inl_target = mismatch.sigma_for_yield(spec.units, spec.mismatch_inl_lsb, sample_yield)
-    dnl_target = mismatch.sigma_for_dnl(segments.unary_bits, binary_bits, spec.mismatch_dnl_lsb, sample_yield)
+    inl_target, dnl_target = sigma_targets(spec, segments)
     key = "error.inl_lsb" if inl_target <= dnl_target else "error.dnl_lsb"
     needed = required_impedance(spec)
     unit, cascode, switch, rooms = size_unit_and_stack(spec, source, switch_device, process.corners,
@@ -608,20 +614,56 @@ def size_split(spec, process, binary_bits, known=None):
     return Split(segments, inl_target, dnl_target, needed, unit, cascode, switch, rooms)
 
 
-def size(spec, process, split=None):
-    """The whole sizing as the dictionary that sizing.json holds, from the split of the bits that the spec
-    names, or from one already sized."""
+def size_candidate(spec, process, binary_bits, known=None):
+    """One split sized with its reference and area, or refused with the reason in one line."""
+    segments = Segments(spec.bits, binary_bits)
+    inl_target, dnl_target = sigma_targets(spec, segments)
+    source = process.device(spec.source_device)
+    try:
+        split = size_split(spec, process, binary_bits, known)
+        drains = {name: room["unit_drain_v"] for name, room in split.rooms.items()}
+        sigmas = _worst_sigma(source, process.corners, split.unit, spec.unit_current_a, drains)[1]
+        reference = size_reference(spec, source, process.corners, split.unit, split.cascode, split.rooms, sigmas,
+                                   segments.largest_units)
+    except SpecError as error:
+        return segmentation.Candidate(segments, inl_target, dnl_target,
+                                      reason=str(error).removeprefix(f"{spec.path}: "))
+    except ProcessError as error:
+        return segmentation.Candidate(segments, inl_target, dnl_target, reason=f"process: {error}")
+    found = segmentation.area(spec.units, segments, split.unit, split.cascode, split.switch, reference)
+    return segmentation.Candidate(segments, inl_target, dnl_target, split, sigmas, reference, found)
+
+
+def search(spec, process):
+    """Every split of the bits from all unary to all binary, sized or refused, with the unit candidates shared.
+    A split that the specification pins is sized first, and its refusal ends the search."""
+    known, found = {}, {}
+    if spec.binary_bits is not None:
+        pinned = size_candidate(spec, process, spec.binary_bits, known)
+        if not pinned.sized:
+            raise SpecError(f"{spec.path}: {pinned.reason}")
+        found[spec.binary_bits] = pinned
+    for binary_bits in range(spec.bits + 1):
+        if binary_bits not in found:
+            found[binary_bits] = size_candidate(spec, process, binary_bits, known)
+    return [found[binary_bits] for binary_bits in range(spec.bits + 1)]
+
+
+def size(spec, process, candidates=None):
+    """The whole sizing as the dictionary that sizing.json holds, at the split that the segmentation search
+    chooses from the candidates (searched here when not given)."""
     source = process.device(spec.source_device)
     switch_device = process.device(spec.switch_device)
     corners = process.corners
-    split = split or size_split(spec, process, spec.binary_bits)
+    candidates = candidates or search(spec, process)
+    chosen = segmentation.choose(spec, candidates)
+    split, sigmas, reference = chosen.split, chosen.sigmas, chosen.reference
     segments, unit, cascode, switch, rooms = split.segments, split.unit, split.cascode, split.switch, split.rooms
     inl_target, dnl_target, target, needed = split.inl_target, split.dnl_target, split.target, split.needed_ohm
     sample_yield = mismatch.per_sample_yield(spec.all_pass, spec.samples)
     drains = {name: room["unit_drain_v"] for name, room in rooms.items()}
-    worst, sigmas = _worst_sigma(source, corners, unit, spec.unit_current_a, drains)
+    worst = max(sigmas.values())
     governing = max(sigmas, key=sigmas.get)
-    reference = size_reference(spec, source, corners, unit, cascode, rooms, sigmas, segments.largest_units)
     rows, columns = array_shape(segments.largest_units)
 
     per_corner = {}
@@ -674,9 +716,7 @@ def size(spec, process, split=None):
                   "monte_carlo_median_worst_inl_lsb": round(mismatch.median_worst(worst_inl, spec.samples), 4),
                   "monte_carlo_median_worst_dnl_lsb": round(mismatch.median_worst(worst_dnl, spec.samples), 4)},
         "governing_corner": governing,
-        "segmentation": {"unary_bits": segments.unary_bits, "binary_bits": segments.binary_bits,
-                         "unary_segments": segments.unary, "segments": segments.count,
-                         "units_per_segment": segments.largest_units},
+        "segmentation": segmentation.section(spec, candidates, chosen),
         "unit": unit_entry,
         "cascode": part(source, cascode, segment_current),
         "switch": part(switch_device, switch, segment_current),

@@ -11,7 +11,7 @@ load_ohm = 50.0
 # Largest difference between the two poly loads, which lets output impedance bend the differential transfer
 load_mismatch_pct = 2.0
 
-# Unary MSBs and binary LSBs, held here until the tool searches the split itself
+# Unary MSBs and binary LSBs, pinned here; without this key the tool searches every split
 [segmentation]
 binary_bits = 4
 
