@@ -104,9 +104,10 @@ Sizing time
 -----------
 
 Any spec of up to 12 bits must size in under 10 s on one core, with every split of its bits tried
-as the segmentation search will try them. ``make sizing-rates`` sizes a fixed set of specs at
-every split on one core and then finishes the spec's own split (reference, Monte Carlo and corner
-figures). It is a benchmark and gates nothing.
+as the segmentation search tries them. ``make sizing-rates`` runs the search on a fixed set of
+specs on one core, over every split even where a spec pins one, and then finishes the chosen
+split, or the pinned one (reference, Monte Carlo and corner figures). It is a benchmark and gates
+nothing.
 
 .. list-table::
    :header-rows: 1
@@ -136,6 +137,13 @@ figures). It is a benchmark and gates nothing.
 Every spec finished its whole search within 10 s in this run. The 12-bit 2 mA spec is refused at every split,
 because its 0.49 uA unit sits so deep in weak inversion that no unit of the widths tried reaches
 its sigma within 20 um of length.
+
+The table was measured before the search sized the reference of each split, so it counts the
+splits whose unit and stack size. The search now also refuses a split whose reference misses its
+shares of the full-scale tolerance. A later run of ``make sizing-rates`` with the search counted
+3 of 9 splits for the 8-bit 1 mA spec and 2 of 7 for the 6-bit all-binary spec, the other counts
+as in the table, and every whole search again within 10 s, the longest 8.2 s for the 12-bit 8 mA
+spec.
 
 Chain budget
 ------------

@@ -94,19 +94,199 @@ shares off each limit and leaves the rest to mismatch.
      - the unit's area
 
 The tool refuses shares that leave nothing for mismatch. The unit is sized so that each of the
-INL and DNL rows passes all 40 sign-off samples with probability 0.95. At ff_cold the unit sits
-right at that target, so the yield has no room for systematic error beyond its shares. A
-systematic 0.05 LSB on top of the shares would take the chance that all 40 samples pass the INL
-row from 0.95 to about 0.90. The array's gradient study must therefore show that the gradients
-stay within their shares.
+INL and DNL rows passes all 40 sign-off samples with probability 0.95. At dac10's 5 + 5 split
+the DNL sets the unit, which sits right at the DNL target at ff_cold. There all 40 samples pass
+the DNL row with probability 0.954 and the INL row with 0.980, by the tool's yield laws at the
+unit sigma of 1.458 % that ``dacsizer size specs/dac10.toml`` gives. A systematic 0.05 LSB
+beyond the shares would take these to about 0.78 and 0.95, so the yield has no room for
+systematic error beyond its shares. The array's gradient study must therefore show that the
+gradients stay within their shares.
 
 The DNL is decided at the carries from the binary LSBs into the next unary segment, where the step
 holds one unary segment's error and, with the opposite sign, all the binary segments' errors. All
 carries share the binary errors, so the tool draws those and takes the carries' joint chance
-exactly given them. At dac10's 6 + 4 split the DNL allows a unit sigma of 2.0 %, and the INL's
-1.55 % governs. At an 8-bit 1 mA spec split 4 + 4 the DNL governs, and an estimate with
-independent carries would call the yield 0.944 a sample where the shared binary error makes it
-0.958.
+exactly given them. At a 6 + 4 split of dac10 the DNL allows a unit sigma of 2.0 %, and the
+INL's 1.55 % governs. At the 5 + 5 split that the tool chooses the DNL allows 1.47 % and governs.
+At an 8-bit 1 mA spec split 4 + 4 the DNL governs, and an estimate with independent carries would
+call the yield 0.944 a sample where the shared binary error makes it 0.958.
+
+Segmentation
+------------
+
+``dacsizer size`` sizes every split of the bits into unary MSBs and binary LSBs, from all unary
+to all binary, and takes the split of least total area. Each split is sized to the smaller of its
+INL and DNL sigma targets at every corner, and the unit candidates found for one target are kept
+for the next split that has it. A split whose unit, stack or reference can't be sized is listed as
+refused with its reason and is never chosen. ``segmentation.binary_bits`` in a specification pins
+the split instead, and the table still lists every split with the pinned one marked.
+``specs/dac10.toml`` pins nothing.
+
+The area of a split is the drawn area of its 1023 unit sources, a cascode and switch pair per
+segment, the reference's units and the digital periphery. The analog figures come from a
+footprint of (W + 1.529 um) x (L + 1.48 um) for each device. Its two constants are solved from
+the two drawn cells as ``signoff run signoff/dac10.toml`` measured them at the 6 + 4 sizing,
+17.6013 um2 for ``dac10_unit`` (one 0.84/5.95 device) and 15.37725 um2 for
+``dac10_cascode_switch`` (a 1.5/0.5 cascode and two 0.84/0.5 switches). The digital figures are
+estimates from device counts, because no logic cell is drawn yet. Each device of the periphery
+counts 8 um2, a 5 V CMOS inverter pair on a slice of about 1.6 um x 5.3 um with its routing, and
+the counts come from the gates of the decoder, the binary delay path, the latches, the
+drivers and the clock.
+
+The table comes from ``python3 -m dacsizer size specs/dac10.toml``. Areas are in um2, and every
+split that sizes has ff_cold as its governing corner. Splits of 8 binary bits and more are
+refused because no unit, cascode and switch of the largest segment (256 or 512 units, 0.5 or
+1 mA) stay saturated with their mismatch and the impedance the INL needs at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - binary bits
+     - segments
+     - unit W/L (um)
+     - sigma target (%)
+     - target set by
+     - cascode, switch W/L (um)
+     - units
+     - stacks
+     - reference
+     - digital, estimate
+     - total
+   * - 0
+     - 1023
+     - 0.84/6
+     - 1.549
+     - INL
+     - 0.84/0.5, 0.84/0.5
+     - 18128
+     - 14396
+     - 177
+     - 152336
+     - 185036
+   * - 1
+     - 512
+     - 0.84/6
+     - 1.549
+     - INL
+     - 0.84/0.5, 0.84/0.5
+     - 18128
+     - 7205
+     - 177
+     - 77440
+     - 102950
+   * - 2
+     - 257
+     - 0.84/5.95
+     - 1.549
+     - INL
+     - 0.84/0.5, 0.84/0.5
+     - 18006
+     - 3616
+     - 176
+     - 39344
+     - 61143
+   * - 3
+     - 130
+     - 0.84/5.95
+     - 1.549
+     - INL
+     - 0.84/0.5, 0.84/0.5
+     - 18006
+     - 1829
+     - 176
+     - 20480
+     - 40492
+   * - 4
+     - 67
+     - 0.84/5.95
+     - 1.549
+     - INL
+     - 1.5/0.5, 0.84/0.5
+     - 18006
+     - 1030
+     - 176
+     - 10704
+     - 29917
+   * - 5 (chosen)
+     - 36
+     - 0.84/6.3
+     - 1.467
+     - DNL
+     - 2/0.5, 2/0.5
+     - 18855
+     - 755
+     - 184
+     - 6016
+     - 25810
+   * - 6
+     - 21
+     - 0.84/8.65
+     - 1.065
+     - DNL
+     - 4/0.5, 5/0.5
+     - 24550
+     - 773
+     - 240
+     - 3440
+     - 29003
+   * - 7
+     - 14
+     - 3.36/12
+     - 0.790
+     - DNL
+     - 5/0.5, 5/0.5
+     - 67420
+     - 543
+     - 659
+     - 2368
+     - 70990
+   * - 8
+     - 11
+     - refused
+     - 0.595
+     - DNL
+     - refused
+     - \-
+     - \-
+     - \-
+     - \-
+     - \-
+   * - 9
+     - 10
+     - refused
+     - 0.454
+     - DNL
+     - refused
+     - \-
+     - \-
+     - \-
+     - \-
+     - \-
+   * - 10
+     - 10
+     - refused
+     - 0.467
+     - DNL
+     - refused
+     - \-
+     - \-
+     - \-
+     - \-
+     - \-
+
+dac10 takes 5 + 5 at 25810 um2. Fewer binary bits add unary segments, each with its own stack,
+latch, driver and decode gate, and more binary bits tighten the carries' DNL target, so the unit
+grows. The choice leans on the digital estimate. With the same analog figures 5 + 5 stays the
+least while a logic device costs between 0.99 um2 and 17.9 um2. Below that 6 + 4 wins and above it
+4 + 6 does, and ``tests/test_segmentation.py`` moves the figure to 0.5 and 20 um2 to see the
+winner change both ways.
+
+The footprint was checked once against cells it was not fitted to. ``make layout`` drew the
+5 + 5 cells from this sizing, and ``signoff run signoff/dac10.toml`` passed them through DRC, LVS
+and extraction and measured 18.436 um2 for the 0.84/6.3 unit, where the footprint gives 18.431
+um2, and 17.902 um2 for the 2/0.5 cascode with two 2/0.5 switches, where it gives 20.962 um2,
+17 % high. Even an error of the whole stack area could not change the choice, because 5 + 5 beats
+every other split by more than the stacks of both splits together, by 3193 um2 against 1528 um2
+for 6 binary bits and by 4107 um2 against 1785 um2 for 4.
 
 Stack and headroom
 ------------------
@@ -132,9 +312,9 @@ tried first, and a wider one follows only when no cascode and switch pair keeps 
 the impedance the INL share needs. A 10-bit 10 mA spec needs this. Its narrowest unit, 0.84 um
 wide, leaves no stack that holds, and the tool takes a unit 1.68 um wide.
 
-For dac10 the tool picks a cascode of 1.5/0.5 and switches of 0.84/0.5. ss_hot is the binding
-corner, where the unit and cascode margins are 1 mV above the rule. ``sizing.md`` gives the
-voltages at every corner.
+At dac10's 5 + 5 split, with 32 units in the largest segment, the tool picks a cascode of 2/0.5
+and switches of 2/0.5. ss_hot is the binding corner, where the unit and cascode margins are 6 mV
+above the rule. ``sizing.md`` gives the voltages at every corner.
 
 Bias and full scale
 -------------------
@@ -158,18 +338,19 @@ The full_scale row allows 10 %. ``specs/dac10.toml`` splits it as below.
      - outside this block
    * - reference mismatch, 3 sigma
      - 2 %
-     - 1.47 % at ff_cold
+     - 1.39 % at ff_cold
    * - mirror ratio and corners
      - 3 %
-     - 1.96 % at ff_cold
+     - 1.97 % at ff_cold
 
 The row itself assumes IREF is exactly 20 uA, as the benches supply it from an ideal source. The
 IREF share is kept for the bias generator's own error, which this block can't see. The tool
 refuses a spec whose reference misses either of its own shares. The reference's mismatch can't be
 lowered by larger devices, because any device of another size sits in another model bin than the
 array's units and moves the ratio by more than it saves. For dac10 the diode-connected reference
-gives 2.033, 2.009 and 2.039 mA at tt, ss_hot and ff_cold, against 2.044, 2.031 and 2.046 mA when
-cascoded, so the tool takes the diode. These figures come from ``dacsizer size specs/dac10.toml``,
+gives 2.033, 2.010 and 2.039 mA at tt, ss_hot and ff_cold. The cascoded one would take a copy of
+the segment's 2/0.5 cascode, which can't carry IREF at every corner, so the tool takes the diode.
+These figures come from ``dacsizer size specs/dac10.toml``,
 and ``tests/test_ngspice.py`` matches each corner's full scale within 0.5 % in ngspice. The bias
 cell that holds the reference and the cascode gate voltage is not drawn yet.
 
