@@ -62,13 +62,13 @@ def test_area_of_the_chosen_split_by_hand(result):
     # 5 + 5: a unit of 0.84/6.3 is 2.369 x 7.78 = 18.4308 um2, and 1023 of them 18854.7 um2. 36 segments of a
     # 2/0.5 cascode and two 2/0.5 switches are 36 x 3 x 3.529 x 1.98 = 754.6 um2, and 10 diode units 184.3 um2.
     # The periphery has 48 + 12 row and column decoder devices, 31 x 6 in the local decode, 5 x (2 x 2 x 2 + 6)
-    # on the binary path, 36 x 12 in the latches and drivers and 4 on the clock, 752 devices or 6016 um2.
+    # on the binary path, 36 x 14 in the latches and drivers and 4 on the clock, 824 devices or 6592 um2.
     area = result["segmentation"]["area_um2"]
     assert area["units"] == pytest.approx(18854.7, abs=0.1)
     assert area["stacks"] == pytest.approx(754.6, abs=0.1)
     assert area["reference"] == pytest.approx(184.3, abs=0.1)
-    assert area["digital"] == pytest.approx(6016.0)
-    assert area["total"] == pytest.approx(25809.7, abs=0.2)
+    assert area["digital"] == pytest.approx(6592.0)
+    assert area["total"] == pytest.approx(26385.7, abs=0.2)
 
 
 # choice

@@ -18,6 +18,9 @@ WIDTH_GRID_UM = 0.01
 MIRROR_LENGTHS_UM = (1.0, 2.0, 4.0)
 MIRROR_WIDTHS_UM = (1.0, 2.0, 5.0)
 MIRROR_FINGERS = (1, 2, 4, 8)
+# The table has no drain sweep of the PMOS, so its current can't be solved at the output's VSD. The mirror is
+# kept twice the stack's margin above vdsat, where a 0.1 V margin lost 11 mV of cascode gate at ss_hot.
+MIRROR_ROOM_V = 0.2
 SOLVER_STEPS = 60
 
 # Logic devices: gates and latches use the plain pair; the driver's last stage pulls up hard and down softly,
@@ -150,8 +153,9 @@ def size_cascode_bias(spec, source, switch_device, pmos, corners, unit, cascode,
 
 
 def _size_mirror(spec, pmos, corners, found, current):
-    """Longest, then smallest, PMOS pair whose output keeps 0.1 V above vdsat below the cascode gate at every
-    corner, since a long mirror copies the current best across the drop from its diode to the cascode gate."""
+    """Longest, then smallest, PMOS pair whose output keeps MIRROR_ROOM_V above vdsat below the cascode gate at
+    every corner, since a long mirror copies the current best across the drop from its diode to the cascode
+    gate."""
     options = sorted(((w, l, fingers) for w in MIRROR_WIDTHS_UM for l in MIRROR_LENGTHS_UM
                       for fingers in MIRROR_FINGERS), key=lambda size: (-size[1], size[0] * size[2]))
     for w, l, fingers in options:
@@ -164,7 +168,7 @@ def _size_mirror(spec, pmos, corners, found, current):
                 rooms[name] = corner["vdd"] - found[name]["cascode_gate_v"] - point.vdsat
         except ProcessError:
             continue
-        if min(rooms.values()) >= stack_sizing.SATURATION_MARGIN_V:
+        if min(rooms.values()) >= MIRROR_ROOM_V:
             return {"device": pmos.model, "w_um": w, "l_um": l, "fingers": fingers, "bin": pmos.bin(w, l),
                     "room_v": {name: round(room, 4) for name, room in rooms.items()}}
     raise SpecError(f"{spec.path}: dac.full_scale_ma: no PMOS of the cascode bias mirror stays saturated below the "
