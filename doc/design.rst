@@ -371,13 +371,13 @@ Decoder
 -------
 
 The unary bits split into row bits, the upper half rounded up, and column bits. For dac10 these
-are D9 to D7 and D6 to D4. Each group is decoded into thermometer lines by a tree of two-input
+are D9 to D7 and D6 to D5. Each group is decoded into thermometer lines by a tree of two-input
 gates. Line j of a k-bit group is high when the group's value is at least j. Adding the group's
 top bit to a tree of k - 1 bits gives line 2^(k-1) as that bit itself, the lines below it as the
 bit OR the line of the smaller tree, and the lines above as the bit AND a line of the smaller
 tree. Each gate is a NAND2 or NOR2 and an inverter.
 
-Unary segment s = 8r + c is on when the unary code exceeds s, that is when the row is above r, or
+With C column bits, unary segment s = 2^C r + c is on when the unary code exceeds s, that is when the row is above r, or
 at r with the column above c. Its local decode is one AOI21 of row line r, column line c + 1 and
 row line r + 1, with row line 0 tied high and the last lines tied low. The AOI21's output is high
 when the segment is off. Each binary bit passes through as many inverter pairs as the deeper
@@ -387,7 +387,8 @@ latch through the same kind of gate.
 ``tests/test_block.py`` evaluates the written decoder gate by gate for every code of eight splits
 and checks that the segments it turns on carry exactly the code's units. A swap of two column
 lines fails that test. Row S1 of the design review of dac10 asks for the same mapping to be
-exercised in every sign-off run, which the static bench does for 69 of the 1024 codes.
+exercised in every sign-off run. The static bench applies its codes at D, through the decoder,
+but only the 38 codes that its superposition needs for dac10, not all 1024.
 
 Latch and driver
 ----------------
@@ -416,15 +417,15 @@ which a switch carries 1 % of the segment current, so the cascode always has a s
    * - tt
      - 3.274
      - 3.186
-     - 2.691
+     - 2.745
    * - ss_hot
      - 2.977
      - 2.937
-     - 2.216
+     - 2.292
    * - ff_cold
      - 3.569
      - 3.394
-     - 3.109
+     - 3.149
 
 These come from ``pytest tests/test_ngspice.py -k driver_outputs -s`` on the schematic. The
 extracted cells and their delays are not characterised yet.
@@ -432,16 +433,17 @@ extracted cells and their delays are not characterised yet.
 Cascode bias
 ------------
 
-A copy of one segment, 16 units on the reference's gate, sinks the segment current from a PMOS
+A copy of one segment, 32 units on the reference's gate, sinks the segment current from a PMOS
 mirror. The mirror feeds a copy of the segment cascode, diode-connected, on a lower diode of wide
 short fingers. The upper diode sets the cascode gate one cascode VGS above the lower diode, as in
 the array, so the lower diode's voltage stands for the unit drain. The lower diode works in weak
 inversion, where its VGS falls with temperature, and the unit drain that the stack needs is
 lowest at ss_hot, where VDD is low and the temperature high. The tool fits the finger width at
 the corner with the least margin and takes the fewest fingers whose margins hold at every corner.
-For dac10 it takes 7 fingers of 4.59/0.5 and a mirror of 8 fingers of 2/4. The mirror is the
-longest that stays 0.1 V above vdsat, so that it copies the current well across the drop from its
-diode to the cascode gate.
+For dac10 it takes 9 fingers of 4.74/0.5 and a mirror of 8 fingers of 5/2. The mirror is the
+longest that stays 0.2 V above vdsat, so that it copies the current well across the drop from its
+diode to the cascode gate. The table has no drain sweep of the PMOS to solve its current at the
+real VSD, and with 0.1 V the mirror lost 11 mV of cascode gate at ss_hot in ngspice.
 
 ``tests/test_ngspice.py`` runs the bias cell from 20 uA of IREF with one segment at each corner
 and compares the cascode gate and the unit drain with the tool's figures.
@@ -455,25 +457,26 @@ and compares the cascode gate and the unit drain with the tool's figures.
      - unit drain, tool (V)
      - unit drain, ngspice (V)
    * - tt
-     - 2.148
-     - 2.154
-     - 0.804
-     - 0.811
+     - 2.271
+     - 2.276
+     - 0.825
+     - 0.830
    * - ss_hot
-     - 2.146
-     - 2.145
-     - 0.714
-     - 0.721
+     - 2.304
+     - 2.299
+     - 0.732
+     - 0.739
    * - ff_cold
-     - 2.111
-     - 2.119
-     - 0.845
-     - 0.852
+     - 2.212
+     - 2.222
+     - 0.863
+     - 0.871
 
-The unit drain sits about 7 mV above the tool's figure at every corner. At ss_hot the tool leaves
-the unit and the cascode 1 mV above their rule of 0.1 V plus a 3-sigma threshold shift, so in
-ngspice the cascode keeps its 0.1 V above vdsat but about 6 mV less than the 3-sigma allowance on
-top. We have not resized the stack for this.
+These come from ``pytest tests/test_ngspice.py -k cascode_bias``, which allows 10 mV. The unit
+drain sits 5 to 8 mV above the tool's figure. At ss_hot the tool leaves the unit and the cascode
+6 mV above their rule of 0.1 V plus a 3-sigma threshold shift, so in ngspice the cascode keeps its
+0.1 V above vdsat but about 1 mV less than the 3-sigma allowance on top. We have not resized the
+stack for this.
 
 Loads
 -----
