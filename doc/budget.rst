@@ -93,10 +93,10 @@ Headroom with mismatch
 ----------------------
 
 The tool keeps each device of the stack 0.1 V above its vdsat beyond a 3-sigma threshold shift.
-``pytest tests/test_ngspice.py -k mismatch -s`` runs one segment's stack (16 units, cascode and
+``pytest tests/test_ngspice.py -k mismatch -s`` runs one segment's stack (32 units, cascode and
 switch pair) at ss_hot with the kit's mismatch on seeds 1 to 10, at the tool's bias voltages and
-with the output at its lowest. The least VDS less vdsat over the ten seeds was 0.102 V for the
-unit with the largest vdsat, 0.127 V for the cascode and 1.182 V for the on switch, so every
+with the output at its lowest. The least VDS less vdsat over the ten seeds was 0.111 V for the
+unit with the largest vdsat, 0.125 V for the cascode and 1.156 V for the on switch, so every
 device kept the 0.1 V rule. The unit's figure is that close to 0.1 V because the tool spends the
 stack's room down to the 3-sigma allowance at ss_hot.
 

@@ -62,8 +62,8 @@ row is open while that test or run does not exist yet, and each open row has a l
      - high
      - The netlist writer emits one instance per unit and refuses a multiplier. The extracted
        array is counted against the array.
-     - ``tests/test_netlist.py``; ``make check-extracted`` (16 unit sources and 20 dummies, one
-       device each)
+     - ``tests/test_netlist.py``; ``tests/test_block.py`` counts 1023 unit instances in the whole
+       schematic; ``make check-extracted`` (32 unit sources and 28 dummies, one device each)
      - closed
    * - R7
      - With the settling limit equal to the clock period, clock coupling at the next edge keeps
@@ -138,7 +138,7 @@ row is open while that test or run does not exist yet, and each open row has a l
        target, and the unit meets the smaller of the two.
      - ``tests/test_mismatch.py`` (law against a hand calculation and the Monte Carlo);
        ``tests/test_sizing.py`` with ``tests/cases/spec_8bit_1ma.toml``
-     - closed for the split in the spec; the segmentation search is not built yet
+     - closed, for every split that the segmentation search tries
    * - E2
      - The 0.05 LSB impedance share of the INL was fixed in code, so a smaller limit could be
        overspent, and nothing held the gradients.

@@ -159,8 +159,8 @@ are closed because each layer's four side rectangles overlap there. No Magic Tcl
 Results
 -------
 
-The sizes below come from ``make layout`` on the sizing of ``specs/dac10.toml`` (unit 0.84/5.95,
-cascode 1.5/0.5, switches 0.84/0.5, array 4 x 4 with one dummy ring).
+The sizes below come from ``make layout`` on the sizing of ``specs/dac10.toml`` (split 5 + 5,
+unit 0.84/6.3, cascode 2/0.5, switches 2/0.5, array 8 x 4 with one dummy ring).
 
 .. list-table::
    :header-rows: 1
@@ -168,18 +168,19 @@ cascode 1.5/0.5, switches 0.84/0.5, array 4 x 4 with one dummy ring).
    * - cell
      - width x height (um)
    * - ``dac10_unit``
-     - 7.380 x 2.385
+     - 7.730 x 2.385
    * - ``dac10_cascode_switch``
-     - 5.050 x 3.045
+     - 5.050 x 3.545
    * - ``dac10_unit_array``
-     - 44.310 x 15.550
+     - 46.410 x 24.750
 
 ``signoff run signoff/dac10.toml`` passes drc, lvs and pex for all three cells, and the array's
-LVS matches 16 devices and 3 ports. ``make check-layout`` prints ``guard ring: closed around
-36 gates, 340 of 340 contacts tied to VSS``, and ``make check-extracted`` counts 16 unit sources
-and 20 dummies in the extracted array, one device each.
+LVS matches 32 devices and 3 ports. ``make check-layout`` prints ``guard ring: closed around
+60 gates, 406 of 406 contacts tied to VSS``, and ``make check-extracted`` counts 32 unit sources
+and 28 dummies in the extracted array, one device each.
 
-The half-width unit of the planted fault was drawn in a copy of the project whose
+The half-width unit of the planted fault was drawn, at the earlier 6 + 4 sizing with a unit of
+0.84/5.95, in a copy of the project whose
 ``build/dac10/sizing.json`` had ``unit.w_um`` set to 0.42. There ``dacsizer netlist``,
 ``python3 -m layout.generate`` and ``signoff run signoff/dac10.toml --only drc,lvs,pex`` passed
 drc, lvs and pex for all three cells.
@@ -187,5 +188,5 @@ drc, lvs and pex for all three cells.
 A segment of one unit (every bit unary), of two, of eight or of 32 units (the shapes 1 x 1, 2 x 1,
 4 x 2 and 8 x 4 that the tool gives those splits) was drawn from copies of the test sizing, and
 ``python3 -m checks.guard_ring`` found each ring closed around all its gates with every contact
-tied to VSS. These arrays were not run through sign-off, which draws only the 4 x 4 array of
-dac10.
+tied to VSS. These arrays were not run through sign-off, which draws only dac10's own array,
+now the 8 x 4 one.
