@@ -75,6 +75,14 @@ def model_lines(corner, mismatch=False, library=None):
     return text.split("\n")
 
 
+def header(corner, seed=None, library=None):
+    """The cards that sign-off's $SIGNOFF_HEADER gives a command bench: models, the mismatch sample of a seed,
+    temperature and vdd."""
+    lines = model_lines(corner, seed is not None, library)
+    lines += [f".option seed={seed or 1}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return "\n".join([f"* models of {corner['process']} at {corner['temp']} C and {corner['vdd']} V", *lines, ""])
+
+
 def _write(deck, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

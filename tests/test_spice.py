@@ -56,3 +56,16 @@ def test_missing_kit_raises(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(CASES / "nokit"))
     with pytest.raises(spice.SpiceError, match="no model library"):
         spice.model_lines({"process": "tt", "res": "typ", "cap": "typ"})
+
+
+def test_header_holds_models_temperature_and_vdd():
+    corner = {"process": "ss", "res": "typ", "cap": "typ", "temp": 125, "vdd": 3.0}
+    lines = spice.header(corner, library=LIBRARY).split("\n")
+    assert lines[1:] == [*section_ss("nom", "nom", "res_typical__cap_typical"), ".option seed=1", ".temp 125",
+                         ".param vdd=3.0", ""]
+
+
+def test_header_with_a_seed_draws_mismatch():
+    lines = spice.header({"process": "tt", "res": "typ", "cap": "typ", "temp": 27, "vdd": 3.3}, seed=7).split("\n")
+    assert ".param MC_MM_SWITCH=1" in lines
+    assert ".option seed=7" in lines

@@ -1,0 +1,1 @@
+"""Benches of dac10 that sign-off runs as commands."""
