@@ -31,11 +31,11 @@ at every split of their bits. After `pip install .` the tool runs as `dacsizer s
 | folder | what it holds |
 | --- | --- |
 | `dacsizer/` | the tool's command line, the specification and process-table readers, and the ngspice runner |
-| `dacsizer/current_steering/` | the current-steering architecture: sizing, mismatch laws, the sizing.json reader, netlists and the extracted-array count |
+| `dacsizer/current_steering/` | the current-steering architecture: sizing, mismatch laws, the sizing.json reader, netlists, the extracted-array count and the static transfer with its INL and DNL |
 | `layout/` | our SKY130 technology for laygo2 (`layout/sky130_tech`), drawing helpers and the command that draws a block's cells |
-| `blocks/dac10/` | dac10's own layout generators, one a cell, under `layout/` |
+| `blocks/dac10/` | dac10's own layout generators, one a cell, under `layout/`, and the benches that sign-off runs as commands, under `benches/` |
 | `checks/` | our own layout checks, today the guard-ring check |
-| `budget/` | the scripts that measure run and sizing rates |
+| `budget/` | the scripts that measure run and sizing rates, and the one-off cross-check of the static bench |
 | `specs/`, `signoff/`, `process/` | block specifications, sign-off configuration with the locked limits and the pending list, and the committed process table with its generator |
 | `doc/`, `tests/` | design documents, and unit tests with their inputs in `tests/cases/` |
 
