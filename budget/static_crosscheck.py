@@ -1,8 +1,8 @@
 """Cross-check of dac10's static bench, run once outside CI from the project's root.
 
-On one mismatch sample at tt it runs the bench's superposition sweep with each of ngspice's two solvers and
-a sweep of every code, and compares their INL, DNL and transfers. It then times one whole bench sample, as
-sign-off starts it, at each corner.
+On one mismatch sample at tt it runs the bench's two points, a sweep of the codes that add one segment each
+and a sweep of every code, and compares their INL, DNL and transfers. It then times one whole bench sample,
+as sign-off starts it, at each corner.
 """
 
 import argparse
@@ -39,18 +39,26 @@ def write_header(corner, seed, folder):
     return path
 
 
-def sweep(header, netlist, folder, sizing, direct, klu):
-    """One sweep's transfer, linearity, full scale, ngspice wall time and peak memory."""
-    codes, table, seconds, peak = static.simulate(header, netlist, folder, sizing, direct, klu)
-    whole, found, full_scale = static.figures(sizing, table, direct)
-    return {"points": len(codes), "transfer": whole, "linearity": found, "full_scale": full_scale,
+def sweep(header, netlist, folder, sizing, method, vdd):
+    """One method's transfer in LSB from its first code, linearity, full scale, ngspice wall time and peak
+    memory. The two points give currents and the sweeps voltages across the loads."""
+    if method == "currents":
+        whole, found, full_scale, seconds, peak = static.simulate_currents(header, netlist, folder, sizing, vdd)
+        points = 2
+    else:
+        codes, table, seconds, peak = static.simulate(header, netlist, folder, sizing, method == "direct")
+        whole, found, full_scale = static.figures(sizing, table, method == "direct")
+        points = len(codes)
+    in_lsb = [(value - whole[0]) / found.lsb for value in whole]
+    return {"points": points, "transfer": in_lsb, "linearity": found, "full_scale": full_scale,
             "seconds": seconds, "peak": peak}
 
 
-def bench_sample(header, netlist, folder, sizing_path):
+def bench_sample(header, netlist, folder, sizing_path, vdd):
     """Wall time and peak memory of the whole bench command, as sign-off starts it, and what it printed."""
     folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder))
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
+                       SIGNOFF_VDD=str(vdd))
     command = [sys.executable, "-m", "blocks.dac10.benches.static", "--sizing", str(sizing_path)]
     code, output, seconds, peak = spice.measure(command, ROOT, environment)
     if code != 0:
@@ -77,18 +85,18 @@ def main(argv=None):
 
         # sweeps at tt
         runs = {}
-        for name, direct, klu in (("superposition, Sparse", False, False), ("superposition, KLU", False, True),
-                                  ("every code, Sparse", True, False)):
-            runs[name] = sweep(header, netlist, folder / name.replace(", ", "_").replace(" ", "_"), sizing, direct, klu)
+        for name, method in (("two points, KLU", "currents"), ("segment codes, Sparse", "sweep"),
+                             ("every code, Sparse", "direct")):
+            runs[name] = sweep(header, netlist, folder / method, sizing, method, found["tt"]["vdd"])
         direct = runs["every code, Sparse"]
-        differences = {name: transfer.largest_difference(run["transfer"], direct["transfer"], direct["linearity"].lsb)
+        differences = {name: transfer.largest_difference(run["transfer"], direct["transfer"], 1.0)
                        for name, run in runs.items() if run is not direct}
 
         # one bench sample at each corner
         samples = {}
         for name, corner in found.items():
             samples[name] = bench_sample(write_header(corner, arguments.seed, folder), netlist,
-                                         folder / f"bench_{name}", Path(arguments.sizing).resolve())
+                                         folder / f"bench_{name}", Path(arguments.sizing).resolve(), corner["vdd"])
     except (CrossCheckError, static.BenchError, transfer.TransferError, sizing_json.SizingError, spice.SpiceError,
             OSError, KeyError) as error:
         print(f"static_crosscheck: {error}", file=sys.stderr)

@@ -478,6 +478,61 @@ drain sits 5 to 8 mV above the tool's figure. At ss_hot the tool leaves the unit
 0.1 V above vdsat but about 1 mV less than the 3-sigma allowance on top. We have not resized the
 stack for this.
 
+Binary cascodes
+---------------
+
+A segment's units sit one cascode VGS below the cascode gate, and that VGS falls with the
+segment's current. With the unary cascode in every binary segment, the unit drains of the small
+segments sat up to 0.6 V higher at ss_hot, where the unit is close to the edge of saturation and
+its gds/ID is 0.11 /V. Their units carried a few percent more current, and the carries' DNL reached
+0.66 LSB in the first run of the static bench, with 22 of 120 samples past 0.5 LSB.
+
+The tool now gives each binary segment its own cascode. It tries widths from 0.42 to 2 um with
+lengths around the one of equal current density, and takes the one whose segment current error is
+least at its worst corner. That error, in units, is the segment's units times the unit's gds/ID
+times the difference of the cascode VGS from the unary cascode's, each at its own current and drain
+voltage and with the unit drain as body voltage. A single length can't match the VGS at every
+corner, because the temperature drift of VGS changes with the current density and the length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - binary bit
+     - units
+     - cascode W/L (um)
+     - VGS difference at tt, ss_hot, ff_cold (mV)
+     - current error at tt, ss_hot, ff_cold (units)
+   * - 0
+     - 1
+     - 0.84/3.43
+     - 62.4, -27.9, 133.9
+     - 0.0020, -0.0030, 0.0031
+   * - 1
+     - 2
+     - 0.84/1.86
+     - 54.9, -23.8, 116.5
+     - 0.0035, -0.0052, 0.0054
+   * - 2
+     - 4
+     - 0.84/1.02
+     - 40.0, -17.6, 91.1
+     - 0.0052, -0.0076, 0.0085
+   * - 3
+     - 8
+     - 0.84/0.64
+     - 24.1, -10.3, 49.1
+     - 0.0062, -0.0090, 0.0091
+   * - 4
+     - 16
+     - 1.25/0.56
+     - 22.3, 4.2, 35.7
+     - 0.0115, 0.0072, 0.0133
+
+The errors add at the carry of every unary segment, to 0.028, -0.018 and
+0.039 LSB at tt, ss_hot and ff_cold by this first-order estimate. These figures come
+from ``dacsizer size specs/dac10.toml``. The binary segments' cascode and switch pairs are
+schematic cells, ``dac10_cascode_switch_b0`` to ``dac10_cascode_switch_b4``, and are not drawn yet.
+
 Loads
 -----
 

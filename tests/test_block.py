@@ -22,6 +22,7 @@ def split(unary_bits, binary_bits):
     sizing = copy.deepcopy(SIZING)
     sizing["spec"]["bits"] = unary_bits + binary_bits
     sizing["segmentation"].update(unary_bits=unary_bits, binary_bits=binary_bits)
+    sizing["binary_cascodes"] = [sizing["cascode"]] * binary_bits
     return sizing
 
 

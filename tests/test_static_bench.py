@@ -1,4 +1,5 @@
-"""The static bench of dac10 on its 4-bit stand-in, in ngspice on the kit's models."""
+"""The static bench of dac10 on a 4-bit stand-in that our own netlist writer draws, in ngspice on the kit's
+models."""
 
 import json
 import math
@@ -7,11 +8,29 @@ import pytest
 
 from blocks.dac10.benches import static
 from dacsizer import spice
-from dacsizer.current_steering import sizing_json, transfer
+from dacsizer.current_steering import netlist, sizing_json, transfer
 from conftest import CASES, ROOT
 
-STAND_IN = CASES / "static_dac4.spice"
-SIZING = CASES / "sizing_static_dac4.json"
+BROKEN = CASES / "static_dac4_broken.spice"
+
+
+def four_bits():
+    """The test sizing of dac10 cut to 2 unary and 2 binary bits and named dac4."""
+    sizing = json.loads((CASES / "sizing_dac10.json").read_text())
+    sizing["name"] = "dac4"
+    sizing["spec"]["bits"] = 4
+    sizing["segmentation"].update(unary_bits=2, binary_bits=2, units_per_segment=4)
+    sizing["binary_cascodes"] = sizing["binary_cascodes"][2:]
+    return sizing
+
+
+@pytest.fixture(scope="module")
+def stand_in(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("stand_in")
+    sizing = four_bits()
+    (folder / "sizing.json").write_text(json.dumps(sizing))
+    (folder / "dac4.spice").write_text(netlist.block_text(sizing))
+    return folder / "sizing.json", folder / "dac4.spice"
 
 
 @pytest.fixture(scope="module")
@@ -23,10 +42,11 @@ def header(tmp_path_factory):
 
 
 @pytest.fixture
-def signoff(monkeypatch, tmp_path, header):
+def signoff(monkeypatch, tmp_path, header, stand_in):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(STAND_IN))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(stand_in[1]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     return tmp_path
 
 
@@ -40,8 +60,8 @@ def test_ports_on_continuation_lines_pass():
 
 @pytest.mark.parametrize("netlist, cell, bits, reason", [
     ("static_ports_swapped.spice", "dac4", 4, "expected D3 D2 D1 D0 CLK IREF OUTP OUTN"),
-    ("static_dac4.spice", "dac4", 5, "expected D4 D3"),
-    ("static_dac4.spice", "dac10", 10, "no subcircuit dac10"),
+    ("static_ports_continued.spice", "dac4", 5, "expected D4 D3"),
+    ("static_ports_continued.spice", "dac10", 10, "no subcircuit dac10"),
 ])
 def test_other_ports_fail(netlist, cell, bits, reason):
     with pytest.raises(static.BenchError, match=reason):
@@ -64,45 +84,96 @@ def test_klu_only_when_asked():
     assert "klu" not in static.deck("h.spice", "n.spice", "dac4", 4, [0, 1, 2, 4, 8, 15], klu=False)
 
 
-def test_superposition_matches_every_code_on_the_stand_in(signoff, header):
-    sizing = sizing_json.read(SIZING)
-    _, sweep, seconds, peak = static.simulate(header, STAND_IN, signoff / "superposed", sizing)
-    superposed, by_segments, full_scale = static.figures(sizing, sweep)
-    _, sweep, _, _ = static.simulate(header, STAND_IN, signoff / "direct", sizing, direct=True)
+def test_two_points_match_every_code_on_the_stand_in(signoff, header, stand_in):
+    sizing_path, stand_in_netlist = stand_in
+    sizing = sizing_json.read(sizing_path)
+    by_points, found, full_scale, seconds, peak = static.simulate_currents(header, stand_in_netlist,
+                                                                            signoff / "points", sizing, 3.3)
+    _, sweep, _, _ = static.simulate(header, stand_in_netlist, signoff / "swept", sizing)
+    superposed, by_steps, full_scale_swept = static.figures(sizing, sweep)
+    _, sweep, _, _ = static.simulate(header, stand_in_netlist, signoff / "direct", sizing, direct=True)
     every, by_codes, full_scale_direct = static.figures(sizing, sweep, direct=True)
-    difference, _ = transfer.largest_difference(superposed, every, by_codes.lsb)
-    assert difference < 0.01
-    assert by_segments.inl == pytest.approx(by_codes.inl, abs=0.005)
-    assert by_segments.dnl == pytest.approx(by_codes.dnl, abs=0.005)
 
-    # 15 units of 2 uA from a 20 uA reference of 10 units
+    # the two points give currents, the sweeps voltages across the loads, so they agree once each is in LSB
+    # from its first code
+    def in_lsb(whole, lsb):
+        return [(value - whole[0]) / lsb for value in whole]
+
+    assert transfer.largest_difference(in_lsb(by_points, found.lsb), in_lsb(every, by_codes.lsb), 1.0)[0] < 0.01
+    assert transfer.largest_difference(superposed, every, by_codes.lsb)[0] < 0.01
+    for figures in (found, by_steps):
+        assert figures.inl == pytest.approx(by_codes.inl, abs=0.005)
+        assert figures.dnl == pytest.approx(by_codes.dnl, abs=0.005)
+
+    # 15 units of a 2 uA unit, from 20 uA into a reference of 10 units
     assert full_scale == pytest.approx(0.030, rel=0.05)
     assert full_scale == pytest.approx(full_scale_direct, rel=1e-6)
+    assert full_scale == pytest.approx(full_scale_swept, rel=1e-6)
     assert seconds > 0 and peak > 0
 
 
-def test_bench_prints_the_three_figures(signoff, capsys):
-    assert static.main(["--sizing", str(SIZING)]) == 0
+@pytest.mark.parametrize("method", ["currents", "sweep"])
+def test_bench_prints_the_three_figures(signoff, stand_in, capsys, method):
+    assert static.main(["--sizing", str(stand_in[0]), "--method", method]) == 0
     figures = printed(capsys.readouterr().out)
     assert set(figures) == {"inl_lsb", "dnl_lsb", "ifs_ma"}
     assert all(math.isfinite(value) and value >= 0 for value in figures.values())
 
 
-def test_failed_simulation_exits_non_zero(signoff, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "static_dac4_broken.spice"))
-    assert static.main(["--sizing", str(SIZING)]) == 1
+def test_failed_simulation_exits_non_zero(signoff, stand_in, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(BROKEN))
+    assert static.main(["--sizing", str(stand_in[0])]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "ngspice failed" in captured.err
 
 
-@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
-def test_missing_setting_exits_non_zero(signoff, monkeypatch, capsys, name):
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"])
+def test_missing_setting_exits_non_zero(signoff, stand_in, monkeypatch, capsys, name):
     monkeypatch.delenv(name)
-    assert static.main(["--sizing", str(SIZING)]) == 1
+    assert static.main(["--sizing", str(stand_in[0])]) == 1
     assert name in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value", ["3,3", "-1", "33"])
+def test_garbled_supply_exits_non_zero(signoff, stand_in, monkeypatch, capsys, value):
+    monkeypatch.setenv("SIGNOFF_VDD", value)
+    assert static.main(["--sizing", str(stand_in[0])]) == 1
+    assert "SIGNOFF_VDD" in capsys.readouterr().err
 
 
 def test_missing_sizing_exits_non_zero(signoff, capsys):
     assert static.main(["--sizing", str(CASES / "sizing_absent.json")]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+# printed currents
+
+def test_currents_by_hand():
+    sizing = four_bits()
+    names = [static.probe(sizing, segment, side) for side in ("p", "n")
+             for segment in transfer.segment_order(2, 2)]
+    values = [8.1e-6, 7.9e-6, 8.0e-6, 2.0e-6, 1.1e-6, 8.0e-6, 8.0e-6, 8.0e-6, 2.1e-6, 1.0e-6]
+    output = "\n".join(f"{name} = {value}" for name, value in zip(names, values)) + "\ni(vload) = -3.0e-05\n"
+    on, off, full_scale = static.currents(sizing, output)
+    assert on == pytest.approx(values[:5]) and off == pytest.approx(values[5:])
+    assert full_scale == pytest.approx(0.030)
+
+
+@pytest.mark.parametrize("edit, reason", [
+    (lambda text: text.replace("= 7.9e-06", "= 7.9e-06\n@m.xdut.xstack_u1.xmp.msky130_fd_pr__nfet_g5v0d10v5[id] = 1"),
+     "2 times"),
+    (lambda text: text.replace("i(vload) = -3.0e-05\n", ""), "i\\(vload\\) 0 times"),
+    (lambda text: text.replace("= 7.9e-06", "= 7,9e-06"), "not a number"),
+    (lambda text: text.replace("= 7.9e-06", "= nan"), "not finite"),
+    (lambda text: "", "0 times"),
+])
+def test_missing_or_garbled_currents_fail(edit, reason):
+    sizing = four_bits()
+    names = [static.probe(sizing, segment, side) for side in ("p", "n")
+             for segment in transfer.segment_order(2, 2)]
+    values = ["8.1e-06", "7.9e-06", "8e-06", "2e-06", "1.1e-06", "8e-06", "8e-06", "8e-06", "2.1e-06", "1e-06"]
+    output = "\n".join(f"{name} = {value}" for name, value in zip(names, values)) + "\ni(vload) = -3.0e-05\n"
+    with pytest.raises(transfer.TransferError, match=reason):
+        on, off, _ = static.currents(sizing, edit(output))
+        transfer.from_segments(on, off, 2, 2)

@@ -228,3 +228,47 @@ def test_sweep_that_applied_other_codes_fails():
         transfer.check_codes(sweep["applied"], [0, 1, 2, 4, 7])
     with pytest.raises(transfer.TransferError, match="4 codes applied"):
         transfer.check_codes(sweep["applied"][:4], [0, 1, 2, 4, 7])
+
+
+# transfer from the switch currents
+
+def test_from_segments_by_hand():
+    # One unary and two binary bits. In uA, U0 carries 4.5 on and 4.0 off, B0 1.1 and 0.8, B1 2.05 and 2.1.
+    # The transfer is -6.9 -5.0 -2.75 -0.85 1.6 3.5 5.75 7.65, so the LSB is 14.55 / 7 = 2.078571.
+    # INL is -0.085911 -0.003436 -0.089347 0.089347 0.003436 0.085911 at codes 1 to 6. I(k) + I(7 - k) is the
+    # same for every k, since each segment is on in exactly one of the two, so INL(k) = -INL(7 - k) and the
+    # worst ties between codes 3 and 4, which rounding may break either way.
+    # Steps are 1.9 2.25 1.9 2.45 1.9 2.25 1.9, so the worst DNL is 2.45 / 2.078571 - 1 = 0.178694 at code 4.
+    whole = transfer.from_segments([4.5, 1.1, 2.05], [4.0, 0.8, 2.1], 1, 2)
+    assert whole == pytest.approx([-6.9, -5.0, -2.75, -0.85, 1.6, 3.5, 5.75, 7.65])
+    found = transfer.linearity(whole)
+    assert found.lsb == pytest.approx(14.55 / 7)
+    assert found.inl == pytest.approx(0.089347, abs=1e-6) and found.inl_code in (3, 4)
+    assert (found.dnl, found.dnl_code) == (pytest.approx(0.178694, abs=1e-6), 4)
+
+
+def test_from_segments_equals_the_stepped_superposition_for_equal_currents():
+    draw = random.Random(3)
+    on = [16 * (1 + draw.gauss(0, 0.02)) for _ in range(63)] + [weight * (1 + draw.gauss(0, 0.02))
+                                                                for weight in (1, 2, 4, 8)]
+    every, _ = segmented(on[63:], on[:63], 6, 4)
+    by_currents, by_codes = transfer.linearity(transfer.from_segments(on, on, 6, 4)), transfer.linearity(every)
+    assert (by_currents.inl, by_currents.dnl) == (pytest.approx(by_codes.inl), pytest.approx(by_codes.dnl))
+    assert (by_currents.inl_code, by_currents.dnl_code) == (by_codes.inl_code, by_codes.dnl_code)
+
+
+@pytest.mark.parametrize("on, off, reason", [
+    ([4.2, 1.1], [4.0, 0.9, 2.1], "expected 3 currents"),
+    ([4.2, 1.1, 2.0], [4.0, 0.9], "expected 3 currents"),
+    ([4.2, 1.1, float("nan")], [4.0, 0.9, 2.1], "not finite"),
+    ([4.2, 1.1, 2.0], [4.0, 0.0, 2.1], "no current"),
+    ([4.2, -1.1, 2.0], [4.0, 0.9, 2.1], "no current"),
+])
+def test_bad_switch_currents_fail(on, off, reason):
+    with pytest.raises(transfer.TransferError, match=reason):
+        transfer.from_segments(on, off, 1, 2)
+
+
+def test_segment_order_of_dac10():
+    order = transfer.segment_order(5, 5)
+    assert order[:2] == ["U0", "U1"] and order[30:] == ["U30", "B0", "B1", "B2", "B3", "B4"]

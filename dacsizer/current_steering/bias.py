@@ -27,6 +27,10 @@ SOLVER_STEPS = 60
 # so its outputs rise faster than they fall and cross high, keeping one switch of the pair on
 LOGIC_SIZES = {"n": (0.84, 0.5), "p": (1.68, 0.5), "driver_up": (4.0, 0.5), "driver_down": (0.42, 2.0)}
 
+BINARY_CASCODE_WIDTHS_UM = (0.42, 0.6, 0.84, 1.0, 1.25, 1.5, 2.0)
+BINARY_CASCODE_COARSE_STEPS = 10
+BINARY_CASCODE_LONGEST_UM = 8.0
+
 LOAD_WIDTH_UM = 10.0
 LENGTH_GRID_UM = 0.01
 
@@ -173,6 +177,71 @@ def _size_mirror(spec, pmos, corners, found, current):
                     "room_v": {name: round(room, 4) for name, room in rooms.items()}}
     raise SpecError(f"{spec.path}: dac.full_scale_ma: no PMOS of the cascode bias mirror stays saturated below the "
                     f"cascode gate at every corner")
+
+
+def size_binary_cascodes(spec, source, switch_device, corners, unit, cascode, switch, bias, segments):
+    """A cascode for each binary segment whose VGS at its own current matches the segment cascode's, so that
+    every segment's units sit at the same drain voltage.
+
+    With one cascode for all, a segment of fewer units has a smaller cascode VGS and a higher unit drain, and
+    its units carry more current through their output conductance, which sets a DNL at every carry. Each
+    binary cascode is the candidate of least worst-corner current error of its segment, in units: its units
+    times the unit's gds/ID times its VGS difference, at the unit drain as body voltage and at its own drain
+    voltage below its switch's source. Lengths are tried around the one of equal current density."""
+    found = []
+    largest = segments.largest_units * spec.unit_current_a
+    for bit in range(segments.binary_bits):
+        units = 2 ** bit
+        current = units * spec.unit_current_a
+        targets, drains, slopes = {}, {}, {}
+        for name, corner in corners.items():
+            drain = bias["corners"][name]["unit_drain_v"]
+            common = stack_sizing.switch_bias(spec, switch_device, name, corner["vdd"], switch, current)["common"]
+            targets[name] = source.operating_point(name, cascode.w_um, cascode.l_um, largest, vsb_v=drain,
+                                                   vds_v=max(common - drain, 0.2)).vgs
+            drains[name] = (drain, max(common - drain, 0.2))
+            point = source.operating_point(name, unit.w_um, unit.l_um, spec.unit_current_a, vds_v=drain)
+            slopes[name] = point.gds / spec.unit_current_a
+        def error_of(width, length):
+            if source.bin(width, length) is None:
+                return None
+            try:
+                errors = {name: source.operating_point(name, width, length, current, vsb_v=drains[name][0],
+                                                       vds_v=drains[name][1]).vgs - targets[name] for name in corners}
+            except ProcessError:
+                return None
+            return max(units * slopes[name] * abs(error) for name, error in errors.items()), width, length, errors
+
+        # coarse lengths, then the grid around each width's best
+        coarse = BINARY_CASCODE_COARSE_STEPS * LENGTH_GRID_UM
+        tried = []
+        for width in BINARY_CASCODE_WIDTHS_UM:
+            equal = cascode.l_um * (width / cascode.w_um) * (segments.largest_units / units)
+            low = max(source.lmin_um, equal / 2)
+            high = min(BINARY_CASCODE_LONGEST_UM, equal * 2)
+            tried += [error_of(width, round(low + step * coarse, 4)) for step in range(round((high - low) / coarse) + 1)]
+        tried = [entry for entry in tried if entry]
+        best, widths = None, {}
+        for entry in tried:
+            if entry[1] not in widths or entry[0] < widths[entry[1]][0]:
+                widths[entry[1]] = entry
+        for coarse_best in widths.values():
+            near = [error_of(coarse_best[1], round(coarse_best[2] + step * LENGTH_GRID_UM, 4))
+                    for step in range(-BINARY_CASCODE_COARSE_STEPS, BINARY_CASCODE_COARSE_STEPS + 1)]
+            best = min([entry for entry in near if entry] + ([best] if best else []), key=lambda entry: entry[0])
+        if best is None:
+            raise SpecError(f"{spec.path}: segmentation: no cascode of the table's sizes carries binary segment "
+                            f"{bit} at every corner")
+        worst, width, length, errors = best
+        found.append({"device": source.model, "w_um": width, "l_um": length, "bin": source.bin(width, length),
+                      "units": units, "vgs_error_mv": {name: round(1e3 * error, 2) for name, error in errors.items()},
+                      "current_error_units": {name: round(units * slopes[name] * error, 5)
+                                              for name, error in errors.items()}})
+    return found
+
+
+def _part(device, part):
+    return {"device": device.model, "w_um": part.w_um, "l_um": part.l_um, "bin": device.bin(part.w_um, part.l_um)}
 
 
 def logic_sizes(nmos, pmos):

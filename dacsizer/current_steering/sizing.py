@@ -739,10 +739,12 @@ def periphery(spec, process, split):
     source = process.device(spec.source_device)
     switch_device = process.device(spec.switch_device)
     pmos = process.polarity("p")
+    cascode_bias = bias.size_cascode_bias(spec, source, switch_device, pmos, process.corners, split.unit,
+                                          split.cascode, split.switch, split.rooms, split.segments.largest_units)
     return {
-        "cascode_bias": bias.size_cascode_bias(spec, source, switch_device, pmos, process.corners, split.unit,
-                                               split.cascode, split.switch, split.rooms,
-                                               split.segments.largest_units),
+        "cascode_bias": cascode_bias,
+        "binary_cascodes": bias.size_binary_cascodes(spec, source, switch_device, process.corners, split.unit, split.cascode,
+                                                     split.switch, cascode_bias, split.segments),
         "logic": bias.logic_sizes(switch_device, pmos),
         "load": bias.size_loads(spec, process),
     }

@@ -99,6 +99,12 @@ def check(sizing, source="sizing.json"):
         raise SizingError(f"{source}: cascode_bias.copy_units must be a positive integer, got {bias.get('copy_units')!r}")
     _part(bias.get("diode"), "cascode_bias.diode", source)
     _part(bias.get("mirror"), "cascode_bias.mirror", source)
+    cascodes = sizing.get("binary_cascodes")
+    if not isinstance(cascodes, list) or len(cascodes) != segmentation["binary_bits"]:
+        raise SizingError(f"{source}: binary_cascodes must list one cascode for each of the "
+                          f"{segmentation['binary_bits']} binary bits")
+    for bit, entry in enumerate(cascodes):
+        _part(entry, f"binary_cascodes[{bit}]", source)
     logic = _table(sizing, "logic", source)
     for role in LOGIC_ROLES:
         _part(logic.get(role), f"logic.{role}", source)

@@ -1,10 +1,12 @@
 """Static transfer of a segmented current-steering DAC and its endpoint INL and DNL.
 
-The static bench measures the output at the all-off code and at the codes that switch on one segment more
-each: binary bit b alone at code 2^b, and unary segment j as the step from code (j-1) 2^B to j 2^B. The
-segments' contributions then add up to the output at every code, and the endpoint INL and DNL follow as
-"alr-dac-sizer architecture", section "Specification", defines them. A sweep of every code gives the same
-figures directly, for the cross-check.
+The static bench reads each segment's current at its two switches: into OUTN at the all-off code and into
+OUTP at the all-on code. The differential current at any code is then the sum over its segments, those on
+into OUTP less those off into OUTN, and the endpoint INL and DNL follow as "alr-dac-sizer architecture",
+section "Specification", defines them. For the cross-checks, the same superposition also works from the
+output at the all-off code and at the codes that switch on one segment more each (binary bit b alone at
+code 2^b, unary segment j as the step from code (j-1) 2^B to j 2^B), and a sweep of every code gives the
+figures directly.
 """
 
 import math
@@ -77,6 +79,31 @@ def superposed(outputs, unary_bits, binary_bits):
     transfer = []
     for code in range(1 << (unary_bits + binary_bits)):
         low = sum(contribution for bit, contribution in enumerate(binary) if code >> bit & 1)
+        transfer.append(levels[code >> binary_bits] + low)
+    return transfer
+
+
+def segment_order(unary_bits, binary_bits):
+    """Segment names in the order of the currents: the unary segments, then the binary ones."""
+    return [f"U{index}" for index in range((1 << unary_bits) - 1)] + [f"B{bit}" for bit in range(binary_bits)]
+
+
+def from_segments(on, off, unary_bits, binary_bits):
+    """The differential output current at every code, from each segment's current into OUTP when on and
+    into OUTN when off, in segment_order."""
+    count = len(segment_order(unary_bits, binary_bits))
+    if len(on) != count or len(off) != count:
+        raise TransferError(f"expected {count} currents each way, got {len(on)} on and {len(off)} off")
+    on, off = _finite(on, "the on currents"), _finite(off, "the off currents")
+    if min(on + off) <= 0:
+        raise TransferError("a segment carries no current into the switch that should conduct it")
+    unary = (1 << unary_bits) - 1
+
+    # unary levels, then the binary part of each code
+    levels = [sum(on[:level]) - sum(off[level:unary]) for level in range(unary + 1)]
+    transfer = []
+    for code in range(1 << (unary_bits + binary_bits)):
+        low = sum(on[unary + bit] if code >> bit & 1 else -off[unary + bit] for bit in range(binary_bits))
         transfer.append(levels[code >> binary_bits] + low)
     return transfer
 

@@ -1,11 +1,13 @@
 # alr-dac-sizer
 
 `dacsizer` sizes segmented current-steering DACs on one process point of SKY130, the 5 V
-transistors `nfet_g5v0d10v5` and `pfet_g5v0d10v5` at 3.3 V. From a block specification it picks
-the unit current source from Pelgrom mismatch at the corner where it matters most, for the INL and
-the DNL, sizes the cascode and the switch pair for headroom with mismatch and for output
-impedance, chooses the reference mirror from IREF, and writes `sizing.json`, a readable
-`sizing.md` and the ngspice netlists. The layout generators read the same `sizing.json` and draw
+transistors `nfet_g5v0d10v5` and `pfet_g5v0d10v5` at 3.3 V. From a block specification it tries
+every split of unary and binary bits and keeps the one of least area. For each split it picks the
+unit current source from Pelgrom mismatch at the corner where it matters most, for the INL and
+the DNL, and sizes the cascode and the switch pair for headroom with mismatch and for output
+impedance. It then chooses the reference mirror from IREF, sizes the cascode bias, a cascode for
+each binary segment, the logic and the poly loads, and writes `sizing.json`, a readable
+`sizing.md` and the ngspice netlists, among them the whole block at transistor level. The layout generators read the same `sizing.json` and draw
 the cells with laygo2 on our own SKY130 technology. Resistive DACs, the R-2R trim DAC and the
 string DAC of phase 2, are not sized yet.
 
@@ -18,7 +20,7 @@ The first block is dac10, the transmit-baseband DAC of our SKY130 test radio: 10
 | command | what it does |
 | --- | --- |
 | `make` | sizes `specs/dac10.toml`, writes the netlists under `build/dac10/`, draws the cells into `build/gds/` and checks the array's guard ring |
-| `make test` | runs the unit tests, builds as `make` does, counts the unit sources of the extracted array, prints `signoff/pending` and runs `signoff run signoff/dac10.toml` |
+| `make test` | runs the unit tests, builds as `make` does, counts the unit sources of the extracted array, prints `signoff/pending` and runs `signoff run signoff/dac10.toml`, whose static bench simulates the whole schematic at three corners and 40 mismatch samples |
 
 Other targets are `make process`, which regenerates the committed process table
 `process/sky130_g5v0d10v5.json` from ngspice sweeps, `make rates`, which measures what a bench
@@ -31,7 +33,7 @@ at every split of their bits. After `pip install .` the tool runs as `dacsizer s
 | folder | what it holds |
 | --- | --- |
 | `dacsizer/` | the tool's command line, the specification and process-table readers, and the ngspice runner |
-| `dacsizer/current_steering/` | the current-steering architecture: sizing, mismatch laws, the sizing.json reader, netlists, the extracted-array count and the static transfer with its INL and DNL |
+| `dacsizer/current_steering/` | the current-steering architecture: sizing, segmentation, mismatch laws, the cascode bias and periphery, the sizing.json reader, the netlists of the cells and of the whole block, the extracted-array count and the static transfer with its INL and DNL |
 | `layout/` | our SKY130 technology for laygo2 (`layout/sky130_tech`), drawing helpers and the command that draws a block's cells |
 | `blocks/dac10/` | dac10's own layout generators, one a cell, under `layout/`, and the benches that sign-off runs as commands, under `benches/` |
 | `checks/` | our own layout checks, today the guard-ring check |
