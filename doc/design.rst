@@ -528,10 +528,42 @@ corner, because the temperature drift of VGS changes with the current density an
      - 22.3, 4.2, 35.7
      - 0.0115, 0.0072, 0.0133
 
-The errors add at the carry of every unary segment, to 0.028, -0.018 and
-0.039 LSB at tt, ss_hot and ff_cold by this first-order estimate. These figures come
-from ``dacsizer size specs/dac10.toml``. The binary segments' cascode and switch pairs are
-schematic cells, ``dac10_cascode_switch_b0`` to ``dac10_cascode_switch_b4``, and are not drawn yet.
+The errors add at the carry of every unary segment. By this first-order estimate they come to
+0.028, -0.018 and 0.039 LSB at tt, ss_hot and ff_cold. These figures come from
+``dacsizer size specs/dac10.toml``.
+
+``pytest tests/test_ngspice.py -k carry`` runs one unary segment and every binary segment on the
+bias cell, each into its own output source, and sums the binary segments' current errors as a
+carry sees them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - carry error, tool (LSB)
+     - carry error, ngspice (LSB)
+     - same with the unary cascode everywhere, ngspice (LSB)
+   * - tt
+     - 0.028
+     - -0.016
+     - 0.138
+   * - ss_hot
+     - -0.018
+     - 0.067
+     - 0.395
+   * - ff_cold
+     - 0.039
+     - -0.031
+     - 0.092
+
+The own cascodes cut the carry error six to nine times at tt and ss_hot, but only three times at
+ff_cold, and the tool's estimate misses ngspice's by up to 0.085 LSB and often in sign. The table's
+VGS of these small, long devices is off by 10 to 40 mV, which is as large as the differences the
+search tries to cancel. Both are listed misses in ``tests/test_ngspice.py``. No one device matches
+the unary cascode at every corner anyway, since the temperature drift of VGS changes with current
+density and length. A cascode per unit at one length for all segments would match by construction,
+at about 1,400 um2 more gate area. The binary segments' cascode and switch pairs are schematic
+cells, ``dac10_cascode_switch_b0`` to ``dac10_cascode_switch_b4``, and are not drawn yet.
 
 Loads
 -----

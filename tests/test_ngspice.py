@@ -262,3 +262,53 @@ def test_driver_outputs_cross_where_both_switches_conduct(sizing, corners, corne
         crossing = float(spice.values(output, name)[0])
         print(f"{corner} {name} {crossing:.3f} V against {common + conducting:.3f} V")
         assert crossing > common + conducting
+
+
+def carry_errors(sizing, corners, corner, folder, own_cascodes=True):
+    """Current errors of the binary segments' units over the unary segment's, in units, from one operating
+    point of one unary segment and every binary segment on the bias cell, each into its own output source.
+    Without own_cascodes, every binary segment takes the unary segment's cascode and switch pair."""
+    from dacsizer.current_steering import block
+
+    room = sizing["corners"][corner]["headroom"]
+    vdd = room["vdd_v"]
+    lines = header(corners, corner, False)
+    lines += [line for text in netlist.texts(sizing).values() for line in text.splitlines()]
+    lines += [*block.bias(sizing), *block.binary_stacks(sizing)]
+    lines += [f"vdd vdd 0 {vdd}", "iref vdd iref 20u", f"xbias iref vcas vdd 0 {block.name(sizing, 'bias')}",
+              f"vn outn 0 {vdd}"]
+    unary = netlist.cell(sizing, "cascode_switch")
+    segments = {"u": (sizing["segmentation"]["units_per_segment"], unary)}
+    segments.update({f"b{bit}": (entry["units"], block.name(sizing, f"cascode_switch_b{bit}") if own_cascodes
+                                 else unary) for bit, entry in enumerate(sizing["binary_cascodes"])})
+    for label, (units, stack) in segments.items():
+        lines += [f"vp{label} outp{label} 0 {room['output_low_v']}",
+                  f"xstack{label} s{label} vcas vdd 0 outp{label} outn 0 {stack}"]
+        lines += [f"xunit{label}_{index} s{label} iref 0 {netlist.cell(sizing, 'unit')}" for index in range(units)]
+    lines += [".control", "op", *(f"print i(vp{label})" for label in segments), ".endc", ".end"]
+    output = spice.run("\n".join(lines) + "\n", folder)
+    per_unit = {label: -spice.values(output, f"i(vp{label})")[0] / units for label, (units, _) in segments.items()}
+    return [units * (per_unit[label] / per_unit["u"] - 1) for label, (units, _) in segments.items() if label != "u"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", pytest.param("ff_cold", marks=pytest.mark.xfail(
+    reason="at ff_cold the own cascodes cut the carry error from 0.092 to 0.031 LSB, only 2.9 times", strict=True))])
+def test_binary_cascodes_cut_the_carry_error(sizing, corners, corner, tmp_path, capsys):
+    """The binary segments' current errors add up at every carry. With their own cascodes the sum must be
+    under a quarter of its value with the unary cascode in every binary segment."""
+    own = carry_errors(sizing, corners, corner, tmp_path / "own")
+    shared = carry_errors(sizing, corners, corner, tmp_path / "shared", own_cascodes=False)
+    with capsys.disabled():
+        print(f"\n{corner}: carry error {sum(own):.4f} LSB with own cascodes {[round(error, 4) for error in own]}, "
+              f"{sum(shared):.4f} LSB with the unary cascode")
+    assert abs(sum(own)) < abs(sum(shared)) / 4
+
+
+@pytest.mark.xfail(reason="the table's VGS of the small binary cascodes is off by 10 to 40 mV, so the tool's "
+                          "carry error misses ngspice's by up to 0.09 LSB", strict=True)
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_carry_error_of_the_tool_against_an_operating_point(sizing, corners, corner, tmp_path):
+    """The tool's sum of the binary segments' current errors against ngspice's, within 0.02 LSB."""
+    own = carry_errors(sizing, corners, corner, tmp_path)
+    predicted = [entry["current_error_units"][corner] for entry in sizing["binary_cascodes"]]
+    assert sum(own) == pytest.approx(sum(predicted), abs=0.02)
