@@ -24,8 +24,9 @@ row is open while that test or run does not exist yet, and each open row has a l
      - high
      - The tool holds the unit to at least twice the kit minimum and refuses a unit whose half
        width has no bin. The unit is 0.84 um wide and its half falls in ``nhv_model.51``.
-     - ``tests/test_sizing.py``; the ``[[fault]]`` run once the static bench exists
-     - tool closed, fault run open
+     - ``tests/test_sizing.py``; the ``halved_units`` ``[[fault]]`` of ``signoff/dac10.toml``, which
+       simulates the half-width units in every sample
+     - closed
    * - R2
      - A unit sized at the typical gm/ID misses the INL row at ff_cold.
      - high
@@ -40,7 +41,8 @@ row is open while that test or run does not exist yet, and each open row has a l
      - medium
      - The sizing stays at its yield target. The catch threshold is printed beside the clean
        figure, and an escape is a listed miss.
-     - ``dacsizer compare`` and the ``[[fault]]`` run, not built yet
+     - the ``halved_units`` ``[[fault]]`` is caught on the schematic by one sample, ff_cold
+       sample 16 at 1.041 LSB, whose clean INL is 0.748 LSB; ``dacsizer compare`` is not built yet
      - open
    * - R4
      - The CI time budget does not close with a 1024-code sweep per sample or a direct sine
@@ -48,7 +50,9 @@ row is open while that test or run does not exist yet, and each open row has a l
      - high
      - Static bench by superposition, dynamic bench of 16 updates or fewer, sine record built
        from step responses. The first rates are in the budget document.
-     - ``make rates``; CI wall time once the benches exist
+     - ``make rates``; the static bench reads each segment's current at its switches in two
+       operating points, 8.4 s a sample on average in ``signoff run``; the dynamic and sine benches
+       are not built yet
      - open
    * - R5
      - The default transient tolerance accepts more error than the 0.5 LSB band.
@@ -98,7 +102,9 @@ row is open while that test or run does not exist yet, and each open row has a l
      - high
      - Every sign-off run must apply all 1024 codes at D in DC, read the decoder outputs, and
        form I(k) from the measured currents of the segments that they select.
-     - static bench, once the decoder exists
+     - the decoder exists, and ``tests/test_block.py`` evaluates its gates for every code of eight
+       splits. The static bench drives D only at the all-off and all-on codes, so no sign-off run
+       exercises the mapping yet
      - open
    * - H1
      - The stack was solved at the table's VDS of 1.0 V, with the cascode's vdsat taken at a VSB
@@ -204,3 +210,14 @@ row is open while that test or run does not exist yet, and each open row has a l
        devices (section "Rates on this machine" of "Budgets and rates of dac10").
      - ``tests/test_rates.py``; ``make rates``
      - closed
+   * - C1
+     - With the unary segment's cascode in every binary segment, a segment of fewer units has a
+       smaller cascode VGS and a higher unit drain, and at ss_hot the unit's gds/ID is 0.11 /V. The
+       first run of the static bench on the schematic gave a DNL of 0.66 LSB at the carries, with 22
+       of 120 samples past 0.5 LSB.
+     - high
+     - Each binary segment gets its own cascode, chosen for the least current error at its worst
+       corner. ngspice puts the remaining carry error at -0.016, 0.067 and -0.031 LSB at tt, ss_hot
+       and ff_cold, against 0.138, 0.395 and 0.092 LSB before.
+     - ``tests/test_ngspice.py -k carry``; the static bench in ``signoff run``
+     - closed for the rows, with two listed misses on the tool's estimate
