@@ -519,9 +519,9 @@ corner, because the temperature drift of VGS changes with the current density an
      - 0.0052, -0.0076, 0.0085
    * - 3
      - 8
-     - 0.84/0.64
-     - 24.1, -10.3, 49.1
-     - 0.0062, -0.0090, 0.0091
+     - 0.84/0.65
+     - 31.2, -2.5, 56.1
+     - 0.0080, -0.0021, 0.0104
    * - 4
      - 16
      - 1.25/0.56
@@ -529,7 +529,7 @@ corner, because the temperature drift of VGS changes with the current density an
      - 0.0115, 0.0072, 0.0133
 
 The errors add at the carry of every unary segment. By this first-order estimate they come to
-0.028, -0.018 and 0.039 LSB at tt, ss_hot and ff_cold. These figures come from
+0.030, -0.011 and 0.041 LSB at tt, ss_hot and ff_cold. These figures come from
 ``dacsizer size specs/dac10.toml``.
 
 ``pytest tests/test_ngspice.py -k carry`` runs one unary segment and every binary segment on the
@@ -544,20 +544,20 @@ carry sees them.
      - carry error, ngspice (LSB)
      - same with the unary cascode everywhere, ngspice (LSB)
    * - tt
-     - 0.028
-     - -0.016
+     - 0.030
+     - -0.017
      - 0.138
    * - ss_hot
-     - -0.018
-     - 0.067
+     - -0.011
+     - 0.063
      - 0.395
    * - ff_cold
-     - 0.039
-     - -0.031
+     - 0.041
+     - -0.033
      - 0.092
 
-The own cascodes cut the carry error six to nine times at tt and ss_hot, but only three times at
-ff_cold, and the tool's estimate misses ngspice's by up to 0.085 LSB and often in sign. The table's
+The own cascodes cut the carry error six to eight times at tt and ss_hot, but less than three
+times at ff_cold, and the tool's estimate misses ngspice's by up to 0.074 LSB and often in sign. The table's
 VGS of these small, long devices is off by 10 to 40 mV, which is as large as the differences the
 search tries to cancel. Both are listed misses in ``tests/test_ngspice.py``. No one device matches
 the unary cascode at every corner anyway, since the temperature drift of VGS changes with current

@@ -217,7 +217,7 @@ row is open while that test or run does not exist yet, and each open row has a l
        of 120 samples past 0.5 LSB.
      - high
      - Each binary segment gets its own cascode, chosen for the least current error at its worst
-       corner. ngspice puts the remaining carry error at -0.016, 0.067 and -0.031 LSB at tt, ss_hot
+       corner. ngspice puts the remaining carry error at -0.017, 0.063 and -0.033 LSB at tt, ss_hot
        and ff_cold, against 0.138, 0.395 and 0.092 LSB before.
      - ``tests/test_ngspice.py -k carry``; the static bench in ``signoff run``
      - closed for the rows, with two listed misses on the tool's estimate

@@ -292,7 +292,7 @@ def carry_errors(sizing, corners, corner, folder, own_cascodes=True):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", pytest.param("ff_cold", marks=pytest.mark.xfail(
-    reason="at ff_cold the own cascodes cut the carry error from 0.092 to 0.031 LSB, only 2.9 times", strict=True))])
+    reason="at ff_cold the own cascodes cut the carry error from 0.092 to 0.033 LSB, only 2.8 times", strict=True))])
 def test_binary_cascodes_cut_the_carry_error(sizing, corners, corner, tmp_path, capsys):
     """The binary segments' current errors add up at every carry. With their own cascodes the sum must be
     under a quarter of its value with the unary cascode in every binary segment."""
@@ -305,7 +305,7 @@ def test_binary_cascodes_cut_the_carry_error(sizing, corners, corner, tmp_path, 
 
 
 @pytest.mark.xfail(reason="the table's VGS of the small binary cascodes is off by 10 to 40 mV, so the tool's "
-                          "carry error misses ngspice's by up to 0.09 LSB", strict=True)
+                          "carry error misses ngspice's by up to 0.08 LSB", strict=True)
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 def test_carry_error_of_the_tool_against_an_operating_point(sizing, corners, corner, tmp_path):
     """The tool's sum of the binary segments' current errors against ngspice's, within 0.02 LSB."""

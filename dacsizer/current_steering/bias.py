@@ -227,7 +227,7 @@ def size_binary_cascodes(spec, source, switch_device, corners, unit, cascode, sw
                 widths[entry[1]] = entry
         for coarse_best in widths.values():
             near = [error_of(coarse_best[1], round(coarse_best[2] + step * LENGTH_GRID_UM, 4))
-                    for step in range(-BINARY_CASCODE_COARSE_STEPS, BINARY_CASCODE_COARSE_STEPS + 1)]
+                    for step in range(-BINARY_CASCODE_COARSE_STEPS // 2, BINARY_CASCODE_COARSE_STEPS // 2 + 1)]
             best = min([entry for entry in near if entry] + ([best] if best else []), key=lambda entry: entry[0])
         if best is None:
             raise SpecError(f"{spec.path}: segmentation: no cascode of the table's sizes carries binary segment "
