@@ -39,7 +39,7 @@ at every split of their bits. After `pip install .` the tool runs as `dacsizer s
 | `checks/` | our own layout checks, today the guard-ring check |
 | `budget/` | the scripts that measure run and sizing rates, and the one-off cross-check of the static bench |
 | `specs/`, `signoff/`, `process/` | block specifications, sign-off configuration with the locked limits and the pending list, and the committed process table with its generator |
-| `doc/`, `tests/` | design documents, and unit tests with their inputs in `tests/cases/` |
+| `doc/`, `tests/` | design documents, and unit tests with their inputs in `tests/cases/` and the planted faults of sign-off in `tests/faults/` |
 
 A new architecture, such as the R-2R DAC of phase 2, gets its own module beside
 `dacsizer/current_steering/`, and a new block gets its own folder under `blocks/` with its
