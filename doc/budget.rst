@@ -100,6 +100,92 @@ unit with the largest vdsat, 0.125 V for the cascode and 1.156 V for the on swit
 device kept the 0.1 V rule. The unit's figure is that close to 0.1 V because the tool spends the
 stack's room down to the 3-sigma allowance at ss_hot.
 
+Static bench
+------------
+
+The static bench, ``blocks/dac10/benches/static.py``, runs two operating points of the whole
+schematic a sample, every segment off and every segment on, and reads each segment's current at
+the switch that carries it. The transfer of every code is then the sum over its segments, those
+on into OUTP less those off into OUTN. The plan's "each segment alone" would take one operating
+point a segment, 38 for the 5 + 5 split, and the data would pass through the decoder at each.
+We measured both on the same sample and kept the two points, because the sweep of 38 codes costs
+far more than the 24 s a sample of the design review's row R4.
+
+``python3 budget/static_crosscheck.py`` ran the three methods on tt sample 1, with the header
+that sign-off gives that sample, while another sign-off run used the other cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - method
+     - operating points
+     - ngspice wall time (s)
+     - peak memory (GB)
+     - max abs INL (LSB)
+     - max abs DNL (LSB)
+     - full scale (mA)
+   * - two points, KLU
+     - 2
+     - 11.5
+     - 0.98
+     - 0.4444 at code 464
+     - 0.1537 at code 128
+     - 2.0188
+   * - each segment alone, a ``.dc`` of 38 codes, Sparse
+     - 38
+     - 78.4
+     - 1.03
+     - 0.4444 at code 464
+     - 0.1537 at code 128
+     - 2.0188
+   * - every code, a ``.dc`` of 1024 codes, Sparse
+     - 1024
+     - 970.6
+     - 1.03
+     - 0.4444 at code 464
+     - 0.1537 at code 128
+     - 2.0188
+
+Against the sweep of every code, the two points' transfer differs by at most 0.00007 LSB, at
+code 31, and the 38 codes' by less than 0.000005 LSB. The sweeps read v(OUTN) - v(OUTP) and the
+two points read currents. Each is taken in LSB from its first code, which an affine map leaves
+alone. The same run timed the whole bench command, as sign-off starts it, once at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - wall time (s)
+     - peak memory (GB)
+     - inl_lsb
+     - dnl_lsb
+     - ifs_ma
+   * - tt
+     - 6.12
+     - 0.98
+     - 0.4444
+     - 0.1537
+     - 2.0188
+   * - ss_hot
+     - 9.60
+     - 0.98
+     - 0.3792
+     - 0.1593
+     - 2.0005
+   * - ff_cold
+     - 6.62
+     - 0.98
+     - 0.5407
+     - 0.2019
+     - 2.0207
+
+In ``signoff run signoff/dac10.toml``, which starts eight samples at once, the bench's own log
+gave a mean ngspice time a sample of 13.9 s at tt, 20.6 s at ss_hot and 15.5 s at ff_cold, the
+longest 23.8 s, while the cross-check above and a second sign-off run shared the machine. The
+planted fault's 120 samples took at most 22.1 s. Every sample stayed within the 24 s of row R4,
+though the longest only by 0.2 s in that crowded run. That run took 9 min 5 s in all, of which the
+spec check took 275 s for 123 runs and the planted fault 266 s for 120 more.
+
 Sizing time
 -----------
 
