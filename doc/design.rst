@@ -164,8 +164,8 @@ refused because no unit, cascode and switch of the largest segment (256 or 512 u
      - 18128
      - 14396
      - 177
-     - 152336
-     - 185036
+     - 168704
+     - 201404
    * - 1
      - 512
      - 0.84/6
@@ -175,8 +175,8 @@ refused because no unit, cascode and switch of the largest segment (256 or 512 u
      - 18128
      - 7205
      - 177
-     - 77440
-     - 102950
+     - 85632
+     - 111142
    * - 2
      - 257
      - 0.84/5.95
@@ -186,8 +186,8 @@ refused because no unit, cascode and switch of the largest segment (256 or 512 u
      - 18006
      - 3616
      - 176
-     - 39344
-     - 61143
+     - 43456
+     - 65255
    * - 3
      - 130
      - 0.84/5.95
@@ -197,8 +197,8 @@ refused because no unit, cascode and switch of the largest segment (256 or 512 u
      - 18006
      - 1829
      - 176
-     - 20480
-     - 40492
+     - 22560
+     - 42572
    * - 4
      - 67
      - 0.84/5.95
@@ -208,8 +208,8 @@ refused because no unit, cascode and switch of the largest segment (256 or 512 u
      - 18006
      - 1030
      - 176
-     - 10704
-     - 29917
+     - 11776
+     - 30989
    * - 5 (chosen)
      - 36
      - 0.84/6.3
@@ -219,8 +219,8 @@ refused because no unit, cascode and switch of the largest segment (256 or 512 u
      - 18855
      - 755
      - 184
-     - 6016
-     - 25810
+     - 6592
+     - 26386
    * - 6
      - 21
      - 0.84/8.65
@@ -230,8 +230,8 @@ refused because no unit, cascode and switch of the largest segment (256 or 512 u
      - 24550
      - 773
      - 240
-     - 3440
-     - 29003
+     - 3776
+     - 29339
    * - 7
      - 14
      - 3.36/12
@@ -241,8 +241,8 @@ refused because no unit, cascode and switch of the largest segment (256 or 512 u
      - 67420
      - 543
      - 659
-     - 2368
-     - 70990
+     - 2592
+     - 71214
    * - 8
      - 11
      - refused
@@ -277,10 +277,10 @@ refused because no unit, cascode and switch of the largest segment (256 or 512 u
      - \-
      - \-
 
-dac10 takes 5 + 5 at 25810 um2. Fewer binary bits add unary segments, each with its own stack,
+dac10 takes 5 + 5 at 26386 um2. Fewer binary bits add unary segments, each with its own stack,
 latch, driver and decode gate, and more binary bits tighten the carries' DNL target, so the unit
 grows. The choice leans on the digital estimate. With the same analog figures 5 + 5 stays the
-least while a logic device costs between 0.99 um2 and 17.9 um2. Below that 6 + 4 wins and above it
+least while a logic device costs between 0.90 um2 and 16.4 um2. Below that 6 + 4 wins and above it
 4 + 6 does, and ``tests/test_segmentation.py`` moves the figure to 0.5 and 20 um2 to see the
 winner change both ways.
 
@@ -289,8 +289,8 @@ The footprint was checked once against cells it was not fitted to. ``make layout
 and extraction and measured 18.436 um2 for the 0.84/6.3 unit, where the footprint gives 18.431
 um2, and 17.902 um2 for the 2/0.5 cascode with two 2/0.5 switches, where it gives 20.962 um2,
 17 % high. Even an error of the whole stack area could not change the choice, because 5 + 5 beats
-every other split by more than the stacks of both splits together, by 3193 um2 against 1528 um2
-for 6 binary bits and by 4107 um2 against 1785 um2 for 4.
+every other split by more than the stacks of both splits together, by 2953 um2 against 1527 um2
+for 6 binary bits and by 4603 um2 against 1785 um2 for 4.
 
 Stack and headroom
 ------------------
@@ -574,3 +574,58 @@ each corner. For dac10 it is 10.32 um long, which gives 50.0 ohm at tt, 63.4 ohm
 41.2 ohm at ff_cold. The stack sizing takes the lowest output as VDD less the full scale into
 50 ohm, so at ss_hot the real output sits 27 mV lower than it assumes, against a switch margin of
 about 1 V.
+
+Static figures on the schematic
+-------------------------------
+
+``signoff run signoff/dac10.toml`` runs the static bench on the whole schematic at the three
+corners, with 40 seeded mismatch samples for the INL and DNL rows and none for the full scale.
+The figures below come from the run recorded in "Budgets and rates of dac10", section "Static
+bench". The predicted column is the tool's median worst-of-40 from ``sizing.json``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - worst of 40 INL (LSB)
+     - 0.610
+     - 0.539
+     - 0.749
+     - 1
+   * - predicted median worst of 40 INL (LSB)
+     - 0.580
+     - 0.439
+     - 0.719
+     -
+   * - worst of 40 DNL (LSB)
+     - 0.331
+     - 0.300
+     - 0.420
+     - 0.5
+   * - predicted median worst of 40 DNL (LSB)
+     - 0.312
+     - 0.236
+     - 0.387
+     -
+   * - full scale (mA)
+     - 2.028
+     - 2.009
+     - 2.032
+     - 1.8 to 2.2
+   * - full scale, tool (mA)
+     - 2.033
+     - 2.010
+     - 2.039
+     -
+
+All three schematic items pass. Each row stays in ``signoff/pending`` until the top cell is
+drawn. The worst INL lies above the prediction at ss_hot by about a fifth, where the unit sits
+closest to the edge of saturation and the carries keep their largest systematic error.
+
+The planted fault halves the width of every unit source and leaves the reference alone. In the
+same run it was caught by one sample, ff_cold sample 16 at 1.041 LSB, whose clean INL is
+0.749 LSB. Row R3 of the design review explains why the catch is that narrow.
