@@ -42,37 +42,35 @@ for the whole block.
      - 1.80
      - 9171
 
-The sign-off rows come from the ``seconds`` of each check in the report of
-``signoff run signoff/dac10.toml`` on the same build, and the whole sign-off run from ``time`` of
-that command. The ``.ci/run`` row is ``time .ci/run`` on a clean clone of the same tree, with
-PDK_ROOT unset.
+The rows below come from one run of ``time .ci/run`` on a clean clone of commit f14ef48, with an
+empty HOME and PDK_ROOT unset, and each sign-off row from the seconds that its check printed in
+that run. Another sign-off run of the old sweep method used most of the cores at the same time,
+so the spec and fault rows read high.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - wall time
-     - run
+   * - unit tests, 521 passed and 4 expected failures
+     - 211 s
    * - sign-off drc of the three drawn cells
-     - 5.5 s
-     - ``signoff run signoff/dac10.toml``
+     - 27 s
    * - sign-off lvs of the three drawn cells
-     - 1.4 s
-     - ``signoff run signoff/dac10.toml``
+     - 2 s
    * - sign-off pex of the three drawn cells
-     - 1.3 s
-     - ``signoff run signoff/dac10.toml``
-   * - sign-off lock of the locked files
-     - 0.1 s
-     - ``signoff run signoff/dac10.toml``
-   * - whole sign-off run
-     - 6.3 s
-     - ``time signoff run signoff/dac10.toml``
-   * - ``.ci/run`` on a clean clone with an empty HOME, Python packages included
-     - 96 s
-     - ``time .ci/run``
+     - 2 s
+   * - sign-off spec, 123 runs of the static bench on the whole schematic
+     - 242 s
+   * - sign-off faults, 120 runs of the static bench with the planted fault
+     - 226 s
+   * - ``.ci/run`` in all, Python packages included
+     - 11 min 58 s
 
-What the figures show, with ngspice's own timings from the same run's output under
+The whole CI run is well inside the 60 minutes on 8 cores that the plan allows. The dynamic and
+sine benches are not built yet.
+
+What the first table shows, with ngspice's own timings from the same run of ``make rates`` under
 ``build/rates/``:
 
 - The fixed cost of a run is ngspice expanding the kit's model bins for every instance, not
