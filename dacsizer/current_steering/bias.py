@@ -1,12 +1,10 @@
-"""Cascode gate bias, logic device sizes and output loads of a current-steering block.
+"""Cascode gate bias, binary segment cascodes, logic device sizes and output loads of a current-steering block.
 
 The cascode gate comes from a copy of one segment's units, which sinks the segment current from a PMOS
 mirror into a stack of two diodes. The upper diode is a copy of the segment cascode, so it sets the cascode
 gate one cascode VGS above the lower diode, as in the array. The lower diode is a row of wide short fingers in
 weak inversion, sized so that the unit drain lands where the stack's tightest corner wants it. Its VGS falls
 with temperature, and so does the unit drain that the tightest corner (low supply, hot) needs."""
-
-import math
 
 from . import sizing as stack_sizing
 from ..process import ProcessError
@@ -238,10 +236,6 @@ def size_binary_cascodes(spec, source, switch_device, corners, unit, cascode, sw
                       "current_error_units": {name: round(units * slopes[name] * error, 5)
                                               for name, error in errors.items()}})
     return found
-
-
-def _part(device, part):
-    return {"device": device.model, "w_um": part.w_um, "l_um": part.l_um, "bin": device.bin(part.w_um, part.l_um)}
 
 
 def logic_sizes(nmos, pmos):
