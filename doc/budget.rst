@@ -198,36 +198,46 @@ nothing.
 
    * - spec
      - splits that size
+     - all splits (s)
+     - finishing the chosen split (s)
      - whole search (s)
    * - ``specs/dac10.toml``
      - 8 of 11
-     - 3.0
+     - 3.7
+     - 5.2
+     - 8.9
    * - ``tests/cases/spec_8bit_1ma.toml``
-     - 7 of 9
-     - 2.7
+     - 3 of 9
+     - 2.8
+     - 3.4
+     - 6.2
    * - ``tests/cases/spec_10ma.toml``
      - 5 of 11
-     - 4.5
+     - 4.1
+     - 3.7
+     - 7.9
    * - ``tests/cases/spec_12bit_8ma.toml``
      - 6 of 13
      - 6.1
+     - 4.1
+     - 10.2
    * - ``tests/cases/spec_12bit.toml``
      - 0 of 13
-     - 0.8
+     - 0.7
+     - 0.0, refused
+     - 0.7
    * - ``tests/cases/spec_all_binary_6bit.toml``
-     - 7 of 7
+     - 2 of 7
      - 1.9
+     - 4.5
+     - 6.4
 
-Every spec finished its whole search within 10 s in this run. The 12-bit 2 mA spec is refused at every split,
-because its 0.49 uA unit sits so deep in weak inversion that no unit of the widths tried reaches
-its sigma within 20 um of length.
-
-The table was measured before the search sized the reference of each split, so it counts the
-splits whose unit and stack size. The search now also refuses a split whose reference misses its
-shares of the full-scale tolerance. A later run of ``make sizing-rates`` with the search counted
-3 of 9 splits for the 8-bit 1 mA spec and 2 of 7 for the 6-bit all-binary spec, the other counts
-as in the table, and every whole search again within 10 s, the longest 8.2 s for the 12-bit 8 mA
-spec.
+Finishing the chosen split now also sizes the cascode bias, a cascode for each binary segment,
+the logic devices and the loads. The 12-bit 8 mA spec took 10.2 s, past the 10 s target, and the
+others stayed within it. The figures move from run to run on this machine. An earlier run of the
+same tree gave 13.5 s for ``specs/dac10.toml`` and 12.8 s for the 12-bit 8 mA spec.
+The 12-bit 2 mA spec is refused at every split, because its 0.49 uA unit sits so deep in weak
+inversion that no unit of the widths tried reaches its sigma within 20 um of length.
 
 Chain budget
 ------------

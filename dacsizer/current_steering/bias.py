@@ -20,6 +20,7 @@ MIRROR_FINGERS = (1, 2, 4, 8)
 # kept twice the stack's margin above vdsat, where a 0.1 V margin lost 11 mV of cascode gate at ss_hot.
 MIRROR_ROOM_V = 0.2
 SOLVER_STEPS = 60
+DRAIN_TOLERANCE_V = 1e-6
 
 # Logic devices: gates and latches use the plain pair; the driver's last stage pulls up hard and down softly,
 # so its outputs rise faster than they fall and cross high, keeping one switch of the pair on
@@ -54,7 +55,7 @@ def cascode_gate(source, corner, diode, fingers, cascode, current):
 def unit_drain(source, corner, cascode, segment_current, gate, common):
     """Unit drain voltage of a segment whose cascode gate sits at gate, by bisection."""
     low, high = 0.0, min(gate, common)
-    for _ in range(SOLVER_STEPS):
+    while high - low > DRAIN_TOLERANCE_V:
         drain = 0.5 * (low + high)
         vgs = source.operating_point(corner, cascode.w_um, cascode.l_um, segment_current, vsb_v=drain,
                                      vds_v=max(common - drain, 0.2)).vgs
