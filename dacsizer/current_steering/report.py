@@ -184,6 +184,18 @@ def periphery(sizing, names):
             ("cascode margin (V)", "cascode_margin_v")]
     lines += _table(["voltage", *names], [[label, *(f"{bias['corners'][name][key]:.3f}" for name in names)]
                                           for label, key in rows])
+    if sizing["binary_cascodes"]:
+        lines += ["## Binary cascodes", "",
+                  "Each binary segment has its own cascode, chosen for the least current error at its worst corner, "
+                  "so that its units sit near the unary segments' drain voltage. The current error is the "
+                  "segment's units times the unit's gds/ID times the VGS difference, and the errors add at every "
+                  "carry.", ""]
+        lines += _table(["binary bit", "units", "W/L (um)", *(f"VGS difference at {name} (mV)" for name in names),
+                         *(f"current error at {name} (units)" for name in names)],
+                        [[bit, entry["units"], f"{entry['w_um']:g}/{entry['l_um']:g}",
+                          *(f"{entry['vgs_error_mv'][name]:.1f}" for name in names),
+                          *(f"{entry['current_error_units'][name]:.4f}" for name in names)]
+                         for bit, entry in enumerate(sizing["binary_cascodes"])])
     lines += ["## Logic and loads", ""]
     labels = {"n": "gate and latch NMOS", "p": "gate and latch PMOS", "driver_up": "driver pull-up",
               "driver_down": "driver pull-down"}
