@@ -42,30 +42,29 @@ for the whole block.
      - 1.80
      - 9171
 
-The rows below come from one run of ``time .ci/run`` on a clean clone of commit f14ef48, with an
-empty HOME and PDK_ROOT unset, and each sign-off row from the seconds that its check printed in
-that run. Another sign-off run of the old sweep method used most of the cores at the same time,
-so the spec and fault rows read high.
+The rows below come from one run of ``time .ci/run`` on a clean clone of commit c0e0ab3, with an
+empty HOME and PDK_ROOT unset, on an otherwise idle machine, and each sign-off row from the
+seconds that its check printed in that run.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - wall time
-   * - unit tests, 521 passed and 4 expected failures
-     - 211 s
+   * - unit tests, 541 passed and 4 expected failures
+     - 229 s
    * - sign-off drc of the three drawn cells
-     - 27 s
+     - 8 s
    * - sign-off lvs of the three drawn cells
-     - 2 s
+     - 1 s
    * - sign-off pex of the three drawn cells
-     - 2 s
+     - 1 s
    * - sign-off spec, 123 runs of the static bench on the whole schematic
-     - 242 s
+     - 115 s
    * - sign-off faults, 120 runs of the static bench with the planted fault
-     - 226 s
+     - 105 s
    * - ``.ci/run`` in all, Python packages included
-     - 11 min 58 s
+     - 8 min 8 s
 
 The whole CI run is well inside the 60 minutes on 8 cores that the plan allows. The dynamic and
 sine benches are not built yet.
@@ -177,12 +176,11 @@ alone. The same run timed the whole bench command, as sign-off starts it, once a
      - 0.2019
      - 2.0207
 
-In ``signoff run signoff/dac10.toml``, which starts eight samples at once, the bench's own log
-gave a mean ngspice time a sample of 13.9 s at tt, 20.6 s at ss_hot and 15.5 s at ff_cold, the
-longest 23.8 s, while the cross-check above and a second sign-off run shared the machine. The
-planted fault's 120 samples took at most 22.1 s. Every sample stayed within the 24 s of row R4,
-though the longest only by 0.2 s in that crowded run. That run took 9 min 5 s in all, of which the
-spec check took 275 s for 123 runs and the planted fault 266 s for 120 more.
+In the CI run of the table above, where ``signoff run signoff/dac10.toml`` starts eight samples at
+once, the bench's own log gave a mean ngspice time a sample of 5.97 s at tt, 8.42 s at ss_hot and
+5.85 s at ff_cold, the longest 10.2 s, against the 24 s of row R4. An earlier sign-off run of the
+same netlist, while the cross-check above and a second sign-off run shared the machine, gave a
+mean of 13.9 to 20.6 s a corner and a longest sample of 23.8 s.
 
 Sizing time
 -----------
