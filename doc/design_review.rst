@@ -51,7 +51,7 @@ row is open while that test or run does not exist yet, and each open row has a l
      - Static bench by superposition, dynamic bench of 16 updates or fewer, sine record built
        from step responses. The first rates are in the budget document.
      - ``make rates``; the static bench reads each segment's current at its switches in two
-       operating points, 8.4 s a sample on average in ``signoff run``; the dynamic and sine benches
+       operating points, 6.75 s a sample on average in the CI run of commit c0e0ab3; the dynamic and sine benches
        are not built yet
      - open
    * - R5
