@@ -581,7 +581,7 @@ Static figures on the schematic
 ``signoff run signoff/dac10.toml`` runs the static bench on the whole schematic at the three
 corners, with 40 seeded mismatch samples for the INL and DNL rows and none for the full scale.
 The figures below come from the CI run of commit c0e0ab3 that "Budgets and rates of dac10"
-records in its section "Rates on this machine", and two earlier sign-off runs of the same netlist
+records in its section "Rates on this machine", and an earlier sign-off run of the same netlist
 printed the same values. The predicted rows are the tool's median worst-of-40 from ``sizing.json``.
 
 .. list-table::

@@ -148,7 +148,7 @@ def _gate_deck(sizing, corner, vdd):
     for code in range(8):
         lines += [f"alter va dc={vdd * (code & 1)}", f"alter vb dc={vdd * (code >> 1 & 1)}",
                   f"alter vc dc={vdd * (code >> 2 & 1)}", "op",
-                  f"print v(yinv) v(ynand) v(ynor) v(yaoi)"]
+                  "print v(yinv) v(ynand) v(ynor) v(yaoi)"]
     return "\n".join([*lines, ".endc", ".end"]) + "\n"
 
 
