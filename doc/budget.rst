@@ -66,7 +66,8 @@ seconds that its check printed in that run.
    * - ``.ci/run`` in all, Python packages included
      - 8 min 8 s
 
-The whole CI run is well inside the 60 minutes on 8 cores that the plan allows. The dynamic and
+The whole CI run is well inside the 60 minutes on 8 cores of "alr-dac-sizer architecture", section
+"Budgets". The dynamic and
 sine benches are not built yet.
 
 What the first table shows, with ngspice's own timings from the same run of ``make rates`` under
@@ -103,8 +104,9 @@ Static bench
 The static bench, ``blocks/dac10/benches/static.py``, runs two operating points of the whole
 schematic a sample, every segment off and every segment on, and reads each segment's current at
 the switch that carries it. The transfer of every code is then the sum over its segments, those
-on into OUTP less those off into OUTN. The plan's "each segment alone" would take one operating
-point a segment, 38 for the 5 + 5 split, and the data would pass through the decoder at each.
+on into OUTP less those off into OUTN. Superposition from each segment alone, as "alr-dac-sizer
+architecture", section "Verification", words it, would take one operating point a segment, 38 for
+the 5 + 5 split, with the data passing through the decoder at each.
 We measured both on the same sample and kept the two points, because the sweep of 38 codes costs
 far more than the 24 s a sample of the design review's row R4.
 
