@@ -109,6 +109,9 @@ architecture", section "Verification", words it, would take one operating point 
 the 5 + 5 split, with the data passing through the decoder at each.
 We measured both on the same sample and kept the two points, because the sweep of 38 codes costs
 far more than the 24 s a sample of the design review's row R4.
+The bench finds each switch by its instance name in the schematic's hierarchy. An extracted
+netlist renumbers its devices, so once the top cell is drawn the bench will need another way to
+reach the switch currents, such as the sweep of the segment codes.
 
 ``python3 budget/static_crosscheck.py`` ran the three methods on tt sample 1, with the header
 that sign-off gives that sample, while another sign-off run used the other cores.
