@@ -201,6 +201,7 @@ def size_binary_cascodes(spec, source, switch_device, corners, unit, cascode, sw
             drains[name] = (drain, max(common - drain, 0.2))
             point = source.operating_point(name, unit.w_um, unit.l_um, spec.unit_current_a, vds_v=drain)
             slopes[name] = point.gds / spec.unit_current_a
+
         def error_of(width, length):
             if source.bin(width, length) is None:
                 return None
@@ -231,7 +232,7 @@ def size_binary_cascodes(spec, source, switch_device, corners, unit, cascode, sw
         if best is None:
             raise SpecError(f"{spec.path}: segmentation: no cascode of the table's sizes carries binary segment "
                             f"{bit} at every corner")
-        worst, width, length, errors = best
+        _, width, length, errors = best
         found.append({"device": source.model, "w_um": width, "l_um": length, "bin": source.bin(width, length),
                       "units": units, "vgs_error_mv": {name: round(1e3 * error, 2) for name, error in errors.items()},
                       "current_error_units": {name: round(units * slopes[name] * error, 5)

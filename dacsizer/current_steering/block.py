@@ -5,16 +5,22 @@ segment, the decoder, the cascode bias with the reference mirror, and the two lo
 binary, most significant first in the port list. A segment that is on steers its current into OUTP. Latches
 are transparent while CLK is high, so a DC bench that holds CLK high sees the decoder straight through."""
 
-from . import logic
+from . import logic, transfer
 from .netlist import check_no_multiplier
 
 NMOS_BODY, PMOS_BODY = "VSS", "VDD"
 
 
+def _data(sizing):
+    return " ".join(f"D{bit}" for bit in reversed(range(sizing["spec"]["bits"])))
+
+
+def _off_lines(sizing):
+    return " ".join(f"OFF_{segment}" for segment in segment_names(sizing))
+
+
 def ports(sizing):
-    bits = sizing["spec"]["bits"]
-    data = " ".join(f"D{bit}" for bit in reversed(range(bits)))
-    return f"{data} CLK IREF OUTP OUTN VLOAD VDD VSS"
+    return f"{_data(sizing)} CLK IREF OUTP OUTN VLOAD VDD VSS"
 
 
 def name(sizing, role):
@@ -23,8 +29,7 @@ def name(sizing, role):
 
 def segment_names(sizing):
     segmentation = sizing["segmentation"]
-    unary = 2 ** segmentation["unary_bits"] - 1
-    return [f"U{index}" for index in range(unary)] + [f"B{bit}" for bit in range(segmentation["binary_bits"])]
+    return transfer.segment_order(segmentation["unary_bits"], segmentation["binary_bits"])
 
 
 def segment_units(sizing):
@@ -33,6 +38,7 @@ def segment_units(sizing):
             for segment in segment_names(sizing)}
 
 
+# Parts of several fingers are written a finger an instance, so fingers never reaches the card
 def _device(label, drain, gate, source, body, part):
     return f"X{label} {drain} {gate} {source} {body} {part['device']} w={part['w_um']:.4g} l={part['l_um']:.4g}"
 
@@ -142,13 +148,10 @@ def decoder(sizing):
     """Row and column thermometer decoders, an AOI21 per unary segment, and the binary bits through as many
     inverter pairs as the deeper decoder has levels and an AOI21 wired as an inverter. Each output OFF_x is
     high when segment x is off."""
-    bits = sizing["spec"]["bits"]
     unary_bits, binary_bits = sizing["segmentation"]["unary_bits"], sizing["segmentation"]["binary_bits"]
     rows, columns = logic.unary_split(unary_bits)
     segments = segment_names(sizing)
-    data = " ".join(f"D{bit}" for bit in reversed(range(bits)))
-    outputs = " ".join(f"OFF_{segment}" for segment in segments)
-    cell = _Cell(name(sizing, "decoder"), f"{data} {outputs} VDD VSS")
+    cell = _Cell(name(sizing, "decoder"), f"{_data(sizing)} {_off_lines(sizing)} VDD VSS")
     aoi21, inverter = name(sizing, "aoi21"), name(sizing, "inverter")
 
     # thermometer lines, with the constant ends
@@ -234,13 +237,9 @@ def load(sizing):
 # top cell
 
 def top(sizing, unit_cell, stack_cell):
-    bits = sizing["spec"]["bits"]
     cell = _Cell(sizing["name"], ports(sizing))
     inverter = name(sizing, "inverter")
-    segments = segment_names(sizing)
-    data = " ".join(f"D{bit}" for bit in reversed(range(bits)))
-    outputs = " ".join(f"OFF_{segment}" for segment in segments)
-    cell.add(f"XDECODER {data} {outputs} VDD VSS {name(sizing, 'decoder')}")
+    cell.add(f"XDECODER {_data(sizing)} {_off_lines(sizing)} VDD VSS {name(sizing, 'decoder')}")
     cell.add(f"XCLOCKB CLK CLKB VDD VSS {inverter}")
     cell.add(f"XCLOCK CLKB CLKI VDD VSS {inverter}")
     cell.add(f"XBIAS IREF VCAS VDD VSS {name(sizing, 'bias')}")

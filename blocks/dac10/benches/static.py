@@ -123,14 +123,17 @@ def probe(sizing, segment, side):
     return f"@m.xdut.xstack_{segment}.xm{side}.m{sizing['switch']['device']}[id]".lower()
 
 
+def switch_probes(sizing):
+    """The drain currents of every segment's on and off switches, in the order of transfer.segment_order."""
+    segments = transfer.segment_order(*transfer.split(sizing))
+    return [probe(sizing, segment, "p") for segment in segments], [probe(sizing, segment, "n") for segment in segments]
+
+
 def current_deck(header, netlist, sizing, vdd, klu=True):
     """All segments off, then all on, with each switch's drain current printed at the point where it
     conducts, and the current drawn from VLOAD with all on."""
-    unary_bits, binary_bits = transfer.split(sizing)
-    bits, cell = unary_bits + binary_bits, sizing["name"]
-    segments = transfer.segment_order(unary_bits, binary_bits)
-    off = [probe(sizing, segment, "n") for segment in segments]
-    on = [probe(sizing, segment, "p") for segment in segments]
+    bits, cell = sum(transfer.split(sizing)), sizing["name"]
+    on, off = switch_probes(sizing)
     saves = [*off, *on]
     return "\n".join([
         *opening(header, netlist, cell, klu),
@@ -168,10 +171,7 @@ def read_currents(output, names):
 
 def currents(sizing, output):
     """Each segment's current when on and when off, and the full-scale current in mA, from the deck's output."""
-    unary_bits, binary_bits = transfer.split(sizing)
-    segments = transfer.segment_order(unary_bits, binary_bits)
-    off = [probe(sizing, segment, "n") for segment in segments]
-    on = [probe(sizing, segment, "p") for segment in segments]
+    on, off = switch_probes(sizing)
     found = read_currents(output, [*off, *on, FULL_SCALE])
 
     # ngspice gives a source's current flowing into its positive node
