@@ -140,9 +140,10 @@ def largest_difference(first, second, lsb):
     return worst(differences, 0)
 
 
-def read_sweep(path, names, count):
+def read_sweep(path, names, count, scale=None):
     """{column name: values} of the table that ngspice's wrdata writes with wr_singlescale and wr_vecnames:
-    a header of names, the sweep's scale first, then count rows of numbers."""
+    a header of names, the sweep's scale first, then count rows of numbers, or at least two where count is
+    None. A scale named here must head the first column and is returned too."""
     path = Path(path)
     try:
         lines = path.read_text(encoding="utf-8").split("\n")
@@ -157,11 +158,15 @@ def read_sweep(path, names, count):
     # header
     header = [name.lower() for name in rows[0]]
     missing = [name for name in names if name.lower() not in header[1:]]
+    if scale is not None and header[0] != scale.lower():
+        missing.insert(0, f"{scale} first")
     if missing:
         raise TransferError(f"{path}: no column {', '.join(missing)}")
 
     # rows
-    if len(rows) - 1 != count:
+    if count is None and len(rows) - 1 < 2:
+        raise TransferError(f"{path}: {len(rows) - 1} points, expected at least 2")
+    if count is not None and len(rows) - 1 != count:
         raise TransferError(f"{path}: {len(rows) - 1} points, expected {count}")
     table = []
     for number, row in enumerate(rows[1:], 2):
@@ -174,7 +179,8 @@ def read_sweep(path, names, count):
         if not all(math.isfinite(value) for value in values):
             raise TransferError(f"{path}: line {number} holds a value that is not finite")
         table.append(values)
-    return {name: [values[header.index(name.lower())] for values in table] for name in names}
+    columns = [scale] * (scale is not None) + list(names)
+    return {name: [values[header.index(name.lower())] for values in table] for name in columns}
 
 
 def check_codes(applied, expected):
