@@ -8,29 +8,10 @@ import pytest
 
 from blocks.dac10.benches import static
 from dacsizer import spice
-from dacsizer.current_steering import netlist, sizing_json, transfer
-from conftest import CASES, ROOT
+from dacsizer.current_steering import sizing_json, transfer
+from conftest import CASES, ROOT, four_bits
 
 BROKEN = CASES / "static_dac4_broken.spice"
-
-
-def four_bits():
-    """The test sizing of dac10 cut to 2 unary and 2 binary bits and named dac4."""
-    sizing = json.loads((CASES / "sizing_dac10.json").read_text())
-    sizing["name"] = "dac4"
-    sizing["spec"]["bits"] = 4
-    sizing["segmentation"].update(unary_bits=2, binary_bits=2, units_per_segment=4)
-    sizing["binary_cascodes"] = sizing["binary_cascodes"][2:]
-    return sizing
-
-
-@pytest.fixture(scope="module")
-def stand_in(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("stand_in")
-    sizing = four_bits()
-    (folder / "sizing.json").write_text(json.dumps(sizing))
-    (folder / "dac4.spice").write_text(netlist.block_text(sizing))
-    return folder / "sizing.json", folder / "dac4.spice"
 
 
 @pytest.fixture(scope="module")
