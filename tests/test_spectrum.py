@@ -1,0 +1,150 @@
+"""The record of the sine bench and its spurious-free range, against hand calculations and a direct DFT."""
+
+import cmath
+import math
+
+import pytest
+
+from dacsizer.current_steering import spectrum, transfer
+
+
+def tone(samples, cycles, spurs=()):
+    """A unit cosine of whole cycles with spurs given as (bin, amplitude)."""
+    return [math.cos(2 * math.pi * cycles * index / samples)
+            + sum(amplitude * math.cos(2 * math.pi * place * index / samples + 0.3) for place, amplitude in spurs)
+            for index in range(samples)]
+
+
+def direct_sfdr(record, cycles):
+    """The same figure from a DFT summed term by term."""
+    count = len(record)
+    mean = sum(record) / count
+    magnitudes = [abs(sum((value - mean) * cmath.exp(-2j * math.pi * place * index / count)
+                          for index, value in enumerate(record))) for place in range(count // 2 + 1)]
+    spurs = [magnitude for place, magnitude in enumerate(magnitudes) if place not in (0, cycles)]
+    return 20 * math.log10(magnitudes[cycles] / max(spurs))
+
+
+def test_codes_of_the_dac10_tone():
+    codes = spectrum.sine_codes(10, 19, 500)
+    assert len(codes) == 500
+    assert (min(codes), max(codes)) == (0, 1023)
+    assert codes[0] == 512 and codes[375] == 1023 and codes[125] == 0
+
+
+@pytest.mark.parametrize("cycles, samples, reason", [
+    (250, 500, "Nyquist"), (0, 500, "Nyquist"), (20, 500, "repeat"),
+])
+def test_codes_outside_the_zone_or_repeating_fail(cycles, samples, reason):
+    with pytest.raises(transfer.TransferError, match=reason):
+        spectrum.sine_codes(10, cycles, samples)
+
+
+def test_a_spur_just_past_60_dbc_reads_as_such():
+    amplitude = 10 ** (-60.1 / 20)
+    dbc, place = spectrum.sfdr(tone(500, 19, [(57, amplitude)]), 19)
+    assert dbc == pytest.approx(60.1, abs=1e-6)
+    assert place == 57
+
+
+@pytest.mark.parametrize("second, third, worst, place", [(1e-3, 3e-4, 60.0, 38), (3e-4, 1e-3, 60.0, 57)])
+def test_the_larger_spur_sets_the_range_in_either_order(second, third, worst, place):
+    dbc, found = spectrum.sfdr(tone(500, 19, [(38, second), (57, third)]), 19)
+    assert dbc == pytest.approx(worst, abs=1e-6)
+    assert found == place
+
+
+def test_an_aliased_harmonic_is_inside_the_first_zone():
+    # the 14th harmonic of bin 19 lands on 266, which folds to 500 - 266 = 234
+    dbc, place = spectrum.sfdr(tone(500, 19, [(266, 1e-2)]), 19)
+    assert place == 234 and dbc == pytest.approx(40.0, abs=1e-6)
+
+
+def test_the_range_agrees_with_a_direct_dft():
+    record = [float(code) for code in spectrum.sine_codes(10, 19, 500)]
+    dbc, _ = spectrum.sfdr(record, 19)
+    assert dbc == pytest.approx(direct_sfdr(record, 19), abs=1e-6)
+    assert 70 < dbc < 100
+
+
+@pytest.mark.parametrize("record, cycles, reason", [
+    ([1.0, 2.0, float("nan"), 1.0, 0.0, 1.0], 1, "not finite"),
+    ([1.0, 2.0, 3.0], 1, "at least 4"),
+    (tone(500, 19), 250, "Nyquist"),
+    ([1.0] * 500, 19, "no tone"),
+    ([1.0, 0.0, -1.0, 0.0], 1, "no spur"),
+])
+def test_a_broken_record_fails(record, cycles, reason):
+    with pytest.raises(transfer.TransferError, match=reason):
+        spectrum.sfdr(record, cycles)
+
+
+# the record from segment currents
+
+def test_switching_at_the_major_carry_by_hand():
+    # 5 + 5 split: segments U0 to U30, then B0 to B4 at 31 to 35
+    assert sorted(spectrum.switching(511, 512, 5, 5)) == [(15, 1), (31, -1), (32, -1), (33, -1), (34, -1), (35, -1)]
+    assert sorted(spectrum.switching(544, 512, 5, 5)) == [(16, -1)]
+    assert sorted(spectrum.switching(0, 1023, 5, 5)) == [*((segment, 1) for segment in range(36))]
+    assert spectrum.switching(700, 700, 5, 5) == []
+
+
+def test_period_averages_by_hand():
+    # 1 unary and 1 binary bit: segments U0 of 2 uA and B0 of 1 uA, with next to nothing through the off side
+    on, off = [2e-6, 1e-6], [1e-15, 1e-15]
+    losses = {("unary", "on"): 0.1, ("unary", "off"): 0.2, ("B0", "on"): 0.3, ("B0", "off"): 0.4}
+    averages = spectrum.period_averages([0, 3, 2, 1], on, off, 1, 1, losses)
+
+    # 1 -> 0 turns B0 off, 0 -> 3 turns both on, 3 -> 2 turns B0 off, 2 -> 1 turns U0 off and B0 on
+    expected = [0 + 1 * 0.4, 3 - 2 * 0.1 - 1 * 0.3, 2 + 1 * 0.4, 1 + 2 * 0.2 - 1 * 0.3]
+    assert [value * 1e6 for value in averages] == pytest.approx(expected, abs=1e-6)
+
+
+def test_losses_that_are_missing_or_not_finite_fail():
+    on, off = [2e-6, 1e-6], [1e-15, 1e-15]
+    losses = {("unary", "on"): 0.1, ("unary", "off"): 0.2, ("B0", "on"): 0.3}
+    with pytest.raises(transfer.TransferError, match="no loss for B0 off"):
+        spectrum.period_averages([0, 3], on, off, 1, 1, losses)
+    with pytest.raises(transfer.TransferError, match="not finite"):
+        spectrum.period_averages([0, 3], on, off, 1, 1, {**losses, ("B0", "off"): float("nan")})
+    with pytest.raises(transfer.TransferError, match="outside"):
+        spectrum.period_averages([0, 4], on, off, 1, 1, {**losses, ("B0", "off"): 0.4})
+
+
+def test_equal_losses_make_a_linear_filter_of_the_levels():
+    # With one loss a for every segment and direction, each period average is (1 - a) of its level and a of
+    # the one before
+    codes = spectrum.sine_codes(10, 19, 500)
+    segments = transfer.segment_order(5, 5)
+    on = [32e-6 if name.startswith("U") else 2 ** int(name[1:]) * 1e-6 for name in segments]
+    off = [value * 0.01 for value in on]
+    losses = {(spectrum.segment_class(name), direction): 0.15 for name in segments for direction in ("on", "off")}
+    levels = transfer.from_segments(on, off, 5, 5)
+    expected = [0.85 * levels[code] + 0.15 * levels[codes[index - 1]] for index, code in enumerate(codes)]
+    assert spectrum.period_averages(codes, on, off, 5, 5, losses) == pytest.approx(expected, abs=1e-12)
+
+
+def test_a_slower_binary_path_raises_a_spur():
+    codes = spectrum.sine_codes(10, 19, 500)
+    segments = transfer.segment_order(5, 5)
+    on = [32e-6 if name.startswith("U") else 2 ** int(name[1:]) * 1e-6 for name in segments]
+    off = [value * 1e-9 for value in on]
+    losses = {(spectrum.segment_class(name), direction): 0.15 for name in segments for direction in ("on", "off")}
+    matched, _ = spectrum.sfdr(spectrum.period_averages(codes, on, off, 5, 5, losses), 19)
+    losses.update({(f"B{bit}", "on"): 0.25 for bit in range(5)})
+    skewed, _ = spectrum.sfdr(spectrum.period_averages(codes, on, off, 5, 5, losses), 19)
+    assert skewed < matched - 6
+
+
+def test_an_on_off_loss_difference_gives_the_second_harmonic_by_hand():
+    # With unary steps only, each period average misses (l_on + l_off) / 2 of the code step and
+    # (l_on - l_off) / 2 of its magnitude. The step of a sine of amplitude A is 2 A sin(w / 2) cos(...), and
+    # |cos| has a second harmonic of 4 / (3 pi), which sets the spur.
+    codes = spectrum.sine_codes(10, 19, 500)
+    on, off = [1e-6] * 1023, [1e-6] * 1023
+    losses = {("unary", "on"): 0.1104, ("unary", "off"): 0.0702}
+    dbc, place = spectrum.sfdr(spectrum.period_averages(codes, on, off, 10, 0, losses), 19)
+    step = 2 * 511.5 * math.sin(math.pi * 19 / 500)
+    spur = step * 4 / (3 * math.pi) * (0.1104 - 0.0702) / 2
+    assert place == 38
+    assert dbc == pytest.approx(20 * math.log10(511.5 / spur), abs=0.1)
