@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import spec
-from .current_steering import extracted, netlist, report, sizing, sizing_json
+from .current_steering import compare, extracted, netlist, report, sizing, sizing_json
 from .process import Process, ProcessError
 from .publish import write_texts
 
@@ -42,6 +42,13 @@ def command_count_units(arguments):
     print(f"{arguments.netlist}: {summary}")
 
 
+def command_compare(arguments):
+    found, failed = compare.run(arguments.report, sizing_json.read(arguments.sizing))
+    print(found)
+    if failed:
+        raise compare.CompareError("a prediction and its Monte Carlo differ by more than the allowed ratio")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dacsizer", description="Sizing tool for current-steering DACs on SKY130.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -56,6 +63,11 @@ def main(argv=None):
     count.add_argument("netlist")
     count.add_argument("sizing")
     count.set_defaults(run=command_count_units)
+    against = commands.add_parser("compare", help="set the predicted worst-of-samples INL and DNL against sign-off's "
+                                                  "Monte Carlo")
+    against.add_argument("report", help="build/signoff/NAME/report.json, with spec/values.csv beside it")
+    against.add_argument("sizing")
+    against.set_defaults(run=command_compare)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

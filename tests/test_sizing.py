@@ -214,6 +214,16 @@ def test_predicted_worst_of_forty_by_hand(result):
     assert result["yield"]["monte_carlo_median_worst_inl_lsb"] == pytest.approx(0.7193, abs=0.03)
 
 
+def test_half_width_sigma_ratio_by_hand(result, nfet):
+    # A half-width unit on the reference's gate runs at the unit's current density and half its current, so
+    # its sigma is sqrt(2) times the unit's at the same gm/ID, which the narrow device lowers a little
+    for name, corner in result["corners"].items():
+        full = nfet.operating_point(name, 0.84, result["unit"]["l_um"], 1.955e-6).gm_over_id
+        half = nfet.operating_point(name, 0.42, result["unit"]["l_um"], 0.9775e-6).gm_over_id
+        assert corner["half_width_sigma_ratio"] == pytest.approx(math.sqrt(2) * half / full, rel=0.002)
+        assert 1.25 < corner["half_width_sigma_ratio"] < 1.5
+
+
 def test_monte_carlo_of_the_sizing_meets_its_laws(result):
     # 10^4 draws at p near 0.999 have a binomial sigma of about 0.0004, so 0.002 is five of them
     corner = result["corners"][result["governing_corner"]]

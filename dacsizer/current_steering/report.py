@@ -114,6 +114,7 @@ def markdown(sizing):
         ("gm/ID of the unit (1/V)", "gm_over_id", "{:.3f}"),
         ("VGS of the unit (V)", "vgs_v", "{:.3f}"),
         ("unit sigma (%)", "sigma_unit_pct", "{:.3f}"),
+        ("sigma of the half-width unit over the unit's", "half_width_sigma_ratio", "{:.3f}"),
         ("INL yield of one sample", "inl_yield", "{:.5f}"),
         ("DNL yield of one sample", "dnl_yield", "{:.5f}"),
         ("predicted median worst-of-samples INL (LSB)", "median_worst_inl_lsb", "{:.3f}"),

@@ -666,6 +666,10 @@ def size(spec, process, candidates=None):
     governing = max(sigmas, key=sigmas.get)
     rows, columns = array_shape(segments.largest_units)
 
+    # A half-width unit on the reference's gate runs at the unit's current density, so at half its current.
+    # The table's drain sweeps start at twice the kit's least width, so both are taken at its own drain voltage.
+    half_width = Part(unit.w_um / 2, unit.l_um, unit.fingers)
+
     per_corner = {}
     for name in corners:
         point = _point(source, name, unit, spec.unit_current_a, vds=drains[name])
@@ -673,6 +677,8 @@ def size(spec, process, candidates=None):
             "gm_over_id": round(point.gm_over_id, 4),
             "vgs_v": round(point.vgs, 4),
             "sigma_unit_pct": round(100 * sigmas[name], 4),
+            "half_width_sigma_ratio": round(unit_sigma(source, name, half_width, spec.unit_current_a / 2)
+                                            / unit_sigma(source, name, unit, spec.unit_current_a), 4),
             "inl_yield": round(mismatch.inl_yield(sigmas[name], spec.units, spec.mismatch_inl_lsb), 6),
             "dnl_yield": round(mismatch.dnl_yield(sigmas[name], segments.unary_bits, segments.binary_bits,
                                                   spec.mismatch_dnl_lsb), 6),
