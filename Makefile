@@ -7,7 +7,7 @@ SIZING := build/$(BLOCK)/sizing.json
 ARRAY := $(BLOCK)_unit_array
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all size netlist layout check-layout check-extracted process signoff rates sizing-rates test
+.PHONY: all size netlist layout check-layout check-extracted process signoff compare rates sizing-rates test
 
 all: netlist check-layout
 
@@ -34,6 +34,9 @@ process:
 signoff: all
 	signoff run signoff/$(BLOCK).toml
 
+compare:
+	$(PYTHON) -m dacsizer compare build/signoff/$(BLOCK)/report.json $(SIZING)
+
 rates: check-extracted sizing-rates
 	$(PYTHON) budget/run_rates.py
 
@@ -46,3 +49,4 @@ test:
 	@echo "Open items in signoff/pending:"
 	@grep -v '^#' signoff/pending | grep . || echo "none"
 	signoff run signoff/$(BLOCK).toml
+	$(PYTHON) -m dacsizer compare build/signoff/$(BLOCK)/report.json $(SIZING)

@@ -20,24 +20,28 @@ The first block is dac10, the transmit-baseband DAC of our SKY130 test radio: 10
 | command | what it does |
 | --- | --- |
 | `make` | sizes `specs/dac10.toml`, writes the netlists under `build/dac10/`, draws the cells into `build/gds/` and checks the array's guard ring |
-| `make test` | runs the unit tests, builds as `make` does, counts the unit sources of the extracted array, prints `signoff/pending` and runs `signoff run signoff/dac10.toml`, whose static bench simulates the whole schematic at three corners and 40 mismatch samples |
+| `make test` | runs the unit tests, builds as `make` does, counts the unit sources of the extracted array, prints `signoff/pending`, runs `signoff run signoff/dac10.toml` and then `dacsizer compare` on its report |
 
 Other targets are `make process`, which regenerates the committed process table
 `process/sky130_g5v0d10v5.json` from ngspice sweeps, `make rates`, which measures what a bench
 run costs on this machine, and `make sizing-rates`, which times the sizing of a fixed set of specs
 at every split of their bits. After `pip install .` the tool runs as `dacsizer size specs/dac10.toml`,
-`dacsizer netlist build/dac10/sizing.json` and `dacsizer count-units NETLIST SIZING_JSON`.
+`dacsizer netlist build/dac10/sizing.json`, `dacsizer count-units NETLIST SIZING_JSON` and
+`dacsizer compare REPORT_JSON SIZING_JSON`. The last sets the tool's predicted worst-of-40 INL and
+DNL at each corner against sign-off's Monte Carlo, fails where they differ by more than a factor
+of 1.5 either way, and prints each corner's clean worst-of-40 INL beside the INL at which the
+planted fault is caught.
 
 ## Files
 
 | folder | what it holds |
 | --- | --- |
 | `dacsizer/` | the tool's command line, the specification and process-table readers, and the ngspice runner |
-| `dacsizer/current_steering/` | the current-steering architecture: sizing, segmentation, mismatch laws, the cascode bias and periphery, the sizing.json reader, the netlists of the cells and of the whole block, the extracted-array count and the static transfer with its INL and DNL |
+| `dacsizer/current_steering/` | the current-steering architecture: sizing, segmentation, mismatch laws, the cascode bias and periphery, the sizing.json reader, the netlists of the cells and of the whole block, the extracted-array count, the static transfer with its INL and DNL, the waveform and spectrum measurements of the dynamic and sine benches, and the comparison with sign-off's Monte Carlo |
 | `layout/` | our SKY130 technology for laygo2 (`layout/sky130_tech`), drawing helpers and the command that draws a block's cells |
-| `blocks/dac10/` | dac10's own layout generators, one a cell, under `layout/`, and the benches that sign-off runs as commands, under `benches/` |
+| `blocks/dac10/` | dac10's own layout generators, one a cell, under `layout/`, and the static, dynamic and sine benches that sign-off runs as commands, under `benches/` |
 | `checks/` | our own layout checks, today the guard-ring check |
-| `budget/` | the scripts that measure run and sizing rates, and the one-off cross-check of the static bench |
+| `budget/` | the scripts that measure run and sizing rates, and the one-off cross-checks of the static and sine benches |
 | `specs/`, `signoff/`, `process/` | block specifications, sign-off configuration with the locked limits and the pending list, and the committed process table with its generator |
 | `doc/`, `tests/` | design documents, and unit tests with their inputs in `tests/cases/` and the planted faults of sign-off in `tests/faults/` |
 
