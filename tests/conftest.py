@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from dacsizer import spice
 from dacsizer.current_steering import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,3 +36,21 @@ def stand_in(tmp_path_factory):
     (folder / "sizing.json").write_text(json.dumps(sizing))
     (folder / "dac4.spice").write_text(netlist.block_text(sizing))
     return folder / "sizing.json", folder / "dac4.spice"
+
+
+def corner_header(folder, name):
+    corner = json.loads((ROOT / "process" / "sky130_g5v0d10v5.json").read_text())["corners"][name]
+    path = folder / f"header_{name}.spice"
+    path.write_text(spice.header(corner))
+    return path, corner["vdd"]
+
+
+# Sign-off's settings for a bench command on the stand-in at tt, without mismatch
+@pytest.fixture
+def signoff(monkeypatch, tmp_path, stand_in):
+    header, vdd = corner_header(tmp_path, "tt")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(stand_in[1]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    return tmp_path

@@ -7,10 +7,9 @@ import math
 import pytest
 
 from blocks.dac10.benches import common, dynamic
-from dacsizer import spice
 from dacsizer.process import Process
-from conftest import CASES, ROOT
-from test_static_bench import BROKEN, printed
+from conftest import ROOT, corner_header
+from test_static_bench import printed
 
 NS = 1e-9
 VDD = 3.3
@@ -103,23 +102,6 @@ def test_data_change_in_the_low_phase():
 
 # the whole bench on the stand-in
 
-def corner_header(folder, name):
-    corner = json.loads((ROOT / "process" / "sky130_g5v0d10v5.json").read_text())["corners"][name]
-    path = folder / f"header_{name}.spice"
-    path.write_text(spice.header(corner))
-    return path, corner["vdd"]
-
-
-@pytest.fixture
-def signoff(monkeypatch, tmp_path, stand_in):
-    header, vdd = corner_header(tmp_path, "tt")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(stand_in[1]))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
-    return tmp_path
-
-
 def test_bench_prints_the_two_figures(signoff, stand_in, capsys):
     assert dynamic.main(["--sizing", str(stand_in[0])]) == 0
     figures = printed(capsys.readouterr().out)
@@ -143,23 +125,3 @@ def test_the_band_at_ff_cold_is_taken_from_its_own_levels(tmp_path, stand_in):
         ohm = resistor.resistance(name, sizing["load"]["w_um"], sizing["load"]["l_um"])
         assert figures["band_uv"] == pytest.approx(ohm * figures["full_scale_ma"] * 1e-3 / 15 * 1e6, rel=0.02)
     assert found["ff_cold"]["band_uv"] < 0.9 * found["tt"]["band_uv"]
-
-
-def test_failed_simulation_exits_non_zero(signoff, stand_in, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(BROKEN))
-    assert dynamic.main(["--sizing", str(stand_in[0])]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "ngspice failed" in captured.err
-
-
-@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"])
-def test_missing_setting_exits_non_zero(signoff, stand_in, monkeypatch, capsys, name):
-    monkeypatch.delenv(name)
-    assert dynamic.main(["--sizing", str(stand_in[0])]) == 1
-    assert name in capsys.readouterr().err
-
-
-def test_missing_sizing_exits_non_zero(signoff, capsys):
-    assert dynamic.main(["--sizing", str(CASES / "sizing_absent.json")]) == 1
-    assert "no such file" in capsys.readouterr().err

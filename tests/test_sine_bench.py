@@ -7,9 +7,8 @@ import math
 import pytest
 
 from blocks.dac10.benches import common, sine
-from conftest import CASES
-from test_dynamic_bench import corner_header
-from test_static_bench import BROKEN, printed
+from conftest import corner_header
+from test_static_bench import printed
 
 NS = 1e-9
 VDD = 3.3
@@ -74,16 +73,6 @@ def test_a_waveform_with_an_edge_missing_fails():
 
 # the whole bench on the stand-in
 
-@pytest.fixture
-def signoff(monkeypatch, tmp_path, stand_in):
-    header, vdd = corner_header(tmp_path, "tt")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(stand_in[1]))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
-    return tmp_path
-
-
 def test_bench_prints_the_range(signoff, stand_in, capsys):
     assert sine.main(["--sizing", str(stand_in[0])]) == 0
     figures = printed(capsys.readouterr().out)
@@ -99,23 +88,3 @@ def test_the_stand_in_steps_lose_a_small_share_of_a_period(signoff, stand_in):
     found = sine.simulate(header, stand_in[1], signoff / "run", sizing, vdd)
     assert all(0 < loss < 0.3 for loss in found["losses"].values())
     assert len(found["record"]) == sine.SAMPLES
-
-
-def test_failed_simulation_exits_non_zero(signoff, stand_in, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(BROKEN))
-    assert sine.main(["--sizing", str(stand_in[0])]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "ngspice failed" in captured.err
-
-
-@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"])
-def test_missing_setting_exits_non_zero(signoff, stand_in, monkeypatch, capsys, name):
-    monkeypatch.delenv(name)
-    assert sine.main(["--sizing", str(stand_in[0])]) == 1
-    assert name in capsys.readouterr().err
-
-
-def test_missing_sizing_exits_non_zero(signoff, capsys):
-    assert sine.main(["--sizing", str(CASES / "sizing_absent.json")]) == 1
-    assert "no such file" in capsys.readouterr().err

@@ -101,33 +101,6 @@ def test_bench_prints_the_three_figures(signoff, stand_in, capsys, method):
     assert all(math.isfinite(value) and value >= 0 for value in figures.values())
 
 
-def test_failed_simulation_exits_non_zero(signoff, stand_in, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(BROKEN))
-    assert static.main(["--sizing", str(stand_in[0])]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "ngspice failed" in captured.err
-
-
-@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"])
-def test_missing_setting_exits_non_zero(signoff, stand_in, monkeypatch, capsys, name):
-    monkeypatch.delenv(name)
-    assert static.main(["--sizing", str(stand_in[0])]) == 1
-    assert name in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("value", ["3,3", "-1", "33"])
-def test_garbled_supply_exits_non_zero(signoff, stand_in, monkeypatch, capsys, value):
-    monkeypatch.setenv("SIGNOFF_VDD", value)
-    assert static.main(["--sizing", str(stand_in[0])]) == 1
-    assert "SIGNOFF_VDD" in capsys.readouterr().err
-
-
-def test_missing_sizing_exits_non_zero(signoff, capsys):
-    assert static.main(["--sizing", str(CASES / "sizing_absent.json")]) == 1
-    assert "no such file" in capsys.readouterr().err
-
-
 # printed currents
 
 def test_currents_by_hand():

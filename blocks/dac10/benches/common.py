@@ -112,3 +112,26 @@ def transient(updates, settings):
     period = period_ns()
     stop = (updates + 1) * period + period / 4
     return f".tran {settings['step_ps']:g}p {stop:.4f}n 0 {settings['step_ps']:g}p"
+
+
+def transient_deck(title, header, netlist, cell, bits, initial, schedule, settings, columns, written):
+    """A transient of the block with the bench's loads, latching schedule from initial, that writes columns
+    (name: expression) to the file written. A column named as its own expression is written as it is."""
+    return "\n".join([
+        *opening(title, header, netlist, options(settings)),
+        *clock_and_data(bits, initial, schedule),
+        "",
+        dut(cell, bits),
+        *loads(),
+        transient(len(schedule), settings),
+        "",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *(f"let {name} = {expression}" for name, expression in columns.items() if name != expression),
+        f"wrdata {written} {' '.join(columns)}",
+        ".endc",
+        ".end",
+        "",
+    ])
