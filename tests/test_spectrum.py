@@ -92,7 +92,8 @@ def test_switching_at_the_major_carry_by_hand():
 def test_period_averages_by_hand():
     # 1 unary and 1 binary bit: segments U0 of 2 uA and B0 of 1 uA, with next to nothing through the off side
     on, off = [2e-6, 1e-6], [1e-15, 1e-15]
-    losses = {("unary", "on"): 0.1, ("unary", "off"): 0.2, ("B0", "on"): 0.3, ("B0", "off"): 0.4}
+    losses = {("unary", "on"): [(1, 0.1)], ("unary", "off"): [(1, 0.2)], ("B0", "on"): [(1, 0.3)],
+              ("B0", "off"): [(1, 0.4)]}
     averages = spectrum.period_averages([0, 3, 2, 1], on, off, 1, 1, losses)
 
     # 1 -> 0 turns B0 off, 0 -> 3 turns both on, 3 -> 2 turns B0 off, 2 -> 1 turns U0 off and B0 on
@@ -100,15 +101,46 @@ def test_period_averages_by_hand():
     assert [value * 1e6 for value in averages] == pytest.approx(expected, abs=1e-6)
 
 
-def test_losses_that_are_missing_or_not_finite_fail():
+def test_losses_that_change_with_the_code_by_hand():
+    # The same as above with each loss 0.1 higher at code 3 than at code 0, read at the middle of each
+    # transition: 1.5 for 0 -> 3, 0.5 for 1 -> 0, 2.5 for 3 -> 2 and 1.5 for 2 -> 1
     on, off = [2e-6, 1e-6], [1e-15, 1e-15]
-    losses = {("unary", "on"): 0.1, ("unary", "off"): 0.2, ("B0", "on"): 0.3}
-    with pytest.raises(transfer.TransferError, match="no loss for B0 off"):
+    losses = {("unary", "on"): [(0, 0.1), (3, 0.2)], ("unary", "off"): [(0, 0.2), (3, 0.3)],
+              ("B0", "on"): [(3, 0.4), (0, 0.3)], ("B0", "off"): [(0, 0.4), (3, 0.5)]}
+    averages = spectrum.period_averages([0, 3, 2, 1], on, off, 1, 1, losses)
+    expected = [0 + 1 * (0.4 + 0.1 / 6), 3 - 2 * 0.15 - 1 * 0.35, 2 + 1 * (0.4 + 0.25 / 3),
+                1 + 2 * 0.25 - 1 * 0.35]
+    assert [value * 1e6 for value in averages] == pytest.approx(expected, abs=1e-6)
+
+
+def test_a_loss_is_linear_through_its_nearest_two_points():
+    points = [(256.5, 0.10), (768.5, 0.12), (512.5, 0.20)]
+    assert spectrum.loss_at(points, 256.5) == pytest.approx(0.10)
+    assert spectrum.loss_at(points, 384.5) == pytest.approx(0.15)
+    assert spectrum.loss_at(points, 1000.5) == pytest.approx(0.12 - 0.08 * 232 / 256)
+    assert spectrum.loss_at([(512, 0.3)], 7) == 0.3
+
+
+@pytest.mark.parametrize("edit, reason", [
+    (lambda losses: losses.pop(("B0", "off")), "no loss for B0 off"),
+    (lambda losses: losses.update({("B0", "off"): [(0, float("nan"))]}), "not a list of finite"),
+    (lambda losses: losses.update({("B0", "off"): []}), "not a list of finite"),
+    (lambda losses: losses.update({("B0", "off"): [(0, 0.1), (0, 0.2)]}), "one code twice"),
+])
+def test_losses_that_are_missing_or_garbled_fail(edit, reason):
+    on, off = [2e-6, 1e-6], [1e-15, 1e-15]
+    losses = {("unary", "on"): [(1, 0.1)], ("unary", "off"): [(1, 0.2)], ("B0", "on"): [(1, 0.3)],
+              ("B0", "off"): [(1, 0.4)]}
+    edit(losses)
+    with pytest.raises(transfer.TransferError, match=reason):
         spectrum.period_averages([0, 3], on, off, 1, 1, losses)
-    with pytest.raises(transfer.TransferError, match="not finite"):
-        spectrum.period_averages([0, 3], on, off, 1, 1, {**losses, ("B0", "off"): float("nan")})
+
+
+def test_a_code_outside_the_transfer_fails():
+    on, off = [2e-6, 1e-6], [1e-15, 1e-15]
+    losses = {(name, direction): [(1, 0.1)] for name in ("unary", "B0") for direction in ("on", "off")}
     with pytest.raises(transfer.TransferError, match="outside"):
-        spectrum.period_averages([0, 4], on, off, 1, 1, {**losses, ("B0", "off"): 0.4})
+        spectrum.period_averages([0, 4], on, off, 1, 1, losses)
 
 
 def test_equal_losses_make_a_linear_filter_of_the_levels():
@@ -118,7 +150,8 @@ def test_equal_losses_make_a_linear_filter_of_the_levels():
     segments = transfer.segment_order(5, 5)
     on = [32e-6 if name.startswith("U") else 2 ** int(name[1:]) * 1e-6 for name in segments]
     off = [value * 0.01 for value in on]
-    losses = {(spectrum.segment_class(name), direction): 0.15 for name in segments for direction in ("on", "off")}
+    losses = {(spectrum.segment_class(name), direction): [(512, 0.15)] for name in segments
+              for direction in ("on", "off")}
     levels = transfer.from_segments(on, off, 5, 5)
     expected = [0.85 * levels[code] + 0.15 * levels[codes[index - 1]] for index, code in enumerate(codes)]
     assert spectrum.period_averages(codes, on, off, 5, 5, losses) == pytest.approx(expected, abs=1e-12)
@@ -129,9 +162,10 @@ def test_a_slower_binary_path_raises_a_spur():
     segments = transfer.segment_order(5, 5)
     on = [32e-6 if name.startswith("U") else 2 ** int(name[1:]) * 1e-6 for name in segments]
     off = [value * 1e-9 for value in on]
-    losses = {(spectrum.segment_class(name), direction): 0.15 for name in segments for direction in ("on", "off")}
+    losses = {(spectrum.segment_class(name), direction): [(512, 0.15)] for name in segments
+              for direction in ("on", "off")}
     matched, _ = spectrum.sfdr(spectrum.period_averages(codes, on, off, 5, 5, losses), 19)
-    losses.update({(f"B{bit}", "on"): 0.25 for bit in range(5)})
+    losses.update({(f"B{bit}", "on"): [(512, 0.25)] for bit in range(5)})
     skewed, _ = spectrum.sfdr(spectrum.period_averages(codes, on, off, 5, 5, losses), 19)
     assert skewed < matched - 6
 
@@ -142,9 +176,22 @@ def test_an_on_off_loss_difference_gives_the_second_harmonic_by_hand():
     # |cos| has a second harmonic of 4 / (3 pi), which sets the spur.
     codes = spectrum.sine_codes(10, 19, 500)
     on, off = [1e-6] * 1023, [1e-6] * 1023
-    losses = {("unary", "on"): 0.1104, ("unary", "off"): 0.0702}
+    losses = {("unary", "on"): [(512, 0.1104)], ("unary", "off"): [(512, 0.0702)]}
     dbc, place = spectrum.sfdr(spectrum.period_averages(codes, on, off, 10, 0, losses), 19)
     step = 2 * 511.5 * math.sin(math.pi * 19 / 500)
     spur = step * 4 / (3 * math.pi) * (0.1104 - 0.0702) / 2
     assert place == 38
     assert dbc == pytest.approx(20 * math.log10(511.5 / spur), abs=0.1)
+
+
+def test_a_loss_that_grows_with_the_code_gives_a_second_harmonic_by_hand():
+    # A loss of l0 + k (x - 511.5) / 511.5 at the middle code x of each step misses k sin(...) of each code
+    # step in quadrature with the tone, whose product holds a second harmonic of half the step's amplitude
+    codes = spectrum.sine_codes(10, 19, 500)
+    on, off = [1e-6] * 1023, [1e-6] * 1023
+    line = [(0, 0.1 - 0.005), (1023, 0.1 + 0.005)]
+    dbc, place = spectrum.sfdr(spectrum.period_averages(codes, on, off, 10, 0,
+                                                        {("unary", "on"): line, ("unary", "off"): line}), 19)
+    spur = 2 * 511.5 * math.sin(math.pi * 19 / 500) / 2 * 0.005
+    assert place == 38
+    assert dbc == pytest.approx(20 * math.log10(511.5 / spur), abs=0.2)

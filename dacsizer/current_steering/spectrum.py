@@ -3,9 +3,11 @@ period averages of its switching segments.
 
 Each segment adds its current into OUTP when on and takes it from OUTN when off. Averaged over an update
 period, a segment that switches at the period's start delivers only the share of its step that its step
-response reaches on average, and the rest is its loss. The period average of the differential output is
-then the static transfer at the new code less each switching segment's step times its loss. The spurious-
-free range is read from the DFT of a record of whole cycles over the first Nyquist zone.
+response reaches on average, and the rest is its loss. The loss of each class and direction is known at a
+few codes and taken as linear in the code between and beyond them. The period average of the differential
+output is then the static transfer at the new code less each switching segment's step times its loss at
+the middle of the two codes. The spurious-free range is read from the DFT of a record of whole cycles over
+the first Nyquist zone.
 """
 
 import math
@@ -46,26 +48,44 @@ def switching(before, after, unary_bits, binary_bits):
     return changes
 
 
-def period_averages(codes, on, off, unary_bits, binary_bits, losses):
-    """The period-averaged differential output current of a record that repeats, the code before the first
-    being the last. losses maps (class, direction) to the share of a step that its period average misses."""
-    segments = segment_order(unary_bits, binary_bits)
-    levels = from_segments(on, off, unary_bits, binary_bits)
-    steps = [one + other for one, other in zip(on, off)]
-    wanted = {(segment_class(segment), direction) for segment in segments for direction in DIRECTIONS}
+def loss_at(points, code):
+    """The loss at a code from (code, loss) points, linear through the nearest two and constant for one."""
+    if len(points) == 1:
+        return points[0][1]
+    (first, low), (second, high) = sorted(points, key=lambda point: abs(point[0] - code))[:2]
+    return low + (high - low) * (code - first) / (second - first)
+
+
+def _checked(losses, wanted):
     missing = sorted(wanted - set(losses))
     if missing:
         raise TransferError(f"no loss for {', '.join(f'{name} {direction}' for name, direction in missing)}")
-    if not all(math.isfinite(losses[key]) for key in wanted):
-        raise TransferError("a segment loss is not finite")
+    for key in wanted:
+        points = losses[key]
+        if not points or not all(len(point) == 2 and all(math.isfinite(value) for value in point) for point in points):
+            raise TransferError(f"the loss of {' '.join(key)} is not a list of finite (code, loss) points")
+        if len({code for code, _ in points}) != len(points):
+            raise TransferError(f"the loss of {' '.join(key)} gives one code twice")
+    return losses
+
+
+def period_averages(codes, on, off, unary_bits, binary_bits, losses):
+    """The period-averaged differential output current of a record that repeats, the code before the first
+    being the last. losses maps (class, direction) to (code, loss) points, the loss being the share of a step
+    that its period average misses."""
+    segments = segment_order(unary_bits, binary_bits)
+    levels = from_segments(on, off, unary_bits, binary_bits)
+    steps = [one + other for one, other in zip(on, off)]
+    losses = _checked(losses, {(segment_class(segment), direction) for segment in segments
+                               for direction in DIRECTIONS})
     averages = []
     for index, code in enumerate(codes):
         if not 0 <= code < len(levels):
             raise TransferError(f"code {code} lies outside the transfer's {len(levels)} codes")
-        average = levels[code]
-        for segment, sense in switching(codes[index - 1], code, unary_bits, binary_bits):
-            direction = "on" if sense > 0 else "off"
-            average -= sense * steps[segment] * losses[(segment_class(segments[segment]), direction)]
+        before, average = codes[index - 1], levels[code]
+        for segment, sense in switching(before, code, unary_bits, binary_bits):
+            points = losses[(segment_class(segments[segment]), "on" if sense > 0 else "off")]
+            average -= sense * steps[segment] * loss_at(points, (before + code) / 2)
         averages.append(average)
     return averages
 
