@@ -24,8 +24,8 @@ The first block is dac10, the transmit-baseband DAC of our SKY130 test radio: 10
 
 Other targets are `make process`, which regenerates the committed process table
 `process/sky130_g5v0d10v5.json` from ngspice sweeps, `make rates`, which measures what a bench
-run costs on this machine, and `make sizing-rates`, which times the sizing of a fixed set of specs
-at every split of their bits. After `pip install .` the tool runs as `dacsizer size specs/dac10.toml`,
+run costs on this machine, `make sizing-rates`, which times the sizing of a fixed set of specs
+at every split of their bits, and `make compare`, which reads the last sign-off report. After `pip install .` the tool runs as `dacsizer size specs/dac10.toml`,
 `dacsizer netlist build/dac10/sizing.json`, `dacsizer count-units NETLIST SIZING_JSON` and
 `dacsizer compare REPORT_JSON SIZING_JSON`. The last sets the tool's predicted worst-of-40 INL and
 DNL at each corner against sign-off's Monte Carlo, fails where they differ by more than a factor
