@@ -46,7 +46,7 @@ def main(argv=None):
         corner = corners(arguments.limits)[arguments.corner]
         if not unary_bits:
             raise CrossCheckError("the split has no unary segment")
-        segment = f"u{(sine.base_code(unary_bits + binary_bits) >> binary_bits)}"
+        segment = f"u{sine.bases(unary_bits, binary_bits)[0] >> binary_bits}"
         probes = ["v(xdut.clkb)", "v(xdut.clki)", *(f"v(xdut.{node}_{segment})" for node in NODES[2:])]
         deck = sine.deck(write_header(corner, None, folder), netlist, sizing["name"], unary_bits, binary_bits,
                          probes=probes)
@@ -62,7 +62,13 @@ def main(argv=None):
     print(f"unary segment {segment.upper()} of {sizing['name']} at {arguments.corner}, in ns after the latching edge")
     print("| step | " + " | ".join(NODES) + " | switch gates cross | output at half its step |")
     print("| --- |" + " --- |" * (len(NODES) + 2))
-    for name, update in (("on", 1), ("off", 2)):
+
+    # the first base's unary steps, which switch the probed segment
+    updates = {}
+    for index, (_, role) in enumerate(sine.plan(unary_bits, binary_bits)):
+        if role in (("unary", "on"), ("unary", "off")):
+            updates.setdefault(role[1], index)
+    for name, update in updates.items():
         edge, window = edges[update], edges[update] + 10e-9
         found = [crossing(times, table[probe], vdd / 2, edge, window) for probe in probes]
         gates = [one - other for one, other in zip(table[probes[-2]], table[probes[-1]])]
