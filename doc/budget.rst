@@ -42,33 +42,70 @@ for the whole block.
      - 1.80
      - 9171
 
-The rows below come from one run of ``time .ci/run`` on a clean clone of commit c0e0ab3, with an
-empty HOME and PDK_ROOT unset, on an otherwise idle machine, and each sign-off row from the
-seconds that its check printed in that run.
+The rows below come from one run of ``time .ci/run`` on a clean clone of commit 6c78272, with an
+empty HOME and PDK_ROOT unset, and each sign-off row from the seconds that its check printed in
+that run. It is the CI run that the figures of this document and of "Design of dac10" come from.
+The machine was not idle: the direct transient of the sine cross-check ran on one core throughout,
+and two runs of ``budget/switch_timing.py`` on two more for the first ten minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - wall time
-   * - unit tests, 541 passed and 4 expected failures
-     - 229 s
+   * - unit tests, 667 passed and 4 expected failures
+     - 201 s
    * - sign-off drc of the three drawn cells
-     - 8 s
+     - 11 s
    * - sign-off lvs of the three drawn cells
-     - 1 s
+     - 2 s
    * - sign-off pex of the three drawn cells
-     - 1 s
-   * - sign-off spec, 123 runs of the static bench on the whole schematic
-     - 115 s
+     - 2 s
+   * - sign-off spec: 123 runs of the static bench, 3 of the dynamic bench and 1 of the sine
+       bench on the whole schematic
+     - 890 s
    * - sign-off faults, 120 runs of the static bench with the planted fault
-     - 105 s
+     - 88 s
    * - ``.ci/run`` in all, Python packages included
-     - 8 min 8 s
+     - 20 min 6 s
+
+Each bench's own log line gives its ngspice wall time in the same run, where sign-off ran up to
+eight benches at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - ngspice wall time a run (s)
+   * - static, tt samples
+     - 40
+     - 7.1 on average, 9.5 at most
+   * - static, ss_hot samples
+     - 40
+     - 10.3 on average, 13.8 at most
+   * - static, ff_cold samples
+     - 40
+     - 7.5 on average, 12.2 at most
+   * - dynamic, tt
+     - 1
+     - 522.5
+   * - dynamic, ss_hot
+     - 1
+     - 559.8
+   * - dynamic, ff_cold
+     - 1
+     - 607.3
+   * - sine, tt (two operating points and 27 updates)
+     - 1
+     - 751.6
 
 The whole CI run is well inside the 60 minutes on 8 cores of "alr-dac-sizer architecture", section
-"Budgets". The dynamic and
-sine benches are not built yet.
+"Budgets". The sine bench is the longest single run and sets the spec check's length once the
+static samples are done. On a machine of 2 cores the same runs add up to about 3,460 s of ngspice
+for the spec check and 960 s for the faults, about 37 minutes on two cores, and with the unit
+tests and the build about 42 minutes, inside the 60 minutes too. That projection adds up the times
+above, which ran eight at once and so read long.
 
 What the first table shows, with ngspice's own timings from the same run of ``make rates`` under
 ``build/rates/``:
@@ -186,6 +223,343 @@ once, the bench's own log gave a mean ngspice time a sample of 5.97 s at tt, 8.4
 5.85 s at ff_cold, the longest 10.2 s, against the 24 s of row R4. An earlier sign-off run of the
 same netlist, while the cross-check above and a second sign-off run shared the machine, gave a
 mean of 13.9 to 20.6 s a corner and a longest sample of 23.8 s.
+
+Dynamic bench
+-------------
+
+The dynamic bench, ``blocks/dac10/benches/dynamic.py``, runs one transient of the whole schematic
+at each corner, without mismatch. CLK runs at 50 MHz with 100 ps edges and is high at the start,
+because an operating point with CLK low leaves the level latches undecided. Each data bit changes
+in the middle of the low phase before its edge, so the latches pass each code on the rising edge.
+The bench latches full scale at the first three edges, zero at the next three, and then ten codes
+drawn once from Python's ``random.Random(50)``, 509, 272, 652, 248, 484, 993, 87, 324, 692 and 87,
+16 updates in all. Each output carries 1 pF to ground beside its on-chip load.
+
+ngspice writes v(OUTN) - v(OUTP), the currents of the VDD and VLOAD sources and CLK at each of its
+own time points. IREF's source hangs from VDD, so the VDD current includes it. A latching edge is
+where CLK rises through half VDD. Each full-scale code's held level is the mean of its third cycle,
+and half an LSB is the difference of the two held levels over 2046, so the band follows the loads
+at each corner. Settling runs from the latching edge to the last exit of that band, interpolated
+on the side that the output crosses, and is judged up to 19.5 ns, before the next edge couples in.
+An output still outside the band at 19.5 ns is reported as the code's whole hold of 60 ns, so it
+fails the 20 ns limit. settle_ns is the slower of the step up and the step down. idd_over_fs_ma
+is the mean current of both supplies over the ten cycles of the sequence, less the VLOAD current of
+the held full-scale code.
+
+``tests/test_dynamic_bench.py`` runs the bench's figures on waveforms built by hand, among them an
+output RC three times too slow and outputs that settle at 19.4 and 19.6 ns, and runs the whole
+bench on the 4-bit stand-in at tt and ff_cold, where the band must equal the loads' resistance
+times the full scale over 15 within 2 %.
+
+The figures below are the ones ``signoff run signoff/dac10.toml`` printed in the CI run named in
+"Rates on this machine". The step figures come from the bench's own log line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - step up (ns)
+     - step down (ns)
+     - half LSB (uV)
+     - supply current beyond full scale (mA)
+   * - tt
+     - 3.099
+     - 2.423
+     - 99.18
+     - 0.300
+   * - ss_hot
+     - 4.886
+     - 3.952
+     - 124.39
+     - 0.283
+   * - ff_cold
+     - 2.283
+     - 1.830
+     - 81.75
+     - 0.323
+
+Each band equals its corner's load times the run's own full scale over 1023 within 0.02 %. Against
+the 97.8, 124.5 and 82.0 uV of a full scale of exactly 2 mA they lie 1.4 % above, 0.1 % below
+and 0.3 % below. The
+step up is the slower one at every corner, by 0.5 to 0.9 ns, which also sets the sine bench's
+largest spur (section "Sine bench").
+
+Tolerance
+~~~~~~~~~
+
+The transient uses gear integration with a largest step of 100 ps, reltol 1e-6 and the KLU
+solver. reltol 1e-6 holds a node near 3.2 V to about 3.2 uV, a 25th of the smallest band. The
+second review found trap at a 100 ps step ringing by about 5 LSB, so we kept gear and did not try
+trap again.
+
+``python3 budget/settle_tolerance.py`` reran the whole bench at ss_hot, the corner of the slowest
+step, once with each setting below, while other runs shared the machine. With reltol at 1e-7 and
+the truncation bound with it (trtol 7), ngspice stops at the first data edge with "Timestep too
+small". We therefore tightened reltol ten times with trtol raised to 70, which keeps the
+truncation bound where it was, shortened the step ten times, and did both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - options of the bench
+     - settle_ns
+     - moved (ns)
+     - idd_over_fs_ma
+     - wall time (s)
+   * - the bench's own
+     - \-
+     - 4.88575
+     - 0
+     - 0.28281
+     - 526.6
+   * - reltol ten times tighter
+     - ``--reltol 1e-07 --trtol 70``
+     - 4.88577
+     - +0.00002
+     - 0.28281
+     - 552.0
+   * - largest step ten times shorter
+     - ``--step-ps 10``
+     - 4.88296
+     - -0.00279
+     - 0.28282
+     - 1118.0
+   * - both
+     - ``--reltol 1e-07 --trtol 70 --step-ps 10``
+     - 4.88296
+     - -0.00279
+     - 0.28282
+     - 1159.7
+   * - reltol and the truncation bound ten times tighter
+     - ``--reltol 1e-07``
+     - "Timestep too small" at 14.95 ns
+     -
+     -
+     - 30.3
+   * - Sparse solver in place of KLU
+     - ``--no-klu``
+     - 4.88509
+     - -0.00066
+     - 0.28281
+     - 871.6
+
+settle_ns must move less than 0.5 ns, and it moves by at most 0.003 ns. KLU took 0.60 of the
+Sparse solver's time on the same run.
+
+Sine bench
+----------
+
+The sine bench, ``blocks/dac10/benches/sine.py``, judges the stretch row at tt. A direct
+transient of the 500-sample record takes hours on the whole schematic, so the bench builds the
+record instead. It runs the static bench's two operating points for every segment's current, and
+one transient of 27 updates. From code 256, and then from code 768, it holds the code for an
+update in which nothing switches, and then switches the next unary segment and each binary bit on
+and back off. Each step's period average, against the quiet period of its own code at the same
+offsets, gives the share of the step that the period misses, its loss. The settled step is read
+from the second half of its period, and the loss is placed at the middle of the two codes.
+
+The period average of the output at update n is then the static transfer at code n, less the step
+of each segment that switches times its class's loss for that direction, taken as linear in the
+middle code of the transition. The record is the 500 period averages of codes
+round(511.5 + 511.5 sin(2 pi 19 n / 500)), with the code before the first taken as the last, so
+that the record repeats. sfdr_dbc is the tone over the largest other bin of its DFT from bin 1 to
+250.
+
+.. list-table::
+   :header-rows: 1
+
+   * - segment class
+     - loss switching on, from 256
+     - loss switching on, from 768
+     - loss switching off, to 256
+     - loss switching off, to 768
+   * - unary
+     - 0.1148
+     - 0.1061
+     - 0.0709
+     - 0.0695
+   * - B4
+     - 0.1149
+     - 0.1062
+     - 0.0708
+     - 0.0694
+   * - B3
+     - 0.1176
+     - 0.1089
+     - 0.0708
+     - 0.0694
+   * - B2
+     - 0.1249
+     - 0.1162
+     - 0.0761
+     - 0.0748
+   * - B1
+     - 0.1397
+     - 0.1310
+     - 0.0901
+     - 0.0889
+   * - B0
+     - 0.1688
+     - 0.1602
+     - 0.1183
+     - 0.1171
+
+The losses come from the bench's log line in the CI run. The record gives 52.53 dBc, with the
+largest spur in bin 38, the second harmonic, against the stretch row's 60 dBc. A step that
+switches on misses about 0.04 of a period more than one that switches off, so each period average
+misses (l_on - l_off) / 2 of the magnitude of the code step. The code step of the sine is
+2 A sin(pi 19 / 500) times a cosine, and the magnitude of a cosine has a second harmonic of
+4 / (3 pi), so the spur lies 20 log10(1 / (0.1191 x 0.4244 x 0.0201)) = 53.8 dB below the tone.
+``tests/test_spectrum.py`` checks the record against this within 0.1 dB with unary segments
+alone. The loss switching on also falls by 0.009 from code 256 to 768, which adds a second
+harmonic in quadrature, and the binary classes lose more in both directions. Together they take
+the bench 1.3 dB lower. ``tests/test_spectrum.py`` checks a loss linear in the code against its
+own hand calculation too.
+
+``python3 budget/switch_timing.py`` runs the same steps with the nodes of unary segment U8 written
+out, once at tt and once with ``--corner ss_hot``. Each node's time is where it crosses half VDD,
+in ns after the latching edge, and the table shows where the difference comes from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - step
+     - CLKB
+     - CLKI
+     - QB
+     - Q
+     - SWP
+     - SWN
+     - switch gates cross
+     - output at half its step
+   * - tt
+     - on
+     - 0.585
+     - 1.755
+     - 2.026
+     - 2.129
+     - 2.174
+     - 2.392
+     - 2.233
+     - 2.282
+   * - tt
+     - off
+     - 0.590
+     - 1.735
+     - 1.115
+     - 1.246
+     - 1.501
+     - 1.227
+     - 1.362
+     - 1.410
+   * - ss_hot
+     - on
+     - 0.817
+     - 2.438
+     - 2.865
+     - 3.021
+     - 3.084
+     - 3.469
+     - 3.195
+     - 3.265
+   * - ss_hot
+     - off
+     - 0.824
+     - 2.411
+     - 1.561
+     - 1.739
+     - 2.175
+     - 1.726
+     - 1.934
+     - 1.998
+
+The latch's input gate opens for a high through its PMOS, on CLKB, and for a low through its
+NMOS, on CLKI. CLKI comes one more inverter after CLKB, and both clock inverters are the logic's
+smallest devices driving all 36 latches, so the two phases lie 1.2 ns apart at tt and 1.6 ns at
+ss_hot. A segment switching off (its decode output high) passes 0.9 ns sooner than one switching
+on at tt, and 1.3 ns sooner at ss_hot. Sizing the clock buffer for its fan-out, with matched
+phases, is the cure. It belongs to the sizing of the clock path, so the stretch row stays in
+``signoff/pending`` with its figure.
+
+Cross-check against a direct transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 budget/sine_crosscheck.py --updates 120`` runs the first 120 updates of the record as
+one transient of the whole schematic at tt, starting from the record's last code, with the sine
+bench's own settings, and sets the period averages beside the bench's record after a fit of gain
+and offset. The transient took 3,828 s of ngspice while other runs shared the machine. The fitted
+gain is 50.02 ohm, the tt load, and the LSB 198.4 uV.
+
+The first version of the bench measured its steps from code 512 alone. Against it, the period
+averages differed by 0.28 LSB rms and 0.70 LSB at most, and the difference followed
+(code - 511.5) times the code step, a second harmonic that the record missed. The steps switch on
+more slowly at low codes than at high ones. The bench now measures them at 256 and 768, and
+``python3 budget/sine_crosscheck.py --updates 120 --reuse`` set the same transient against it:
+0.15 LSB rms, and 0.47 LSB at most after the first update, which follows the operating point
+(0.52 LSB). A fit of what is left on the magnitude of the code step gives 0.0018 of it, a second
+harmonic of 0.09 LSB against the 1.2 LSB of the record's own, so the direct transient's range
+should lie about 0.7 dB below the bench's.
+
+A transient of all 500 updates, which would give the direct range itself, was started with
+``--updates 500`` in the same way and had not finished when this was written, so no figure of it
+is recorded here.
+
+Prediction against Monte Carlo
+------------------------------
+
+``dacsizer compare`` reads sign-off's report and the values beside it, and sets each corner's
+worst of 40 INL and DNL against the tool's predicted median, failing outside a factor of 1.5
+either way. ``make test`` runs it after sign-off. The planted fault halves every unit's width on
+the reference's gate, so each unit runs at its own current density and half its current. Its
+sigma is then sqrt(2) times the unit's at about the same gm/ID, and the tool gives the ratio at
+each corner from the process table as ``half_width_sigma_ratio``, 1.379, 1.304 and 1.445 at tt,
+ss_hot and ff_cold. The fault scales a sample's INL by that ratio, so a clean worst of 40 above
+1 LSB over the ratio lets it be caught. In the CI run the fault's ff_cold sample 16 read
+1.041 LSB against 0.749 LSB clean, a ratio of 1.39 against the tool's 1.445.
+
+The CI run's comparison, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - INL predicted (LSB)
+     - INL worst of 40 (LSB)
+     - ratio
+     - DNL predicted (LSB)
+     - DNL worst of 40 (LSB)
+     - ratio
+     - fault catch threshold (LSB)
+   * - tt
+     - 0.580
+     - 0.610
+     - 1.051
+     - 0.312
+     - 0.331
+     - 1.060
+     - 0.725
+   * - ss_hot
+     - 0.439
+     - 0.539
+     - 1.230
+     - 0.236
+     - 0.300
+     - 1.271
+     - 0.767
+   * - ff_cold
+     - 0.719
+     - 0.749
+     - 1.041
+     - 0.387
+     - 0.420
+     - 1.085
+     - 0.692
+
+Every ratio lies between 1.04 and 1.27, inside the factor of 1.5. Only ff_cold's clean worst lies
+above its catch threshold, so the fault is caught there alone, as row R3 of the design review
+foresaw.
 
 Sizing time
 -----------

@@ -18,7 +18,8 @@ Ports
      - description
    * - D[9:0]
      - input
-     - offset-binary data, 3.3 V CMOS, latched on the rising edge of CLK
+     - offset-binary data, 3.3 V CMOS, changed while CLK is low and stable while it is high. The
+       latches pass it on the rising edge, so every switch changes then
    * - CLK
      - input
      - 50 MHz update clock
@@ -68,8 +69,8 @@ headroom at each corner.
      - the whole block
      - schematic only, ``build/dac10/dac10.spice``, which the static bench simulates
 
-The run ends in SIGNOFF OPEN, because the top cell has no layout yet and several rows of the
-specification have no bench yet, so none of these cells is signed off.
+The run ends in SIGNOFF OPEN, because the top cell has no layout yet, so every row is judged on
+the schematic only and none of these cells is signed off.
 
 Error budget
 ------------
@@ -580,9 +581,9 @@ Static figures on the schematic
 
 ``signoff run signoff/dac10.toml`` runs the static bench on the whole schematic at the three
 corners, with 40 seeded mismatch samples for the INL and DNL rows and none for the full scale.
-The figures below come from the CI run of commit c0e0ab3 that "Budgets and rates of dac10"
-records in its section "Rates on this machine", and an earlier sign-off run of the same netlist
-printed the same values. The predicted rows are the tool's median worst-of-40 from ``sizing.json``.
+The figures below come from the CI run of commit 6c78272 that "Budgets and rates of dac10"
+records in its section "Rates on this machine". The CI run of commit c0e0ab3, on the same
+netlist, printed the same values. The predicted rows are the tool's median worst-of-40 from ``sizing.json``.
 
 .. list-table::
    :header-rows: 1
@@ -630,3 +631,52 @@ closest to the edge of saturation and the carries keep their largest systematic 
 The planted fault halves the width of every unit source and leaves the reference alone. In the
 same run it was caught by one sample, ff_cold sample 16 at 1.041 LSB, whose clean INL is
 0.749 LSB. Row R3 of the design review explains why the catch is that narrow.
+
+Dynamic figures on the schematic
+--------------------------------
+
+The dynamic bench runs full-scale steps and a fixed random code sequence at 50 MS/s at each
+corner, and the sine bench builds the 1.9 MHz record at tt, both without mismatch. "Budgets and
+rates of dac10" gives their methods, tolerances and cross-checks. The figures come from the CI
+run of commit 6c78272, as the static ones do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - settling, slower step (ns)
+     - 3.10
+     - 4.89
+     - 2.28
+     - at most 20
+   * - supply current beyond full scale (mA)
+     - 0.300
+     - 0.283
+     - 0.323
+     - at most 3
+   * - SFDR (dBc)
+     - 52.5
+     -
+     -
+     - at least 60, stretch
+
+Settling and supply current pass with wide margins, and stay in ``signoff/pending`` until the top
+cell is drawn. The switch crossing comes 2.2 ns after the latching edge at tt and 3.2 ns at
+ss_hot, most of it in the two clock inverters, which drive all 36 latches. The supply current is
+a tenth of its limit. By hand, IREF's 20 uA and the cascode bias's two branches of one segment
+current, 62.6 uA each, draw 0.145 mA, and the rest at tt, 0.155 mA, is the logic switching about
+0.94 pF a cycle at 3.3 V and 50 MHz.
+
+The SFDR misses the stretch row. A segment's latch passes a high on CLKB and a low on CLKI, which
+lie 1.2 ns apart at tt, so every segment switches on 0.9 ns later than it switches off. The period
+averages then hold a term in the magnitude of each code step, whose second harmonic lies at
+52.5 dBc. The clock buffer is to be sized for its fan-out with matched phases when the tool
+predicts the settling from the clock edge.
+
+``dacsizer compare`` sets the tool's predicted median worst of 40 against the Monte Carlo of the
+same run at each corner. The ratios are 1.05, 1.23 and 1.04 for the INL and 1.06, 1.27 and 1.09
+for the DNL, inside the factor of 1.5 that it allows.

@@ -33,34 +33,43 @@ row is open while that test or run does not exist yet, and each open row has a l
      - ``make process`` characterises all three corners. The tool requires the sigma target at
        every corner, so the corner with the highest gm/ID (ff_cold) governs.
      - ``tests/test_sizing.py``; ``tests/test_ngspice.py`` compares each corner's sigma with
-       300 separately instanced units under the kit's mismatch; ``dacsizer compare`` later
-     - tool closed, comparison with sign-off open
+       300 separately instanced units under the kit's mismatch; ``dacsizer compare``, which
+       ``make test`` runs after sign-off, sets each corner's worst of 40 against the tool's
+       prediction and fails outside a factor of 1.5
+     - closed
    * - R3
      - The planted fault is caught only when the clean worst-of-40 INL lies between about 0.71
        and 1.0 LSB, so it escapes about 22 percent of the time.
      - medium
      - The sizing stays at its yield target. The catch threshold is printed beside the clean
        figure, and an escape is a listed miss.
-     - the ``halved_units`` ``[[fault]]`` is caught on the schematic by one sample, ff_cold
-       sample 16 at 1.041 LSB, whose clean INL is 0.748 LSB; ``dacsizer compare`` is not built yet
-     - open
+     - ``dacsizer compare`` prints each corner's catch threshold, 1 LSB over the half-width
+       unit's sigma ratio, 0.725, 0.767 and 0.692 LSB at tt, ss_hot and ff_cold. In the CI run
+       named in "Budgets and rates of dac10" the clean ff_cold worst, 0.749 LSB, lies above its
+       threshold, and the ``halved_units`` ``[[fault]]`` is caught by ff_cold sample 16 at
+       1.041 LSB
+     - closed; an escape in a later run is a listed miss
    * - R4
      - The CI time budget does not close with a 1024-code sweep per sample or a direct sine
        transient.
      - high
      - Static bench by superposition, dynamic bench of 16 updates or fewer, sine record built
        from step responses. The first rates are in the budget document.
-     - ``make rates``; the static bench reads each segment's current at its switches in two
-       operating points, 6.75 s a sample on average in the CI run of commit c0e0ab3; the dynamic and sine benches
-       are not built yet
-     - open
+     - ``make rates``; the static bench's two operating points; the dynamic bench of 16 updates;
+       the sine bench's record from the period losses of each segment class, and its cross-check
+       against a direct transient in ``budget/sine_crosscheck.py``; the CI time in section "Rates
+       on this machine" of "Budgets and rates of dac10"
+     - closed on the schematic; the extracted block's rates are not measured yet
    * - R5
      - The default transient tolerance accepts more error than the 0.5 LSB band.
      - medium
      - Transient benches set a tolerance well below the band, and settle_ns is rerun once at ten
        times tighter tolerance.
-     - dynamic bench, not built yet
-     - open
+     - the dynamic and sine benches run gear at a largest step of 100 ps with reltol 1e-6, a
+       25th of the smallest band on a 3.2 V node; ``budget/settle_tolerance.py`` reruns the
+       dynamic bench at ss_hot with reltol and the step each ten times tighter (section
+       "Tolerance" of "Budgets and rates of dac10")
+     - closed
    * - R6
      - A multiplier on a unit source gives all its units one shared mismatch draw.
      - high
@@ -75,8 +84,10 @@ row is open while that test or run does not exist yet, and each open row has a l
      - high
      - Each full-scale code is held three cycles, the band is judged up to 19.5 ns, and an output
        still outside then reports a figure above 20 ns.
-     - dynamic bench with an output RC three times too slow, not built yet
-     - open
+     - ``tests/test_waveform.py`` and ``tests/test_dynamic_bench.py``: an output RC three times
+       too slow reports above 20 ns, an output that settles at 19.6 ns fails and one at 19.4 ns
+       passes, and the band at ff_cold is taken from the run's own held levels
+     - closed
    * - R8
      - The unit-element error model mispredicts R-2R and string DACs.
      - medium
@@ -221,3 +232,17 @@ row is open while that test or run does not exist yet, and each open row has a l
        and ff_cold, against 0.138, 0.395 and 0.092 LSB before.
      - ``tests/test_ngspice.py -k carry``; the static bench in ``signoff run``
      - closed for the rows, with two listed misses on the tool's estimate
+   * - D1
+     - The sine bench finds each segment's step switching on 0.04 of a period slower than
+       switching off. The latch's input gate passes a high on CLKB and a low on CLKI, whose
+       minimum inverters drive all 36 latches 1.2 ns apart at tt, so a segment switches off
+       0.9 ns sooner than on. The period averages then miss half that difference of the magnitude of
+       every code step, which makes a second harmonic at 52.5 dBc against the stretch row's
+       60 dBc.
+     - low
+     - Not mended here. The clock buffer must be sized for its fan-out with matched phases,
+       which is the sizing of the clock path. The stretch row stays in ``signoff/pending`` with
+       its figure.
+     - the sine bench; ``budget/switch_timing.py``; the hand calculation of the second harmonic
+       in ``tests/test_spectrum.py``
+     - open
