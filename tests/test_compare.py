@@ -129,7 +129,7 @@ def test_a_corner_short_of_samples_fails(tmp_path):
                                    if line and not line.startswith("dnl,ff_cold sample 40,")))
     found, failed = compare.run(path, sizing())
     assert failed
-    assert "fail: schematic ff_cold dnl: samples" in found
+    assert "fail: schematic ff_cold dnl: 39 samples numbered 1 to 39, expected 1 to 40" in found
 
 
 def test_a_corner_with_no_samples_fails(tmp_path):

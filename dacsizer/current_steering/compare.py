@@ -16,6 +16,7 @@ from pathlib import Path
 
 from ..files import read_text
 from ..spec import SpecError
+from .sizing_json import positive
 
 LIMIT_RATIO = 1.5
 ROWS = {"inl": "median_worst_inl_lsb", "dnl": "median_worst_dnl_lsb"}
@@ -84,7 +85,7 @@ def predictions(sizing):
         figures = []
         for key in (*ROWS.values(), "half_width_sigma_ratio"):
             value = corner.get(key) if isinstance(corner, dict) else None
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+            if not positive(value):
                 raise CompareError(f"sizing.json: corners.{name}.{key} must be a positive number, got {value!r}")
             figures.append(value)
         found[name] = tuple(figures)
@@ -107,7 +108,8 @@ def compare(sizing, values, samples, inl_limit):
             for name, prediction in zip(ROWS, (inl, dnl)):
                 drawn = runs.get(name, {})
                 if sorted(drawn) != list(range(1, samples + 1)):
-                    failures.append(f"{netlist} {corner} {name}: samples {sorted(drawn)}, expected 1 to {samples}")
+                    failures.append(f"{netlist} {corner} {name}: {len(drawn)} samples numbered "
+                                    f"{min(drawn, default=0)} to {max(drawn, default=0)}, expected 1 to {samples}")
                     continue
                 worst = max(drawn.values())
                 ratio = worst / prediction
@@ -145,7 +147,7 @@ def run(report_path, sizing):
     inl_limit = sizing.get("error", {}).get("inl_lsb")
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < 1:
         raise CompareError(f"sizing.json: yield.samples must be a whole number of at least 1, got {samples!r}")
-    if isinstance(inl_limit, bool) or not isinstance(inl_limit, (int, float)) or not inl_limit > 0:
+    if not positive(inl_limit):
         raise CompareError(f"sizing.json: error.inl_lsb must be a positive number, got {inl_limit!r}")
     table, failures = compare(sizing, values, samples, inl_limit)
     return text(table, failures, samples), bool(failures)

@@ -32,7 +32,7 @@ def read(path):
     return sizing
 
 
-def _positive(value):
+def positive(value):
     return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
 
 
@@ -55,7 +55,7 @@ def _part(entry, part, source):
     except SpecError as error:
         raise SizingError(f"{source}: {error}") from None
     for key in ("w_um", "l_um"):
-        if not _positive(entry.get(key)):
+        if not positive(entry.get(key)):
             raise SizingError(f"{source}: {part}.{key} must be a positive number, got {entry.get(key)!r}")
     if not _whole(entry.get("fingers", 1), 1):
         raise SizingError(f"{source}: {part}.fingers must be a positive integer, got {entry.get('fingers')!r}")

@@ -75,7 +75,7 @@ def figures(table, bits, vdd):
     supplies = waveform.mean(times, table["isupply"], edges[sequence], edges[-1])
     return {"settle_up_ns": settled["up"] * 1e9, "settle_down_ns": settled["down"] * 1e9,
             "idd_over_fs_ma": (supplies - full_scale) * 1e3, "band_uv": band * 1e6,
-            "full_scale_ma": full_scale * 1e3, "window_ns": WINDOW_NS}
+            "full_scale_ma": full_scale * 1e3}
 
 
 def simulate(header, netlist, folder, sizing, vdd, settings):
