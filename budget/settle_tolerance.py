@@ -6,7 +6,6 @@ that ngspice can't finish is printed with the reason it gave.
 """
 
 import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from blocks.dac10.benches import common, dynamic  # noqa: E402
-from budget.static_crosscheck import CrossCheckError, corners, write_header  # noqa: E402
+from budget.static_crosscheck import (CrossCheckError, corners, printed_once, run_bench,  # noqa: E402
+                                     write_header)
 from dacsizer import spice  # noqa: E402
 
 FIGURES = ("settle_ns", "idd_over_fs_ma")
@@ -33,17 +33,10 @@ SETTINGS = {
 
 def bench(header, netlist, folder, sizing, vdd, arguments):
     """What the bench printed, its wall time and peak memory, or the reason it failed."""
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
-                       SIGNOFF_VDD=str(vdd))
-    command = [sys.executable, "-m", "blocks.dac10.benches.dynamic", "--sizing", str(sizing), *arguments]
-    code, output, seconds, peak = spice.measure(command, ROOT, environment)
+    code, output, seconds, peak = run_bench("dynamic", header, netlist, folder, sizing, vdd, arguments)
     if code != 0:
         return None, seconds, peak, output.strip().split("\n")[-1][:200]
-    printed = {name: spice.values(output, name) for name in FIGURES}
-    if any(len(values) != 1 for values in printed.values()):
-        raise CrossCheckError(f"the bench in {folder} did not print each of {', '.join(FIGURES)} once")
-    return {name: values[0] for name, values in printed.items()}, seconds, peak, ""
+    return printed_once(output, FIGURES, folder), seconds, peak, ""
 
 
 def main(argv=None):

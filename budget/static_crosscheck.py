@@ -54,19 +54,30 @@ def sweep(header, netlist, folder, sizing, method, vdd):
             "seconds": seconds, "peak": peak}
 
 
-def bench_sample(header, netlist, folder, sizing_path, vdd):
-    """Wall time and peak memory of the whole bench command, as sign-off starts it, and what it printed."""
+def run_bench(bench, header, netlist, folder, sizing_path, vdd, extra=()):
+    """Run a bench command of dac10 as sign-off starts it. Returns its exit code, what it printed, its wall
+    time and its peak memory."""
     folder.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder),
                        SIGNOFF_VDD=str(vdd))
-    command = [sys.executable, "-m", "blocks.dac10.benches.static", "--sizing", str(sizing_path)]
-    code, output, seconds, peak = spice.measure(command, ROOT, environment)
+    command = [sys.executable, "-m", f"blocks.dac10.benches.{bench}", "--sizing", str(sizing_path), *extra]
+    return spice.measure(command, ROOT, environment)
+
+
+def printed_once(output, figures, folder):
+    """{figure: value} of a bench's output, each figure printed exactly once."""
+    printed = {name: spice.values(output, name) for name in figures}
+    if any(len(values) != 1 for values in printed.values()):
+        raise CrossCheckError(f"the bench in {folder} did not print each of {', '.join(figures)} once")
+    return {name: values[0] for name, values in printed.items()}
+
+
+def bench_sample(header, netlist, folder, sizing_path, vdd):
+    """Wall time and peak memory of the whole static bench command, and what it printed."""
+    code, output, seconds, peak = run_bench("static", header, netlist, folder, sizing_path, vdd)
     if code != 0:
         raise CrossCheckError(f"the bench failed in {folder}: {output.strip()[-300:]}")
-    printed = {name: spice.values(output, name) for name in FIGURES}
-    if any(len(values) != 1 for values in printed.values()):
-        raise CrossCheckError(f"the bench in {folder} did not print each of {', '.join(FIGURES)} once")
-    return seconds, peak, {name: values[0] for name, values in printed.items()}
+    return seconds, peak, printed_once(output, FIGURES, folder)
 
 
 def main(argv=None):
