@@ -55,6 +55,38 @@ class OutputCurve:
     gds: tuple
 
 
+@dataclasses.dataclass(frozen=True)
+class Capacitance:
+    """Gate and drain junction capacitance of a finger at one corner, in fF with W and L in um."""
+
+    gate_ff_per_um2: float
+    gate_ff_per_um: float
+    drain_ff_per_um: float
+
+    def gate_ff(self, w_um, l_um):
+        return self.gate_ff_per_um2 * w_um * l_um + self.gate_ff_per_um * w_um
+
+    def drain_ff(self, w_um):
+        return self.drain_ff_per_um * w_um
+
+
+@dataclasses.dataclass(frozen=True)
+class LogicTiming:
+    """50 % delays of the reference inverter at one corner, intrinsic plus a slope per fF of load; rise means the
+    output rises."""
+
+    rise_intrinsic_ps: float
+    rise_ps_per_ff: float
+    rise_ps_per_fanout: float
+    fall_intrinsic_ps: float
+    fall_ps_per_ff: float
+    fall_ps_per_fanout: float
+
+    def input_ff(self, edge):
+        """Switching charge of one reference inverter input over VDD, as its delay per copy gives it."""
+        return getattr(self, f"{edge}_ps_per_fanout") / getattr(self, f"{edge}_ps_per_ff")
+
+
 class Device:
     """One transistor's curves. An operating point is solved on cubic Hermite segments of log ID, whose slopes are
     the simulated gm/ID, and combined in log W, log L and VSB without leaving a model bin or extrapolating."""
@@ -98,6 +130,7 @@ class Device:
                                   for index, curve in enumerate(_section(output["corners"], corner, here, list))]
                          for corner in _section(output, "corners", here)}
         self._drain = self._drain_sweep(data["drain"], f"{where}.drain") if "drain" in data else None
+        self._capacitance = data.get("capacitance")
 
     @staticmethod
     def _output(curve, vds, where):
@@ -186,6 +219,29 @@ class Device:
         if corner not in self._outputs:
             raise ProcessError(f"{self._path}: {self.name} has no output curves at {corner!r}")
         return list(self._outputs[corner])
+
+    def capacitance(self, corner):
+        """Gate and drain capacitance at a corner, from the table's capacitance section."""
+        where = f"{self._path}: devices.{self.name}"
+        if self._capacitance is None:
+            raise ProcessError(f"{where}: capacitance is missing; run 'make process'")
+        section, here = _section({"capacitance": self._capacitance}, "capacitance", where), f"{where}.capacitance"
+        corners = _section(section, "corners", here)
+        if set(corners) != set(self._tables):
+            raise ProcessError(f"{here}.corners differ from corners")
+        found = {}
+        for name, entry in corners.items():
+            there = f"{here}.corners.{name}"
+            values = [_number(entry, key, there) for key in ("gate_ff_per_um2", "gate_ff_per_um", "drain_ff_per_um")]
+            found[name] = Capacitance(*values)
+            # gate_ff_per_um is negative where the electrical length falls short of the drawn one
+            for key, value in (("gate_ff_per_um2", values[0]), ("drain_ff_per_um", values[2]),
+                               ("gate_ff_per_um2 x lmin_um + gate_ff_per_um", found[name].gate_ff(1, self.lmin_um))):
+                if not value > 0:
+                    raise ProcessError(f"{there}: {key} must be positive, not {value:g}")
+        if corner not in found:
+            raise ProcessError(f"{here}: no corner {corner!r}")
+        return found[corner]
 
     def bin(self, w_um, l_um):
         """The model bin that ngspice picks for a finger of this size: lmin <= l < lmax and wmin <= w < wmax."""
@@ -411,6 +467,7 @@ class Process:
         if not self._corners:
             raise ProcessError(f"{where}: corners is empty")
         self._load = data.get("load_resistor")
+        self._logic = data.get("logic")
         devices = _section(data, "devices", where)
         self._devices = {name: Device(name, _section(devices, name, f"{where}: devices"), where) for name in devices}
         for name, device in self._devices.items():
@@ -445,6 +502,48 @@ class Process:
         if set(load._corners) != set(self._corners):
             raise ProcessError(f"{self.path}: load_resistor.corners differ from corners")
         return load
+
+    def _logic_section(self):
+        where = f"{self.path}: logic"
+        if self._logic is None:
+            raise ProcessError(f"{self.path}: logic is missing; run 'make process'")
+        section = _section({"logic": self._logic}, "logic", str(self.path))
+        inverter, sizes = _section(section, "inverter", where), {}
+        for role in ("n", "p"):
+            part, here = _section(inverter, role, f"{where}.inverter"), f"{where}.inverter.{role}"
+            device = _text(part, "device", here)
+            if device not in self._devices or self._devices[device].polarity != role:
+                raise ProcessError(f"{here}: device {device!r} is not the table's device of polarity {role}")
+            sizes[role] = tuple(_number(part, key, here) for key in ("w_um", "l_um"))
+            if min(sizes[role]) <= 0:
+                raise ProcessError(f"{here}: w_um and l_um must be positive")
+        corners = _section(section, "corners", where)
+        if set(corners) != set(self._corners):
+            raise ProcessError(f"{where}.corners differ from corners")
+        timings = {}
+        for name, entry in corners.items():
+            values = []
+            for edge in ("rise", "fall"):
+                here = f"{where}.corners.{name}.{edge}"
+                for key in ("intrinsic_ps", "ps_per_ff", "ps_per_fanout"):
+                    value = _number(_section(entry, edge, f"{where}.corners.{name}"), key, here)
+                    if not value > 0:
+                        raise ProcessError(f"{here}: {key} must be positive, not {value:g}")
+                    values.append(value)
+            timings[name] = LogicTiming(*values)
+        return sizes, timings
+
+    @property
+    def logic_inverter(self):
+        """(W, L) in um of the reference inverter's NMOS and PMOS."""
+        return dict(self._logic_section()[0])
+
+    def logic(self, corner):
+        """Delays of the reference inverter at a corner."""
+        timings = self._logic_section()[1]
+        if corner not in timings:
+            raise ProcessError(f"{self.path}: logic: no corner {corner!r}")
+        return timings[corner]
 
     def polarity(self, polarity):
         """The table's one device of the given polarity."""

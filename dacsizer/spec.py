@@ -22,9 +22,12 @@ class Spec:
     kit: str
     process: Path
     bits: int
+    update_rate_msps: float
+    settling_ns: float
     full_scale_ma: float
     full_scale_tolerance_pct: float
     load_ohm: float
+    load_pf: float
     load_mismatch_pct: float
     # None leaves the split of the bits to the segmentation search
     binary_bits: int | None
@@ -33,6 +36,7 @@ class Spec:
     impedance_lsb: float
     gradient_inl_lsb: float
     gradient_dnl_lsb: float
+    carry_dnl_lsb: float
     samples: int
     all_pass: float
     gate_drop_v: float
@@ -56,13 +60,20 @@ class Spec:
 
     @property
     def mismatch_dnl_lsb(self):
-        return self.dnl_lsb - self.impedance_lsb - self.gradient_dnl_lsb
+        return self.dnl_lsb - self.impedance_lsb - self.gradient_dnl_lsb - self.carry_dnl_lsb
+
+    @property
+    def period_ns(self):
+        return 1e3 / self.update_rate_msps
 
     @property
     def corner_share_pct(self):
         """Share of the full-scale tolerance left for the mirror ratio and the corners."""
         return self.full_scale_tolerance_pct - self.iref_share_pct - self.reference_mismatch_share_pct
 
+
+# The dynamic bench judges settling up to this long before the next clock edge
+WINDOW_MARGIN_NS = 0.5
 
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
@@ -160,6 +171,17 @@ def load(path):
     if kit not in KITS:
         raise SpecError(f"{path}: kit: {kit} is not a kit on this machine ({', '.join(KITS)})")
     bits = read.number("dac.bits", 4, 14, integer=True)
+    rate = read.number("dac.update_rate_msps", 0, 1e4, strict=True)
+    window = 1e3 / rate - WINDOW_MARGIN_NS
+    if window <= 0:
+        raise SpecError(f"{path}: dac.update_rate_msps: {rate:g} MS/s leaves no settling window, since the bench "
+                        f"judges settling up to {WINDOW_MARGIN_NS:g} ns before the next edge")
+    settling = window
+    if read.has("dac.settling_ns"):
+        settling = read.number("dac.settling_ns", 0, 1e6, strict=True)
+        if settling > window + 1e-12:
+            raise SpecError(f"{path}: dac.settling_ns: {settling:g} ns is past the bench's window of {window:g} ns, "
+                            f"the update period less {WINDOW_MARGIN_NS:g} ns")
     binary_bits = (read.number("segmentation.binary_bits", 0, bits, integer=True)
                    if read.has("segmentation.binary_bits") else None)
 
@@ -169,9 +191,12 @@ def load(path):
         kit=kit,
         process=path.parent / read.text("process"),
         bits=bits,
+        update_rate_msps=rate,
+        settling_ns=settling,
         full_scale_ma=read.number("dac.full_scale_ma", 0, 1e3, strict=True),
         full_scale_tolerance_pct=read.number("dac.full_scale_tolerance_pct", 0, 100, strict=True),
         load_ohm=read.number("dac.load_ohm", 0, 1e6, strict=True),
+        load_pf=read.number("dac.load_pf", 0, 1e6),
         load_mismatch_pct=read.number("dac.load_mismatch_pct", 0, 100),
         binary_bits=binary_bits,
         inl_lsb=read.number("error.inl_lsb", 0, 1e3, strict=True),
@@ -179,6 +204,7 @@ def load(path):
         impedance_lsb=read.number("error.impedance_lsb", 0, 1e3),
         gradient_inl_lsb=read.number("error.gradient_inl_lsb", 0, 1e3),
         gradient_dnl_lsb=read.number("error.gradient_dnl_lsb", 0, 1e3),
+        carry_dnl_lsb=read.number("error.carry_dnl_lsb", 0, 1e3),
         samples=read.number("yield.samples", 1, 10_000, integer=True),
         all_pass=read.number("yield.target", 0, 1, strict=True),
         gate_drop_v=read.number("driver.high_drop_v", 0, 1),
@@ -200,9 +226,9 @@ def load(path):
                         f"({block.impedance_lsb:g} + {block.gradient_inl_lsb:g} LSB) leave nothing of "
                         f"{block.inl_lsb:g} LSB for mismatch")
     if block.mismatch_dnl_lsb <= 0:
-        raise SpecError(f"{path}: error.dnl_lsb: the impedance and gradient shares "
-                        f"({block.impedance_lsb:g} + {block.gradient_dnl_lsb:g} LSB) leave nothing of "
-                        f"{block.dnl_lsb:g} LSB for mismatch")
+        raise SpecError(f"{path}: error.dnl_lsb: the impedance, gradient and carry shares "
+                        f"({block.impedance_lsb:g} + {block.gradient_dnl_lsb:g} + {block.carry_dnl_lsb:g} LSB) leave "
+                        f"nothing of {block.dnl_lsb:g} LSB for mismatch")
     if block.corner_share_pct <= 0:
         raise SpecError(f"{path}: dac.full_scale_tolerance_pct: the IREF and mismatch shares "
                         f"({block.iref_share_pct:g} + {block.reference_mismatch_share_pct:g} %) leave nothing of "

@@ -61,8 +61,9 @@ headroom at each corner.
    * - ``dac10_unit_array``
      - the units of one unary segment inside a ring of dummies and a p+ guard ring
      - drawn, passes DRC, LVS and extraction in ``signoff run``
-   * - ``dac10_decoder``, ``dac10_latch``, ``dac10_driver``, ``dac10_bias``, ``dac10_load`` and
-       the gates ``dac10_inverter``, ``dac10_nand2``, ``dac10_nor2``, ``dac10_aoi21``
+   * - ``dac10_decoder``, ``dac10_latch``, ``dac10_driver``, ``dac10_clock``, ``dac10_bias``,
+       ``dac10_load`` and the gates ``dac10_inverter``, ``dac10_nand2``, ``dac10_nor2``,
+       ``dac10_aoi21``
      - the periphery
      - schematic only, not drawn
    * - ``dac10``
@@ -93,25 +94,34 @@ shares off each limit and leaves the rest to mismatch.
      - 0.04
      - 0.02
      - the switching order and the gradient study of the layout
+   * - binary cascodes at the carries
+     - \-
+     - 0.07
+     - each binary segment's own cascode, checked in ngspice at each corner
    * - mismatch
      - 0.95
-     - 0.47
+     - 0.40
      - the unit's area
 
 The tool refuses shares that leave nothing for mismatch. The unit is sized so that each of the
 INL and DNL rows passes all 40 sign-off samples with probability 0.95. At dac10's 5 + 5 split
 the DNL sets the unit, which sits right at the DNL target at ff_cold. There all 40 samples pass
-the DNL row with probability 0.954 and the INL row with 0.980, by the tool's yield laws at the
-unit sigma of 1.458 % that ``dacsizer size specs/dac10.toml`` gives. A systematic 0.05 LSB
-beyond the shares would take these to about 0.78 and 0.95, so the yield has no room for
+the DNL row with probability 0.951 and the INL row with 0.999, by the tool's yield laws at the
+unit sigma of 1.247 % that ``dacsizer size specs/dac10.toml`` gives. A systematic 0.05 LSB
+beyond the shares would take these to about 0.70 and 0.997, so the DNL has no room for
 systematic error beyond its shares. The array's gradient study must therefore show that the
 gradients stay within their shares.
+
+The carry share covers the current error that the binary segments' own cascodes leave at every
+carry (section "Binary cascodes"). It was first left out, and the nominal carry error that
+ngspice gives at ss_hot would then have come on top of a DNL budget already spent. It is taken
+from mismatch, which made the unit 17 % longer, 0.84/7.35 against 0.84/6.3.
 
 The DNL is decided at the carries from the binary LSBs into the next unary segment, where the step
 holds one unary segment's error and, with the opposite sign, all the binary segments' errors. All
 carries share the binary errors, so the tool draws those and takes the carries' joint chance
-exactly given them. At a 6 + 4 split of dac10 the DNL allows a unit sigma of 2.0 %, and the
-INL's 1.55 % governs. At the 5 + 5 split that the tool chooses the DNL allows 1.47 % and governs.
+exactly given them. At a 6 + 4 split of dac10 the DNL allows a unit sigma of 1.7 %, and the
+INL's 1.55 % governs. At the 5 + 5 split that the tool chooses the DNL allows 1.25 % and governs.
 At an 8-bit 1 mA spec split 4 + 4 the DNL governs, and an estimate with independent carries would
 call the yield 0.944 a sample where the shared binary error makes it 0.958.
 
@@ -138,9 +148,10 @@ the counts come from the gates of the decoder, the binary delay path, the latche
 drivers and the clock.
 
 The table comes from ``python3 -m dacsizer size specs/dac10.toml``. Areas are in um2, and every
-split that sizes has ff_cold as its governing corner. Splits of 8 binary bits and more are
-refused because no unit, cascode and switch of the largest segment (256 or 512 units, 0.5 or
-1 mA) stay saturated with their mismatch and the impedance the INL needs at every corner.
+split that sizes has ff_cold as its governing corner. Splits of 7 and 8 binary bits are refused
+because no unit, cascode and switch of the largest segment (128 or 256 units, 0.25 or 0.5 mA)
+stay saturated with their mismatch and the impedance the INL needs at every corner. At 9 and 10
+binary bits the DNL target of about 0.39 % is out of reach of any unit in the table.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +176,8 @@ refused because no unit, cascode and switch of the largest segment (256 or 512 u
      - 18128
      - 14396
      - 177
-     - 168704
-     - 201404
+     - 176160
+     - 208860
    * - 1
      - 512
      - 0.84/6
@@ -176,8 +187,8 @@ refused because no unit, cascode and switch of the largest segment (256 or 512 u
      - 18128
      - 7205
      - 177
-     - 85632
-     - 111142
+     - 90176
+     - 115686
    * - 2
      - 257
      - 0.84/5.95
@@ -187,8 +198,8 @@ refused because no unit, cascode and switch of the largest segment (256 or 512 u
      - 18006
      - 3616
      - 176
-     - 43456
-     - 65255
+     - 46272
+     - 68071
    * - 3
      - 130
      - 0.84/5.95
@@ -198,8 +209,8 @@ refused because no unit, cascode and switch of the largest segment (256 or 512 u
      - 18006
      - 1829
      - 176
-     - 22560
-     - 42572
+     - 24336
+     - 44348
    * - 4
      - 67
      - 0.84/5.95
@@ -209,45 +220,45 @@ refused because no unit, cascode and switch of the largest segment (256 or 512 u
      - 18006
      - 1030
      - 176
-     - 11776
-     - 30989
+     - 12192
+     - 31405
    * - 5 (chosen)
      - 36
-     - 0.84/6.3
-     - 1.467
+     - 0.84/7.35
+     - 1.248
      - DNL
-     - 2/0.5, 2/0.5
-     - 18855
-     - 755
-     - 184
-     - 6592
-     - 26386
+     - 3/0.5, 2/0.5
+     - 21399
+     - 826
+     - 209
+     - 6880
+     - 29314
    * - 6
      - 21
-     - 0.84/8.65
-     - 1.065
+     - 1.05/9.95
+     - 0.906
      - DNL
-     - 4/0.5, 5/0.5
-     - 24550
-     - 773
-     - 240
-     - 3776
-     - 29339
+     - 4/0.5, 4/0.5
+     - 30156
+     - 690
+     - 295
+     - 3984
+     - 35124
    * - 7
      - 14
-     - 3.36/12
-     - 0.790
+     - refused
+     - 0.672
      - DNL
-     - 5/0.5, 5/0.5
-     - 67420
-     - 543
-     - 659
-     - 2592
-     - 71214
+     - refused
+     - \-
+     - \-
+     - \-
+     - \-
+     - \-
    * - 8
      - 11
      - refused
-     - 0.595
+     - 0.506
      - DNL
      - refused
      - \-
@@ -258,7 +269,7 @@ refused because no unit, cascode and switch of the largest segment (256 or 512 u
    * - 9
      - 10
      - refused
-     - 0.454
+     - 0.387
      - DNL
      - refused
      - \-
@@ -269,7 +280,7 @@ refused because no unit, cascode and switch of the largest segment (256 or 512 u
    * - 10
      - 10
      - refused
-     - 0.467
+     - 0.397
      - DNL
      - refused
      - \-
@@ -278,11 +289,11 @@ refused because no unit, cascode and switch of the largest segment (256 or 512 u
      - \-
      - \-
 
-dac10 takes 5 + 5 at 26386 um2. Fewer binary bits add unary segments, each with its own stack,
+dac10 takes 5 + 5 at 29314 um2. Fewer binary bits add unary segments, each with its own stack,
 latch, driver and decode gate, and more binary bits tighten the carries' DNL target, so the unit
 grows. The choice leans on the digital estimate. With the same analog figures 5 + 5 stays the
-least while a logic device costs between 0.90 um2 and 16.4 um2. Below that 6 + 4 wins and above it
-4 + 6 does, and ``tests/test_segmentation.py`` moves the figure to 0.5 and 20 um2 to see the
+least while a logic device costs between 4.9 um2 and 24.0 um2. Below that 6 + 4 wins and above it
+4 + 6 does, and ``tests/test_segmentation.py`` moves the figure to 0.5 and 30 um2 to see the
 winner change both ways.
 
 The footprint was checked once against cells it was not fitted to. ``make layout`` drew the
@@ -290,8 +301,8 @@ The footprint was checked once against cells it was not fitted to. ``make layout
 and extraction and measured 18.436 um2 for the 0.84/6.3 unit, where the footprint gives 18.431
 um2, and 17.902 um2 for the 2/0.5 cascode with two 2/0.5 switches, where it gives 20.962 um2,
 17 % high. Even an error of the whole stack area could not change the choice, because 5 + 5 beats
-every other split by more than the stacks of both splits together, by 2953 um2 against 1527 um2
-for 6 binary bits and by 4603 um2 against 1785 um2 for 4.
+every other split by more than the stacks of both splits together, by 5810 um2 against 1516 um2
+for 6 binary bits and by 2091 um2 against 1856 um2 for 4.
 
 Stack and headroom
 ------------------
@@ -317,9 +328,14 @@ tried first, and a wider one follows only when no cascode and switch pair keeps 
 the impedance the INL share needs. A 10-bit 10 mA spec needs this. Its narrowest unit, 0.84 um
 wide, leaves no stack that holds, and the tool takes a unit 1.68 um wide.
 
-At dac10's 5 + 5 split, with 32 units in the largest segment, the tool picks a cascode of 2/0.5
-and switches of 2/0.5. ss_hot is the binding corner, where the unit and cascode margins are 6 mV
+At dac10's 5 + 5 split, with 32 units in the largest segment, the tool picks a cascode of 3/0.5
+and switches of 2/0.5. ss_hot is the binding corner, where the unit and cascode margins are 22 mV
 above the rule. ``sizing.md`` gives the voltages at every corner.
+
+A stack must also settle in time. The tool predicts the settling of each candidate pair at every
+corner (section "Clock buffer and settling") and drops a pair whose prediction passes
+``dac.settling_ns``, so a slow cascode node can't be chosen. At 50 MS/s dac10's least-area pair
+settles in 2.3 ns against 19.5 ns, so the settling does not decide its stack.
 
 Bias and full scale
 -------------------
@@ -343,18 +359,18 @@ The full_scale row allows 10 %. ``specs/dac10.toml`` splits it as below.
      - outside this block
    * - reference mismatch, 3 sigma
      - 2 %
-     - 1.39 % at ff_cold
+     - 1.19 % at ff_cold
    * - mirror ratio and corners
      - 3 %
-     - 1.97 % at ff_cold
+     - 2.00 % at ff_cold
 
 The row itself assumes IREF is exactly 20 uA, as the benches supply it from an ideal source. The
 IREF share is kept for the bias generator's own error, which this block can't see. The tool
 refuses a spec whose reference misses either of its own shares. The reference's mismatch can't be
 lowered by larger devices, because any device of another size sits in another model bin than the
 array's units and moves the ratio by more than it saves. For dac10 the diode-connected reference
-gives 2.033, 2.010 and 2.039 mA at tt, ss_hot and ff_cold. The cascoded one would take a copy of
-the segment's 2/0.5 cascode, which can't carry IREF at every corner, so the tool takes the diode.
+gives 2.034, 2.011 and 2.040 mA at tt, ss_hot and ff_cold. The cascoded one would take a copy of
+the segment's 3/0.5 cascode, which can't carry IREF at every corner, so the tool takes the diode.
 These figures come from ``dacsizer size specs/dac10.toml``,
 and ``tests/test_ngspice.py`` matches each corner's full scale within 0.5 % in ngspice. The bias
 cell that holds the reference and the cascode gate voltage is not drawn yet.
@@ -365,8 +381,9 @@ Whole schematic
 ``dacsizer netlist`` writes ``build/dac10/dac10.spice`` from ``sizing.json``. It holds only the
 kit's ``nfet_g5v0d10v5``, ``pfet_g5v0d10v5`` and ``res_generic_po``, with no ideal element. Every
 unit source is its own instance of ``dac10_unit``, 1023 in all, and each segment has one
-``dac10_cascode_switch``, one latch and one driver. The netlist follows whatever split the
-sizing chose, and ``tests/test_block.py`` writes it for eight splits.
+``dac10_cascode_switch``, one latch and one driver. One clock buffer, ``dac10_clock``, drives
+every latch. The netlist follows whatever split the sizing chose, and ``tests/test_block.py``
+writes it for eight splits.
 
 Decoder
 -------
@@ -397,7 +414,7 @@ Latch and driver
 Each segment has a transmission-gate latch that is transparent while CLK is high, so D must be
 stable while CLK is high and may change while it is low. The latch outputs change right after the
 rising edge, which aligns all switch edges. In DC a bench holds CLK high and sees the decoder
-straight through. Two inverters make the latch clocks CLKI and CLKB for every latch.
+straight through. The clock buffer makes the latch clocks CLKB and CLKI for every latch.
 
 The driver's two inverters pull up with a 4/0.5 PMOS and down with a 0.42/2 NMOS, so each output
 rises faster than it falls and the two switch gates cross high. The latch's QB leads its Q by one
@@ -431,6 +448,94 @@ which a switch carries 1 % of the segment current, so the cascode always has a s
 These come from ``pytest tests/test_ngspice.py -k driver_outputs -s`` on the schematic. The
 extracted cells and their delays are not characterised yet.
 
+Clock buffer and settling
+-------------------------
+
+The clock buffer drives one NMOS and one PMOS gate of every latch on each phase. The tool sizes
+it as a chain of inverters in equal steps and takes, among 1, 3, 5 and 7 stages, the one whose
+CLKI arrives soonest at the slowest corner. For dac10 that is 1, 4 and 13 logic fingers to CLKB,
+and one more stage from CLKB to CLKI. The two last stages pull hard the way that opens the latches,
+CLKB down and CLKI up, and softly the way that closes them. The tool takes the fewest closing
+fingers whose CLKI has fallen within an eighth of the period after CLK falls, because D changes a
+quarter period after it and a slow edge still conducts past its half-way point. For dac10 that is
+2 fingers.
+
+The first sizing gave the closing edges all 13 fingers. Their speed kicked every latch's Q by
+42 mV at ss_hot, the drivers passed 5 mV of it to the switch gates, and the output moved by
+2.4 LSB 0.7 ns after CLK fell, with the code held. The dynamic bench then read 10.97 ns at ss_hot,
+set by that kick and not by the step. Transients of the schematic at ss_hot with code 1023 held
+put the kick at 0.09, 0.14 and 0.32 LSB with 1, 2 and 3 closing fingers, and CLKI fell through
+half VDD 3.17, 1.76 and 1.33 ns after CLK.
+
+The tool predicts the settling at every corner from the rising edge of CLK. Each gate's delay is
+the process table's reference inverter delay, its intrinsic part scaled by the gate's width over
+its drive and its load part by the load over its drive. Drives come from the table's currents at
+the supply, and loads from the switching charge of one inverter input, which the table measures as
+delay per fan-out. The switch gate is taken at its mean capacitance, since its source follows it.
+The latch and driver path is followed for a segment turning on, opened by CLKI, and one turning
+off, opened by CLKB, and the slower sets the figure. The switch pair crosses midway between its
+rising and its falling gate, and the current moves while the gates pass the switch's steering
+range. The cascode's source node and the switch pair's common node then settle from the largest
+segment's current, and the output pole, the load with the bench's 1 pF and the switch drains,
+from full scale. The parts add, which overstates the settling of poles that overlap. Drain
+junctions are those of our drawn diffusion, which the schematic does not have.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - CLKB falls, after CLK rises
+     - 0.294
+     - 0.404
+     - 0.234
+   * - CLKI rises, after CLK rises
+     - 0.391
+     - 0.534
+     - 0.309
+   * - CLKI falls, after CLK falls
+     - 1.485
+     - 2.007
+     - 1.168
+   * - clock buffer
+     - 0.391
+     - 0.534
+     - 0.309
+   * - latch
+     - 0.362
+     - 0.506
+     - 0.276
+   * - switch driver
+     - 0.213
+     - 0.367
+     - 0.134
+   * - switch edge
+     - 0.025
+     - 0.050
+     - 0.013
+   * - cascode nodes
+     - 0.201
+     - 0.318
+     - 0.135
+   * - output pole
+     - 0.390
+     - 0.496
+     - 0.320
+   * - predicted settling
+     - 1.583
+     - 2.271
+     - 1.188
+
+All figures are in ns and come from ``dacsizer size specs/dac10.toml``. The tool refuses a
+specification whose least-area stack can't settle within ``dac.settling_ns``, naming the part
+that takes the most, and a split whose clock buffer can't close the latches in time, naming
+``dac.update_rate_msps``. ``tests/test_timing.py`` checks the scaled stage delay against a
+transient of three inverters driving twelve at ss_hot, within 20 %, and sizes a 9-bit 100 MS/s
+specification and dac10 at 200 MS/s, where the 36 latches of 5 + 5 can't be closed within
+0.625 ns and the tool takes 6 + 4 with 21 latches.
+
 Cascode bias
 ------------
 
@@ -441,7 +546,7 @@ the array, so the lower diode's voltage stands for the unit drain. The lower dio
 inversion, where its VGS falls with temperature, and the unit drain that the stack needs is
 lowest at ss_hot, where VDD is low and the temperature high. The tool fits the finger width at
 the corner with the least margin and takes the fewest fingers whose margins hold at every corner.
-For dac10 it takes 9 fingers of 4.74/0.5 and a mirror of 8 fingers of 5/2. The mirror is the
+For dac10 it takes 6 fingers of 4.31/0.5 and a mirror of 8 fingers of 5/2. The mirror is the
 longest that stays 0.2 V above vdsat, so that it copies the current well across the drop from its
 diode to the cascode gate. The table has no drain sweep of the PMOS to solve its current at the
 real VSD, and with 0.1 V the mirror lost 11 mV of cascode gate at ss_hot in ngspice.
@@ -458,26 +563,34 @@ and compares the cascode gate and the unit drain with the tool's figures.
      - unit drain, tool (V)
      - unit drain, ngspice (V)
    * - tt
-     - 2.271
-     - 2.276
-     - 0.825
-     - 0.830
+     - 2.213
+     - 2.217
+     - 0.864
+     - 0.870
    * - ss_hot
-     - 2.304
-     - 2.299
-     - 0.732
-     - 0.739
+     - 2.228
+     - 2.226
+     - 0.794
+     - 0.799
    * - ff_cold
-     - 2.212
-     - 2.222
-     - 0.863
-     - 0.871
+     - 2.165
+     - 2.173
+     - 0.893
+     - 0.900
 
-These come from ``pytest tests/test_ngspice.py -k cascode_bias``, which allows 10 mV. The unit
-drain sits 5 to 8 mV above the tool's figure. At ss_hot the tool leaves the unit and the cascode
-6 mV above their rule of 0.1 V plus a 3-sigma threshold shift, so in ngspice the cascode keeps its
-0.1 V above vdsat but about 1 mV less than the 3-sigma allowance on top. We have not resized the
-stack for this.
+These come from ``pytest tests/test_ngspice.py -k cascode_bias -s``, which allows 10 mV. The unit
+drain sits 6 to 7 mV above the tool's figure, well inside the 22 mV that the tool leaves the unit
+and the cascode above their rule at ss_hot.
+
+The cascode gate carries a MOS capacitor, 9 fingers of 5/5 or at least 406 fF, five times the
+gate capacitance of the 36 cascodes it holds. At every full-scale step the switches' common
+nodes jump together by about 0.12 V at the crossing and kick the cascode gate through the
+cascodes' overlap. Without the capacitor a transient of a full-scale step at ss_hot showed the
+cascode gate jumping 28 mV and recovering with about 0.45 ns, and the output left half an LSB
+for the last time 3.02 ns after the edge. With 0.5 pF the kick was 4.7 mV and the output settled
+at 2.17 ns, and 1 pF gave 2.17 ns too. These transients were run once on the schematic with the
+capacitor added by hand.
+
 
 Binary cascodes
 ---------------
@@ -505,33 +618,34 @@ corner, because the temperature drift of VGS changes with the current density an
      - current error at tt, ss_hot, ff_cold (units)
    * - 0
      - 1
-     - 0.84/3.43
-     - 62.4, -27.9, 133.9
-     - 0.0020, -0.0030, 0.0031
+     - 0.84/2.19
+     - 72.0, -2.6, 132.1
+     - 0.0021, -0.0002, 0.0027
    * - 1
      - 2
-     - 0.84/1.86
-     - 54.9, -23.8, 116.5
-     - 0.0035, -0.0052, 0.0054
+     - 0.84/1.11
+     - 39.3, -21.8, 91.8
+     - 0.0023, -0.0038, 0.0038
    * - 2
      - 4
-     - 0.84/1.02
-     - 40.0, -17.6, 91.1
-     - 0.0052, -0.0076, 0.0085
+     - 0.84/0.71
+     - 29.8, -12.1, 62.7
+     - 0.0035, -0.0043, 0.0052
    * - 3
      - 8
-     - 0.84/0.65
-     - 31.2, -2.5, 56.1
-     - 0.0080, -0.0021, 0.0104
+     - 1/0.55
+     - 11.1, -0.7, 19.4
+     - 0.0026, -0.0005, 0.0032
    * - 4
      - 16
-     - 1.25/0.56
-     - 22.3, 4.2, 35.7
-     - 0.0115, 0.0072, 0.0133
+     - 2/0.56
+     - 15.6, -9.7, 34.3
+     - 0.0073, -0.0137, 0.0114
 
 The errors add at the carry of every unary segment. By this first-order estimate they come to
-0.030, -0.011 and 0.041 LSB at tt, ss_hot and ff_cold. These figures come from
-``dacsizer size specs/dac10.toml``.
+0.018, -0.022 and 0.026 LSB at tt, ss_hot and ff_cold. These figures come from
+``dacsizer size specs/dac10.toml``, which refuses a sizing whose estimate passes the carry share,
+``error.carry_dnl_lsb``, 0.07 LSB for dac10.
 
 ``pytest tests/test_ngspice.py -k carry`` runs one unary segment and every binary segment on the
 bias cell, each into its own output source, and sums the binary segments' current errors as a
@@ -545,26 +659,31 @@ carry sees them.
      - carry error, ngspice (LSB)
      - same with the unary cascode everywhere, ngspice (LSB)
    * - tt
-     - 0.030
-     - -0.017
-     - 0.138
+     - 0.018
+     - -0.009
+     - 0.103
    * - ss_hot
-     - -0.011
-     - 0.063
-     - 0.395
+     - -0.022
+     - 0.056
+     - 0.305
    * - ff_cold
-     - 0.041
-     - -0.033
-     - 0.092
+     - 0.026
+     - -0.022
+     - 0.067
 
-The own cascodes cut the carry error six to eight times at tt and ss_hot, but less than three
-times at ff_cold, and the tool's estimate misses ngspice's by up to 0.074 LSB and often in sign. The table's
-VGS of these small, long devices is off by 10 to 40 mV, which is as large as the differences the
-search tries to cancel. Both are listed misses in ``tests/test_ngspice.py``. No one device matches
-the unary cascode at every corner anyway, since the temperature drift of VGS changes with current
-density and length. A cascode per unit at one length for all segments would match by construction,
-at about 1,400 um2 more gate area. The binary segments' cascode and switch pairs are schematic
-cells, ``dac10_cascode_switch_b0`` to ``dac10_cascode_switch_b4``, and are not drawn yet.
+The own cascodes cut the carry error 11 and 5 times at tt and ss_hot, but only 3.1 times at
+ff_cold, and the tool's estimate misses ngspice's by up to 0.078 LSB and often in sign. The
+table's VGS of these small, long devices is off by 10 to 40 mV, which is as large as the
+differences the search tries to cancel. Both are listed misses in ``tests/test_ngspice.py``. No
+one device matches the unary cascode at every corner anyway, since the temperature drift of VGS
+changes with current density and length. A cascode per unit at one length for all segments would
+match by construction, at about 1,400 um2 more gate area.
+
+The carry therefore has its own share of the DNL. ngspice's carry error stays inside the 0.07 LSB
+share at every corner, with 0.014 LSB to spare at ss_hot, where it is 0.056 LSB, and
+``tests/test_ngspice.py -k carry`` checks each corner against the share. The binary segments'
+cascode and switch pairs are schematic cells, ``dac10_cascode_switch_b0`` to
+``dac10_cascode_switch_b4``, and are not drawn yet.
 
 Loads
 -----

@@ -232,6 +232,33 @@ row is open while that test or run does not exist yet, and each open row has a l
        and ff_cold, against 0.138, 0.395 and 0.092 LSB before.
      - ``tests/test_ngspice.py -k carry``; the static bench in ``signoff run``
      - closed for the rows, with two listed misses on the tool's estimate
+   * - V1
+     - The carry error had no share. The shares spent the whole 0.03 LSB of systematic DNL on
+       impedance and gradients while ngspice put the nominal carry error of the binary cascodes at
+       -0.017, 0.063 and -0.033 LSB at tt, ss_hot and ff_cold, which at ff_cold would drop the chance
+       that all 40 samples pass DNL from 0.949 to 0.915.
+     - high
+     - ``error.carry_dnl_lsb`` gives the carry 0.07 LSB, taken from mismatch, so the unit is sized
+       to 0.40 LSB of DNL. The tool refuses a sizing whose own estimate of the carry passes the share.
+     - ``tests/test_ngspice.py -k carry``, which checks the nominal carry error of each corner in
+       ngspice against the share; ``tests/test_spec.py`` and ``tests/test_sizing.py`` for the share
+     - closed
+   * - V3
+     - A 0.5 LSB band fixed at its tt value passes 0.6 LSB at ff_cold, because the loads move with
+       the corner.
+     - medium
+     - The dynamic bench takes the band from each run's held levels, (V(1023) - V(0)) / 2046.
+     - ``tests/test_dynamic_bench.py``, with a waveform at the ff_cold load
+     - closed
+   * - V5
+     - D is not latched on the rising edge. The latch is transparent while CLK is high.
+     - medium
+     - The port table says that D changes while CLK is low and holds while it is high, and that
+       every switch changes at the rising edge. The dynamic and sine benches change D in the middle
+       of the low phase.
+     - ``tests/test_dynamic_bench.py`` on the stimulus that both benches take from
+       ``blocks/dac10/benches/common.py``
+     - closed
    * - D1
      - The sine bench finds each segment's step switching on 0.04 of a period slower than
        switching off. The latch's input gate passes a high on CLKB and a low on CLKI, whose

@@ -59,6 +59,19 @@ LOAD_RESISTOR = "sky130_fd_pr__res_generic_po"
 # Two widths at one length give the sheet resistance and the electrical width offset
 LOAD_RESISTOR_W_UM = (5, 20)
 LOAD_RESISTOR_L_UM = 20
+CAPACITANCE_W_UM = 2
+CAPACITANCE_L_UM = [0.5, 1, 2, 4, 8]
+CAPACITANCE_VDS_OVER_VDD = 0.5
+# Drawn drain diffusion of the layout templates: ad = W x this, pd = 2 (W + this)
+DIFFUSION_UM = 0.33
+INVERTER = {"n": {"device": "nfet_g5v0d10v5", "w_um": 0.84, "l_um": 0.5},
+            "p": {"device": "pfet_g5v0d10v5", "w_um": 1.68, "l_um": 0.5}}
+LOADS_FF = [0, 5, 10, 20, 40]
+FANOUTS = [1, 2, 4, 8]
+EDGE_PS = 100
+EDGE_START_NS = 1
+EDGE_GAP_NS = 5
+TRANSIENT_STEP_PS = 1
 
 
 class CharacteriseError(Exception):
@@ -263,6 +276,107 @@ def resistor_deck(corner):
                       "wrdata resistor.txt " + " ".join(saves), ".endc", ".end"]) + "\n"
 
 
+def capacitance_deck(name, device, corner):
+    """Gate fingers on and off at each length, and one drain finger off with its diffusion, on a shared drain."""
+    model, sign, vdd = device["model"], 1 if device["polarity"] == "n" else -1, corner["vdd"]
+    w, diffusion = CAPACITANCE_W_UM, DIFFUSION_UM
+    lines = [*header(name, corner), f"vd d 0 {sign * vdd * CAPACITANCE_VDS_OVER_VDD:g}", f"vg g 0 {sign * vdd:g}"]
+    saves = []
+    for index, l in enumerate(CAPACITANCE_L_UM):
+        lines += [f"xon{index} d g 0 0 {model} w={w} l={l}", f"xoff{index} d 0 0 0 {model} w={w} l={l}"]
+        saves += [probe(model, f"xon{index}", "cgg"), probe(model, f"xoff{index}", "cgg")]
+    area, perimeter = f"{w * diffusion:g}", f"{2 * (w + diffusion):g}"
+    lines.append(f"xdrain d 0 0 0 {model} w={w} l={CAPACITANCE_L_UM[0]} "
+                 f"ad={area} as={area} pd={perimeter} ps={perimeter}")
+    saves.append(probe(model, "xdrain", "capbd"))
+    return "\n".join([*lines, *saved(saves), ".control", "set wr_vecnames", "set wr_singlescale", "op",
+                      "wrdata capacitance.txt " + " ".join(saves), ".endc", ".end"]) + "\n"
+
+
+def capacitance_fit(name, device, table):
+    """cgg = a W L + b W through the mean of on and off at each length, least squares on each length's error
+    over its value, so that short fingers count as much as long ones; drain per um is a 2 um finger's capbd over
+    its width, ends included."""
+    model, w = device["model"], CAPACITANCE_W_UM
+    gates = [sum(abs(vector(table, probe(model, f"{state}{index}", "cgg"), 1, name)[0]) for state in ("xon", "xoff"))
+             / 2 * 1e15 for index in range(len(CAPACITANCE_L_UM))]
+    drain = abs(vector(table, probe(model, "xdrain", "capbd"), 1, name)[0]) * 1e15
+    if min(gates) <= 0 or drain <= 0:
+        raise CharacteriseError(f"{name}: no gate or no drain capacitance")
+    area, width = least_squares([(w * l / gate, w / gate) for l, gate in zip(CAPACITANCE_L_UM, gates)],
+                                [1] * len(gates))
+    if area <= 0 or min(area * w * l + width * w for l in CAPACITANCE_L_UM) <= 0:
+        raise CharacteriseError(f"{name}: gate capacitance does not grow with the gate's area")
+    return {"gate_ff_per_um2": significant(area), "gate_ff_per_um": significant(width),
+            "drain_ff_per_um": significant(drain / w)}
+
+
+def least_squares(rows, targets):
+    """(x, y) that minimise the sum of (x row[0] + y row[1] - target) squared."""
+    firsts = sum(first * first for first, _ in rows)
+    crossed = sum(first * second for first, second in rows)
+    seconds = sum(second * second for _, second in rows)
+    first_target = sum(first * target for (first, _), target in zip(rows, targets))
+    second_target = sum(second * target for (_, second), target in zip(rows, targets))
+    determinant = firsts * seconds - crossed * crossed
+    if not determinant:
+        raise CharacteriseError("least squares on a singular system")
+    return ((seconds * first_target - crossed * second_target) / determinant,
+            (firsts * second_target - crossed * first_target) / determinant)
+
+
+def logic_deck(corner):
+    """Per load, a reference inverter driving the inverter under test, whose output carries the load. The
+    shared input rises first, so the output under test rises first."""
+    vdd, half = corner["vdd"], corner["vdd"] / 2
+    n, p = INVERTER["n"], INVERTER["p"]
+    lines = [*header("inverter", corner), ".subckt inverter a y vdd vss",
+             f"xp y a vdd vdd {DEVICES[p['device']]['model']} w={p['w_um']} l={p['l_um']}",
+             f"xn y a vss vss {DEVICES[n['device']]['model']} w={n['w_um']} l={n['l_um']}", ".ends",
+             f"vdd vdd 0 {vdd}", "vss vss 0 0",
+             f"vin in 0 pulse(0 {vdd} {EDGE_START_NS}n {EDGE_PS}p {EDGE_PS}p {EDGE_GAP_NS}n {2 * EDGE_GAP_NS}n)"]
+    measures = []
+    for index, load in enumerate(LOADS_FF):
+        lines += [f"xdrive{index} in a{index} vdd vss inverter", f"xtest{index} a{index} y{index} vdd vss inverter",
+                  f"cload{index} y{index} 0 {load}f"]
+        measures += [f"meas tran rise{index} trig v(a{index}) val={half:g} fall=1 targ v(y{index}) val={half:g} rise=1",
+                     f"meas tran fall{index} trig v(a{index}) val={half:g} rise=1 targ v(y{index}) val={half:g} fall=1"]
+
+    # the same into copies of itself, whose gates draw their switching charge
+    for fanout in FANOUTS:
+        lines += [f"xdrivef{fanout} in af{fanout} vdd vss inverter", f"xtestf{fanout} af{fanout} yf{fanout} vdd vss inverter"]
+        lines += [f"xcopyf{fanout}_{copy} yf{fanout} zf{fanout}_{copy} vdd vss inverter" for copy in range(fanout)]
+        measures += [f"meas tran risef{fanout} trig v(af{fanout}) val={half:g} fall=1 targ v(yf{fanout}) val={half:g} rise=1",
+                     f"meas tran fallf{fanout} trig v(af{fanout}) val={half:g} rise=1 targ v(yf{fanout}) val={half:g} fall=1"]
+    stop = EDGE_START_NS + 2 * EDGE_GAP_NS
+    return "\n".join([*lines, ".control", f"tran {TRANSIENT_STEP_PS}p {stop}n 0 {TRANSIENT_STEP_PS}p", *measures,
+                      ".endc", ".end"]) + "\n"
+
+
+def logic_fit(name, output):
+    """delay = intrinsic + slope x load by least squares, per edge of the output under test, and the slope per
+    copy of itself that it drives."""
+    def delays(label, count):
+        found = []
+        for index in range(count):
+            value = spice.values(output, f"{label}{index}" if label in ("rise", "fall") else f"{label}{FANOUTS[index]}")
+            if len(value) != 1 or not value[0] > 0:
+                raise CharacteriseError(f"{name}: no positive {label} delay {index} among ngspice's measures")
+            found.append(value[0] * 1e12)
+        return found
+
+    fits = {}
+    for edge in ("rise", "fall"):
+        slope, intrinsic = least_squares([(load, 1) for load in LOADS_FF], delays(edge, len(LOADS_FF)))
+        per_copy, _ = least_squares([(fanout, 1) for fanout in FANOUTS], delays(f"{edge}f", len(FANOUTS)))
+        if intrinsic <= 0 or slope <= 0 or per_copy <= 0:
+            raise CharacteriseError(f"{name}: {edge} delay {intrinsic:.3g} ps + {slope:.3g} ps/fF, "
+                                    f"{per_copy:.3g} ps a copy, is not positive")
+        fits[edge] = {"intrinsic_ps": significant(intrinsic), "ps_per_ff": significant(slope),
+                      "ps_per_fanout": significant(per_copy)}
+    return fits
+
+
 def resistor_fit(name, table):
     """Sheet resistance and width offset of R = sheet * l / (w + offset) through the two widths."""
     conductances = [-vector(table, f"i(vr{index})", 1, name)[0] for index in range(len(LOAD_RESISTOR_W_UM))]
@@ -280,6 +394,13 @@ def run(folder, text, outputs):
     except spice.SpiceError as error:
         raise CharacteriseError(str(error)) from None
     return [read_table(folder / output) for output in outputs]
+
+
+def run_printed(folder, text):
+    try:
+        return spice.run(text, folder)
+    except spice.SpiceError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def read_table(path):
@@ -456,9 +577,22 @@ def characterise(limits, command):
                 for corner_name, corner in found.items()}
         loads = {corner_name: resistor_fit(f"{LOAD_RESISTOR} at {corner_name}", job.result()[0])
                  for corner_name, job in jobs.items()}
+        jobs = {(name, corner_name): pool.submit(run, scratch / f"{name}.{corner_name}.capacitance",
+                                                 capacitance_deck(name, device, corner), ["capacitance.txt"])
+                for name, device in DEVICES.items() for corner_name, corner in found.items()}
+        capacitances = {key: capacitance_fit(f"{key[0]} at {key[1]}", DEVICES[key[0]], job.result()[0])
+                        for key, job in jobs.items()}
+        jobs = {corner_name: pool.submit(run_printed, scratch / f"inverter.{corner_name}", logic_deck(corner))
+                for corner_name, corner in found.items()}
+        delays = {corner_name: logic_fit(f"inverter at {corner_name}", job.result())
+                  for corner_name, job in jobs.items()}
     shutil.rmtree(scratch)
 
     for name, device in DEVICES.items():
+        devices[name]["capacitance"] = {
+            "diffusion_um": DIFFUSION_UM, "w_um": CAPACITANCE_W_UM, "vds_over_vdd": CAPACITANCE_VDS_OVER_VDD,
+            "l_um": CAPACITANCE_L_UM,
+            "corners": {corner: capacitances[name, corner] for corner in found}}
         devices[name]["transfer"] = {
             "vds_v": VDS_V, "vgs_v": TABLE_VGS_V, "w_um": device["w_um"], "l_um": device["l_um"],
             "vsb_v": device["vsb_v"],
@@ -499,10 +633,21 @@ def characterise(limits, command):
                        "per square at reference_vds_v plus that overdrive; per row id_a is ID at reference_vds_v, and "
                        "id_ratio and gds_ratio are ID and gds at each vds_v over their values at reference_vds_v. "
                        "Mismatch enters each subcircuit as coefficient*AGAUSS/divided_by, with l and w in um, "
-                       "so avt_v_um is the threshold's sigma times the root of the gate area.",
+                       "so avt_v_um is the threshold's sigma times the root of the gate area. "
+                       "Capacitances are in fF of a finger W x L. The gate's is a W L + b W, fitted at w_um over "
+                       "l_um to the mean of cgg off (VGS 0) and on (VGS vdd) at VDS vds_over_vdd times vdd; the "
+                       "drain's is c W, the junction of a drain off at that VDB with diffusion_um of drawn diffusion "
+                       "(area W times diffusion_um, perimeter twice W plus diffusion_um). The logic delays are 50 % "
+                       "to 50 % from input to output of the inverter under test, which an inverter of its own size "
+                       "drives from input_edge_ps edges and loads_ff alone loads, without drawn diffusion, fitted as "
+                       "intrinsic_ps plus ps_per_ff times the load; rise means the output rises. ps_per_fanout is the slope of "
+                       "the same delay against the number of copies of the inverter that the one under test drives, "
+                       "so ps_per_fanout over ps_per_ff is the charge of one switching inverter input in fF.",
         "resistor_matching": {"source": shown["models_global.spice"], "terms": resistors},
         "load_resistor": {"model": LOAD_RESISTOR, "length_um": LOAD_RESISTOR_L_UM,
                           "widths_um": list(LOAD_RESISTOR_W_UM), "corners": loads},
+        "logic": {"input_edge_ps": EDGE_PS, "inverter": INVERTER, "loads_ff": LOADS_FF, "fanouts": FANOUTS,
+                  "corners": delays},
         "devices": devices,
     }
 

@@ -17,6 +17,29 @@ def at_root(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
+# inverter delays in ngspice
+
+def inverter_delays(process, corner_name, fingers, fanout, folder):
+    """50 % delays in ps of fingers reference inverters in parallel driving fanout more, from fingers more
+    driven by 100 ps edges, with the output rising and falling."""
+    sizes, corner = process.logic_inverter, process.corners[corner_name]
+    models = {role: process.polarity(role).model for role in sizes}
+    half = corner["vdd"] / 2
+    lines = [f"* {fingers} inverters into {fanout} at {corner_name}", *spice.model_lines(corner),
+             f".temp {corner['temp']}", ".subckt inverter a y vdd vss",
+             f"xp y a vdd vdd {models['p']} w={sizes['p'][0]} l={sizes['p'][1]}",
+             f"xn y a vss vss {models['n']} w={sizes['n'][0]} l={sizes['n'][1]}", ".ends",
+             f"vdd vdd 0 {corner['vdd']}", "vss vss 0 0", f"vin in 0 pulse(0 {corner['vdd']} 1n 100p 100p 5n 10n)",
+             *(f"xdrive{index} in a vdd vss inverter" for index in range(fingers)),
+             *(f"xtest{index} a y vdd vss inverter" for index in range(fingers)),
+             *(f"xload{index} y z{index} vdd vss inverter" for index in range(fanout)),
+             ".control", "tran 1p 11n 0 1p",
+             f"meas tran rise trig v(a) val={half} fall=1 targ v(y) val={half} rise=1",
+             f"meas tran fall trig v(a) val={half} rise=1 targ v(y) val={half} fall=1", ".endc", ".end"]
+    output = spice.run("\n".join(lines) + "\n", folder)
+    return {edge: spice.values(output, edge)[0] * 1e12 for edge in ("rise", "fall")}
+
+
 # 4-bit stand-in of the whole block for the benches
 
 def four_bits():

@@ -99,9 +99,8 @@ def test_digital_devices_match_the_area_estimates_count(unary_bits, binary_bits)
                for name, cell in cells.items()}
     counts = {name: sum(devices.get(words[-1], 0) for words in cell["lines"]) for name, cell in cells.items()}
     segments = len(block.segment_names(sizing))
-    top = cells[sizing["name"]]["lines"]
-    clock = sum(devices[block.name(sizing, "inverter")] for words in top if words[0].startswith("XCLOCK"))
-    expected = logic.digital_devices(unary_bits, binary_bits)
+    clock = devices[block.name(sizing, "clock")] + counts[block.name(sizing, "clock")]
+    expected = logic.digital_devices(unary_bits, binary_bits, sizing["clock_buffer"])
     assert counts[block.name(sizing, "decoder")] == (expected["row_decoder"] + expected["column_decoder"]
                                                      + expected["local_decode"] + expected["binary_delay"])
     assert segments * devices[block.name(sizing, "latch")] == expected["latches"]

@@ -11,6 +11,7 @@ from dacsizer.current_steering import compare
 from conftest import CASES
 
 PREDICTED = {"tt": (0.58, 0.31, 1.379), "ss_hot": (0.44, 0.24, 1.304), "ff_cold": (0.72, 0.39, 1.445)}
+SETTLING = {"tt": 1.78, "ss_hot": 2.55, "ff_cold": 1.34}
 
 
 def sizing():
@@ -18,13 +19,15 @@ def sizing():
     found = json.loads((CASES / "sizing_dac10.json").read_text())
     found["corners"] = {name: {"median_worst_inl_lsb": inl, "median_worst_dnl_lsb": dnl,
                                "half_width_sigma_ratio": ratio} for name, (inl, dnl, ratio) in PREDICTED.items()}
-    found.update({"yield": {"samples": 40}, "error": {"inl_lsb": 1.0}})
+    found.update({"yield": {"samples": 40}, "error": {"inl_lsb": 1.0},
+                  "settling": {"corners": {name: {"total_ns": value} for name, value in SETTLING.items()}}})
     return found
 
 
-def values(worst, samples=40, netlist="schematic"):
+def values(worst, samples=40, netlist="schematic", late=None):
     """values.csv with every corner's samples lying below its worst, which the last sample takes. worst maps a
-    corner to (INL, DNL) as ratios of the prediction."""
+    corner to (INL, DNL) as ratios of the prediction, and late a corner to how far the prediction lies above
+    the bench's settling, as a fraction of it."""
     lines = ["row,where,value,unit,netlist"]
     for row, column in (("inl", 0), ("dnl", 1)):
         for corner, ratios in worst.items():
@@ -33,14 +36,16 @@ def values(worst, samples=40, netlist="schematic"):
                 value = peak if sample == samples else peak * (0.5 + 0.01 * sample)
                 lines.append(f"{row},{corner} sample {sample},{value:.6f},LSB,{netlist}")
     lines.append("full_scale,tt,2.02829,mA,schematic")
+    for corner, predicted in SETTLING.items():
+        lines.append(f"settling,{corner},{predicted / (1 + (late or {}).get(corner, 0)):.6f},ns,{netlist}")
     return "\n".join(lines) + "\n"
 
 
-def report_folder(tmp_path, worst, report="compare_report.json"):
+def report_folder(tmp_path, worst, report="compare_report.json", late=None):
     folder = tmp_path / "dac10"
     (folder / "spec").mkdir(parents=True)
     shutil.copy(CASES / report, folder / "report.json")
-    (folder / "spec" / "values.csv").write_text(values(worst))
+    (folder / "spec" / "values.csv").write_text(values(worst, late=late))
     return folder / "report.json"
 
 
@@ -52,6 +57,33 @@ def test_a_run_at_the_predictions_passes(tmp_path):
     assert not failed
     assert "| schematic | ff_cold | 0.720 | 0.720 | 1.000 | 0.390 | 0.390 | 1.000 | 0.692 | yes |" in found
     assert "| schematic | tt | 0.580 | 0.580 | 1.000 | 0.310 | 0.310 | 1.000 | 0.725 | no |" in found
+    assert "| schematic | ss_hot | 2.550 | 2.550 | +0.0 % |" in found
+
+
+@pytest.mark.parametrize("difference, fails", [(0.24, False), (0.26, True), (-0.24, False), (-0.26, True)])
+def test_settling_just_inside_and_just_outside(tmp_path, difference, fails):
+    found, failed = compare.run(report_folder(tmp_path, EVEN, late={"ss_hot": difference}), sizing())
+    assert failed == fails
+    assert ("fail: schematic ss_hot settling" in found) == fails
+    assert f"| schematic | ss_hot | 2.550 | {2.55 / (1 + difference):.3f} | {100 * difference:+.1f} % |" in found
+
+
+@pytest.mark.parametrize("late", [{"tt": 0.4, "ff_cold": 0.1}, {"tt": 0.1, "ff_cold": 0.4}])
+def test_one_late_corner_fails_in_either_order(tmp_path, late):
+    found, failed = compare.run(report_folder(tmp_path, EVEN, late=late), sizing())
+    bad = next(name for name, difference in late.items() if difference > 0.25)
+    assert failed
+    assert [line for line in found.split("\n") if line.startswith("fail")] == [
+        f"fail: schematic {bad} settling: the bench's {SETTLING[bad] / 1.4:.4g} ns against predicted "
+        f"{SETTLING[bad]:.4g} ns, +40.0 %, past 25 %"]
+
+
+def test_the_settling_difference_by_hand():
+    # 2.55 ns predicted against 2.04 ns simulated is 2.55 / 2.04 - 1 = +25 % exactly, which still passes
+    table, failures = compare.compare_settling(sizing(), {("schematic", "tt"): 1.78, ("schematic", "ss_hot"): 2.04,
+                                                          ("schematic", "ff_cold"): 1.34})
+    assert [row[4] for row in table if row[1] == "ss_hot"] == [pytest.approx(0.25)]
+    assert not failures
 
 
 @pytest.mark.parametrize("ratio, fails", [(1.49, False), (1.51, True), (0.67, False), (0.66, True)])
@@ -106,6 +138,11 @@ def test_a_report_without_its_spec_section_or_garbled_fails(tmp_path, case, reas
     (lambda text: text.replace("inl,tt sample 7,", "inl,tt sample 8,"), "repeats"),
     (lambda text: text.replace("row,where", "line,where"), "not sign-off's values"),
     (lambda text: "row,where,value,unit,netlist\n", "no seeded samples"),
+    (lambda text: text.replace("settling,tt,", "settling,tt,x"), "not a number"),
+    (lambda text: text.replace("settling,tt,", "settling,tt,-"), "not a positive figure"),
+    (lambda text: text + "settling,tt,1.7,ns,schematic\n", "repeats settling of tt"),
+    (lambda text: "".join(line + "\n" for line in text.split("\n") if line and not line.startswith("settling")),
+     "no settling figures"),
 ])
 def test_garbled_values_fail(tmp_path, edit, reason):
     path = report_folder(tmp_path, EVEN)
@@ -147,6 +184,23 @@ def test_a_sizing_without_its_predictions_fails(tmp_path, key, value):
     broken = sizing()
     broken["corners"]["ss_hot"][key] = value
     with pytest.raises(compare.CompareError, match=f"corners.ss_hot.{key}"):
+        compare.run(report_folder(tmp_path, EVEN), broken)
+
+
+def test_a_corner_without_its_settling_fails(tmp_path):
+    path = report_folder(tmp_path, EVEN)
+    values_path = path.parent / "spec" / "values.csv"
+    values_path.write_text("".join(line + "\n" for line in values_path.read_text().split("\n")
+                                   if line and not line.startswith("settling,ff_cold")))
+    found, failed = compare.run(path, sizing())
+    assert failed and "fail: schematic ff_cold settling: no figure" in found
+
+
+@pytest.mark.parametrize("value", [None, 0.0, "2.5", float("nan")])
+def test_a_sizing_without_its_settling_prediction_fails(tmp_path, value):
+    broken = sizing()
+    broken["settling"]["corners"]["tt"]["total_ns"] = value
+    with pytest.raises(compare.CompareError, match="settling.corners.tt.total_ns"):
         compare.run(report_folder(tmp_path, EVEN), broken)
 
 

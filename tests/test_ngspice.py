@@ -225,6 +225,8 @@ def test_cascode_bias_against_an_operating_point(sizing, corners, corner, tmp_pa
               f"xstack s vcas vdd 0 outp outn 0 {netlist.cell(sizing, 'cascode_switch')}",
               ".control", "op", "print v(vcas) v(s)", ".endc", ".end"]
     output = spice.run("\n".join(lines) + "\n", tmp_path)
+    print(f"{corner}: cascode gate {spice.values(output, 'v(vcas)')[0]:.4f} V against {predicted['cascode_gate_v']} V, "
+          f"unit drain {spice.values(output, 'v(s)')[0]:.4f} V against {predicted['unit_drain_v']} V")
     assert spice.values(output, "v(vcas)")[0] == pytest.approx(predicted["cascode_gate_v"], abs=0.01)
     assert spice.values(output, "v(s)")[0] == pytest.approx(predicted["unit_drain_v"], abs=0.01)
 
@@ -292,7 +294,7 @@ def carry_errors(sizing, corners, corner, folder, own_cascodes=True):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", pytest.param("ff_cold", marks=pytest.mark.xfail(
-    reason="at ff_cold the own cascodes cut the carry error from 0.092 to 0.033 LSB, only 2.8 times", strict=True))])
+    reason="at ff_cold the own cascodes cut the carry error from 0.067 to 0.022 LSB, only 3.1 times", strict=True))])
 def test_binary_cascodes_cut_the_carry_error(sizing, corners, corner, tmp_path, capsys):
     """The binary segments' current errors add up at every carry. With their own cascodes the sum must be
     under a quarter of its value with the unary cascode in every binary segment."""
@@ -302,6 +304,16 @@ def test_binary_cascodes_cut_the_carry_error(sizing, corners, corner, tmp_path, 
         print(f"\n{corner}: carry error {sum(own):.4f} LSB with own cascodes {[round(error, 4) for error in own]}, "
               f"{sum(shared):.4f} LSB with the unary cascode")
     assert abs(sum(own)) < abs(sum(shared)) / 4
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_carry_error_stays_inside_its_share(sizing, corners, corner, tmp_path, capsys):
+    """The nominal carry error that ngspice gives, with every binary segment on its own cascode, within the
+    specification's carry share of the DNL."""
+    own = carry_errors(sizing, corners, corner, tmp_path)
+    with capsys.disabled():
+        print(f"\n{corner}: carry error {sum(own):.4f} LSB against the share of {sizing['error']['carry_dnl_lsb']} LSB")
+    assert abs(sum(own)) <= sizing["error"]["carry_dnl_lsb"]
 
 
 @pytest.mark.xfail(reason="the table's VGS of the small binary cascodes is off by 10 to 40 mV, so the tool's "

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from dacsizer.process import Process, ProcessError
+from conftest import inverter_delays
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "process" / "sky130_g5v0d10v5.json"
@@ -307,3 +308,95 @@ def test_table_without_drain_sweep_takes_no_vds(tmp_path):
     assert nfet.operating_point("tt", 0.84, 5.95, UNIT_CURRENT).vds == 1.0
     with pytest.raises(ProcessError, match="no drain sweep"):
         nfet.operating_point("tt", 0.84, 5.95, UNIT_CURRENT, vds_v=0.5)
+
+
+# capacitance and logic timing
+
+CORNERS = ("ss_hot", "tt", "ff_cold")
+
+
+def test_capacitance_and_logic_timing_follow_the_corners(process):
+    for polarity in ("n", "p"):
+        device = process.polarity(polarity)
+        for corner in CORNERS:
+            capacitance = device.capacitance(corner)
+            assert 1 < capacitance.gate_ff_per_um2 < 4
+            assert capacitance.gate_ff(0.42, device.lmin_um) > 0 and capacitance.drain_ff(0.42) > 0
+    timings = [process.logic(corner) for corner in CORNERS]
+    for name in ("rise_intrinsic_ps", "rise_ps_per_ff", "fall_intrinsic_ps", "fall_ps_per_ff"):
+        slow, typical, fast = (getattr(timing, name) for timing in timings)
+        assert slow > typical > fast > 0, name
+    assert process.logic_inverter == {"n": (0.84, 0.5), "p": (1.68, 0.5)}
+
+
+def capacitance_of(data):
+    return data["devices"]["nfet_g5v0d10v5"]["capacitance"]
+
+
+@pytest.mark.parametrize("change, read, reason", [
+    (lambda data: data["devices"]["nfet_g5v0d10v5"].pop("capacitance"), "capacitance", "capacitance is missing"),
+    (lambda data: data.pop("logic"), "logic", "logic is missing"),
+    (lambda data: data.pop("logic"), "logic_inverter", "logic is missing"),
+    (lambda data: capacitance_of(data)["corners"]["tt"].update(gate_ff_per_um2="1.8"), "capacitance",
+     "gate_ff_per_um2 is missing or not a number"),
+    (lambda data: capacitance_of(data)["corners"]["ss_hot"].update(drain_ff_per_um=-0.3), "capacitance",
+     "drain_ff_per_um must be positive"),
+    (lambda data: capacitance_of(data)["corners"]["ff_cold"].update(gate_ff_per_um=math.nan), "capacitance",
+     "gate_ff_per_um is missing or not a number"),
+    (lambda data: capacitance_of(data)["corners"]["tt"].update(gate_ff_per_um=-1), "capacitance",
+     "lmin_um \\+ gate_ff_per_um must be positive"),
+    (lambda data: capacitance_of(data)["corners"].pop("ff_cold"), "capacitance", "corners differ"),
+    (lambda data: data["logic"]["corners"]["tt"]["rise"].update(ps_per_ff="6.9"), "logic",
+     "ps_per_ff is missing or not a number"),
+    (lambda data: data["logic"]["corners"]["ss_hot"]["fall"].update(intrinsic_ps=-45), "logic",
+     "intrinsic_ps must be positive"),
+    (lambda data: data["logic"]["corners"]["ff_cold"]["fall"].update(ps_per_ff=math.nan), "logic",
+     "ps_per_ff is missing or not a number"),
+    (lambda data: data["logic"]["corners"]["tt"].pop("fall"), "logic", "fall is missing"),
+    (lambda data: data["logic"]["corners"].pop("ss_hot"), "logic", "corners differ"),
+    (lambda data: data["logic"]["inverter"]["n"].update(device="pfet_g5v0d10v5"), "logic_inverter",
+     "not the table's device of polarity n"),
+    (lambda data: data["logic"]["inverter"]["p"].update(w_um=0), "logic_inverter", "must be positive"),
+])
+def test_missing_or_garbled_timing_fails_when_read(tmp_path, change, read, reason):
+    process = Process.load(written(tmp_path, change))
+    with pytest.raises(ProcessError, match=reason):
+        if read == "capacitance":
+            process.device("nfet_g5v0d10v5").capacitance("tt")
+        elif read == "logic":
+            process.logic("tt")
+        else:
+            process.logic_inverter
+
+
+def test_unknown_corner_of_capacitance_and_logic_fails(process, nfet):
+    with pytest.raises(ProcessError, match="no corner 'fs'"):
+        nfet.capacitance("fs")
+    with pytest.raises(ProcessError, match="no corner 'fs'"):
+        process.logic("fs")
+
+
+@pytest.mark.xfail(reason="the mean cgg at VDS = VDD/2 misses the Miller and inversion charge of a switching gate: "
+                          "the table predicts 80 and 74 ps where ngspice gives 148 and 114 ps", raises=AssertionError,
+                   strict=True)
+def test_fanout_of_four_delay_against_a_transient(process, tmp_path):
+    """The reference inverter at tt driving four copies of itself: the table's delay at four times the inverter's
+    input gate capacitance against ngspice's, within 20 %."""
+    sizes = process.logic_inverter
+    load = 4 * sum(process.polarity(role).capacitance("tt").gate_ff(*sizes[role]) for role in sizes)
+    simulated = inverter_delays(process, "tt", 1, 4, tmp_path)
+    timing = process.logic("tt")
+    predicted = {"rise": timing.rise_intrinsic_ps + timing.rise_ps_per_ff * load,
+                 "fall": timing.fall_intrinsic_ps + timing.fall_ps_per_ff * load}
+    print(f"FO4 at {load:.2f} fF: predicted {predicted}, simulated {simulated} ps")
+    assert predicted == pytest.approx(simulated, rel=0.2)
+
+
+def test_fanout_of_four_by_the_switching_charge(process, tmp_path):
+    """The same, with each copy's input taken at the switching charge that the delay per copy gives, within
+    10 %."""
+    timing = process.logic("tt")
+    simulated = inverter_delays(process, "tt", 1, 4, tmp_path)
+    predicted = {edge: getattr(timing, f"{edge}_intrinsic_ps")
+                 + getattr(timing, f"{edge}_ps_per_ff") * 4 * timing.input_ff(edge) for edge in simulated}
+    assert predicted == pytest.approx(simulated, rel=0.1)

@@ -59,16 +59,17 @@ def test_footprint_gives_both_drawn_cells_within_ten_percent():
 
 
 def test_area_of_the_chosen_split_by_hand(result):
-    # 5 + 5: a unit of 0.84/6.3 is 2.369 x 7.78 = 18.4308 um2, and 1023 of them 18854.7 um2. 36 segments of a
-    # 2/0.5 cascode and two 2/0.5 switches are 36 x 3 x 3.529 x 1.98 = 754.6 um2, and 10 diode units 184.3 um2.
-    # The periphery has 48 + 12 row and column decoder devices, 31 x 6 in the local decode, 5 x (2 x 2 x 2 + 6)
-    # on the binary path, 36 x 14 in the latches and drivers and 4 on the clock, 824 devices or 6592 um2.
+    # 5 + 5: a unit of 0.84/7.35 is 2.369 x 8.83 = 20.9183 um2, and 1023 of them 21399.4 um2. 36 segments of a
+    # 3/0.5 cascode and two 2/0.5 switches are 36 x (4.529 + 2 x 3.529) x 1.98 = 825.9 um2, and 10 diode units
+    # 209.2 um2. The periphery has 48 + 12 row and column decoder devices, 31 x 6 in the local decode,
+    # 5 x (2 x 2 x 2 + 6) on the binary path, 36 x 14 in the latches and drivers, and 2 x (1 + 4) + 2 x (13 + 2)
+    # in the clock buffer, whose two last stages open with 13 fingers and close with 2, 860 devices or 6880 um2.
     area = result["segmentation"]["area_um2"]
-    assert area["units"] == pytest.approx(18854.7, abs=0.1)
-    assert area["stacks"] == pytest.approx(754.6, abs=0.1)
-    assert area["reference"] == pytest.approx(184.3, abs=0.1)
-    assert area["digital"] == pytest.approx(6592.0)
-    assert area["total"] == pytest.approx(26385.7, abs=0.2)
+    assert area["units"] == pytest.approx(21399.4, abs=0.1)
+    assert area["stacks"] == pytest.approx(825.9, abs=0.1)
+    assert area["reference"] == pytest.approx(209.2, abs=0.1)
+    assert area["digital"] == pytest.approx(6880.0)
+    assert area["total"] == pytest.approx(29314.5, abs=0.2)
 
 
 # choice
@@ -99,13 +100,14 @@ def test_equal_totals_take_the_fewer_binary_bits(block):
     assert segmentation.choose(block, [fake(5, 100.0), fake(4, 100.0)]).binary_bits == 4
 
 
-@pytest.mark.parametrize("device_um2, winner", [(0.5, 4), (segmentation.LOGIC_DEVICE_UM2, 5), (20.0, 6)])
+@pytest.mark.parametrize("device_um2, winner", [(0.5, 4), (segmentation.LOGIC_DEVICE_UM2, 5), (30.0, 6)])
 def test_the_winner_follows_the_digital_area(block, candidates, monkeypatch, device_um2, winner):
-    # 5 beats 4 while a logic device costs more than about 1 um2, and 6 beats 5 from about 18 um2
+    # 5 beats 4 while a logic device costs more than about 4.9 um2, and 6 beats 5 from about 24 um2
     monkeypatch.setattr(segmentation, "LOGIC_DEVICE_UM2", device_um2)
     costed = [dataclasses.replace(candidate, area=segmentation.area(
         block.units, candidate.segments, candidate.split.unit, candidate.split.cascode, candidate.split.switch,
-        candidate.reference)) if candidate.sized else candidate for candidate in candidates]
+        candidate.reference, candidate.split.clock)) if candidate.sized else candidate
+        for candidate in candidates]
     assert segmentation.choose(block, costed).binary_bits == winner
 
 
@@ -216,12 +218,13 @@ def test_the_table_lists_every_split(result):
     assert not any(entry["pinned"] for entry in splits)
     for entry in splits:
         if "refused" in entry:
-            assert "area_um2" not in entry and entry["refused"].startswith("dac.full_scale_ma")
+            assert "area_um2" not in entry
+            assert entry["refused"].startswith(("dac.full_scale_ma", "error.dnl_lsb: a unit sigma"))
             continue
         area = entry["area_um2"]
         assert area["total"] == pytest.approx(sum(area[name] for name in segmentation.PARTS), abs=0.3)
         assert entry["estimate"] == {"units": False, "stacks": False, "reference": False, "digital": True}
-    assert [entry["binary_bits"] for entry in splits if "refused" in entry] == [8, 9, 10]
+    assert [entry["binary_bits"] for entry in splits if "refused" in entry] == [7, 8, 9, 10]
     assert [entry["target_set_by"] for entry in splits] == ["error.inl_lsb"] * 5 + ["error.dnl_lsb"] * 6
 
 
@@ -232,7 +235,7 @@ def test_sizing_md_prints_every_split_and_names_the_estimates(result):
     for entry in written["segmentation"]["splits"]:
         assert f"| {entry['binary_bits']} | {entry['unary_bits']} | {entry['segments']} |" in table
     assert table.count("| chosen |") == 1 and "pinned" not in table
-    assert table.count("| refused: ") == 3
+    assert table.count("| refused: ") == 4
     assert "digital areas are estimates from device counts" in table
     assert "fitted to the drawn cells dac10_unit and dac10_cascode_switch" in table
 
@@ -248,9 +251,9 @@ def test_bridge_law_against_monte_carlo_at_the_chosen_sigma(result):
 
 
 def test_bridge_law_by_hand_at_the_chosen_sigma(result):
-    # x = 0.95 / (0.014582 sqrt(1023)) = 2.0369, and 1 - 2 exp(-2 x^2) = 1 - 2 exp(-8.2979) = 1 - 2 x 0.00024904
-    # = 0.999502, the next term exp(-8 x^2) being below 1e-14
+    # x = 0.95 / (0.012469 sqrt(1023)) = 2.3821, and 1 - 2 exp(-2 x^2) = 1 - 2 exp(-11.3485) = 1 - 2 x 0.000011787
+    # = 0.999976, the next term exp(-8 x^2) being below 1e-19
     corner = result["corners"][result["governing_corner"]]
-    assert 0.95 / (0.014582 * math.sqrt(1023)) == pytest.approx(2.0369, abs=1e-4)
-    assert mismatch.inl_yield(0.014582, 1023, 0.95) == pytest.approx(0.999502, abs=1e-6)
-    assert corner["inl_yield"] == pytest.approx(0.999502, abs=2e-6)
+    assert 0.95 / (0.012469 * math.sqrt(1023)) == pytest.approx(2.3821, abs=1e-4)
+    assert mismatch.inl_yield(0.012469, 1023, 0.95) == pytest.approx(0.999976, abs=1e-6)
+    assert corner["inl_yield"] == pytest.approx(0.999976, abs=2e-6)

@@ -207,11 +207,11 @@ def test_a_wider_unit_is_tried_when_the_narrowest_leaves_no_stack(process, nfet)
 
 def test_predicted_worst_of_forty_by_hand(result):
     # The worst of 40 has the distribution K(x / (sigma sqrt(N)))^40, so its median solves
-    # 1 - 2 exp(-2 y^2) = 0.5^(1/40), y = 1.5423, and x = 1.5423 x 0.014582 x sqrt(1023) = 0.7193 LSB.
+    # 1 - 2 exp(-2 y^2) = 0.5^(1/40), y = 1.5423, and x = 1.5423 x 0.012469 x sqrt(1023) = 0.6151 LSB.
     corner = result["corners"][result["governing_corner"]]
-    assert corner["sigma_unit_pct"] == pytest.approx(1.4582, abs=0.001)
-    assert corner["median_worst_inl_lsb"] == pytest.approx(0.7193, abs=0.002)
-    assert result["yield"]["monte_carlo_median_worst_inl_lsb"] == pytest.approx(0.7193, abs=0.03)
+    assert corner["sigma_unit_pct"] == pytest.approx(1.2469, abs=0.001)
+    assert corner["median_worst_inl_lsb"] == pytest.approx(0.6151, abs=0.002)
+    assert result["yield"]["monte_carlo_median_worst_inl_lsb"] == pytest.approx(0.6151, abs=0.03)
 
 
 def test_half_width_sigma_ratio_by_hand(result, nfet):
@@ -235,7 +235,7 @@ def test_monte_carlo_of_the_sizing_meets_its_laws(result):
 def test_mismatch_gets_what_the_systematic_shares_leave(result):
     error = result["error"]
     assert error["mismatch_inl_lsb"] == pytest.approx(1.0 - 0.01 - 0.04)
-    assert error["mismatch_dnl_lsb"] == pytest.approx(0.5 - 0.01 - 0.02)
+    assert error["mismatch_dnl_lsb"] == pytest.approx(0.5 - 0.01 - 0.02 - 0.07)
 
 
 def test_dnl_sets_the_unit_where_the_carries_are_wide(process):
@@ -283,8 +283,10 @@ def test_all_binary_sizes_for_the_msb_segment(process):
     assert found["array"]["rows"] * found["array"]["columns"] == 32
 
 
-def test_all_binary_at_2_ma_names_the_split(process):
-    with pytest.raises(spec.SpecError, match="segmentation.binary_bits: the largest segment of 512 units"):
+def test_all_binary_at_2_ma_is_refused_by_its_dnl_sigma(process):
+    # With the carry share taken off the DNL, the MSB's carry needs a unit sigma that no unit reaches, before
+    # the 512-unit segment's headroom is tried
+    with pytest.raises(spec.SpecError, match="error.dnl_lsb: a unit sigma of 0.397 % is out of reach"):
         sized("spec_all_binary.toml", process)
 
 
@@ -324,14 +326,14 @@ def test_reference_fits_its_shares_of_the_full_scale_tolerance(result, block):
 
 
 def test_reference_mismatch_by_hand(result):
-    # 3 x 1.4582 % x sqrt(1/10 + 1/1023) = 1.390 % at ff_cold
-    assert result["reference"]["corners"]["ff_cold"]["mismatch_3sigma_pct"] == pytest.approx(1.390, abs=0.002)
+    # 3 x 1.2469 % x sqrt(1/10 + 1/1023) = 1.189 % at ff_cold
+    assert result["reference"]["corners"]["ff_cold"]["mismatch_3sigma_pct"] == pytest.approx(1.189, abs=0.002)
 
 
-# At its chosen 5 + 5 split dac10's reference is 1.965 % off at its worst corner and has 1.390 % of mismatch at
+# At its chosen 5 + 5 split dac10's reference is 1.997 % off at its worst corner and has 1.189 % of mismatch at
 # 3 sigma. The split is pinned, so that the search can't move away from a refused reference.
 @pytest.mark.parametrize("edit, reason", [
-    (("mismatch_share_pct = 2.0", "mismatch_share_pct = 1.38"), "bias.mismatch_share_pct: a reference of 10 units"),
+    (("mismatch_share_pct = 2.0", "mismatch_share_pct = 1.18"), "bias.mismatch_share_pct: a reference of 10 units"),
     (("iref_share_pct = 5.0", "iref_share_pct = 6.05"), "bias.iref_ua: a reference of 10 units sets the full scale"),
     (("iref_ua = 20.0", "iref_ua = 0.9"), "bias.iref_ua: 0.9 uA is less than half a unit current"),
 ])
@@ -340,7 +342,7 @@ def test_a_reference_past_its_share_is_refused(tmp_path, process, edit, reason):
         at_its_split(spec.load(edited(tmp_path, edit, binary_bits=5)), process)
 
 
-@pytest.mark.parametrize("edit", [("mismatch_share_pct = 2.0", "mismatch_share_pct = 1.40"),
+@pytest.mark.parametrize("edit", [("mismatch_share_pct = 2.0", "mismatch_share_pct = 1.20"),
                                   ("iref_share_pct = 5.0", "iref_share_pct = 6.0")])
 def test_a_reference_just_inside_its_share_is_taken(tmp_path, process, edit):
     assert at_its_split(spec.load(edited(tmp_path, edit, binary_bits=5)), process)["reference"]["units"] == 10
@@ -379,3 +381,17 @@ def test_a_pinned_split_is_reported_as_itself(four_binary, candidates):
     assert four_binary["segmentation"]["chosen_by"] == "segmentation.binary_bits"
     assert four_binary["yield"]["sigma_dnl_target_pct"] == pytest.approx(100 * split.dnl_target, abs=1e-4)
     assert (four_binary["cascode"]["w_um"], four_binary["cascode"]["l_um"]) == (split.cascode.w_um, split.cascode.l_um)
+
+
+# carry share
+
+def test_a_carry_estimate_past_its_share_is_refused(process):
+    with pytest.raises(spec.SpecError, match="error.carry_dnl_lsb: the binary cascodes leave an estimated carry "
+                                             "error of 0.0245 LSB at ss_hot, past the share of 0.024 LSB"):
+        sizing.size(spec.load(CASES / "spec_carry_share_past.toml"), process)
+
+
+def test_a_carry_estimate_just_inside_its_share_sizes(process):
+    found = sizing.size(spec.load(CASES / "spec_carry_share_inside.toml"), process)
+    assert max(abs(value) for value in found["carry_error_lsb"].values()) <= 0.026
+    assert found["error"]["carry_dnl_lsb"] == 0.026

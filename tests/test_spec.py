@@ -17,7 +17,7 @@ REFUSED = [
     ("spec_binary_bits_misspelt.toml", "segmentation.binary_bit: not a key of the specification"),
     ("spec_dnl_missing.toml", "error.dnl_lsb: missing"),
     ("spec_inl_shares_full.toml", "error.inl_lsb: the impedance and gradient shares (0.01 + 0.99 LSB) leave nothing"),
-    ("spec_dnl_shares_full.toml", "error.dnl_lsb: the impedance and gradient shares (0.01 + 0.49 LSB) leave nothing"),
+    ("spec_dnl_shares_full.toml", "error.dnl_lsb: the impedance, gradient and carry shares (0.01 + 0.42 + 0.07 LSB) leave nothing"),
     ("spec_full_scale_shares_full.toml", "dac.full_scale_tolerance_pct: the IREF and mismatch shares"),
     ("spec_absent.toml", "no such file"),
     ("spec_load_mismatch_nan.toml", "dac.load_mismatch_pct: nan is not a finite number"),
@@ -31,6 +31,13 @@ REFUSED = [
     ("spec_non_utf8.toml", "not UTF-8 text"),
     ("spec_process_non_utf8.toml", "process_table_non_utf8.json: not UTF-8 text"),
     ("", "is a folder, not a specification"),
+    ("spec_rate_missing.toml", "dac.update_rate_msps: missing"),
+    ("spec_rate_no_window.toml", "dac.update_rate_msps: 2000 MS/s leaves no settling window"),
+    ("spec_settling_past_window.toml", "dac.settling_ns: 19.501 ns is past the bench's window of 19.5 ns"),
+    ("spec_settling_zero.toml", "dac.settling_ns: 0.0 is not strictly between 0 and 1e+06"),
+    ("spec_settling_text.toml", "dac.settling_ns: 'fast' is not a number"),
+    ("spec_carry_missing.toml", "error.carry_dnl_lsb: missing"),
+    ("spec_carry_negative.toml", "error.carry_dnl_lsb: -0.01 is outside 0 to 1000"),
 ]
 
 
@@ -45,7 +52,8 @@ def test_bad_spec_is_refused_in_one_line_and_writes_nothing(case, reason, tmp_pa
 
 
 @pytest.mark.parametrize("case", ["spec_bits_14.toml", "spec_yield_just_below_one.toml", "spec_inl_shares_nearly_full.toml",
-                                  "spec_dnl_shares_nearly_full.toml", "spec_all_binary.toml"])
+                                  "spec_dnl_shares_nearly_full.toml", "spec_all_binary.toml",
+                                  "spec_rate_small_window.toml", "spec_settling_window.toml"])
 def test_edge_of_range_is_read(case):
     spec.load(CASES / case)
 
@@ -64,7 +72,14 @@ def test_an_empty_segmentation_table_leaves_the_split_to_the_search(tmp_path):
 def test_mismatch_shares_are_what_the_systematic_shares_leave():
     block = spec.load(CASES / "spec_inl_shares_nearly_full.toml")
     assert block.mismatch_inl_lsb == pytest.approx(0.001)
-    assert block.mismatch_dnl_lsb == pytest.approx(0.47)
+    assert block.mismatch_dnl_lsb == pytest.approx(0.40)
+
+
+def test_settling_defaults_to_the_window():
+    block = spec.load(ROOT / "specs" / "dac10.toml")
+    assert block.period_ns == pytest.approx(20)
+    assert block.settling_ns == pytest.approx(19.5)
+    assert spec.load(CASES / "spec_settling_window.toml").settling_ns == pytest.approx(19.5)
 
 
 def test_default_spec_is_read():

@@ -6,6 +6,8 @@ gate one cascode VGS above the lower diode, as in the array. The lower diode is 
 weak inversion, sized so that the unit drain lands where the stack's tightest corner wants it. Its VGS falls
 with temperature, and so does the unit drain that the tightest corner (low supply, hot) needs."""
 
+import math
+
 from . import sizing as stack_sizing
 from ..process import ProcessError
 from ..spec import SpecError
@@ -29,6 +31,12 @@ LOGIC_SIZES = {"n": (0.84, 0.5), "p": (1.68, 0.5), "driver_up": (4.0, 0.5), "dri
 BINARY_CASCODE_WIDTHS_UM = (0.42, 0.6, 0.84, 1.0, 1.25, 1.5, 2.0)
 BINARY_CASCODE_COARSE_STEPS = 10
 BINARY_CASCODE_LONGEST_UM = 8.0
+
+# MOS capacitor on the cascode gate, this many times the gate capacitance of all the cascodes it holds. At
+# every full-scale step the switches' common nodes jump together and kick the cascode gates through their
+# overlap. Without it dac10's cascode gate jumped 28 mV at ss_hot and the output settled 0.85 ns later.
+DECOUPLING_RATIO = 5
+DECOUPLING_FINGER_UM = (5.0, 5.0)
 
 LOAD_WIDTH_UM = 10.0
 LENGTH_GRID_UM = 0.01
@@ -238,6 +246,19 @@ def size_binary_cascodes(spec, source, switch_device, corners, unit, cascode, sw
                       "current_error_units": {name: round(units * slopes[name] * error, 5)
                                               for name, error in errors.items()}})
     return found
+
+
+def size_decoupling(source, corners, cascode, segments):
+    """Fingers of the MOS capacitor on the cascode gate, sized at the corner of least gate capacitance."""
+    width, length = DECOUPLING_FINGER_UM
+    if source.bin(width, length) is None:
+        raise ProcessError(f"{source.name}: the decoupling finger {width:g}/{length:g} falls in no model bin")
+    ratios = [DECOUPLING_RATIO * segments * source.capacitance(name).gate_ff(cascode.w_um, cascode.l_um)
+              / source.capacitance(name).gate_ff(width, length) for name in corners]
+    fingers = max(1, math.ceil(max(ratios)))
+    least = min(source.capacitance(name).gate_ff(width, length) for name in corners)
+    return {"device": source.model, "w_um": width, "l_um": length, "fingers": fingers,
+            "bin": source.bin(width, length), "capacitance_ff": round(fingers * least, 1)}
 
 
 def logic_sizes(nmos, pmos):

@@ -1,10 +1,12 @@
-"""The tool's predicted worst-of-samples INL and DNL against sign-off's Monte Carlo, corner by corner.
+"""The tool's predicted worst-of-samples INL and DNL against sign-off's Monte Carlo, and its predicted settling
+against the dynamic bench, corner by corner.
 
 Sign-off writes report.json and, beside it, spec/values.csv with one line for each figure of each run. For
 every netlist that the values name (the schematic, and later the extracted block) and every corner of the
-sizing, the worst of the seeded samples is set against the tool's median prediction. The planted fault
-scales each sample's INL by the ratio of the half-width unit's sigma to the unit's, so a clean worst above
-the INL limit divided by that ratio is what lets the fault be caught.
+sizing, the worst of the seeded samples is set against the tool's median prediction, and the settling of the
+bench's one run a corner against the tool's. The planted fault scales each sample's INL by the ratio of the
+half-width unit's sigma to the unit's, so a clean worst above the INL limit divided by that ratio is what lets
+the fault be caught.
 """
 
 import csv
@@ -19,6 +21,7 @@ from ..spec import SpecError
 from .sizing_json import positive
 
 LIMIT_RATIO = 1.5
+SETTLING_TOLERANCE = 0.25
 ROWS = {"inl": "median_worst_inl_lsb", "dnl": "median_worst_dnl_lsb"}
 SAMPLE = re.compile(r"^(?P<corner>\S+) sample (?P<sample>\d+)$")
 
@@ -45,24 +48,30 @@ def read_report(path):
     return report
 
 
-def read_values(path, rows=tuple(ROWS)):
-    """{(netlist, corner): {row: {sample: value}}} of the seeded samples in sign-off's values.csv."""
-    path = Path(path)
+def _lines(path, rows):
+    """(line number, line, value) of each line of sign-off's values.csv that gives one of rows."""
     text = read_text(path, CompareError, "sign-off's values", "no such file; sign-off wrote no figures")
     reader = csv.DictReader(io.StringIO(text))
     if not reader.fieldnames or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
         raise CompareError(f"{path}: not sign-off's values (columns {reader.fieldnames})")
-    found = {}
     for number, line in enumerate(reader, 2):
         if line["row"] not in rows:
             continue
-        where = SAMPLE.match(line["where"] or "")
-        if not where:
-            raise CompareError(f"{path}: line {number} gives {line['row']} at {line['where']!r}, not at a sample")
         try:
             value = float(line["value"])
         except (TypeError, ValueError):
             raise CompareError(f"{path}: line {number} holds {line['value']!r}, which is not a number") from None
+        yield number, line, value
+
+
+def read_values(path, rows=tuple(ROWS)):
+    """{(netlist, corner): {row: {sample: value}}} of the seeded samples in sign-off's values.csv."""
+    path = Path(path)
+    found = {}
+    for number, line, value in _lines(path, rows):
+        where = SAMPLE.match(line["where"] or "")
+        if not where:
+            raise CompareError(f"{path}: line {number} gives {line['row']} at {line['where']!r}, not at a sample")
         if not (math.isfinite(value) and value >= 0):
             raise CompareError(f"{path}: line {number} holds {value}, which is not a magnitude")
         samples = found.setdefault((line["netlist"], where["corner"]), {}).setdefault(line["row"], {})
@@ -73,6 +82,56 @@ def read_values(path, rows=tuple(ROWS)):
     if not found:
         raise CompareError(f"{path}: no seeded samples of {' or '.join(rows)}")
     return found
+
+
+def read_corner_values(path, row):
+    """{(netlist, corner): value} of a row that sign-off measures once a corner."""
+    path = Path(path)
+    found = {}
+    for number, line, value in _lines(path, (row,)):
+        if not (math.isfinite(value) and value > 0):
+            raise CompareError(f"{path}: line {number} holds {value}, which is not a positive figure")
+        key = (line["netlist"], line["where"])
+        if key in found:
+            raise CompareError(f"{path}: line {number} repeats {row} of {line['where']}")
+        found[key] = value
+    if not found:
+        raise CompareError(f"{path}: no {row} figures")
+    return found
+
+
+def settling_predictions(sizing):
+    """{corner: predicted settling in ns} of sizing.json, each checked."""
+    corners = sizing.get("settling", {}).get("corners") if isinstance(sizing, dict) else None
+    if not isinstance(corners, dict) or not corners:
+        raise CompareError("sizing.json has no settling corners")
+    found = {}
+    for name, corner in corners.items():
+        value = corner.get("total_ns") if isinstance(corner, dict) else None
+        if not positive(value):
+            raise CompareError(f"sizing.json: settling.corners.{name}.total_ns must be a positive number, "
+                               f"got {value!r}")
+        found[name] = value
+    return found
+
+
+def compare_settling(sizing, measured):
+    """Rows of (netlist, corner, predicted, measured, difference over measured), and the lines that fail."""
+    predicted = settling_predictions(sizing)
+    table, failures = [], []
+    for netlist in sorted({netlist for netlist, _ in measured}):
+        for corner, prediction in predicted.items():
+            value = measured.get((netlist, corner))
+            if value is None:
+                failures.append(f"{netlist} {corner} settling: no figure")
+                continue
+            difference = prediction / value - 1
+            table.append((netlist, corner, prediction, value, difference))
+            if abs(difference) > SETTLING_TOLERANCE:
+                failures.append(f"{netlist} {corner} settling: the bench's {value:.4g} ns against predicted "
+                                f"{prediction:.4g} ns, {100 * difference:+.1f} %, past "
+                                f"{100 * SETTLING_TOLERANCE:g} %")
+    return table, failures
 
 
 def predictions(sizing):
@@ -139,10 +198,20 @@ def text(table, failures, samples):
     return "\n".join(lines)
 
 
+def settling_text(table):
+    lines = ["", "Settling from the latching edge, the tool's prediction against the dynamic bench", "",
+             "| netlist | corner | predicted (ns) | bench (ns) | difference |", "| --- | --- | --- | --- | --- |"]
+    lines += [f"| {netlist} | {corner} | {predicted:.3f} | {measured:.3f} | {100 * difference:+.1f} % |"
+              for netlist, corner, predicted, measured, difference in table]
+    return "\n".join(lines)
+
+
 def run(report_path, sizing):
     """The comparison's text and whether it failed."""
     read_report(report_path)
-    values = read_values(Path(report_path).parent / "spec" / "values.csv")
+    path = Path(report_path).parent / "spec" / "values.csv"
+    values = read_values(path)
+    settling = read_corner_values(path, "settling")
     samples = sizing.get("yield", {}).get("samples")
     inl_limit = sizing.get("error", {}).get("inl_lsb")
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < 1:
@@ -150,4 +219,6 @@ def run(report_path, sizing):
     if not positive(inl_limit):
         raise CompareError(f"sizing.json: error.inl_lsb must be a positive number, got {inl_limit!r}")
     table, failures = compare(sizing, values, samples, inl_limit)
-    return text(table, failures, samples), bool(failures)
+    settled, late = compare_settling(sizing, settling)
+    failures += late
+    return text(table, failures, samples) + "\n" + settling_text(settled), bool(failures)

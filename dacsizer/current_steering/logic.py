@@ -11,8 +11,6 @@ reaches its latch through the same kind of gate."""
 GATE_DEVICES = {"inverter": 2, "nand2": 4, "nor2": 4, "aoi21": 6}
 LATCH_DEVICES = 8
 DRIVER_DEVICES = 6
-# Two inverters make the clock and its complement for every latch
-CLOCK_DEVICES = 4
 
 
 def unary_split(unary_bits):
@@ -31,7 +29,14 @@ def decoder_levels(bits):
     return max(bits - 1, 0)
 
 
-def digital_devices(unary_bits, binary_bits):
+def clock_devices(clock):
+    """Devices of the clock buffer: its inverter stages, and the two last stages, each of the last stage's
+    fingers on its opening side and the closing fingers on the other."""
+    stages = clock["stages"]
+    return GATE_DEVICES["inverter"] * sum(stages[:-1]) + 2 * (stages[-1] + clock["closing_fingers"])
+
+
+def digital_devices(unary_bits, binary_bits, clock):
     """Device count of each part of the digital periphery for one split of the bits."""
     rows, columns = unary_split(unary_bits)
     unary = 2 ** unary_bits - 1
@@ -44,5 +49,5 @@ def digital_devices(unary_bits, binary_bits):
         "binary_delay": binary_bits * (2 * levels * GATE_DEVICES["inverter"] + GATE_DEVICES["aoi21"]),
         "latches": segments * LATCH_DEVICES,
         "drivers": segments * DRIVER_DEVICES,
-        "clock": CLOCK_DEVICES,
+        "clock": clock_devices(clock),
     }

@@ -38,10 +38,10 @@ class Area:
         return self.units + self.stacks + self.reference + self.digital
 
 
-def area(units, segments, unit, cascode, switch, reference):
+def area(units, segments, unit, cascode, switch, reference, clock):
     """Area of the unit sources, of a cascode and switch pair per segment, of the reference's units and cascodes,
-    and of the digital periphery."""
-    devices = sum(digital_devices(segments.unary_bits, segments.binary_bits).values())
+    and of the digital periphery with its clock buffer."""
+    devices = sum(digital_devices(segments.unary_bits, segments.binary_bits, clock).values())
     return Area(units=units * footprint_um2(unit),
                 stacks=segments.count * (footprint_um2(cascode) + 2 * footprint_um2(switch)),
                 reference=reference["units"] * footprint_um2(unit) + reference["cascodes"] * footprint_um2(cascode),

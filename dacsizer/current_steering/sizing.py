@@ -2,11 +2,12 @@
 split of the bits into unary and binary segments."""
 
 import dataclasses
+import functools
 import math
 
 import numpy as np
 
-from . import mismatch, segmentation
+from . import mismatch, segmentation, timing
 from ..process import ProcessError
 from ..spec import SpecError
 
@@ -272,6 +273,9 @@ def stack(spec, source_device, switch_device, corner, vdd, unit, cascode, switch
         "cascode_margin_v": cascode_room - SATURATION_MARGIN_V - shifts["cascode"],
         "switch_margin_v": switched["room"] - SATURATION_MARGIN_V - shifts["switch"],
         "unit_impedance_ohm": segment_units * segment,
+        "cascode_gm_s": cascode_point.gm + body,
+        "switch_gm_s": switched["point"].gm,
+        "switch_gm_over_id": switched["point"].gm_over_id,
     }
 
 
@@ -330,8 +334,11 @@ def _floor(device, corner, part, current_a, vsb=0.0):
         return math.inf
 
 
-def size_stack(spec, source_device, switch_device, corners, unit, segment_units, needed, biases=None):
+def size_stack(spec, source_device, switch_device, corners, unit, segment_units, needed, biases=None,
+               settles=None, late=None):
     """Least total area of cascode and switch pair that keeps the stack saturated at every corner, or None.
+    settles, when given, takes the cascode, the switch, the corner and its stack and returns the predicted
+    settling there; a pair whose settling passes spec.settling_ns is dropped and its least figure kept in late.
 
     Pairs are tried in order of area. A wider switch only raises its source, which gives the unit and the cascode
     more room and the cascode more impedance, so a cascode is first tried once with the widest switch and dropped
@@ -365,6 +372,16 @@ def size_stack(spec, source_device, switch_device, corners, unit, segment_units,
         return min(room["unit_margin_v"], room["cascode_margin_v"]) >= 0 and (
             not with_switch or room["switch_margin_v"] >= 0)
 
+    def in_time(cascode, switch, name, room):
+        if settles is None:
+            return True
+        found = settles(cascode, switch, name, room)
+        if found["total_ns"] <= spec.settling_ns:
+            return True
+        if late is not None and ("total_ns" not in late or found["total_ns"] < late["total_ns"]):
+            late.update(found, corner=name)
+        return False
+
     unit_floor = {name: _floor(source_device, name, unit, spec.unit_current_a) for name in corners}
     cascode_floor = {}
 
@@ -387,7 +404,7 @@ def size_stack(spec, source_device, switch_device, corners, unit, segment_units,
         for name in order:
             hopeful = not with_switch or bound(cascode, switch, name) >= -BOUND_SLACK_V
             room = solved(cascode, switch, name) if hopeful else None
-            if not holds(room, with_switch):
+            if not holds(room, with_switch) or with_switch and not in_time(cascode, switch, name, room):
                 order.remove(name)
                 order.insert(0, name)
                 return None
@@ -438,19 +455,20 @@ def _hopeless(spec, source, switch_device, corners, units, segment_units, biases
 
 
 def size_unit_and_stack(spec, source, switch_device, corners, target, segments, needed, key="error.inl_lsb",
-                        known=None):
+                        known=None, settles=None):
     """Least total gate area of all units and all segment stacks, trying wider units when a narrow one leaves
     no stack that stays saturated."""
     best = None
     stack_floor = 3 * min(CASCODE_WIDTHS_UM) * source.lmin_um
     units = unit_candidates(spec, source, corners, target, key, known)
-    biases = {}
+    biases, late = {}, {}
     hopeless = _hopeless(spec, source, switch_device, corners, units, segments.largest_units, biases)
     for unit in [] if hopeless else units:
         if best and spec.units * unit.area_um2 + segments.count * stack_floor >= best[0]:
             break
         while True:
-            found = size_stack(spec, source, switch_device, corners, unit, segments.largest_units, needed, biases)
+            found = size_stack(spec, source, switch_device, corners, unit, segments.largest_units, needed, biases,
+                               settles and functools.partial(settles, unit), late)
             if found is None:
                 break
             cascode, switch, rooms = found
@@ -467,6 +485,11 @@ def size_unit_and_stack(spec, source, switch_device, corners, target, segments, 
         total = spec.units * unit.area_um2 + segments.count * (cascode.area_um2 + 2 * switch.area_um2)
         if best is None or total < best[0]:
             best = (total, unit, cascode, switch, rooms)
+    if best is None and late:
+        part = timing.largest_part(late)
+        raise SpecError(f"{spec.path}: dac.settling_ns: the quickest stack that stays saturated settles in "
+                        f"{late['total_ns']:.3f} ns at {late['corner']}, past {spec.settling_ns:g} ns, and the "
+                        f"{timing.NAMES[part]} takes the most of it, {late[part + '_ns']:.3f} ns")
     if best is None:
         raise SpecError(f"{spec.path}: dac.full_scale_ma and segmentation.binary_bits: the largest segment of "
                         f"{segments.largest_units} units carries {segments.largest_units * spec.unit_current_a * 1e3:.3g} "
@@ -587,6 +610,8 @@ class Split:
     cascode: Part
     switch: Part
     rooms: dict
+    clock: dict = None
+    settling: dict = None
 
     @property
     def target(self):
@@ -609,9 +634,12 @@ def size_split(spec, process, binary_bits, known=None):
     inl_target, dnl_target = sigma_targets(spec, segments)
     key = "error.inl_lsb" if inl_target <= dnl_target else "error.dnl_lsb"
     needed = required_impedance(spec)
+    clock, settles = timing.model(spec, process, segments)
     unit, cascode, switch, rooms = size_unit_and_stack(spec, source, switch_device, process.corners,
-                                                       min(inl_target, dnl_target), segments, needed, key, known)
-    return Split(segments, inl_target, dnl_target, needed, unit, cascode, switch, rooms)
+                                                       min(inl_target, dnl_target), segments, needed, key, known,
+                                                       settles)
+    settling = {name: settles(unit, cascode, switch, name, room) for name, room in rooms.items()}
+    return Split(segments, inl_target, dnl_target, needed, unit, cascode, switch, rooms, clock, settling)
 
 
 def size_candidate(spec, process, binary_bits, known=None):
@@ -630,7 +658,8 @@ def size_candidate(spec, process, binary_bits, known=None):
                                       reason=str(error).removeprefix(f"{spec.path}: "))
     except ProcessError as error:
         return segmentation.Candidate(segments, inl_target, dnl_target, reason=f"process: {error}")
-    found = segmentation.area(spec.units, segments, split.unit, split.cascode, split.switch, reference)
+    found = segmentation.area(spec.units, segments, split.unit, split.cascode, split.switch, reference,
+                              split.clock)
     return segmentation.Candidate(segments, inl_target, dnl_target, split, sigmas, reference, found)
 
 
@@ -687,7 +716,8 @@ def size(spec, process, candidates=None):
                                                                     segments.binary_bits, spec.samples), 4),
             "unit_impedance_ohm": float(f"{rooms[name]['unit_impedance_ohm']:.4g}"),
             "impedance_inl_lsb": float(f"{impedance_inl(spec.units, spec.load_ohm, spec.load_mismatch_pct / 100, rooms[name]['unit_impedance_ohm']):.3g}"),
-            "headroom": {key: round(value, 4) for key, value in rooms[name].items() if key != "unit_impedance_ohm"},
+            "headroom": {key: round(value, 4) for key, value in rooms[name].items()
+                         if key not in ("unit_impedance_ohm", "cascode_gm_s", "switch_gm_s", "switch_gm_over_id")},
         }
     worst_inl, worst_dnl = mismatch.transfer_errors(worst, segments.unary_bits, segments.binary_bits,
                                                     MONTE_CARLO_DRAWS, seed=1)
@@ -705,12 +735,14 @@ def size(spec, process, candidates=None):
         "name": spec.name,
         "kit": spec.kit,
         "process_table": str(spec.process),
-        "spec": {"bits": spec.bits, "full_scale_ma": spec.full_scale_ma,
+        "spec": {"bits": spec.bits, "update_rate_msps": spec.update_rate_msps, "settling_ns": spec.settling_ns,
+                 "full_scale_ma": spec.full_scale_ma, "load_pf": spec.load_pf,
                  "full_scale_tolerance_pct": spec.full_scale_tolerance_pct, "load_ohm": spec.load_ohm,
                  "load_mismatch_pct": spec.load_mismatch_pct,
                  "switch_gate_drop_v": spec.gate_drop_v},
         "error": {"inl_lsb": spec.inl_lsb, "dnl_lsb": spec.dnl_lsb, "impedance_lsb": spec.impedance_lsb,
                   "gradient_inl_lsb": spec.gradient_inl_lsb, "gradient_dnl_lsb": spec.gradient_dnl_lsb,
+                  "carry_dnl_lsb": spec.carry_dnl_lsb,
                   "mismatch_inl_lsb": round(spec.mismatch_inl_lsb, 6),
                   "mismatch_dnl_lsb": round(spec.mismatch_dnl_lsb, 6)},
         "yield": {"samples": spec.samples, "all_pass": spec.all_pass, "per_sample": round(sample_yield, 6),
@@ -734,6 +766,10 @@ def size(spec, process, candidates=None):
         "required_unit_impedance_ohm": float(f"{needed:.4g}"),
         "array": {"rows": rows, "columns": columns, "dummy_rings": 1},
         "corners": per_corner,
+        "clock_buffer": split.clock,
+        "settling": {"limit_ns": spec.settling_ns,
+                     "corners": split.settling,
+                     "worst_corner": max(split.settling, key=lambda name: split.settling[name]["total_ns"])},
         **periphery(spec, process, split),
     }
 
@@ -747,10 +783,20 @@ def periphery(spec, process, split):
     pmos = process.polarity("p")
     cascode_bias = bias.size_cascode_bias(spec, source, switch_device, pmos, process.corners, split.unit,
                                           split.cascode, split.switch, split.rooms, split.segments.largest_units)
+    cascode_bias["decoupling"] = bias.size_decoupling(source, process.corners, split.cascode, split.segments.count)
+    binary_cascodes = bias.size_binary_cascodes(spec, source, switch_device, process.corners, split.unit,
+                                                split.cascode, split.switch, cascode_bias, split.segments)
+
+    # carry estimate against its share
+    carries = {name: sum(entry["current_error_units"][name] for entry in binary_cascodes) for name in process.corners}
+    worst = max(carries, key=lambda name: abs(carries[name]))
+    if abs(carries[worst]) > spec.carry_dnl_lsb:
+        raise SpecError(f"{spec.path}: error.carry_dnl_lsb: the binary cascodes leave an estimated carry error of "
+                        f"{carries[worst]:.3g} LSB at {worst}, past the share of {spec.carry_dnl_lsb:g} LSB")
     return {
         "cascode_bias": cascode_bias,
-        "binary_cascodes": bias.size_binary_cascodes(spec, source, switch_device, process.corners, split.unit, split.cascode,
-                                                     split.switch, cascode_bias, split.segments),
+        "binary_cascodes": binary_cascodes,
+        "carry_error_lsb": {name: round(value, 4) for name, value in carries.items()},
         "logic": bias.logic_sizes(switch_device, pmos),
         "load": bias.size_loads(spec, process),
     }

@@ -5,35 +5,31 @@ process = "../../process/sky130_g5v0d10v5.json"
 
 [dac]
 bits = 12
+update_rate_msps = 50.0
 full_scale_ma = 8.0
 full_scale_tolerance_pct = 10.0
 load_ohm = 50.0
-# A 12-bit 8 mA DAC split 7 + 5, the largest of the sizing benchmark that sizes
+load_pf = 1.0
 load_mismatch_pct = 2.0
 
-# A 12-bit 8 mA DAC split 7 + 5, the largest of the sizing benchmark that sizes
 [segmentation]
 binary_bits = 5
 
-# A 12-bit 8 mA DAC split 7 + 5, the largest of the sizing benchmark that sizes
 [error]
 inl_lsb = 1.0
 dnl_lsb = 0.5
 impedance_lsb = 0.01
 gradient_inl_lsb = 0.04
 gradient_dnl_lsb = 0.02
+carry_dnl_lsb = 0.07
 
-# A 12-bit 8 mA DAC split 7 + 5, the largest of the sizing benchmark that sizes
 [yield]
 samples = 40
 target = 0.95
 
-# A 12-bit 8 mA DAC split 7 + 5, the largest of the sizing benchmark that sizes
 [driver]
 high_drop_v = 0.1
 
-# A 12-bit 8 mA DAC split 7 + 5, the largest of the sizing benchmark that sizes
-# A 12-bit 8 mA DAC split 7 + 5, the largest of the sizing benchmark that sizes
 [bias]
 iref_ua = 20.0
 iref_share_pct = 5.0

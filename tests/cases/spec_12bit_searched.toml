@@ -5,9 +5,11 @@ process = "../../process/sky130_g5v0d10v5.json"
 
 [dac]
 bits = 12
+update_rate_msps = 50.0
 full_scale_ma = 2.0
 full_scale_tolerance_pct = 10.0
 load_ohm = 50.0
+load_pf = 1.0
 load_mismatch_pct = 2.0
 
 [error]
@@ -16,6 +18,7 @@ dnl_lsb = 0.5
 impedance_lsb = 0.01
 gradient_inl_lsb = 0.04
 gradient_dnl_lsb = 0.02
+carry_dnl_lsb = 0.07
 
 [yield]
 samples = 40

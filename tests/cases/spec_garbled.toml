@@ -3,3 +3,4 @@ name = "dac10"
 kit = "sky130A
 [dac
 bits = = 10
+update_rate_msps = 50.0

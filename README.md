@@ -3,13 +3,15 @@
 `dacsizer` sizes segmented current-steering DACs on one process point of SKY130, the 5 V
 transistors `nfet_g5v0d10v5` and `pfet_g5v0d10v5` at 3.3 V. From a block specification it tries
 every split of unary and binary bits and keeps the one of least area. For each split it picks the
-unit current source from Pelgrom mismatch at the corner where it matters most, for the INL and
-the DNL, and sizes the cascode and the switch pair for headroom with mismatch and for output
-impedance. It then chooses the reference mirror from IREF, sizes the cascode bias, a cascode for
-each binary segment, the logic and the poly loads, and writes `sizing.json`, a readable
-`sizing.md` and the ngspice netlists, among them the whole block at transistor level. The layout generators read the same `sizing.json` and draw
-the cells with laygo2 on our own SKY130 technology. Resistive DACs, the R-2R trim DAC and the
-string DAC of phase 2, are not sized yet.
+unit current source from Pelgrom mismatch at the corner where it matters most, for the INL and the
+DNL, and sizes the cascode and the switch pair for headroom with mismatch, for output impedance
+and for settling at the update rate. It sizes the clock buffer for its fan-out and predicts the
+settling from the clock edge at every corner. It then chooses the reference mirror from IREF,
+sizes the cascode bias, a cascode for each binary segment, the logic and the poly loads, and
+writes `sizing.json`, a readable `sizing.md` and the ngspice netlists, among them the whole block
+at transistor level. The layout generators read the same `sizing.json` and draw the cells with
+laygo2 on our own SKY130 technology. Resistive DACs, the R-2R trim DAC and the string DAC of phase
+2, are not sized yet.
 
 The first block is dac10, the transmit-baseband DAC of our SKY130 test radio: 10 bits, 50 MS/s,
 2 mA into 2 x 50 ohm. Its specification is `specs/dac10.toml`, and its locked limits are in
@@ -28,9 +30,10 @@ run costs on this machine, `make sizing-rates`, which times the sizing of a fixe
 at every split of their bits, and `make compare`, which reads the last sign-off report. After `pip install .` the tool runs as `dacsizer size specs/dac10.toml`,
 `dacsizer netlist build/dac10/sizing.json`, `dacsizer count-units NETLIST SIZING_JSON` and
 `dacsizer compare REPORT_JSON SIZING_JSON`. The last sets the tool's predicted worst-of-40 INL and
-DNL at each corner against sign-off's Monte Carlo, fails where they differ by more than a factor
-of 1.5 either way, and prints each corner's clean worst-of-40 INL beside the INL at which the
-planted fault is caught.
+DNL at each corner against sign-off's Monte Carlo and fails where they differ by more than a factor
+of 1.5 either way. It sets the tool's predicted settling against the dynamic bench's and fails
+where they differ by more than 25 %. It also prints each corner's clean worst-of-40 INL beside
+the INL at which the planted fault is caught.
 
 ## Files
 
