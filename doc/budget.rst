@@ -42,32 +42,34 @@ for the whole block.
      - 1.80
      - 9171
 
-The rows below come from one run of ``time .ci/run`` on a clean clone of commit 6c78272, with an
+The rows below come from one run of ``time .ci/run`` on a clean clone of commit a707256, with an
 empty HOME and PDK_ROOT unset, and each sign-off row from the seconds that its check printed in
 that run. It is the CI run that the figures of this document and of "Design of dac10" come from.
-The machine was not idle: the direct transient of the sine cross-check ran on one core throughout,
-and two runs of ``budget/switch_timing.py`` on two more for the first ten minutes.
+The machine was not idle: ``budget/settle_tolerance.py`` ran three transients at once throughout.
+That run ended in SIGNOFF FAIL, because the planted fault escaped (section "Prediction against
+Monte Carlo"), and so ``dacsizer compare`` did not run in it. We ran it by hand on the same
+report, and the escape is now a row of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - wall time
-   * - unit tests, 667 passed and 4 expected failures
-     - 201 s
+   * - unit tests, 734 passed and 8 expected failures
+     - 419 s
    * - sign-off drc of the three drawn cells
-     - 11 s
+     - 14 s
    * - sign-off lvs of the three drawn cells
      - 2 s
    * - sign-off pex of the three drawn cells
-     - 2 s
+     - 1 s
    * - sign-off spec: 123 runs of the static bench, 3 of the dynamic bench and 1 of the sine
        bench on the whole schematic
-     - 890 s
+     - 995 s
    * - sign-off faults, 120 runs of the static bench with the planted fault
-     - 88 s
+     - 96 s
    * - ``.ci/run`` in all, Python packages included
-     - 20 min 6 s
+     - 25 min 43 s
 
 Each bench's own log line gives its ngspice wall time in the same run, where sign-off ran up to
 eight benches at once.
@@ -80,25 +82,25 @@ eight benches at once.
      - ngspice wall time a run (s)
    * - static, tt samples
      - 40
-     - 7.1 on average, 9.5 at most
+     - 7.4 on average, 9.8 at most
    * - static, ss_hot samples
      - 40
-     - 10.3 on average, 13.8 at most
+     - 7.4 on average, 10.1 at most
    * - static, ff_cold samples
      - 40
-     - 7.5 on average, 12.2 at most
+     - 7.6 on average, 13.7 at most
    * - dynamic, tt
      - 1
-     - 522.5
+     - 641.2
    * - dynamic, ss_hot
      - 1
-     - 559.8
+     - 608.5
    * - dynamic, ff_cold
      - 1
-     - 607.3
+     - 622.3
    * - sine, tt (two operating points and 27 updates)
      - 1
-     - 751.6
+     - 871.1
 
 The whole CI run is well inside the 60 minutes on 8 cores of "alr-dac-sizer architecture", section
 "Budgets". The sine bench is the longest single run and sets the spec check's length once the
@@ -263,26 +265,26 @@ The figures below are the ones ``signoff run signoff/dac10.toml`` printed in the
      - half LSB (uV)
      - supply current beyond full scale (mA)
    * - tt
-     - 3.099
-     - 2.423
-     - 99.18
-     - 0.300
+     - 1.455
+     - 1.424
+     - 99.26
+     - 0.287
    * - ss_hot
-     - 4.886
-     - 3.952
-     - 124.39
-     - 0.283
+     - 2.187
+     - 2.120
+     - 124.67
+     - 0.272
    * - ff_cold
-     - 2.283
-     - 1.830
-     - 81.75
-     - 0.323
+     - 1.073
+     - 1.057
+     - 81.80
+     - 0.305
 
-Each band equals its corner's load times the run's own full scale over 1023 within 0.02 %. Against
-the 97.8, 124.5 and 82.0 uV of a full scale of exactly 2 mA they lie 1.4 % above, 0.1 % below
-and 0.3 % below. The
-step up is the slower one at every corner, by 0.5 to 0.9 ns, which also sets the sine bench's
-largest spur (section "Sine bench").
+Against the 97.8, 124.5 and 82.0 uV of a full scale of exactly 2 mA the bands lie 1.5 % above,
+0.1 % above and 0.2 % below, as the run's own full scale does. The step up is the slower one at
+every corner, by 0.02 to 0.07 ns. The first runs of this sizing, before the clock buffer closed
+the latches softly and before the cascode gate had its capacitor, read 10.97 and then 3.15 ns at
+ss_hot (rows K1 and K2 of the design review).
 
 Tolerance
 ~~~~~~~~~
@@ -292,11 +294,12 @@ solver. reltol 1e-6 holds a node near 3.2 V to about 3.2 uV, a 25th of the small
 second review found trap at a 100 ps step ringing by about 5 LSB, so we kept gear and did not try
 trap again.
 
-``python3 budget/settle_tolerance.py`` reran the whole bench at ss_hot, the corner of the slowest
-step, once with each setting below, while other runs shared the machine. With reltol at 1e-7 and
-the truncation bound with it (trtol 7), ngspice stops at the first data edge with "Timestep too
-small". We therefore tightened reltol ten times with trtol raised to 70, which keeps the
-truncation bound where it was, shortened the step ten times, and did both.
+``python3 budget/settle_tolerance.py --jobs 3`` reran the whole bench at ss_hot, the corner of the
+slowest step, once with each setting below, on the netlist of commit a707256 and while its CI run
+shared the machine. With reltol at 1e-7 and the truncation bound with it (trtol 7), ngspice stops
+at the first clock edge with "Timestep too small". We therefore tightened reltol ten times with
+trtol raised to 70, which keeps the truncation bound where it was, shortened the step ten times,
+and did both.
 
 .. list-table::
    :header-rows: 1
@@ -309,42 +312,42 @@ truncation bound where it was, shortened the step ten times, and did both.
      - wall time (s)
    * - the bench's own
      - \-
-     - 4.88575
+     - 2.18657
      - 0
-     - 0.28281
-     - 526.6
+     - 0.27176
+     - 626.9
    * - reltol ten times tighter
      - ``--reltol 1e-07 --trtol 70``
-     - 4.88577
-     - +0.00002
-     - 0.28281
-     - 552.0
+     - 2.18664
+     - +0.00007
+     - 0.27176
+     - 644.7
    * - largest step ten times shorter
      - ``--step-ps 10``
-     - 4.88296
-     - -0.00279
-     - 0.28282
-     - 1118.0
+     - 2.18489
+     - -0.00168
+     - 0.27178
+     - 1200.3
    * - both
      - ``--reltol 1e-07 --trtol 70 --step-ps 10``
-     - 4.88296
-     - -0.00279
-     - 0.28282
-     - 1159.7
+     - 2.18491
+     - -0.00166
+     - 0.27178
+     - 1169.8
    * - reltol and the truncation bound ten times tighter
      - ``--reltol 1e-07``
-     - "Timestep too small" at 14.95 ns
+     - "Timestep too small" at 9.95 ns
      -
      -
-     - 30.3
+     - 12.0
    * - Sparse solver in place of KLU
      - ``--no-klu``
-     - 4.88509
-     - -0.00066
-     - 0.28281
-     - 871.6
+     - 2.18638
+     - -0.00019
+     - 0.27176
+     - 965.5
 
-settle_ns must move less than 0.5 ns, and it moves by at most 0.003 ns. KLU took 0.60 of the
+settle_ns must move less than 0.5 ns, and it moves by at most 0.002 ns. KLU took 0.65 of the
 Sparse solver's time on the same run.
 
 Sine bench
@@ -375,47 +378,50 @@ that the record repeats. sfdr_dbc is the tone over the largest other bin of its 
      - loss switching off, to 256
      - loss switching off, to 768
    * - unary
-     - 0.1148
-     - 0.1061
-     - 0.0709
-     - 0.0695
+     - 0.0450
+     - 0.0444
+     - 0.0437
+     - 0.0436
    * - B4
-     - 0.1149
-     - 0.1062
-     - 0.0708
-     - 0.0694
+     - 0.0452
+     - 0.0446
+     - 0.0438
+     - 0.0436
    * - B3
-     - 0.1176
-     - 0.1089
-     - 0.0708
-     - 0.0694
+     - 0.0480
+     - 0.0474
+     - 0.0437
+     - 0.0436
    * - B2
-     - 0.1249
-     - 0.1162
-     - 0.0761
-     - 0.0748
+     - 0.0553
+     - 0.0547
+     - 0.0489
+     - 0.0487
    * - B1
-     - 0.1397
-     - 0.1310
-     - 0.0901
-     - 0.0889
+     - 0.0702
+     - 0.0696
+     - 0.0632
+     - 0.0630
    * - B0
-     - 0.1688
-     - 0.1602
-     - 0.1183
-     - 0.1171
+     - 0.0995
+     - 0.0990
+     - 0.0916
+     - 0.0914
 
-The losses come from the bench's log line in the CI run. The record gives 52.53 dBc, with the
-largest spur in bin 38, the second harmonic, against the stretch row's 60 dBc. A step that
-switches on misses about 0.04 of a period more than one that switches off, so each period average
-misses (l_on - l_off) / 2 of the magnitude of the code step. The code step of the sine is
-2 A sin(pi 19 / 500) times a cosine, and the magnitude of a cosine has a second harmonic of
-4 / (3 pi), so the spur lies 20 log10(1 / (0.1191 x 0.4244 x 0.0201)) = 53.8 dB below the tone.
-``tests/test_spectrum.py`` checks the record against this within 0.1 dB with unary segments
-alone. The loss switching on also falls by 0.009 from code 256 to 768, which adds a second
-harmonic in quadrature, and the binary classes lose more in both directions. Together they take
-the bench 1.3 dB lower. ``tests/test_spectrum.py`` checks a loss linear in the code against its
-own hand calculation too.
+The losses come from the bench's log line in the CI run. The record gives 73.88 dBc, against the
+stretch row's 60 dBc, with the largest spur in bin 229. The rounding of the codes puts its spur
+there: the ideal codes of the record alone give 73.1 dBc in that bin. A unary step switching on
+now loses 0.0013 of a period more than one switching off, where it lost 0.044 more with the
+clock inverters of the first schematic. By the hand calculation below, a second harmonic from
+that difference alone lies 20 log10(1 / (2 x 0.1191 x 0.4244 x 0.00065)) = 83.6 dB below the tone.
+
+The first schematic's record gave 52.53 dBc, with the largest spur in bin 38, the second
+harmonic. A step that switched on missed about 0.04 of a period more than one that switched off,
+so each period average missed (l_on - l_off) / 2 of the magnitude of the code step. The code step
+of the sine is 2 A sin(pi 19 / 500) times a cosine, and the magnitude of a cosine has a second
+harmonic of 4 / (3 pi), so that spur lay 20 log10(1 / (2 x 0.1191 x 0.4244 x 0.0201)) = 53.8 dB below
+the tone. ``tests/test_spectrum.py`` checks the record against this within 0.1 dB with unary
+segments alone, and checks a loss linear in the code against its own hand calculation too.
 
 ``python3 budget/switch_timing.py`` runs the same steps with the nodes of unary segment U8 written
 out, once at tt and once with ``--corner ss_hot``. Each node's time is where it crosses half VDD,
@@ -436,52 +442,55 @@ in ns after the latching edge, and the table shows where the difference comes fr
      - output at half its step
    * - tt
      - on
-     - 0.585
-     - 1.755
-     - 2.026
-     - 2.129
-     - 2.174
-     - 2.392
-     - 2.233
-     - 2.282
+     - 0.293
+     - 0.405
+     - 0.630
+     - 0.734
+     - 0.779
+     - 0.994
+     - 0.838
+     - 0.887
    * - tt
      - off
-     - 0.590
-     - 1.735
-     - 1.115
-     - 1.246
-     - 1.501
-     - 1.227
-     - 1.362
-     - 1.410
+     - 0.293
+     - 0.404
+     - 0.563
+     - 0.704
+     - 0.953
+     - 0.671
+     - 0.821
+     - 0.867
    * - ss_hot
      - on
-     - 0.817
-     - 2.438
-     - 2.865
-     - 3.021
-     - 3.084
-     - 3.469
-     - 3.195
-     - 3.265
+     - 0.410
+     - 0.566
+     - 0.893
+     - 1.047
+     - 1.111
+     - 1.493
+     - 1.221
+     - 1.291
    * - ss_hot
      - off
-     - 0.824
-     - 2.411
-     - 1.561
-     - 1.739
-     - 2.175
-     - 1.726
-     - 1.934
-     - 1.998
+     - 0.410
+     - 0.564
+     - 0.799
+     - 0.994
+     - 1.418
+     - 0.958
+     - 1.188
+     - 1.251
 
-The latch's input gate opens for a high through its PMOS, on CLKB, and for a low through its
-NMOS, on CLKI. CLKI comes one more inverter after CLKB, and both clock inverters are the logic's
-smallest devices driving all 36 latches, so the two phases lie 1.2 ns apart at tt and 1.6 ns at
-ss_hot. A segment switching off (its decode output high) passes 0.9 ns sooner than one switching
-on at tt, and 1.3 ns sooner at ss_hot. Sizing the clock buffer for its fan-out, with matched
-phases, is the cure. It belongs to the sizing of the clock path, so the stretch row stays in
-``signoff/pending`` with its figure.
+These runs were on the netlist of commit a707256. CLKI follows CLKB by about 0.11 ns at tt and
+0.16 ns at ss_hot, and a segment switching off crosses 0.02 to 0.03 ns sooner than one switching
+on. The first schematic's two smallest inverters drove all 36 latches, and there the phases lay
+1.2 ns apart at tt and 1.6 ns at ss_hot, and a segment switched off 0.9 and 1.3 ns sooner.
+
+The same runs check the parts of the tool's prediction. Against the tool's CLKB and CLKI of 0.294
+and 0.391 ns at tt and 0.404 and 0.534 ns at ss_hot, the runs give 0.293 and 0.405 ns and 0.410
+and 0.566 ns. The tool puts the switch crossing at 0.967 and 1.407 ns, 15 % after the runs' 0.838
+and 1.221 ns, most of it in the latch and driver. From the crossing to the last exit of the band
+the dynamic bench took 0.617 and 0.966 ns, against 0.616 and 0.864 ns predicted.
 
 Cross-check against a direct transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -489,8 +498,9 @@ Cross-check against a direct transient
 ``python3 budget/sine_crosscheck.py --updates 120`` runs the first 120 updates of the record as
 one transient of the whole schematic at tt, starting from the record's last code, with the sine
 bench's own settings, and sets the period averages beside the bench's record after a fit of gain
-and offset. The transient took 3,828 s of ngspice while other runs shared the machine. The fitted
-gain is 50.02 ohm, the tt load, and the LSB 198.4 uV.
+and offset. The runs in this and the next paragraph were on the first schematic, with its two
+smallest clock inverters and its 0.84/6.3 unit. The transient took 3,828 s of ngspice while other
+runs shared the machine. The fitted gain is 50.02 ohm, the tt load, and the LSB 198.4 uV.
 
 The first version of the bench measured its steps from code 512 alone. Against it, the period
 averages differed by 0.28 LSB rms and 0.70 LSB at most, and the difference followed
@@ -511,15 +521,16 @@ Prediction against Monte Carlo
 
 ``dacsizer compare`` reads sign-off's report and the values beside it, and sets each corner's
 worst of 40 INL and DNL against the tool's predicted median, failing outside a factor of 1.5
-either way. ``make test`` runs it after sign-off. The planted fault halves every unit's width on
-the reference's gate, so each unit runs at its own current density and half its current. Its
-sigma is then sqrt(2) times the unit's at about the same gm/ID, and the tool gives the ratio at
-each corner from the process table as ``half_width_sigma_ratio``, 1.379, 1.304 and 1.445 at tt,
-ss_hot and ff_cold. The fault scales a sample's INL by that ratio, so a clean worst of 40 above
-1 LSB over the ratio lets it be caught. In the CI run the fault's ff_cold sample 16 read
-1.041 LSB against 0.749 LSB clean, a ratio of 1.39 against the tool's 1.445.
+either way. It also sets each corner's settling against the tool's prediction and fails past
+25 %. ``make test`` runs it after sign-off. The planted fault halves every unit's width on the
+reference's gate, so each unit runs at its own current density and half its current. Its sigma is
+then sqrt(2) times the unit's at about the same gm/ID, and the tool gives the ratio at each corner
+from the process table as ``half_width_sigma_ratio``, 1.377, 1.299 and 1.441 at tt, ss_hot and
+ff_cold. The fault scales a sample's INL by that ratio, so a clean worst of 40 above 1 LSB over
+the ratio lets it be caught. In the CI run the fault's worst, ff_cold sample 40, read 0.829 LSB,
+and the clean worst was 0.598 LSB, a ratio of 1.39 against the tool's 1.441.
 
-The CI run's comparison, on the schematic:
+The comparison on the CI run's report, on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -533,33 +544,58 @@ The CI run's comparison, on the schematic:
      - ratio
      - fault catch threshold (LSB)
    * - tt
-     - 0.580
-     - 0.610
-     - 1.051
-     - 0.312
-     - 0.331
-     - 1.060
-     - 0.725
+     - 0.496
+     - 0.486
+     - 0.979
+     - 0.267
+     - 0.234
+     - 0.876
+     - 0.726
    * - ss_hot
-     - 0.439
-     - 0.539
-     - 1.230
-     - 0.236
-     - 0.300
-     - 1.271
-     - 0.767
+     - 0.373
+     - 0.397
+     - 1.064
+     - 0.201
+     - 0.249
+     - 1.240
+     - 0.770
    * - ff_cold
-     - 0.719
-     - 0.749
-     - 1.041
-     - 0.387
-     - 0.420
-     - 1.085
-     - 0.692
+     - 0.615
+     - 0.598
+     - 0.973
+     - 0.331
+     - 0.295
+     - 0.891
+     - 0.694
 
-Every ratio lies between 1.04 and 1.27, inside the factor of 1.5. Only ff_cold's clean worst lies
-above its catch threshold, so the fault is caught there alone, as row R3 of the design review
-foresaw.
+Every ratio lies between 0.88 and 1.24, inside the factor of 1.5. No clean worst lies above its
+catch threshold, so the fault escapes at every corner. The carry share of the DNL made the unit
+longer and its sigma smaller, which moved the clean worst at ff_cold from 0.749 LSB in the earlier
+run to 0.598 LSB, below the threshold. Row R3 of the design review foresaw escapes, and the unit is
+not shrunk to catch the fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settling predicted (ns)
+     - settling, dynamic bench (ns)
+     - difference
+   * - tt
+     - 1.583
+     - 1.455
+     - +8.8 %
+   * - ss_hot
+     - 2.271
+     - 2.187
+     - +3.9 %
+   * - ff_cold
+     - 1.188
+     - 1.073
+     - +10.7 %
+
+The prediction lies above the bench at every corner. Section "Sine bench" sets its parts against
+the node times of one segment.
 
 Sizing time
 -----------
@@ -579,42 +615,44 @@ nothing.
      - finishing the chosen split (s)
      - whole search (s)
    * - ``specs/dac10.toml``
-     - 8 of 11
-     - 3.7
+     - 7 of 11
+     - 2.5
+     - 2.7
      - 5.2
-     - 8.9
    * - ``tests/cases/spec_8bit_1ma.toml``
      - 3 of 9
-     - 2.8
-     - 3.4
-     - 6.2
+     - 1.7
+     - 1.8
+     - 3.5
    * - ``tests/cases/spec_10ma.toml``
      - 5 of 11
-     - 4.1
-     - 3.7
-     - 7.9
+     - 2.6
+     - 2.1
+     - 4.7
    * - ``tests/cases/spec_12bit_8ma.toml``
      - 6 of 13
-     - 6.1
-     - 4.1
-     - 10.2
+     - 3.9
+     - 2.5
+     - 6.5
    * - ``tests/cases/spec_12bit.toml``
      - 0 of 13
-     - 0.7
+     - 0.9
      - 0.0, refused
-     - 0.7
+     - 0.9
    * - ``tests/cases/spec_all_binary_6bit.toml``
      - 2 of 7
-     - 1.9
-     - 4.5
-     - 6.4
+     - 1.1
+     - 2.5
+     - 3.6
 
-Finishing the chosen split now also sizes the cascode bias, a cascode for each binary segment,
-the logic devices and the loads. The 12-bit 8 mA spec took 10.2 s, past the 10 s target, and the
-others stayed within it. The figures move from run to run on this machine. An earlier run of the
-same tree gave 13.5 s for ``specs/dac10.toml`` and 12.8 s for the 12-bit 8 mA spec.
-The 12-bit 2 mA spec is refused at every split, because its 0.49 uA unit sits so deep in weak
-inversion that no unit of the widths tried reaches its sigma within 20 um of length.
+These come from one run of ``make sizing-rates`` on commit a707256 while one ngspice run shared
+the machine. Each split now also sizes its clock buffer and predicts the settling of every stack
+that it solves, and finishing the chosen split also sizes the cascode bias with its capacitor, a
+cascode for each binary segment, the logic devices and the loads. Every spec stayed within the
+10 s target. The figures move from run to run on this machine, and an earlier run of an older
+tree gave 8.9 to 13.5 s for ``specs/dac10.toml``. The 12-bit 2 mA spec is refused at every split,
+because its 0.49 uA unit sits so deep in weak inversion that no unit of the widths tried reaches
+its sigma within 20 um of length.
 
 Chain budget
 ------------

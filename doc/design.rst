@@ -296,23 +296,23 @@ least while a logic device costs between 4.9 um2 and 24.0 um2. Below that 6 + 4 
 4 + 6 does, and ``tests/test_segmentation.py`` moves the figure to 0.5 and 30 um2 to see the
 winner change both ways.
 
-The footprint was checked once against cells it was not fitted to. ``make layout`` drew the
-5 + 5 cells from this sizing, and ``signoff run signoff/dac10.toml`` passed them through DRC, LVS
-and extraction and measured 18.436 um2 for the 0.84/6.3 unit, where the footprint gives 18.431
-um2, and 17.902 um2 for the 2/0.5 cascode with two 2/0.5 switches, where it gives 20.962 um2,
-17 % high. Even an error of the whole stack area could not change the choice, because 5 + 5 beats
-every other split by more than the stacks of both splits together, by 5810 um2 against 1516 um2
-for 6 binary bits and by 2091 um2 against 1856 um2 for 4.
+The footprint was checked against cells it was not fitted to. ``make layout`` drew the 5 + 5 cells
+from this sizing, and ``signoff run signoff/dac10.toml`` passed them through DRC, LVS and extraction
+in the CI run of commit a707256 and measured 20.940 um2 for the 0.84/7.35 unit, where the footprint
+gives 20.918 um2, and 22.952 um2 for the 3/0.5 cascode with two 2/0.5 switches, where it gives
+22.943 um2. Even an error of the whole stack area could not change the choice, because 5 + 5 beats
+every other split by more than the stacks of both splits together, by 5810 um2 against 1516 um2 for
+6 binary bits and by 2091 um2 against 1856 um2 for 4.
 
 Stack and headroom
 ------------------
 
 Each segment stacks its units, a cascode and the on switch between ground and the output. The tool
-solves the three at every corner with the output at its lowest, VDD less 100 mV, and the switch
-gate at its lowest high level. VDD is each corner's supply in the process table, 3.0 V at ss_hot
-and 3.6 V at ff_cold, so the specification holds no supply of its own. Each device is solved at its own drain and body voltage. The switch
-source follows from the switch's VGS with its own body effect, and the unit drain is set where the
-unit and the cascode have equal margins.
+solves the three at every corner with the output at its lowest, VDD less 100 mV, and the switch gate
+at its lowest high level. VDD is each corner's supply in the process table, 3.0 V at ss_hot and 3.6
+V at ff_cold, so the specification holds no supply of its own. Each device is solved at its own
+drain and body voltage. The switch source follows from the switch's VGS with its own body effect,
+and the unit drain is set where the unit and the cascode have equal margins.
 
 Each device must keep its vdsat plus 0.1 V plus a 3-sigma threshold shift of the devices that
 squeeze it. The unit's drain falls with the cascode's threshold. The cascode's room falls with
@@ -395,12 +395,12 @@ top bit to a tree of k - 1 bits gives line 2^(k-1) as that bit itself, the lines
 bit OR the line of the smaller tree, and the lines above as the bit AND a line of the smaller
 tree. Each gate is a NAND2 or NOR2 and an inverter.
 
-With C column bits, unary segment s = 2^C r + c is on when the unary code exceeds s, that is when the row is above r, or
-at r with the column above c. Its local decode is one AOI21 of row line r, column line c + 1 and
-row line r + 1, with row line 0 tied high and the last lines tied low. The AOI21's output is high
-when the segment is off. Each binary bit passes through as many inverter pairs as the deeper
-decoder has levels, and then an AOI21 wired as an inverter, so every segment's data reaches its
-latch through the same kind of gate.
+With C column bits, unary segment s = 2^C r + c is on when the unary code exceeds s, that is when
+the row is above r, or at r with the column above c. Its local decode is one AOI21 of row line r,
+column line c + 1 and row line r + 1, with row line 0 tied high and the last lines tied low. The
+AOI21's output is high when the segment is off. Each binary bit passes through as many inverter
+pairs as the deeper decoder has levels, and then an AOI21 wired as an inverter, so every segment's
+data reaches its latch through the same kind of gate.
 
 ``tests/test_block.py`` evaluates the written decoder gate by gate for every code of eight splits
 and checks that the segments it turns on carry exactly the code's units. A swap of two column
@@ -700,9 +700,9 @@ Static figures on the schematic
 
 ``signoff run signoff/dac10.toml`` runs the static bench on the whole schematic at the three
 corners, with 40 seeded mismatch samples for the INL and DNL rows and none for the full scale.
-The figures below come from the CI run of commit 6c78272 that "Budgets and rates of dac10"
-records in its section "Rates on this machine". The CI run of commit c0e0ab3, on the same
-netlist, printed the same values. The predicted rows are the tool's median worst-of-40 from ``sizing.json``.
+The figures below come from the CI run of commit a707256 that "Budgets and rates of dac10"
+records in its section "Rates on this machine". The predicted rows are the tool's median
+worst-of-40 from ``sizing.json``.
 
 .. list-table::
    :header-rows: 1
@@ -713,43 +713,46 @@ netlist, printed the same values. The predicted rows are the tool's median worst
      - ff_cold
      - limit
    * - worst of 40 INL (LSB)
-     - 0.610
-     - 0.539
-     - 0.749
+     - 0.486
+     - 0.397
+     - 0.598
      - 1
    * - predicted median worst of 40 INL (LSB)
-     - 0.580
-     - 0.439
-     - 0.719
+     - 0.496
+     - 0.373
+     - 0.615
      -
    * - worst of 40 DNL (LSB)
-     - 0.331
-     - 0.300
-     - 0.420
+     - 0.234
+     - 0.249
+     - 0.295
      - 0.5
    * - predicted median worst of 40 DNL (LSB)
-     - 0.312
-     - 0.236
-     - 0.387
+     - 0.267
+     - 0.201
+     - 0.331
      -
    * - full scale (mA)
-     - 2.028
-     - 2.009
-     - 2.032
+     - 2.030
+     - 2.013
+     - 2.033
      - 1.8 to 2.2
    * - full scale, tool (mA)
-     - 2.033
-     - 2.010
-     - 2.039
+     - 2.034
+     - 2.011
+     - 2.040
      -
 
 All three schematic items pass. Each row stays in ``signoff/pending`` until the top cell is
-drawn. The worst INL lies above the prediction at ss_hot by about a fifth, where the unit sits
-closest to the edge of saturation and the carries keep their largest systematic error.
+drawn. The worst DNL lies above the prediction at ss_hot by about a quarter, where the unit sits
+closest to the edge of saturation and the carries keep their largest systematic error, 0.056 LSB.
 
 The planted fault halves the width of every unit source and leaves the reference alone. In the
-same run it was caught by one sample, ff_cold sample 16 at 1.041 LSB, whose clean INL is
-0.749 LSB. Row R3 of the design review explains why the catch is that narrow.
+same run it was not caught. It raises each sample's INL about 1.44 times, and the clean worst at
+ff_cold, 0.598 LSB, lies below the catch threshold of 0.694 LSB, so the faulty block's worst was
+0.829 LSB. The longer unit that the carry share asks for made the escape likely, as row R3 of the
+design review foresaw, and the escape is a row of ``signoff/pending``. The unit is not shrunk to
+catch the fault.
 
 Dynamic figures on the schematic
 --------------------------------
@@ -757,7 +760,7 @@ Dynamic figures on the schematic
 The dynamic bench runs full-scale steps and a fixed random code sequence at 50 MS/s at each
 corner, and the sine bench builds the 1.9 MHz record at tt, both without mismatch. "Budgets and
 rates of dac10" gives their methods, tolerances and cross-checks. The figures come from the CI
-run of commit 6c78272, as the static ones do.
+run of commit a707256, as the static ones do.
 
 .. list-table::
    :header-rows: 1
@@ -768,34 +771,39 @@ run of commit 6c78272, as the static ones do.
      - ff_cold
      - limit
    * - settling, slower step (ns)
-     - 3.10
-     - 4.89
-     - 2.28
+     - 1.46
+     - 2.19
+     - 1.07
      - at most 20
+   * - settling, tool (ns)
+     - 1.58
+     - 2.27
+     - 1.19
+     -
    * - supply current beyond full scale (mA)
-     - 0.300
-     - 0.283
-     - 0.323
+     - 0.287
+     - 0.272
+     - 0.305
      - at most 3
    * - SFDR (dBc)
-     - 52.5
+     - 73.9
      -
      -
      - at least 60, stretch
 
 Settling and supply current pass with wide margins, and stay in ``signoff/pending`` until the top
-cell is drawn. The switch crossing comes 2.2 ns after the latching edge at tt and 3.2 ns at
-ss_hot, most of it in the two clock inverters, which drive all 36 latches. The supply current is
-a tenth of its limit. By hand, IREF's 20 uA and the cascode bias's two branches of one segment
-current, 62.6 uA each, draw 0.145 mA, and the rest at tt, 0.155 mA, is the logic switching about
-0.94 pF a cycle at 3.3 V and 50 MHz.
+cell is drawn. The tool's prediction lies 4 to 11 % above the bench at every corner, and
+``dacsizer compare`` fails past 25 %. The supply current is a tenth of its limit. By hand, IREF's
+20 uA and the cascode bias's two branches of one segment current, 62.6 uA each, draw 0.145 mA,
+and the rest at tt, 0.142 mA, is the logic switching about 0.86 pF a cycle at 3.3 V and 50 MHz.
 
-The SFDR misses the stretch row. A segment's latch passes a high on CLKB and a low on CLKI, which
-lie 1.2 ns apart at tt, so every segment switches on 0.9 ns later than it switches off. The period
-averages then hold a term in the magnitude of each code step, whose second harmonic lies at
-52.5 dBc. The clock buffer is to be sized for its fan-out with matched phases when the tool
-predicts the settling from the clock edge.
+The SFDR meets the stretch row on the schematic. With the clock buffer sized for its fan-out, CLKB
+and CLKI lie about 0.1 ns apart, and a unary segment's step loses the same share of its period
+switching on and off within 0.0013, against 0.044 before. The largest spur is in bin 229, where the
+rounding of the codes puts it. The ideal codes of the record alone give 73.1 dBc there. Before, with
+the two smallest inverters driving all 36 latches, the phases lay 1.2 ns apart and the second
+harmonic stood at 52.5 dBc.
 
 ``dacsizer compare`` sets the tool's predicted median worst of 40 against the Monte Carlo of the
-same run at each corner. The ratios are 1.05, 1.23 and 1.04 for the INL and 1.06, 1.27 and 1.09
+same run at each corner. The ratios are 0.98, 1.06 and 0.97 for the INL and 0.88, 1.24 and 0.89
 for the DNL, inside the factor of 1.5 that it allows.

@@ -44,11 +44,11 @@ row is open while that test or run does not exist yet, and each open row has a l
      - The sizing stays at its yield target. The catch threshold is printed beside the clean
        figure, and an escape is a listed miss.
      - ``dacsizer compare`` prints each corner's catch threshold, 1 LSB over the half-width
-       unit's sigma ratio, 0.725, 0.767 and 0.692 LSB at tt, ss_hot and ff_cold. In the CI run
-       named in "Budgets and rates of dac10" the clean ff_cold worst, 0.749 LSB, lies above its
-       threshold, and the ``halved_units`` ``[[fault]]`` is caught by ff_cold sample 16 at
-       1.041 LSB
-     - closed; an escape in a later run is a listed miss
+       unit's sigma ratio, 0.726, 0.770 and 0.694 LSB at tt, ss_hot and ff_cold. In the CI run
+       named in "Budgets and rates of dac10" every clean worst lies below its threshold, 0.598 LSB
+       at ff_cold, so the ``halved_units`` ``[[fault]]`` escapes with a worst of 0.829 LSB. The
+       longer unit that the carry share of row V1 asks for made this likely
+     - open; the escape is the row ``dac10:faults:halved_units`` of ``signoff/pending``
    * - R4
      - The CI time budget does not close with a 1024-code sweep per sample or a direct sine
        transient.
@@ -228,8 +228,8 @@ row is open while that test or run does not exist yet, and each open row has a l
        of 120 samples past 0.5 LSB.
      - high
      - Each binary segment gets its own cascode, chosen for the least current error at its worst
-       corner. ngspice puts the remaining carry error at -0.017, 0.063 and -0.033 LSB at tt, ss_hot
-       and ff_cold, against 0.138, 0.395 and 0.092 LSB before.
+       corner. ngspice puts the remaining carry error at -0.009, 0.056 and -0.022 LSB at tt, ss_hot
+       and ff_cold, against 0.103, 0.305 and 0.067 LSB with the unary cascode everywhere.
      - ``tests/test_ngspice.py -k carry``; the static bench in ``signoff run``
      - closed for the rows, with two listed misses on the tool's estimate
    * - V1
@@ -242,6 +242,18 @@ row is open while that test or run does not exist yet, and each open row has a l
        to 0.40 LSB of DNL. The tool refuses a sizing whose own estimate of the carry passes the share.
      - ``tests/test_ngspice.py -k carry``, which checks the nominal carry error of each corner in
        ngspice against the share; ``tests/test_spec.py`` and ``tests/test_sizing.py`` for the share
+     - closed
+   * - V2
+     - The settling prediction left out the clock path. A stand-in of the clock path at ss_hot put
+       the switch crossing 3.03 ns after CLK and the output settled at 3.86 ns, while the output and
+       cascode poles take 0.6 to 0.8 ns of that.
+     - high
+     - The tool takes ``dac.update_rate_msps``, with ``dac.settling_ns`` defaulting to the bench's
+       window, sizes the clock buffer for its fan-out, and predicts the settling from the clock
+       edge through the clock buffer, latch and driver, the switch edge, the cascode nodes and the
+       output pole. In the CI run named in "Budgets and rates of dac10" the prediction lies 8.8,
+       3.9 and 10.7 % above the dynamic bench at tt, ss_hot and ff_cold.
+     - ``dacsizer compare``, which fails past 25 % at any corner; ``tests/test_timing.py``
      - closed
    * - V3
      - A 0.5 LSB band fixed at its tt value passes 0.6 LSB at ff_cold, because the loads move with
@@ -259,17 +271,38 @@ row is open while that test or run does not exist yet, and each open row has a l
      - ``tests/test_dynamic_bench.py`` on the stimulus that both benches take from
        ``blocks/dac10/benches/common.py``
      - closed
+   * - K1
+     - A clock buffer sized for its fan-out closes the latches with fast edges. Their kick moved every
+       latch's Q by 42 mV at ss_hot and the output by 2.4 LSB, 0.7 ns after CLK fell with the code
+       held, so the dynamic bench read 10.97 ns at ss_hot from the kick and not from the step.
+     - high
+     - The two last clock stages close the latches with few fingers, the fewest that close them
+       within an eighth of the period. For dac10 that is 2 of 13, and the kick is 0.14 LSB.
+     - ``tests/test_timing.py``; the dynamic bench in ``signoff run``; the transients of section
+       "Clock buffer and settling" of "Design of dac10"
+     - closed
+   * - K2
+     - At a full-scale step all the switches' common nodes jump together at the crossing and kick the
+       cascode gate through the cascodes' overlap, 28 mV at ss_hot. The output then overshot by
+       2.5 LSB and left the band 3.02 ns after the edge, against 2.27 ns predicted.
+     - medium
+     - A MOS capacitor of five times the cascodes' gate capacitance holds the cascode gate. With
+       0.5 pF added by hand to the same transient the kick was 4.7 mV and the step settled in
+       2.17 ns, and with the tool's capacitor the dynamic bench reads 2.19 ns at ss_hot.
+     - the dynamic bench in ``signoff run``; ``dacsizer compare``, which sets each corner's settling
+       against the tool's within 25 %
+     - closed
    * - D1
-     - The sine bench finds each segment's step switching on 0.04 of a period slower than
+     - The sine bench found each segment's step switching on 0.04 of a period slower than
        switching off. The latch's input gate passes a high on CLKB and a low on CLKI, whose
-       minimum inverters drive all 36 latches 1.2 ns apart at tt, so a segment switches off
-       0.9 ns sooner than on. The period averages then miss half that difference of the magnitude of
-       every code step, which makes a second harmonic at 52.5 dBc against the stretch row's
-       60 dBc.
+       minimum inverters drove all 36 latches 1.2 ns apart at tt, so a segment switched off
+       0.9 ns sooner than on. The period averages then missed half that difference of the
+       magnitude of every code step, which made a second harmonic at 52.5 dBc against the stretch
+       row's 60 dBc.
      - low
-     - Not mended here. The clock buffer must be sized for its fan-out with matched phases,
-       which is the sizing of the clock path. The stretch row stays in ``signoff/pending`` with
-       its figure.
+     - The tool sizes the clock buffer for its fan-out, and CLKI comes one large stage after
+       CLKB, about 0.1 ns. A unary step now loses the same share of its period both ways within
+       0.0013, and the record gives 73.9 dBc.
      - the sine bench; ``budget/switch_timing.py``; the hand calculation of the second harmonic
        in ``tests/test_spectrum.py``
-     - open
+     - closed for the schematic; the row stays in ``signoff/pending`` until the top cell is drawn

@@ -195,3 +195,11 @@ def test_a_loss_that_grows_with_the_code_gives_a_second_harmonic_by_hand():
     spur = 2 * 511.5 * math.sin(math.pi * 19 / 500) / 2 * 0.005
     assert place == 38
     assert dbc == pytest.approx(20 * math.log10(511.5 / spur), abs=0.2)
+
+
+def test_the_spectrum_of_the_rounded_codes_alone():
+    # The 500 codes of dac10's record, rounded to whole codes and nothing else, put their largest spur in bin
+    # 229 at 73.1 dBc, the bin where the bench's record of the schematic has its own
+    found, spur = spectrum.sfdr(spectrum.sine_codes(10, 19, 500), 19)
+    assert spur == 229
+    assert found == pytest.approx(73.14, abs=0.01)
