@@ -20,6 +20,11 @@ def devices(process):
 
 
 @pytest.fixture(scope="module")
+def corners(process, devices):
+    return timing.corner_timings(process, *devices[:2])
+
+
+@pytest.fixture(scope="module")
 def block():
     return spec.load(ROOT / "specs" / "dac10.toml")
 
@@ -37,36 +42,34 @@ def test_buffer_steps_by_hand():
     assert timing.buffer_stages(1, 36, 1.0) == [1]
 
 
-def test_the_buffer_of_least_arrival_is_taken(block, process, devices):
-    nmos, pmos, logic = devices
-    chosen = timing.size_clock_buffer(block, process, nmos, pmos, logic, 36)
+def test_the_buffer_of_least_arrival_is_taken(block, devices, corners):
+    logic = devices[2]
+    chosen = timing.size_clock_buffer(block, corners, logic, 36)
     gates = timing.logic_gates(logic)
-    timings = [timing.Timing(process, nmos, pmos, name) for name in process.corners]
 
     def latest(stages):
-        return max(timing.clock_path(found, gates, stages, 36, stages[-1])["clki_ps"] for found in timings)
+        return max(timing.clock_path(found, gates, stages, 36, stages[-1])["clki_ps"] for found in corners.values())
 
     arrivals = {count: latest(timing.buffer_stages(count, 36, 1.0)) for count in timing.STAGE_COUNTS}
     assert len(chosen["stages"]) == min(arrivals, key=arrivals.get)
     assert chosen["stages"] == [1, 4, 13]
 
 
-def test_the_fewest_closing_fingers_that_close_in_time(block, process, devices):
+def test_the_fewest_closing_fingers_that_close_in_time(block, devices, corners):
     # An eighth of the 20 ns period is 2.5 ns: one finger closes CLKI too late at ss_hot, two in time
-    nmos, pmos, logic = devices
-    chosen = timing.size_clock_buffer(block, process, nmos, pmos, logic, 36)
+    logic = devices[2]
+    chosen = timing.size_clock_buffer(block, corners, logic, 36)
     gates = timing.logic_gates(logic)
-    slow = timing.Timing(process, nmos, pmos, "ss_hot")
+    slow = corners["ss_hot"]
     closing = {soft: timing.clock_path(slow, gates, [1, 4, 13], 36, soft)["closing_clki_ps"] for soft in (1, 2)}
     assert closing[1] > 2500 >= closing[2]
     assert chosen["closing_fingers"] == 2
     assert chosen["closing_limit_ps"] == pytest.approx(2500)
 
 
-def test_fewer_closing_fingers_close_later_and_open_sooner(process, devices):
-    nmos, pmos, logic = devices
-    gates = timing.logic_gates(logic)
-    found = timing.Timing(process, nmos, pmos, "tt")
+def test_fewer_closing_fingers_close_later_and_open_sooner(devices, corners):
+    gates = timing.logic_gates(devices[2])
+    found = corners["tt"]
     one, two = (timing.clock_path(found, gates, [1, 4, 13], 36, soft) for soft in (1, 2))
     assert one["closing_clki_ps"] > two["closing_clki_ps"] and one["closing_clkb_ps"] > two["closing_clkb_ps"]
     assert one["clki_ps"] < two["clki_ps"] and one["clkb_ps"] < two["clkb_ps"]
@@ -75,36 +78,33 @@ def test_fewer_closing_fingers_close_later_and_open_sooner(process, devices):
 @pytest.mark.xfail(reason="the stages are whole fingers, so one more latch can round a stage up and arrive "
                           "up to 6 ps sooner", strict=True)
 @pytest.mark.parametrize("segments", [10, 36, 200])
-def test_more_latches_never_arrive_sooner(block, process, devices, segments):
-    nmos, pmos, logic = devices
-    fewer = timing.size_clock_buffer(block, process, nmos, pmos, logic, segments)
-    more = timing.size_clock_buffer(block, process, nmos, pmos, logic, segments + 1)
+def test_more_latches_never_arrive_sooner(block, devices, segments, corners):
+    logic = devices[2]
+    fewer = timing.size_clock_buffer(block, corners, logic, segments)
+    more = timing.size_clock_buffer(block, corners, logic, segments + 1)
     assert more["corners"]["ss_hot"]["clki_ps"] >= fewer["corners"]["ss_hot"]["clki_ps"] - 0.1
 
 
-def test_ten_times_the_latches_arrive_later(block, process, devices):
-    nmos, pmos, logic = devices
-    arrivals = [timing.size_clock_buffer(block, process, nmos, pmos, logic, segments)["corners"]["ss_hot"]["clki_ps"]
+def test_ten_times_the_latches_arrive_later(block, devices, corners):
+    arrivals = [timing.size_clock_buffer(block, corners, devices[2], segments)["corners"]["ss_hot"]["clki_ps"]
                 for segments in (4, 40, 400)]
     assert arrivals == sorted(arrivals) and arrivals[0] < arrivals[-1]
 
 
-def test_a_wider_stage_into_a_wider_load_keeps_its_delay(process, devices):
-    nmos, pmos, logic = devices
-    gates = timing.logic_gates(logic)
-    found = timing.Timing(process, nmos, pmos, "tt")
+def test_a_wider_stage_into_a_wider_load_keeps_its_delay(devices, corners):
+    gates = timing.logic_gates(devices[2])
+    found = corners["tt"]
     for edge in ("rise", "fall"):
         one = found.delay_ps(timing.inverter(gates, 1), edge, 4 * found.inverter_ff)
         three = found.delay_ps(timing.inverter(gates, 3), edge, 12 * found.inverter_ff)
         assert three == pytest.approx(one, rel=0.01)
 
 
-def test_wide_stage_against_a_transient(process, devices, tmp_path):
+def test_wide_stage_against_a_transient(process, devices, corners, tmp_path):
     """Three reference inverters in parallel driving twelve, at ss_hot: the scaled stage delay against ngspice's,
     within 20 %."""
-    nmos, pmos, logic = devices
-    found = timing.Timing(process, nmos, pmos, "ss_hot")
-    gates = timing.logic_gates(logic)
+    found = corners["ss_hot"]
+    gates = timing.logic_gates(devices[2])
     simulated = inverter_delays(process, "ss_hot", 3, 12, tmp_path)
     for edge in ("rise", "fall"):
         predicted = found.delay_ps(timing.inverter(gates, 3), edge, 12 * found.inverter_ff)

@@ -175,12 +175,16 @@ def buffer_stages(count, segments, gate_ratio):
     return [max(1, round(high ** index)) for index in range(count)]
 
 
-def size_clock_buffer(spec, process, nmos, pmos, logic, segments):
+def corner_timings(process, nmos, pmos):
+    return {name: Timing(process, nmos, pmos, name) for name in process.corners}
+
+
+def size_clock_buffer(spec, timings, logic, segments):
     """The stage count of least CLKI arrival at the slowest corner and the fingers of each stage, with the
     fewest closing fingers that close the latches in time at every corner. A fast closing edge kicks every
-    latch output, and through the drivers the switch gates, by a few LSB of output."""
+    latch output, and through the drivers the switch gates, by a few LSB of output. timings holds a Timing
+    of every corner."""
     gates = logic_gates(logic)
-    timings = {name: Timing(process, nmos, pmos, name) for name in process.corners}
     some = next(iter(timings.values()))
     ratio = (some.gate_ff(gates["n"]) + some.gate_ff(gates["p"])) / some.input_ff(gates["inverter"])
     best = None
@@ -283,14 +287,12 @@ def model(spec, process, segments):
 
     nmos, pmos = process.device(spec.switch_device), process.polarity("p")
     logic = bias.logic_sizes(nmos, pmos)
-    clock = size_clock_buffer(spec, process, nmos, pmos, logic, segments.count)
+    corners = corner_timings(process, nmos, pmos)
+    clock = size_clock_buffer(spec, corners, logic, segments.count)
     loads = bias.size_loads(spec, process)["ohm"]
-    timings = {}
 
     def settles(unit, cascode, switch, corner, room):
-        if corner not in timings:
-            timings[corner] = Timing(process, nmos, pmos, corner)
-        return predict(spec, timings[corner], logic, clock, segments, unit, cascode, switch, room, loads[corner])
+        return predict(spec, corners[corner], logic, clock, segments, unit, cascode, switch, room, loads[corner])
 
     return clock, settles
 
