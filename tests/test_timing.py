@@ -188,29 +188,46 @@ def test_a_rate_past_the_clock_path_is_refused_in_one_line(tmp_path, capsys):
     assert "an eighth of the period" in error
 
 
-def test_a_limit_just_below_the_prediction_is_refused(tmp_path, dac10):
+def limited(tmp_path, settling_ns, binary_bits=None):
+    """dac10's specification with a settling limit, and a pinned split where given."""
+    path = tmp_path / "spec.toml"
+    text = (ROOT / "specs" / "dac10.toml").read_text().replace('"../process/', f'"{ROOT}/process/')
+    text = text.replace("update_rate_msps = 50.0\n", f"update_rate_msps = 50.0\nsettling_ns = {settling_ns:.4f}\n")
+    if binary_bits is not None:
+        text = text.replace("[error]", f"[segmentation]\nbinary_bits = {binary_bits}\n\n[error]")
+    path.write_text(text)
+    return spec.load(path)
+
+
+def worst_of(sizing_json):
+    return max(corner["total_ns"] for corner in sizing_json["settling"]["corners"].values())
+
+
+def test_a_limit_far_below_the_prediction_is_refused(tmp_path, dac10, process):
     # Half a nanosecond below the prediction is more than the whole of the cascode nodes' part, which is all
-    # that another stack could save
-    worst = max(corner["total_ns"] for corner in dac10["settling"]["corners"].values())
-    path = tmp_path / "spec.toml"
-    text = (ROOT / "specs" / "dac10.toml").read_text().replace('"../process/', f'"{ROOT}/process/')
-    text = text.replace("update_rate_msps = 50.0\n", f"update_rate_msps = 50.0\nsettling_ns = {worst - 0.5:.4f}\n")
-    text = text.replace("[error]", "[segmentation]\nbinary_bits = 5\n\n[error]")
-    path.write_text(text)
-    with pytest.raises(spec.SpecError, match="dac.settling_ns: the quickest stack that stays saturated settles in"):
-        sizing.size(spec.load(path), process_of(path))
+    # that another stack could save. The closest miss is at tt, where the limit lies just under the prediction.
+    block = limited(tmp_path, worst_of(dac10) - 0.5, binary_bits=5)
+    with pytest.raises(spec.SpecError, match=r"dac.settling_ns: no stack that stays saturated settles within "
+                                             r"1.7714 ns at every corner; the closest takes 1.7\d\d ns at tt, where "
+                                             r"the largest part is the "):
+        sizing.size(block, process)
 
 
-def test_a_limit_just_above_the_prediction_sizes_the_same(tmp_path, dac10):
-    worst = max(corner["total_ns"] for corner in dac10["settling"]["corners"].values())
-    path = tmp_path / "spec.toml"
-    text = (ROOT / "specs" / "dac10.toml").read_text().replace('"../process/', f'"{ROOT}/process/')
-    text = text.replace("update_rate_msps = 50.0\n", f"update_rate_msps = 50.0\nsettling_ns = {worst + 0.001:.4f}\n")
-    path.write_text(text)
-    found = sizing.size(spec.load(path), process_of(path))
+def test_a_limit_just_below_the_prediction_takes_a_quicker_stack(tmp_path, dac10, process):
+    block = limited(tmp_path, worst_of(dac10) - 0.001, binary_bits=5)
+    split = sizing.size_split(block, process, 5)
+    assert (split.cascode.w_um, split.switch.w_um) != (dac10["cascode"]["w_um"], dac10["switch"]["w_um"])
+    assert max(found["total_ns"] for found in split.settling.values()) <= block.settling_ns
+
+
+@pytest.mark.xfail(reason="the quicker stack, a 5/0.5 cascode with 1.5/0.5 switches, leaves its binary cascodes "
+                          "an estimated carry error of 0.114 LSB, and the carry is checked only at the chosen "
+                          "split, so the specification is refused where 4 + 6 would size", strict=True)
+def test_a_limit_just_below_the_prediction_still_sizes(tmp_path, dac10, process):
+    block = limited(tmp_path, worst_of(dac10) - 0.001)
+    assert worst_of(sizing.size(block, process)) <= block.settling_ns
+
+
+def test_a_limit_just_above_the_prediction_sizes_the_same(tmp_path, dac10, process):
+    found = sizing.size(limited(tmp_path, worst_of(dac10) + 0.001), process)
     assert (found["unit"], found["cascode"], found["switch"]) == (dac10["unit"], dac10["cascode"], dac10["switch"])
-
-
-def process_of(path):
-    from dacsizer.process import Process
-    return Process.load(spec.load(path).process)

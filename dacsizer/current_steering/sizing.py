@@ -487,9 +487,10 @@ def size_unit_and_stack(spec, source, switch_device, corners, target, segments, 
             best = (total, unit, cascode, switch, rooms)
     if best is None and late:
         part = timing.largest_part(late)
-        raise SpecError(f"{spec.path}: dac.settling_ns: the quickest stack that stays saturated settles in "
-                        f"{late['total_ns']:.3f} ns at {late['corner']}, past {spec.settling_ns:g} ns, and the "
-                        f"{timing.NAMES[part]} takes the most of it, {late[part + '_ns']:.3f} ns")
+        raise SpecError(f"{spec.path}: dac.settling_ns: no stack that stays saturated settles within "
+                        f"{spec.settling_ns:g} ns at every corner; the closest takes {late['total_ns']:.3f} ns at "
+                        f"{late['corner']}, where the largest part is the {timing.NAMES[part]}, "
+                        f"{late[part + '_ns']:.3f} ns")
     if best is None:
         raise SpecError(f"{spec.path}: dac.full_scale_ma and segmentation.binary_bits: the largest segment of "
                         f"{segments.largest_units} units carries {segments.largest_units * spec.unit_current_a * 1e3:.3g} "
