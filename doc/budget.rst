@@ -132,10 +132,10 @@ Headroom with mismatch
 The tool keeps each device of the stack 0.1 V above its vdsat beyond a 3-sigma threshold shift.
 ``pytest tests/test_ngspice.py -k mismatch -s`` runs one segment's stack (32 units, cascode and
 switch pair) at ss_hot with the kit's mismatch on seeds 1 to 10, at the tool's bias voltages and
-with the output at its lowest. The least VDS less vdsat over the ten seeds was 0.111 V for the
-unit with the largest vdsat, 0.125 V for the cascode and 1.156 V for the on switch, so every
-device kept the 0.1 V rule. The unit's figure is that close to 0.1 V because the tool spends the
-stack's room down to the 3-sigma allowance at ss_hot.
+with the output at its lowest. On commit a707256 the least VDS less vdsat over the ten seeds was
+0.125 V for the unit with the largest vdsat, 0.139 V for the cascode and 1.156 V for the on switch,
+so every device kept the 0.1 V rule. The unit's figure is that close to 0.1 V because the tool
+spends the stack's room down to the 3-sigma allowance at ss_hot, where it leaves 22 mV.
 
 Static bench
 ------------
@@ -147,13 +147,13 @@ on into OUTP less those off into OUTN. Superposition from each segment alone, as
 architecture", section "Verification", words it, would take one operating point a segment, 38 for
 the 5 + 5 split, with the data passing through the decoder at each.
 We measured both on the same sample and kept the two points, because the sweep of 38 codes costs
-far more than the 24 s a sample of the design review's row R4.
+about five times as much, 24.7 s, past the 24 s a sample of the design review's row R4.
 The bench finds each switch by its instance name in the schematic's hierarchy. An extracted
 netlist renumbers its devices, so once the top cell is drawn the bench will need another way to
 reach the switch currents, such as the sweep of the segment codes.
 
-``python3 budget/static_crosscheck.py`` ran the three methods on tt sample 1, with the header
-that sign-off gives that sample, while another sign-off run used the other cores.
+``python3 budget/static_crosscheck.py`` ran the three methods on tt sample 1 of commit a707256,
+with the header that sign-off gives that sample, while the sine cross-check used another core.
 
 .. list-table::
    :header-rows: 1
@@ -167,28 +167,28 @@ that sign-off gives that sample, while another sign-off run used the other cores
      - full scale (mA)
    * - two points, KLU
      - 2
-     - 11.5
-     - 0.98
-     - 0.4444 at code 464
-     - 0.1537 at code 128
-     - 2.0188
+     - 5.1
+     - 1.00
+     - 0.2606 at code 394
+     - 0.0978 at code 704
+     - 2.0352
    * - each segment alone, a ``.dc`` of 38 codes, Sparse
      - 38
-     - 78.4
-     - 1.03
-     - 0.4444 at code 464
-     - 0.1537 at code 128
-     - 2.0188
+     - 24.7
+     - 1.05
+     - 0.2606 at code 394
+     - 0.0977 at code 704
+     - 2.0352
    * - every code, a ``.dc`` of 1024 codes, Sparse
      - 1024
-     - 970.6
-     - 1.03
-     - 0.4444 at code 464
-     - 0.1537 at code 128
-     - 2.0188
+     - 526.4
+     - 1.05
+     - 0.2606 at code 394
+     - 0.0977 at code 704
+     - 2.0352
 
-Against the sweep of every code, the two points' transfer differs by at most 0.00007 LSB, at
-code 31, and the 38 codes' by less than 0.000005 LSB. The sweeps read v(OUTN) - v(OUTP) and the
+Against the sweep of every code, the two points' transfer differs by at most 0.00008 LSB, at
+code 800, and the 38 codes' by at most 0.00001 LSB. The sweeps read v(OUTN) - v(OUTP) and the
 two points read currents. Each is taken in LSB from its first code, which an affine map leaves
 alone. The same run timed the whole bench command, as sign-off starts it, once at each corner.
 
@@ -202,29 +202,27 @@ alone. The same run timed the whole bench command, as sign-off starts it, once a
      - dnl_lsb
      - ifs_ma
    * - tt
-     - 6.12
-     - 0.98
-     - 0.4444
-     - 0.1537
-     - 2.0188
+     - 5.64
+     - 1.00
+     - 0.2606
+     - 0.0978
+     - 2.0352
    * - ss_hot
-     - 9.60
-     - 0.98
-     - 0.3792
-     - 0.1593
-     - 2.0005
+     - 4.43
+     - 1.00
+     - 0.2052
+     - 0.1426
+     - 2.0175
    * - ff_cold
-     - 6.62
-     - 0.98
-     - 0.5407
-     - 0.2019
-     - 2.0207
+     - 4.53
+     - 1.00
+     - 0.3237
+     - 0.1083
+     - 2.0397
 
-In the CI run of the table above, where ``signoff run signoff/dac10.toml`` starts eight samples at
-once, the bench's own log gave a mean ngspice time a sample of 5.97 s at tt, 8.42 s at ss_hot and
-5.85 s at ff_cold, the longest 10.2 s, against the 24 s of row R4. An earlier sign-off run of the
-same netlist, while the cross-check above and a second sign-off run shared the machine, gave a
-mean of 13.9 to 20.6 s a corner and a longest sample of 23.8 s.
+In the CI run named in "Rates on this machine", where ``signoff run signoff/dac10.toml`` starts
+eight samples at once, the bench's own log gave a mean ngspice time a sample of 7.4 s at tt, 7.4 s
+at ss_hot and 7.6 s at ff_cold, the longest 13.7 s, against the 24 s of row R4.
 
 Dynamic bench
 -------------

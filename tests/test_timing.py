@@ -158,13 +158,18 @@ def test_nine_bits_at_100_msps_settle_in_their_window(tmp_path):
     assert all(corner["total_ns"] <= 9.5 for corner in found["settling"]["corners"].values())
 
 
-def test_the_rate_sets_the_limit(tmp_path):
+def test_the_rate_sets_the_limit_and_the_closing_edges(tmp_path):
+    # A fifth of the period leaves a fifth of the time to close the latches, so the faster block closes them
+    # with 3 fingers where the slower one needs only 1
     import json
-    limits = {}
+    found = {}
     for case in ("spec_9bit_100msps", "spec_9bit_20msps"):
         assert cli.main(["size", str(CASES / f"{case}.toml"), "--build", str(tmp_path / case)]) == 0
-        limits[case] = json.loads((tmp_path / case / "dac9" / "sizing.json").read_text())["settling"]["limit_ns"]
-    assert limits == {"spec_9bit_100msps": pytest.approx(9.5), "spec_9bit_20msps": pytest.approx(49.5)}
+        found[case] = json.loads((tmp_path / case / "dac9" / "sizing.json").read_text())
+    assert found["spec_9bit_100msps"]["settling"]["limit_ns"] == pytest.approx(9.5)
+    assert found["spec_9bit_20msps"]["settling"]["limit_ns"] == pytest.approx(49.5)
+    assert found["spec_9bit_100msps"]["clock_buffer"]["closing_fingers"] == 3
+    assert found["spec_9bit_20msps"]["clock_buffer"]["closing_fingers"] == 1
 
 
 def test_ten_bits_at_200_msps_take_fewer_latches(tmp_path):
