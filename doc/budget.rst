@@ -510,9 +510,15 @@ more slowly at low codes than at high ones. The bench now measures them at 256 a
 harmonic of 0.09 LSB against the 1.2 LSB of the record's own, so the direct transient's range
 should lie about 0.7 dB below the bench's.
 
-A transient of all 500 updates, which would give the direct range itself, was started with
-``--updates 500`` in the same way and had not finished when this was written, so no figure of it
-is recorded here.
+On the netlist of commit a707256, with the clock buffer sized for its fan-out,
+``python3 budget/sine_crosscheck.py --updates 120`` ran again while CI runs shared the machine.
+Its own sine bench gave 73.88 dBc, as in the CI run. The direct transient took 4,833 s of ngspice.
+After the fit, of 50.02 ohm and an LSB of 198.5 uV, the period averages differ from the record by
+0.060 LSB rms, and by 0.198 LSB at most, at the first update, which follows the operating point.
+
+A transient of all 500 updates, which would give the direct range itself, was started on the
+first schematic with ``--updates 500`` in the same way and had not finished when this was written,
+so no figure of it is recorded here.
 
 Prediction against Monte Carlo
 ------------------------------
