@@ -28,6 +28,8 @@ SETTINGS = {
              "--step-ps", f"{dynamic.STEP_PS / 10:g}"],
     "reltol ten times tighter, truncation bound with it": ["--reltol", f"{dynamic.RELTOL / 10:g}"],
     "Sparse solver in place of KLU": ["--no-klu"],
+    "trap in place of gear": ["--method", "trap"],
+    "trap at a step ten times shorter": ["--method", "trap", "--step-ps", f"{dynamic.STEP_PS / 10:g}"],
 }
 
 
@@ -47,6 +49,8 @@ def main(argv=None):
     parser.add_argument("--folder", default="build/settle_tolerance")
     parser.add_argument("--corner", default="ss_hot")
     parser.add_argument("--jobs", type=int, default=len(SETTINGS))
+    parser.add_argument("--settings", nargs="+", choices=list(SETTINGS), default=list(SETTINGS),
+                        help="the settings to run besides the bench's own")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder).resolve()
     try:
@@ -55,7 +59,8 @@ def main(argv=None):
         netlist, sizing = Path(arguments.netlist).resolve(), Path(arguments.sizing).resolve()
         with ThreadPoolExecutor(arguments.jobs) as pool:
             runs = {name: pool.submit(bench, header, netlist, folder / f"run_{index}", sizing, corner["vdd"], extra)
-                    for index, (name, extra) in enumerate(SETTINGS.items())}
+                    for index, (name, extra) in enumerate(SETTINGS.items())
+                    if name == BASE or name in arguments.settings}
             found = {name: run.result() for name, run in runs.items()}
     except (CrossCheckError, spice.SpiceError, OSError, KeyError) as error:
         print(f"settle_tolerance: {error}", file=sys.stderr)

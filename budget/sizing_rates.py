@@ -25,6 +25,9 @@ SPECS = (
     "tests/cases/spec_12bit_8ma.toml",
     "tests/cases/spec_12bit.toml",
     "tests/cases/spec_all_binary_6bit.toml",
+    "tests/cases/spec_9bit_1500ua.toml",
+    "tests/cases/spec_11bit_3ma.toml",
+    "tests/cases/spec_settling_tight.toml",
 )
 BUDGET_S = 10.0
 
@@ -37,7 +40,7 @@ def measure(path):
     process = Process.load(block.process)
 
     # cold caches, as in a run of its own
-    for cached in (mismatch.sigma_for_yield, mismatch.sigma_for_dnl, mismatch._binary_draws):
+    for cached in (mismatch.sigma_for_yield, mismatch._critical_bound):
         cached.cache_clear()
 
     start = time.perf_counter()

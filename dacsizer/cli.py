@@ -6,13 +6,14 @@ import sys
 from pathlib import Path
 
 from . import spec
-from .current_steering import compare, extracted, netlist, report, sizing, sizing_json
+from .current_steering import block, compare, extracted, netlist, report, sizing, sizing_json
 from .process import Process, ProcessError
-from .publish import write_texts
+from .publish import check_writable, write_texts
 
 
 def command_size(arguments):
     block = spec.load(arguments.spec)
+    check_writable(Path(arguments.build) / block.name)
     process = Process.load(block.process)
     result = sizing.size(block, process)
     try:
@@ -30,7 +31,7 @@ def command_netlist(arguments):
     path = Path(arguments.sizing)
     result = sizing_json.read(path)
     texts = {f"cells/{cell}.spice": text for cell, text in netlist.texts(result).items()}
-    texts[f"{result['name']}.spice"] = netlist.block_text(result)
+    texts[f"{result['name']}.spice"] = block.text(result)
     write_texts(texts, path.parent)
     print(f"{result['name']}: wrote {len(texts)} netlists under {path.parent}")
 

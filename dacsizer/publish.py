@@ -42,6 +42,18 @@ def _commit(scratch, folder, backup):
         raise PublishError(f"{error.filename or folder}: {error.strerror}; nothing was replaced") from None
 
 
+def check_writable(folder):
+    """Refuse a folder that can't be made or written, before any work goes into its files."""
+    folder = Path(folder).absolute()
+    existing = folder
+    while not existing.exists() and existing != existing.parent:
+        existing = existing.parent
+    if not existing.is_dir():
+        raise PublishError(f"{existing}: is not a folder, so {folder} can't be made")
+    if not os.access(existing, os.W_OK | os.X_OK):
+        raise PublishError(f"{existing}: can't be written, so {folder} can't be made or filled")
+
+
 @contextlib.contextmanager
 def replace_together(folder):
     """Yield a scratch folder; on a clean exit its files replace their namesakes in folder together."""

@@ -85,31 +85,58 @@ def cell_name(value, key):
     return value
 
 
+# Every key the specification knows, the optional ones too
+KEYS = (
+    "name", "kit", "process",
+    "dac.bits", "dac.update_rate_msps", "dac.settling_ns", "dac.full_scale_ma", "dac.full_scale_tolerance_pct",
+    "dac.load_ohm", "dac.load_pf", "dac.load_mismatch_pct",
+    "segmentation.binary_bits",
+    "error.inl_lsb", "error.dnl_lsb", "error.impedance_lsb", "error.gradient_inl_lsb", "error.gradient_dnl_lsb",
+    "error.carry_dnl_lsb",
+    "yield.samples", "yield.target",
+    "driver.high_drop_v",
+    "bias.iref_ua", "bias.iref_share_pct", "bias.mismatch_share_pct",
+    "devices.source", "devices.switch",
+)
+TABLES = {key.rpartition(".")[0] for key in KEYS} - {""}
+
+
+def _check_keys(table, path, prefix=""):
+    """Refuse the first key, in the file's order, that the specification does not know."""
+    for key, value in table.items():
+        dotted = f"{prefix}{key}"
+        if dotted in KEYS:
+            continue
+        if dotted not in TABLES:
+            raise SpecError(f"{path}: {dotted}: not a key of the specification")
+        if not isinstance(value, dict):
+            raise SpecError(f"{path}: {dotted}: {value!r} is not a table")
+        _check_keys(value, path, dotted + ".")
+
+
 class _Reader:
-    """Reads keys from the parsed table and remembers them, so that any key left over is refused. A table
-    asked for an optional key is known even when the key is absent, so a misspelt key in it is named."""
+    """Reads keys from the parsed table, naming the key in every refusal."""
 
     def __init__(self, table, path):
-        self.table, self.path, self.read, self.tables = table, path, set(), set()
+        self.table, self.path = table, path
 
-    def get(self, key):
+    def value(self, key):
+        """The key's value, or None where the file leaves it out; TOML has no null of its own."""
         node = self.table
         for part in key.split("."):
-            if not isinstance(node, dict) or part not in node:
-                raise SpecError(f"{self.path}: {key}: missing")
-            node = node[part]
-        self.read.add(key)
+            node = node.get(part)
+            if node is None:
+                return None
         return node
 
     def has(self, key):
-        parts = key.split(".")
-        self.tables.update(".".join(parts[:end]) for end in range(1, len(parts)))
-        node = self.table
-        for part in parts:
-            if not isinstance(node, dict) or part not in node:
-                return False
-            node = node[part]
-        return True
+        return self.value(key) is not None
+
+    def get(self, key):
+        value = self.value(key)
+        if value is None:
+            raise SpecError(f"{self.path}: {key}: missing")
+        return value
 
     def number(self, key, low=None, high=None, strict=False, integer=False):
         value = self.get(key)
@@ -137,23 +164,6 @@ class _Reader:
         except SpecError as error:
             raise SpecError(f"{self.path}: {error}") from None
 
-    def leftover(self):
-        keys = []
-
-        def walk(node, prefix):
-            for key, value in node.items():
-                dotted = f"{prefix}{key}"
-                if dotted in self.read:
-                    continue
-                if isinstance(value, dict) and (dotted in self.tables
-                                                or any(read.startswith(dotted + ".") for read in self.read)):
-                    walk(value, dotted + ".")
-                else:
-                    keys.append(dotted)
-
-        walk(self.table, "")
-        return keys
-
 
 def _parse(path):
     text = read_text(path, SpecError, "a specification")
@@ -165,7 +175,9 @@ def _parse(path):
 
 def load(path):
     path = Path(path)
-    read = _Reader(_parse(path), path)
+    table = _parse(path)
+    _check_keys(table, path)
+    read = _Reader(table, path)
 
     kit = read.text("kit")
     if kit not in KITS:
@@ -214,11 +226,6 @@ def load(path):
         source_device=read.name("devices.source"),
         switch_device=read.name("devices.switch"),
     )
-
-    # keys not read
-    unknown = read.leftover()
-    if unknown:
-        raise SpecError(f"{path}: {unknown[0]}: not a key of the specification")
 
     # shares against their limits
     if block.mismatch_inl_lsb <= 0:

@@ -106,24 +106,29 @@ shares off each limit and leaves the rest to mismatch.
 The tool refuses shares that leave nothing for mismatch. The unit is sized so that each of the
 INL and DNL rows passes all 40 sign-off samples with probability 0.95. At dac10's 5 + 5 split
 the DNL sets the unit, which sits right at the DNL target at ff_cold. There all 40 samples pass
-the DNL row with probability 0.951 and the INL row with 0.999, by the tool's yield laws at the
-unit sigma of 1.247 % that ``dacsizer size specs/dac10.toml`` gives. A systematic 0.05 LSB
-beyond the shares would take these to about 0.70 and 0.997, so the DNL has no room for
+the DNL row with probability 0.955 and the INL row with 0.999, by the tool's yield laws at the
+unit sigma of 1.230 % that ``dacsizer size specs/dac10.toml`` gives. A systematic 0.05 LSB
+beyond the shares would take these to about 0.72 and 0.998, so the DNL has no room for
 systematic error beyond its shares. The array's gradient study must therefore show that the
 gradients stay within their shares.
 
 The carry share covers the current error that the binary segments' own cascodes leave at every
 carry (section "Binary cascodes"). It was first left out, and the nominal carry error that
 ngspice gives at ss_hot would then have come on top of a DNL budget already spent. It is taken
-from mismatch, which made the unit 17 % longer, 0.84/7.35 against 0.84/6.3.
+from mismatch, which makes the unit 17 % longer, 0.84/7.45 against 0.84/6.35.
 
 The DNL is decided at the carries from the binary LSBs into the next unary segment, where the step
 holds one unary segment's error and, with the opposite sign, all the binary segments' errors. All
-carries share the binary errors, so the tool draws those and takes the carries' joint chance
-exactly given them. At a 6 + 4 split of dac10 the DNL allows a unit sigma of 1.7 %, and the
-INL's 1.55 % governs. At the 5 + 5 split that the tool chooses the DNL allows 1.25 % and governs.
-At an 8-bit 1 mA spec split 4 + 4 the DNL governs, and an estimate with independent carries would
-call the yield 0.944 a sample where the shared binary error makes it 0.958.
+carries share the binary errors, and the steps inside the binary part share them too. The running
+sum of the binary errors is a chain from segment to segment, so the tool carries its density
+along a grid, keeps at each segment only what passes that segment's step, and takes the carries'
+joint chance exactly for each value of the whole sum. With a second grid of half the spacing
+this is within 0.2 % of the failure chance, where the 20,000 seeded draws that it replaced were
+12 % off at dac10's split (row Y1 of the design review). At a 6 + 4 split of dac10 the DNL allows
+a unit sigma of 1.70 %, and the INL's 1.55 % governs. At the 5 + 5 split that the tool chooses the
+DNL allows 1.24 % and governs. At an 8-bit 1 mA spec split 4 + 4 the DNL governs too, and an
+estimate with independent steps and carries would put the chance that all 40 samples pass at
+0.950 where the shared binary errors make it 0.953.
 
 Segmentation
 ------------
@@ -131,13 +136,15 @@ Segmentation
 ``dacsizer size`` sizes every split of the bits into unary MSBs and binary LSBs, from all unary
 to all binary, and takes the split of least total area. Each split is sized to the smaller of its
 INL and DNL sigma targets at every corner, and the unit candidates found for one target are kept
-for the next split that has it. A split whose unit, stack or reference can't be sized is listed as
-refused with its reason and is never chosen. ``segmentation.binary_bits`` in a specification pins
+for the next split that has it. Every split is sized whole, with its reference, its cascode bias
+and its binary cascodes, so that the split taken always builds. A split of which any part can't
+be sized is listed as refused with its reason and is never chosen. The reason names the key whose
+limit or share refused it, with the figure that missed. ``segmentation.binary_bits`` in a specification pins
 the split instead, and the table still lists every split with the pinned one marked.
 ``specs/dac10.toml`` pins nothing.
 
 The area of a split is the drawn area of its 1023 unit sources, a cascode and switch pair per
-segment, the reference's units and the digital periphery. The analog figures come from a
+segment, the reference's fingers and the digital periphery. The analog figures come from a
 footprint of (W + 1.529 um) x (L + 1.48 um) for each device. Its two constants are solved from
 the two drawn cells as ``signoff run signoff/dac10.toml`` measured them at the 6 + 4 sizing,
 17.6013 um2 for ``dac10_unit`` (one 0.84/5.95 device) and 15.37725 um2 for
@@ -175,9 +182,9 @@ binary bits the DNL target of about 0.39 % is out of reach of any unit in the ta
      - 0.84/0.5, 0.84/0.5
      - 18128
      - 14396
-     - 177
+     - 179
      - 176160
-     - 208860
+     - 208862
    * - 1
      - 512
      - 0.84/6
@@ -186,9 +193,9 @@ binary bits the DNL target of about 0.39 % is out of reach of any unit in the ta
      - 0.84/0.5, 0.84/0.5
      - 18128
      - 7205
-     - 177
+     - 179
      - 90176
-     - 115686
+     - 115688
    * - 2
      - 257
      - 0.84/5.95
@@ -197,9 +204,9 @@ binary bits the DNL target of about 0.39 % is out of reach of any unit in the ta
      - 0.84/0.5, 0.84/0.5
      - 18006
      - 3616
-     - 176
+     - 178
      - 46272
-     - 68071
+     - 68072
    * - 3
      - 130
      - 0.84/5.95
@@ -208,9 +215,9 @@ binary bits the DNL target of about 0.39 % is out of reach of any unit in the ta
      - 0.84/0.5, 0.84/0.5
      - 18006
      - 1829
-     - 176
+     - 178
      - 24336
-     - 44348
+     - 44349
    * - 4
      - 67
      - 0.84/5.95
@@ -219,31 +226,31 @@ binary bits the DNL target of about 0.39 % is out of reach of any unit in the ta
      - 1.5/0.5, 0.84/0.5
      - 18006
      - 1030
-     - 176
+     - 184
      - 12192
-     - 31405
+     - 31412
    * - 5 (chosen)
      - 36
-     - 0.84/7.35
-     - 1.248
+     - 0.84/7.45
+     - 1.238
      - DNL
      - 3/0.5, 2/0.5
-     - 21399
+     - 21642
      - 826
-     - 209
+     - 213
      - 6880
-     - 29314
+     - 29561
    * - 6
      - 21
-     - 1.05/9.95
-     - 0.906
+     - 1.05/9.9
+     - 0.909
      - DNL
      - 4/0.5, 4/0.5
-     - 30156
+     - 30024
      - 690
-     - 295
+     - 294
      - 3984
-     - 35124
+     - 34992
    * - 7
      - 14
      - refused
@@ -258,7 +265,7 @@ binary bits the DNL target of about 0.39 % is out of reach of any unit in the ta
    * - 8
      - 11
      - refused
-     - 0.506
+     - 0.503
      - DNL
      - refused
      - \-
@@ -269,7 +276,7 @@ binary bits the DNL target of about 0.39 % is out of reach of any unit in the ta
    * - 9
      - 10
      - refused
-     - 0.387
+     - 0.388
      - DNL
      - refused
      - \-
@@ -280,7 +287,7 @@ binary bits the DNL target of about 0.39 % is out of reach of any unit in the ta
    * - 10
      - 10
      - refused
-     - 0.397
+     - 0.388
      - DNL
      - refused
      - \-
@@ -289,10 +296,10 @@ binary bits the DNL target of about 0.39 % is out of reach of any unit in the ta
      - \-
      - \-
 
-dac10 takes 5 + 5 at 29314 um2. Fewer binary bits add unary segments, each with its own stack,
+dac10 takes 5 + 5 at 29561 um2. Fewer binary bits add unary segments, each with its own stack,
 latch, driver and decode gate, and more binary bits tighten the carries' DNL target, so the unit
 grows. The choice leans on the digital estimate. With the same analog figures 5 + 5 stays the
-least while a logic device costs between 4.9 um2 and 24.0 um2. Below that 6 + 4 wins and above it
+least while a logic device costs between 5.2 um2 and 23.0 um2. Below that 6 + 4 wins and above it
 4 + 6 does, and ``tests/test_segmentation.py`` moves the figure to 0.5 and 30 um2 to see the
 winner change both ways.
 
@@ -340,11 +347,15 @@ settles in 2.3 ns against 19.5 ns, so the settling does not decide its stack.
 Bias and full scale
 -------------------
 
-The full-scale current is a fixed ratio of IREF. The reference is a group of the array's own unit
-devices, and IREF divided by the unit current, 10.23, rounds to 10 of them. Each then carries
-2 uA, so an ideal mirror would give 2.046 mA. The tool solves a diode-connected reference and one
-cascoded by a copy of the segment cascode at every corner, and takes the one whose worst
-full-scale error is smaller.
+The full-scale current is a fixed ratio of IREF. IREF divided by the unit current is 10.23, so a
+reference of 10 whole units would carry 2 uA each and an ideal mirror would give 2.046 mA, 2.3 %
+high before any corner. The reference is therefore 10 fingers at the unit's length, widened so
+that each takes IREF / 10 at the unit's current density, 0.84 x 10.23 / 10 = 0.859 um, and then
+moved on the 5 nm width grid to centre the corners, which gives 0.855 um. The fingers stay in the
+unit's model bin, ``nhv_model.44``. The tool tries whole units and widened fingers, each as a
+diode-connected reference and cascoded by a copy of the segment cascode, solves each at every
+corner, and takes the one whose worst full-scale error is least among those whose mismatch stays
+inside its share.
 
 The full_scale row allows 10 %. ``specs/dac10.toml`` splits it as below.
 
@@ -359,20 +370,31 @@ The full_scale row allows 10 %. ``specs/dac10.toml`` splits it as below.
      - outside this block
    * - reference mismatch, 3 sigma
      - 2 %
-     - 1.19 % at ff_cold
+     - 1.16 % at ff_cold
    * - mirror ratio and corners
      - 3 %
-     - 2.00 % at ff_cold
+     - 0.80 % at ff_cold
 
 The row itself assumes IREF is exactly 20 uA, as the benches supply it from an ideal source. The
 IREF share is kept for the bias generator's own error, which this block can't see. The tool
-refuses a spec whose reference misses either of its own shares. The reference's mismatch can't be
-lowered by larger devices, because any device of another size sits in another model bin than the
-array's units and moves the ratio by more than it saves. For dac10 the diode-connected reference
-gives 2.034, 2.011 and 2.040 mA at tt, ss_hot and ff_cold. The cascoded one would take a copy of
-the segment's 3/0.5 cascode, which can't carry IREF at every corner, so the tool takes the diode.
-These figures come from ``dacsizer size specs/dac10.toml``,
-and ``tests/test_ngspice.py`` matches each corner's full scale within 0.5 % in ngspice. The bias
+refuses a split whose reference misses either of its own shares, and its reason gives the worst
+error, the share it passed and by how much, and how far whole units alone would set the full scale.
+The reference's mismatch can't be lowered by much larger devices, because they sit in another
+model bin than the array's units and move the ratio by more than they save. For dac10 the
+diode-connected reference of widened fingers gives 2.010, 1.986 and 2.016 mA at tt, ss_hot and
+ff_cold, 0.80 % off at its worst, where whole units gave 2.0 %. The cascoded one would take a copy
+of the segment's 3/0.5 cascode, which can't carry IREF at every corner, so the tool takes the
+diode. These figures come from ``dacsizer size specs/dac10.toml``, and ``tests/test_ngspice.py``
+matches each corner's full scale within 0.5 % in ngspice, with the widened fingers.
+
+Whole units also decided splits without saying so. An 11-bit 3 mA spec with the same IREF
+(``tests/cases/spec_11bit_3ma.toml``) has 13.65 unit currents in IREF, and 14 whole units set its
+full scale 2.5 % low before any corner. With the sizing of commit 07edc07 that refused its splits
+of 2, 3, 5, 6 and 7 binary bits by the 3 % share, and the least-area split that sized was 4 binary
+bits at 81151 um2. With 13 widened fingers it takes 5 binary bits at 68334 um2, 16 % smaller. A
+9-bit 1.5 mA spec (``tests/cases/spec_9bit_1500ua.toml``) was refused at every split by the
+mismatch and ratio shares, and now sizes at 5 binary bits at 15181 um2 with 6 widened fingers.
+Both specs are in the sizing time table of "Budgets and rates of dac10". The bias
 cell that holds the reference and the cascode gate voltage is not drawn yet.
 
 Whole schematic
@@ -601,12 +623,18 @@ segments sat up to 0.6 V higher at ss_hot, where the unit is close to the edge o
 its gds/ID is 0.11 /V. Their units carried a few percent more current, and the carries' DNL reached
 0.66 LSB in the first run of the static bench, with 22 of 120 samples past 0.5 LSB.
 
-The tool now gives each binary segment its own cascode. It tries widths from 0.42 to 2 um with
-lengths around the one of equal current density, and takes the one whose segment current error is
-least at its worst corner. That error, in units, is the segment's units times the unit's gds/ID
-times the difference of the cascode VGS from the unary cascode's, each at its own current and drain
-voltage and with the unit drain as body voltage. A single length can't match the VGS at every
-corner, because the temperature drift of VGS changes with the current density and the length.
+The tool now gives each binary segment its own cascode. It tries widths from 0.42 to 2 um, and at
+each width searches the length from the one of equal current density. Every corner's error rises
+with the length, so the worst corner's is least where the largest and the smallest balance, and a
+secant on the 10 nm grid finds it. All widths are fitted at the table's VDS with the drain voltage's
+shift of VGS taken from one point, and the two best are fitted again at their own drain voltages.
+The tool takes the one whose segment current error is least at its worst corner. That error, in
+units, is the segment's units times the unit's gds/ID times the difference of the cascode VGS from
+the unary cascode's, each at its own current and drain voltage and with the unit drain as body
+voltage. A single length can't match the VGS at every corner, because the temperature drift of VGS
+changes with the current density and the length. Fitting all seven widths again at their own drain
+voltages picked the same cascodes in all 21 sized splits of dac10 and of four other specs in
+``tests/cases``, and took 1.4 to 1.7 times as long.
 
 .. list-table::
    :header-rows: 1
@@ -618,18 +646,18 @@ corner, because the temperature drift of VGS changes with the current density an
      - current error at tt, ss_hot, ff_cold (units)
    * - 0
      - 1
-     - 0.84/2.19
-     - 72.0, -2.6, 132.1
-     - 0.0021, -0.0002, 0.0027
+     - 0.84/1.98
+     - 52.1, -26.2, 114.2
+     - 0.0015, -0.0023, 0.0024
    * - 1
      - 2
      - 0.84/1.11
-     - 39.3, -21.8, 91.8
-     - 0.0023, -0.0038, 0.0038
+     - 39.4, -21.7, 92.0
+     - 0.0023, -0.0039, 0.0038
    * - 2
      - 4
      - 0.84/0.71
-     - 29.8, -12.1, 62.7
+     - 29.9, -12.1, 62.8
      - 0.0035, -0.0043, 0.0052
    * - 3
      - 8
@@ -639,11 +667,11 @@ corner, because the temperature drift of VGS changes with the current density an
    * - 4
      - 16
      - 2/0.56
-     - 15.6, -9.7, 34.3
-     - 0.0073, -0.0137, 0.0114
+     - 15.7, -9.7, 34.3
+     - 0.0073, -0.0138, 0.0114
 
 The errors add at the carry of every unary segment. By this first-order estimate they come to
-0.018, -0.022 and 0.026 LSB at tt, ss_hot and ff_cold. These figures come from
+0.017, -0.025 and 0.026 LSB at tt, ss_hot and ff_cold. These figures come from
 ``dacsizer size specs/dac10.toml``, which refuses a sizing whose estimate passes the carry share,
 ``error.carry_dnl_lsb``, 0.07 LSB for dac10.
 
@@ -659,20 +687,20 @@ carry sees them.
      - carry error, ngspice (LSB)
      - same with the unary cascode everywhere, ngspice (LSB)
    * - tt
-     - 0.018
+     - 0.017
      - -0.009
-     - 0.103
+     - 0.102
    * - ss_hot
-     - -0.022
-     - 0.056
-     - 0.305
+     - -0.025
+     - 0.055
+     - 0.300
    * - ff_cold
      - 0.026
-     - -0.022
-     - 0.067
+     - -0.021
+     - 0.066
 
 The own cascodes cut the carry error 11 and 5 times at tt and ss_hot, but only 3.1 times at
-ff_cold, and the tool's estimate misses ngspice's by up to 0.078 LSB and often in sign. The
+ff_cold, and the tool's estimate misses ngspice's by up to 0.080 LSB and often in sign. The
 table's VGS of these small, long devices is off by 10 to 40 mV, which is as large as the
 differences the search tries to cancel. Both are listed misses in ``tests/test_ngspice.py``. No
 one device matches the unary cascode at every corner anyway, since the temperature drift of VGS

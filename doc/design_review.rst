@@ -228,8 +228,8 @@ row is open while that test or run does not exist yet, and each open row has a l
        of 120 samples past 0.5 LSB.
      - high
      - Each binary segment gets its own cascode, chosen for the least current error at its worst
-       corner. ngspice puts the remaining carry error at -0.009, 0.056 and -0.022 LSB at tt, ss_hot
-       and ff_cold, against 0.103, 0.305 and 0.067 LSB with the unary cascode everywhere.
+       corner. ngspice puts the remaining carry error at -0.009, 0.055 and -0.021 LSB at tt, ss_hot
+       and ff_cold, against 0.102, 0.300 and 0.066 LSB with the unary cascode everywhere.
      - ``tests/test_ngspice.py -k carry``; the static bench in ``signoff run``
      - closed for the rows, with two listed misses on the tool's estimate
    * - V1
@@ -306,3 +306,50 @@ row is open while that test or run does not exist yet, and each open row has a l
      - the sine bench; ``budget/switch_timing.py``; the hand calculation of the second harmonic
        in ``tests/test_spectrum.py``
      - closed for the schematic; the row stays in ``signoff/pending`` until the top cell is drawn
+   * - Y1
+     - The DNL law drew the binary segments' errors 20,000 times with seed 1. The draws put the
+       chance that one sample fails DNL about 12 % low, so the sigma targets came out 0.3 to 0.8 %
+       loose. At dac10's old target of 1.248 % the chance that all 40 samples pass DNL was 0.943,
+       not 0.95.
+     - medium
+     - The law carries the density of the binary errors' running sum along a grid from segment to
+       segment and takes the carries' joint chance exactly for each value of the sum. A second grid
+       of half the spacing takes out the grid's error. Over every split of 4 to 14 bits at failure
+       chances from 1e-4 to 0.05 it lies within 0.22 % of a grid 13 times finer. dac10's target is
+       now 1.238 %, 0.8 % tighter.
+     - ``tests/test_mismatch.py``, against 2e6 transfers drawn whole at 5 + 5 (2586 failures
+       against 2563 by the law, within 2 % and three standard deviations) and against 4e6 draws of
+       the old sampled law at 6 + 4 and 0 + 8, within 2 %
+     - closed
+   * - P1
+     - The search sized the unit, the stack and the reference of every split, but the cascode bias
+       and the binary cascodes only of the split it took. A split listed as sized could then fail
+       to build when pinned or taken. With the sizing of commit 07edc07, 13 of the 61 splits that
+       the specs in ``tests/cases`` listed as sized failed in their periphery, among them the
+       least-area splits of ``spec_8bit_1ma.toml`` and ``spec_carry_share_past.toml``, which both
+       passed their carry share.
+     - high
+     - Every split is sized whole, its cascode bias, its MOS capacitor and its binary cascodes
+       with their carry estimate included, and a refusal there refuses the split in the table. The
+       split taken is the least-area one that builds.
+     - ``tests/test_sizing.py``: every split that sizes has its periphery, dac10 pinned at 6 binary
+       bits builds, and the search leaves a split whose carry is past its share;
+       ``tests/test_timing.py``: a settling limit 1 ps below dac10's prediction now sizes at 4 + 6,
+       where it was refused
+     - closed
+   * - F1
+     - A reference of IREF over the unit current, rounded to whole units, sets the full scale off
+       before any corner by up to half a unit in its count: 2.3 % high for dac10, 2.5 % low for an
+       11-bit 3 mA spec and 2.7 % low for a 9-bit 1.5 mA spec, both with an IREF of 20 uA. That
+       took most of the 3 % share of the ratio and the corners and refused splits, and the table
+       did not say which share refused them or by how much.
+     - medium
+     - The reference is also tried as fingers at the unit's length, widened to take IREF at the
+       unit's current density and centred on the 5 nm width grid, inside the unit's model bin. A
+       refusal names the share, the worst error, how far it passes and how far whole units alone
+       would set the full scale. dac10's worst full-scale error falls from 2.0 % to 0.80 %, the
+       11-bit spec sizes 16 % smaller, and the 9-bit spec sizes where every split was refused.
+     - ``tests/test_sizing.py``: the widened fingers by hand, the 11-bit spec at 5 binary bits, and
+       each share of the reference just past and just inside; ``tests/test_ngspice.py``: the full
+       scale of the widened reference within 0.5 % of ngspice at every corner
+     - closed

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from dacsizer import spice
-from dacsizer.current_steering import netlist
+from dacsizer import spec, spice
+from dacsizer.current_steering import block, sizing
+from dacsizer.process import Process
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -15,6 +16,28 @@ CASES = ROOT / "tests" / "cases"
 def at_root(monkeypatch):
     monkeypatch.chdir(ROOT)
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+# one sizing of dac10 for the whole session; tests take copies of it
+
+@pytest.fixture(scope="session")
+def dac10_spec():
+    return spec.load(ROOT / "specs" / "dac10.toml")
+
+
+@pytest.fixture(scope="session")
+def dac10_process(dac10_spec):
+    return Process.load(ROOT / dac10_spec.process)
+
+
+@pytest.fixture(scope="session")
+def dac10_candidates(dac10_spec, dac10_process):
+    return sizing.search(dac10_spec, dac10_process)
+
+
+@pytest.fixture(scope="session")
+def dac10_sizing(dac10_spec, dac10_process, dac10_candidates):
+    return sizing.size(dac10_spec, dac10_process, dac10_candidates)
 
 
 # inverter delays in ngspice
@@ -57,7 +80,7 @@ def stand_in(tmp_path_factory):
     folder = tmp_path_factory.mktemp("stand_in")
     sizing = four_bits()
     (folder / "sizing.json").write_text(json.dumps(sizing))
-    (folder / "dac4.spice").write_text(netlist.block_text(sizing))
+    (folder / "dac4.spice").write_text(block.text(sizing))
     return folder / "sizing.json", folder / "dac4.spice"
 
 

@@ -16,18 +16,18 @@ characterise_spec.loader.exec_module(characterise)
 
 
 @pytest.fixture(scope="module")
-def process():
-    return Process.load(TABLE)
+def process(dac10_process):
+    return dac10_process
 
 
 @pytest.fixture(scope="module")
-def block():
-    return spec.load(ROOT / "specs" / "dac10.toml")
+def block(dac10_spec):
+    return dac10_spec
 
 
 @pytest.fixture(scope="module")
-def result(block, process):
-    return sizing.size(block, process)
+def result(dac10_sizing):
+    return copy.deepcopy(dac10_sizing)
 
 
 # cascode bias

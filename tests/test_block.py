@@ -5,7 +5,7 @@ import re
 import pytest
 
 from dacsizer import spice
-from dacsizer.current_steering import block, logic, netlist
+from dacsizer.current_steering import block, logic
 from dacsizer.process import Process
 from conftest import CASES, ROOT
 
@@ -39,13 +39,18 @@ def subcircuits(text):
     return found
 
 
-def evaluate_decoder(sizing, code):
-    """Logic levels of the decoder's outputs at a code, from its gate instances in the written netlist."""
+def decoder_gates(sizing):
+    """The decoder's gate instances in the written netlist, each as its words."""
     cells = subcircuits(block.text(sizing, [], "unit", "stack"))
-    decoder = cells[block.name(sizing, "decoder")]
+    return cells[block.name(sizing, "decoder")]["lines"]
+
+
+def evaluate_decoder(sizing, code, gates=None):
+    """Logic levels of the decoder's outputs at a code, from its gate instances in the written netlist, or from
+    gates already read from it."""
     bits = sizing["spec"]["bits"]
     levels = {"VDD": True, "VSS": False, **{f"D{bit}": bool(code >> bit & 1) for bit in range(bits)}}
-    pending = list(decoder["lines"])
+    pending = list(gates or decoder_gates(sizing))
     while pending:
         remaining = []
         for words in pending:
@@ -70,9 +75,9 @@ def expected_on(sizing, code):
 @pytest.mark.parametrize("unary_bits, binary_bits", [(6, 4), (5, 5), (7, 3), (3, 5), (2, 2), (1, 3), (0, 4), (4, 0)])
 def test_decoder_turns_on_the_segments_of_every_code(unary_bits, binary_bits):
     sizing = split(unary_bits, binary_bits)
-    units = block.segment_units(sizing)
+    units, gates = block.segment_units(sizing), decoder_gates(sizing)
     for code in range(2 ** (unary_bits + binary_bits)):
-        on = evaluate_decoder(sizing, code)
+        on = evaluate_decoder(sizing, code, gates)
         assert on == expected_on(sizing, code), code
         assert sum(units[segment] for segment, value in on.items() if value) == code
 
@@ -88,7 +93,8 @@ def test_a_swapped_column_line_is_caught_by_the_decoder_evaluation(monkeypatch):
 
     monkeypatch.setattr(block, "_thermometer", swapped)
     sizing = split(6, 4)
-    assert any(evaluate_decoder(sizing, code) != expected_on(sizing, code) for code in range(1024))
+    gates = decoder_gates(sizing)
+    assert any(evaluate_decoder(sizing, code, gates) != expected_on(sizing, code) for code in range(1024))
 
 
 @pytest.mark.parametrize("unary_bits, binary_bits", [(6, 4), (5, 5), (7, 3), (1, 3), (0, 4)])
@@ -109,7 +115,7 @@ def test_digital_devices_match_the_area_estimates_count(unary_bits, binary_bits)
 
 
 def test_every_unit_source_is_its_own_instance():
-    text = netlist.block_text(SIZING)
+    text = block.text(SIZING)
     top = subcircuits(text)["dac10"]["lines"]
     units = [words for words in top if words[-1] == "dac10_unit"]
     assert len(units) == 1023
@@ -122,7 +128,7 @@ def test_every_unit_source_is_its_own_instance():
 
 
 def test_no_ideal_element_in_the_block():
-    text = netlist.block_text(SIZING)
+    text = block.text(SIZING)
     elements = {line.split()[0][0].upper() for line in text.splitlines() if line and line[0] not in "*."}
     assert elements == {"X"}
     kit = {word for line in text.splitlines() if line.startswith("X") for word in line.split()

@@ -79,6 +79,65 @@ def test_dnl_law_agrees_with_monte_carlo_where_the_carries_share_the_binary_erro
     assert float((worst_dnl < 0.5).mean()) == pytest.approx(law, abs=0.005)
 
 
+def drawn_dnl_failure(sigma, unary, binary, bound, seeds, draws):
+    """Failure chance of the DNL law with the binary errors drawn and the carries taken exactly, as the module
+    once had it, from one batch of draws per seed."""
+    failures = []
+    for seed in seeds:
+        errors = np.random.default_rng(seed).standard_normal((draws, binary)) * np.sqrt(2.0 ** np.arange(binary))
+        below = np.cumsum(errors, axis=1) - errors
+        passing = sigma * np.abs(errors - below).max(axis=1) < bound
+        spread, shift = sigma * math.sqrt(2 ** binary), sigma * errors.sum(axis=1)
+        carry = 1 - mismatch._normal_above((bound - shift) / spread) - mismatch._normal_above((bound + shift) / spread)
+        failures.append(1 - np.mean(passing * np.clip(carry, 0, 1) ** (2 ** unary - 1)))
+    return float(np.mean(failures))
+
+
+@pytest.mark.parametrize("unary, binary, bound, probability", [(6, 4, 0.47, 0.99), (0, 8, 0.5, 0.95)])
+def test_dnl_law_agrees_with_four_million_draws_of_the_binary_part(unary, binary, bound, probability):
+    sigma = mismatch.sigma_for_dnl(unary, binary, bound, probability)
+    drawn = drawn_dnl_failure(sigma, unary, binary, bound, range(8), 500_000)
+    assert 1 - mismatch.dnl_yield(sigma, unary, binary, bound) == pytest.approx(drawn, rel=0.02)
+    # half a percent more sigma
+    assert 1 - mismatch.dnl_yield(1.005 * sigma, unary, binary, bound) != pytest.approx(drawn, rel=0.02)
+
+
+def test_dnl_law_agrees_with_two_million_drawn_transfers_at_the_sizing_target():
+    sigma = mismatch.sigma_for_dnl(5, 5, 0.39, 0.95 ** (1 / 40))
+    failures = sum(int((mismatch.transfer_errors(sigma, 5, 5, 100_000, seed)[1] >= 0.39).sum()) for seed in range(20))
+    expected = 2_000_000 * (1 - mismatch.dnl_yield(sigma, 5, 5, 0.39))
+    # Some 2600 failures scatter by their square root, 2 %, so three of those come on top of the law's own 2 %
+    assert abs(failures - expected) < 0.02 * expected + 3 * math.sqrt(failures)
+
+
+@pytest.mark.parametrize("unary, binary", [(1, 0), (0, 1)])
+def test_one_bit_dnl_yield_by_hand(unary, binary):
+    # 1 - 2 Q(0.5 / 0.25) = 1 - 2 x 0.0227501
+    assert mismatch.dnl_yield(0.25, unary, binary, 0.5) == pytest.approx(0.9544997, abs=1e-6)
+
+
+def test_dnl_yield_hardly_moves_where_a_step_starts_to_count():
+    # 8 sigmas of step 3
+    edge = 8 * math.sqrt(15) * 0.01
+    counted = 1 - mismatch.dnl_yield(0.01, 0, 6, edge * (1 - 1e-9))
+    passed = 1 - mismatch.dnl_yield(0.01, 0, 6, edge * (1 + 1e-9))
+    assert counted == pytest.approx(passed, rel=0.005)
+
+
+def test_dnl_sigma_is_the_largest_that_meets_the_yield():
+    sample = mismatch.per_sample_yield(0.95, 40)
+    sigma = mismatch.sigma_for_dnl(5, 5, 0.39, sample)
+    tighter = mismatch.dnl_yield(sigma * (1 - 1e-6), 5, 5, 0.39)
+    looser = mismatch.dnl_yield(sigma * (1 + 1e-6), 5, 5, 0.39)
+    assert tighter > sample > looser
+
+
+def test_median_worst_dnl_is_where_a_batch_passes_half_the_time():
+    median = mismatch.median_worst_dnl(0.012, 5, 5, 40)
+    assert mismatch.dnl_yield(0.012, 5, 5, median * (1 - 1e-6)) ** 40 < 0.5
+    assert mismatch.dnl_yield(0.012, 5, 5, median * (1 + 1e-6)) ** 40 > 0.5
+
+
 @pytest.mark.parametrize("unary, binary", [(6, 4), (10, 0), (0, 6)])
 def test_dnl_sigma_gives_its_yield_in_monte_carlo(unary, binary):
     sigma = mismatch.sigma_for_dnl(unary, binary, 0.47, 0.99)
@@ -105,6 +164,27 @@ def test_median_worst_picks_the_largest_of_each_batch_in_either_order():
 def test_dnl_inverse_refuses_a_probability_outside_zero_to_one(probability):
     with pytest.raises(ValueError):
         mismatch.sigma_for_dnl(6, 4, 0.47, probability)
+
+
+@pytest.mark.parametrize("sigma, unary, binary, bound, name", [
+    (math.nan, 5, 5, 0.5, "sigma_unit"), (0.0, 5, 5, 0.5, "sigma_unit"), (-0.03, 5, 5, 0.5, "sigma_unit"),
+    (math.inf, 5, 5, 0.5, "sigma_unit"), ("0.03", 5, 5, 0.5, "sigma_unit"), (0.03, -1, 5, 0.5, "unary_bits"),
+    (0.03, 5, -1, 0.5, "binary_bits"), (0.03, 5, 4.0, 0.5, "binary_bits"), (0.03, 5, 5, math.nan, "bound_lsb"),
+    (0.03, 5, 5, 0.0, "bound_lsb"), (0.03, 0, 0, 0.5, "one bit")])
+def test_dnl_yield_refuses_garbled_input(sigma, unary, binary, bound, name):
+    with pytest.raises(ValueError, match=name):
+        mismatch.dnl_yield(sigma, unary, binary, bound)
+
+
+def test_dnl_inverses_refuse_garbled_input():
+    with pytest.raises(ValueError, match="unary_bits"):
+        mismatch.sigma_for_dnl(-1, 4, 0.47, 0.99)
+    with pytest.raises(ValueError, match="bound_lsb"):
+        mismatch.sigma_for_dnl(6, 4, math.nan, 0.99)
+    with pytest.raises(ValueError, match="sigma_unit"):
+        mismatch.median_worst_dnl(math.nan, 6, 4, 40)
+    with pytest.raises(ValueError, match="binary_bits"):
+        mismatch.median_worst_dnl(0.03, 6, -4, 40)
 
 
 @pytest.mark.parametrize("worst", [[0.1], [0.1, float("nan")]])

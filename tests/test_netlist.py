@@ -4,7 +4,7 @@ import re
 import pytest
 
 from dacsizer import cli
-from dacsizer.current_steering import netlist
+from dacsizer.current_steering import block, netlist
 from conftest import CASES
 
 SIZING = json.loads((CASES / "sizing_dac10.json").read_text())
@@ -32,7 +32,7 @@ def test_ports_in_subcircuit_headers():
 
 
 def test_block_netlist_holds_every_cell():
-    text = netlist.block_text(SIZING)
+    text = block.text(SIZING)
     roles = ("unit", "cascode_switch", "inverter", "nand2", "nor2", "aoi21", "latch", "driver", "decoder", "bias", "load")
     assert all(f".subckt dac10_{role} " in text for role in roles)
     assert ".subckt dac10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 CLK IREF OUTP OUTN VLOAD VDD VSS" in text

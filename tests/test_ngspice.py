@@ -23,8 +23,8 @@ def sized(tmp_path_factory, path):
 
 
 @pytest.fixture(scope="module")
-def sizing(tmp_path_factory):
-    return sized(tmp_path_factory, ROOT / "specs" / "dac10.toml")
+def sizing(dac10_sizing):
+    return json.loads(json.dumps(dac10_sizing))
 
 
 @pytest.fixture(scope="module")
@@ -197,7 +197,7 @@ def test_full_scale_of_the_reference_against_an_operating_point(sizing, corners,
         bottom = "low"
     else:
         bottom = "ref"
-    lines += [f"xr{index} {bottom} ref 0 0 {unit['device']} w={unit['w_um']} l={unit['l_um']}"
+    lines += [f"xr{index} {bottom} ref 0 0 {unit['device']} w={reference['w_um']} l={reference['l_um']}"
               for index in range(reference["units"])]
     lines += [f"vd d 0 {room['unit_drain_v']}", f"xarray d ref 0 {netlist.cell(sizing, 'unit_array')}",
               ".control", "op", "print i(vd)", ".endc", ".end"]
@@ -294,7 +294,7 @@ def carry_errors(sizing, corners, corner, folder, own_cascodes=True):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", pytest.param("ff_cold", marks=pytest.mark.xfail(
-    reason="at ff_cold the own cascodes cut the carry error from 0.067 to 0.022 LSB, only 3.1 times", strict=True))])
+    reason="at ff_cold the own cascodes cut the carry error from 0.066 to 0.021 LSB, only 3.1 times", strict=True))])
 def test_binary_cascodes_cut_the_carry_error(sizing, corners, corner, tmp_path, capsys):
     """The binary segments' current errors add up at every carry. With their own cascodes the sum must be
     under a quarter of its value with the unary cascode in every binary segment."""

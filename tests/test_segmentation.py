@@ -1,3 +1,4 @@
+import copy
 import dataclasses
 import json
 import math
@@ -6,7 +7,7 @@ import pytest
 
 from dacsizer import cli, spec
 from dacsizer.current_steering import mismatch, report, segmentation, sizing
-from dacsizer.process import Process, ProcessError
+from dacsizer.process import ProcessError
 from conftest import CASES, ROOT
 
 # CELL.area_um2 of the drawn cells in the report of `signoff run signoff/dac10.toml`
@@ -15,23 +16,23 @@ DRAWN_CASCODE_SWITCH_UM2 = 15.37725
 
 
 @pytest.fixture(scope="module")
-def block():
-    return spec.load(ROOT / "specs" / "dac10.toml")
+def block(dac10_spec):
+    return dac10_spec
 
 
 @pytest.fixture(scope="module")
-def process(block):
-    return Process.load(ROOT / block.process)
+def process(dac10_process):
+    return dac10_process
 
 
 @pytest.fixture(scope="module")
-def candidates(block, process):
-    return sizing.search(block, process)
+def candidates(dac10_candidates):
+    return dac10_candidates
 
 
 @pytest.fixture(scope="module")
-def result(block, process, candidates):
-    return sizing.size(block, process, candidates)
+def result(dac10_sizing):
+    return copy.deepcopy(dac10_sizing)
 
 
 @pytest.fixture(scope="module")
@@ -59,17 +60,17 @@ def test_footprint_gives_both_drawn_cells_within_ten_percent():
 
 
 def test_area_of_the_chosen_split_by_hand(result):
-    # 5 + 5: a unit of 0.84/7.35 is 2.369 x 8.83 = 20.9183 um2, and 1023 of them 21399.4 um2. 36 segments of a
-    # 3/0.5 cascode and two 2/0.5 switches are 36 x (4.529 + 2 x 3.529) x 1.98 = 825.9 um2, and 10 diode units
-    # 209.2 um2. The periphery has 48 + 12 row and column decoder devices, 31 x 6 in the local decode,
+    # 5 + 5: a unit of 0.84/7.45 is 2.369 x 8.93 = 21.1552 um2, and 1023 of them 21641.7 um2. 36 segments of a
+    # 3/0.5 cascode and two 2/0.5 switches are 36 x (4.529 + 2 x 3.529) x 1.98 = 825.9 um2, and 10 diode fingers
+    # of 0.855/7.45 are 10 x 2.384 x 8.93 = 212.9 um2. The periphery has 48 + 12 row and column decoder devices, 31 x 6 in the local decode,
     # 5 x (2 x 2 x 2 + 6) on the binary path, 36 x 14 in the latches and drivers, and 2 x (1 + 4) + 2 x (13 + 2)
     # in the clock buffer, whose two last stages open with 13 fingers and close with 2, 860 devices or 6880 um2.
     area = result["segmentation"]["area_um2"]
-    assert area["units"] == pytest.approx(21399.4, abs=0.1)
+    assert area["units"] == pytest.approx(21641.7, abs=0.1)
     assert area["stacks"] == pytest.approx(825.9, abs=0.1)
-    assert area["reference"] == pytest.approx(209.2, abs=0.1)
+    assert area["reference"] == pytest.approx(212.9, abs=0.1)
     assert area["digital"] == pytest.approx(6880.0)
-    assert area["total"] == pytest.approx(29314.5, abs=0.2)
+    assert area["total"] == pytest.approx(29560.5, abs=0.2)
 
 
 # choice
@@ -138,7 +139,11 @@ def test_a_pinned_spec_is_searched_from_its_own_split(process, monkeypatch):
     assert [entry["binary_bits"] for entry in splits] == list(range(7))
     assert [entry["binary_bits"] for entry in splits if entry["pinned"] and entry["chosen"]] == [6]
     assert found["segmentation"]["chosen_by"] == "segmentation.binary_bits"
-    assert splits[5]["area_um2"]["total"] < splits[6]["area_um2"]["total"]
+    # 1 + 5 and 0 + 6 bits have the same segments and the same DNL law, so the same area, and the search alone
+    # would take the first
+    assert splits[5]["area_um2"]["total"] == splits[6]["area_um2"]["total"]
+    assert segmentation.choose(dataclasses.replace(block, binary_bits=None),
+                               [sizing.size_candidate(block, process, bits) for bits in (5, 6)]).binary_bits == 5
 
 
 def test_a_pinned_split_that_is_refused_stops_with_its_reason():
@@ -251,9 +256,9 @@ def test_bridge_law_against_monte_carlo_at_the_chosen_sigma(result):
 
 
 def test_bridge_law_by_hand_at_the_chosen_sigma(result):
-    # x = 0.95 / (0.012469 sqrt(1023)) = 2.3821, and 1 - 2 exp(-2 x^2) = 1 - 2 exp(-11.3485) = 1 - 2 x 0.000011787
-    # = 0.999976, the next term exp(-8 x^2) being below 1e-19
+    # x = 0.95 / (0.012302 sqrt(1023)) = 2.4144, and 1 - 2 exp(-2 x^2) = 1 - 2 exp(-11.6587) = 1 - 2 x 0.0000086435
+    # = 0.999983, the next term exp(-8 x^2) being below 1e-20
     corner = result["corners"][result["governing_corner"]]
-    assert 0.95 / (0.012469 * math.sqrt(1023)) == pytest.approx(2.3821, abs=1e-4)
-    assert mismatch.inl_yield(0.012469, 1023, 0.95) == pytest.approx(0.999976, abs=1e-6)
-    assert corner["inl_yield"] == pytest.approx(0.999976, abs=2e-6)
+    assert 0.95 / (0.012302 * math.sqrt(1023)) == pytest.approx(2.4144, abs=1e-4)
+    assert mismatch.inl_yield(0.012302, 1023, 0.95) == pytest.approx(0.999983, abs=1e-6)
+    assert corner["inl_yield"] == pytest.approx(0.999983, abs=2e-6)

@@ -1,3 +1,4 @@
+import copy
 import dataclasses
 import json
 import math
@@ -6,18 +7,17 @@ import pytest
 
 from dacsizer import cli, spec
 from dacsizer.current_steering import mismatch, sizing
-from dacsizer.process import Process
 from conftest import CASES, ROOT
 
 
 @pytest.fixture(scope="module")
-def block():
-    return spec.load(ROOT / "specs" / "dac10.toml")
+def block(dac10_spec):
+    return dac10_spec
 
 
 @pytest.fixture(scope="module")
-def process(block):
-    return Process.load(ROOT / block.process)
+def process(dac10_process):
+    return dac10_process
 
 
 @pytest.fixture(scope="module")
@@ -26,13 +26,13 @@ def nfet(process):
 
 
 @pytest.fixture(scope="module")
-def candidates(block, process):
-    return sizing.search(block, process)
+def candidates(dac10_candidates):
+    return dac10_candidates
 
 
 @pytest.fixture(scope="module")
-def result(block, process, candidates):
-    return sizing.size(block, process, candidates)
+def result(dac10_sizing):
+    return copy.deepcopy(dac10_sizing)
 
 
 @pytest.fixture(scope="module")
@@ -82,8 +82,10 @@ def test_unit_meets_the_sigma_target_at_every_corner(result):
 
 
 def test_unit_one_grid_step_shorter_misses_the_target(result, block, process, nfet):
+    # at each corner's unit drain, where the sizing judges the unit
     shorter = sizing.Part(result["unit"]["w_um"], result["unit"]["l_um"] - sizing.LENGTH_GRID_UM)
-    worst = max(sizing.unit_sigma(nfet, corner, shorter, block.unit_current_a) for corner in process.corners)
+    worst = max(sizing.unit_sigma(nfet, corner, shorter, block.unit_current_a,
+                                  result["corners"][corner]["headroom"]["unit_drain_v"]) for corner in process.corners)
     assert 100 * worst > result["yield"]["sigma_unit_target_pct"]
 
 
@@ -207,11 +209,11 @@ def test_a_wider_unit_is_tried_when_the_narrowest_leaves_no_stack(process, nfet)
 
 def test_predicted_worst_of_forty_by_hand(result):
     # The worst of 40 has the distribution K(x / (sigma sqrt(N)))^40, so its median solves
-    # 1 - 2 exp(-2 y^2) = 0.5^(1/40), y = 1.5423, and x = 1.5423 x 0.012469 x sqrt(1023) = 0.6151 LSB.
+    # 1 - 2 exp(-2 y^2) = 0.5^(1/40), y = 1.5423, and x = 1.5423 x 0.012302 x sqrt(1023) = 0.6069 LSB.
     corner = result["corners"][result["governing_corner"]]
-    assert corner["sigma_unit_pct"] == pytest.approx(1.2469, abs=0.001)
-    assert corner["median_worst_inl_lsb"] == pytest.approx(0.6151, abs=0.002)
-    assert result["yield"]["monte_carlo_median_worst_inl_lsb"] == pytest.approx(0.6151, abs=0.03)
+    assert corner["sigma_unit_pct"] == pytest.approx(1.2302, abs=0.001)
+    assert corner["median_worst_inl_lsb"] == pytest.approx(0.6069, abs=0.002)
+    assert result["yield"]["monte_carlo_median_worst_inl_lsb"] == pytest.approx(0.6069, abs=0.03)
 
 
 def test_half_width_sigma_ratio_by_hand(result, nfet):
@@ -286,7 +288,7 @@ def test_all_binary_sizes_for_the_msb_segment(process):
 def test_all_binary_at_2_ma_is_refused_by_its_dnl_sigma(process):
     # With the carry share taken off the DNL, the MSB's carry needs a unit sigma that no unit reaches, before
     # the 512-unit segment's headroom is tried
-    with pytest.raises(spec.SpecError, match="error.dnl_lsb: a unit sigma of 0.397 % is out of reach"):
+    with pytest.raises(spec.SpecError, match="error.dnl_lsb: a unit sigma of 0.388 % is out of reach"):
         sized("spec_all_binary.toml", process)
 
 
@@ -297,10 +299,18 @@ def test_array_shape_holds_the_segment_exactly(units, shape):
 
 # reference
 
-def test_reference_shares_iref_among_whole_units(result):
-    reference = result["reference"]
+def test_reference_shares_iref_among_fingers_widened_to_the_unit_current_density(result, nfet):
+    # IREF over the unit current is 20 / 1.955 = 10.23, so 10 fingers of 0.84 x 10.23 / 10 = 0.859 um carry it
+    # at the unit's density, and centring the corners moves them on the 5 nm grid. 10 whole units would set
+    # the full scale 2.3 % high before any corner.
+    reference, unit = result["reference"], result["unit"]
     assert reference["units"] == 10
     assert reference["unit_current_ua"] == pytest.approx(2.0)
+    assert reference["whole_unit_ratio_pct"] == pytest.approx(2.3, abs=0.01)
+    assert reference["w_um"] == pytest.approx(0.84 * 20 / (10 * 1.955), rel=0.01)
+    assert reference["l_um"] == unit["l_um"]
+    assert nfet.bin(reference["w_um"], reference["l_um"]) == unit["bin"] == reference["bin"]
+    assert reference["worst_error_pct"] < reference["whole_unit_worst_error_pct"]
 
 
 def test_reference_takes_the_kind_with_the_smaller_worst_error(four_binary):
@@ -326,15 +336,20 @@ def test_reference_fits_its_shares_of_the_full_scale_tolerance(result, block):
 
 
 def test_reference_mismatch_by_hand(result):
-    # 3 x 1.2469 % x sqrt(1/10 + 1/1023) = 1.189 % at ff_cold
-    assert result["reference"]["corners"]["ff_cold"]["mismatch_3sigma_pct"] == pytest.approx(1.189, abs=0.002)
+    # Fingers of 0.855 um have 0.84 / 0.855 of a unit's area, so 3 x 1.2302 % x sqrt(0.9825 / 10 + 1/1023)
+    # = 1.163 % at ff_cold
+    assert result["reference"]["corners"]["ff_cold"]["mismatch_3sigma_pct"] == pytest.approx(1.163, abs=0.002)
 
 
-# At its chosen 5 + 5 split dac10's reference is 1.997 % off at its worst corner and has 1.189 % of mismatch at
-# 3 sigma. The split is pinned, so that the search can't move away from a refused reference.
+# At its chosen 5 + 5 split dac10's reference is 0.802 % off at its worst corner and has 1.163 % of mismatch at
+# 3 sigma. Fingers of 0.86 um have 1.159 %, at 1.066 % off. The split is pinned, so that the search can't move
+# away from a refused reference.
 @pytest.mark.parametrize("edit, reason", [
-    (("mismatch_share_pct = 2.0", "mismatch_share_pct = 1.18"), "bias.mismatch_share_pct: a reference of 10 units"),
-    (("iref_share_pct = 5.0", "iref_share_pct = 6.05"), "bias.iref_ua: a reference of 10 units sets the full scale"),
+    (("mismatch_share_pct = 2.0", "mismatch_share_pct = 1.15"),
+     "bias.mismatch_share_pct: a reference of 10 units gives 1.16 %"),
+    (("iref_share_pct = 5.0", "iref_share_pct = 7.2"),
+     r"bias.iref_ua: a reference of 10 fingers sets the full scale 0.80 % away from 2 mA at its worst corner, past "
+     r"the 0.8 % left for the ratio and the corners by 0.002 %; 10 whole units alone set it 2.30 % high"),
     (("iref_ua = 20.0", "iref_ua = 0.9"), "bias.iref_ua: 0.9 uA is less than half a unit current"),
 ])
 def test_a_reference_past_its_share_is_refused(tmp_path, process, edit, reason):
@@ -342,10 +357,21 @@ def test_a_reference_past_its_share_is_refused(tmp_path, process, edit, reason):
         at_its_split(spec.load(edited(tmp_path, edit, binary_bits=5)), process)
 
 
-@pytest.mark.parametrize("edit", [("mismatch_share_pct = 2.0", "mismatch_share_pct = 1.20"),
-                                  ("iref_share_pct = 5.0", "iref_share_pct = 6.0")])
+@pytest.mark.parametrize("edit", [("mismatch_share_pct = 2.0", "mismatch_share_pct = 1.17"),
+                                  ("iref_share_pct = 5.0", "iref_share_pct = 7.19")])
 def test_a_reference_just_inside_its_share_is_taken(tmp_path, process, edit):
     assert at_its_split(spec.load(edited(tmp_path, edit, binary_bits=5)), process)["reference"]["units"] == 10
+
+
+def test_a_reference_of_widened_fingers_sizes_where_whole_units_miss_their_share(process):
+    # IREF over the unit current is 20 / 1.4656 = 13.65, so 14 whole units set the full scale 2.5 % low before
+    # any corner, and 13 fingers 1.05 times as wide set it right
+    block = dataclasses.replace(spec.load(CASES / "spec_11bit_3ma.toml"), binary_bits=5)
+    reference = at_its_split(block, process)["reference"]
+    assert reference["whole_unit_ratio_pct"] == pytest.approx(-2.52, abs=0.01)
+    assert reference["whole_unit_worst_error_pct"] > block.corner_share_pct >= reference["worst_error_pct"]
+    assert reference["units"] == 13
+    assert reference["w_um"] == pytest.approx(0.84 * 13.65 / 13, rel=0.02)
 
 
 # output
@@ -383,15 +409,40 @@ def test_a_pinned_split_is_reported_as_itself(four_binary, candidates):
     assert (four_binary["cascode"]["w_um"], four_binary["cascode"]["l_um"]) == (split.cascode.w_um, split.cascode.l_um)
 
 
+# periphery of every split
+
+def test_every_split_that_sizes_has_its_periphery(candidates):
+    sized = [candidate for candidate in candidates if candidate.sized]
+    assert len(sized) == 7
+    for candidate in sized:
+        assert len(candidate.periphery["binary_cascodes"]) == candidate.binary_bits
+        assert candidate.periphery["cascode_bias"]["mirror"]["room_v"]
+
+
+def test_dac10_pinned_at_six_binary_bits_builds(block, process, candidates):
+    found = sizing.size(dataclasses.replace(block, binary_bits=6), process, candidates)
+    assert found["segmentation"]["binary_bits"] == 6
+    assert min(found["cascode_bias"]["mirror"]["room_v"].values()) >= 0.2
+
+
 # carry share
 
 def test_a_carry_estimate_past_its_share_is_refused(process):
     with pytest.raises(spec.SpecError, match="error.carry_dnl_lsb: the binary cascodes leave an estimated carry "
-                                             "error of 0.0245 LSB at ss_hot, past the share of 0.024 LSB"):
-        sizing.size(spec.load(CASES / "spec_carry_share_past.toml"), process)
+                                             "error of 0.0213 LSB at ss_hot, past the share of 0.0212 LSB"):
+        at_its_split(spec.load(CASES / "spec_carry_share_past.toml"), process)
 
 
 def test_a_carry_estimate_just_inside_its_share_sizes(process):
-    found = sizing.size(spec.load(CASES / "spec_carry_share_inside.toml"), process)
-    assert max(abs(value) for value in found["carry_error_lsb"].values()) <= 0.026
-    assert found["error"]["carry_dnl_lsb"] == 0.026
+    found = at_its_split(spec.load(CASES / "spec_carry_share_inside.toml"), process)
+    assert max(abs(value) for value in found["carry_error_lsb"].values()) <= 0.0215
+    assert found["error"]["carry_dnl_lsb"] == 0.0215
+
+
+def test_the_search_leaves_a_split_whose_carry_is_past_its_share(process):
+    found = sizing.size(dataclasses.replace(spec.load(CASES / "spec_carry_share_past.toml"), binary_bits=None),
+                        process)
+    splits = {entry["binary_bits"]: entry for entry in found["segmentation"]["splits"]}
+    assert splits[5]["refused"].startswith("error.carry_dnl_lsb: the binary cascodes leave an estimated carry")
+    assert found["segmentation"]["binary_bits"] != 5
+    assert not splits[found["segmentation"]["binary_bits"]].get("refused")

@@ -1,6 +1,7 @@
 import pytest
 
 from dacsizer import cli, spec
+from dacsizer.current_steering import sizing
 from conftest import CASES, ROOT
 
 REFUSED = [
@@ -16,6 +17,8 @@ REFUSED = [
     ("spec_binary_bits_11.toml", "segmentation.binary_bits: 11 is outside 0 to 10"),
     ("spec_binary_bits_misspelt.toml", "segmentation.binary_bit: not a key of the specification"),
     ("spec_dnl_missing.toml", "error.dnl_lsb: missing"),
+    ("spec_source_pmos.toml", "devices.source: pfet_g5v0d10v5 is a p-channel device"),
+    ("spec_switch_pmos.toml", "devices.switch: pfet_g5v0d10v5 is a p-channel device"),
     ("spec_inl_shares_full.toml", "error.inl_lsb: the impedance and gradient shares (0.01 + 0.99 LSB) leave nothing"),
     ("spec_dnl_shares_full.toml", "error.dnl_lsb: the impedance, gradient and carry shares (0.01 + 0.42 + 0.07 LSB) leave nothing"),
     ("spec_full_scale_shares_full.toml", "dac.full_scale_tolerance_pct: the IREF and mismatch shares"),
@@ -38,6 +41,9 @@ REFUSED = [
     ("spec_settling_text.toml", "dac.settling_ns: 'fast' is not a number"),
     ("spec_carry_missing.toml", "error.carry_dnl_lsb: missing"),
     ("spec_carry_negative.toml", "error.carry_dnl_lsb: -0.01 is outside 0 to 1000"),
+    ("spec_misspelt_load_mismatch.toml", "dac.load_mismatch_prc: not a key of the specification"),
+    ("spec_misspelt_settling.toml", "dac.settling_nss: not a key of the specification"),
+    ("spec_misspelt_bias_table.toml", "bais: not a key of the specification"),
 ]
 
 
@@ -88,6 +94,39 @@ def test_default_spec_is_read():
     assert block.unit_current_a == pytest.approx(1.955e-6, rel=1e-3)
 
 
+def test_a_misspelt_key_is_named_before_the_key_it_stands_for_is_missed():
+    path = CASES / "spec_misspelt_load_mismatch.toml"
+    with pytest.raises(spec.SpecError) as refused:
+        spec.load(path)
+    assert str(refused.value) == f"{path}: dac.load_mismatch_prc: not a key of the specification"
+
+
+def test_a_misspelt_table_is_named_before_its_keys_are_missed():
+    path = CASES / "spec_misspelt_bias_table.toml"
+    with pytest.raises(spec.SpecError) as refused:
+        spec.load(path)
+    assert str(refused.value) == f"{path}: bais: not a key of the specification"
+
+
+def test_a_table_written_as_a_value_is_refused(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_text((ROOT / "specs" / "dac10.toml").read_text().replace("[dac]", "segmentation = 4\n\n[dac]", 1))
+    with pytest.raises(spec.SpecError, match="segmentation: 4 is not a table"):
+        spec.load(path)
+
+
+def test_a_spec_with_every_optional_key_is_read(tmp_path):
+    path = tmp_path / "spec.toml"
+    text = (ROOT / "specs" / "dac10.toml").read_text()
+    text = text.replace("[dac]", "[dac]\nsettling_ns = 15.0", 1)
+    text = text.replace("[error]", "[segmentation]\nbinary_bits = 4\n\n[error]", 1)
+    path.write_text(text)
+    block = spec.load(path)
+    assert block.settling_ns == 15.0
+    assert block.binary_bits == 4
+    assert block.load_mismatch_pct == 2.0
+
+
 def test_wrong_type_names_the_key(tmp_path):
     path = tmp_path / "dac.toml"
     path.write_text((ROOT / "specs" / "dac10.toml").read_text().replace("bits = 10", 'bits = "ten"'))
@@ -95,9 +134,10 @@ def test_wrong_type_names_the_key(tmp_path):
         spec.load(path)
 
 
-def test_unwritable_build_folder_is_refused_in_one_line(tmp_path, capsys):
+def test_unwritable_build_folder_is_refused_in_one_line_before_sizing(tmp_path, capsys, monkeypatch):
     blocker = tmp_path / "file"
     blocker.write_text("a file where the build folder's parent should be\n")
+    monkeypatch.setattr(sizing, "size", lambda *arguments: pytest.fail("sized before the folder was checked"))
     assert cli.main(["size", str(ROOT / "specs" / "dac10.toml"), "--build", str(blocker / "build")]) == 1
     error = capsys.readouterr().err
     assert len(error.strip().splitlines()) == 1
@@ -119,3 +159,30 @@ def test_plain_cell_names_are_read(name):
 def test_names_that_are_not_plain_cell_names_are_refused(name):
     with pytest.raises(spec.SpecError, match="is not a plain cell name"):
         spec.cell_name(name, "name")
+
+
+def without(text, key):
+    """A specification's text without the line of one dotted key."""
+    table, name = key.rpartition(".")[::2]
+    lines, current = [], ""
+    for line in text.splitlines():
+        if line.startswith("["):
+            current = line.strip("[]")
+        elif current == table and line.split("=")[0].strip() == name:
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+OPTIONAL = ("dac.settling_ns", "segmentation.binary_bits")
+
+
+@pytest.mark.parametrize("key", [key for key in spec.KEYS if key not in OPTIONAL])
+def test_every_known_key_is_read(key, tmp_path):
+    path = tmp_path / "spec.toml"
+    text = without((ROOT / "specs" / "dac10.toml").read_text(), key)
+    assert text != (ROOT / "specs" / "dac10.toml").read_text()
+    path.write_text(text.replace('"../process/', f'"{ROOT}/process/'))
+    with pytest.raises(spec.SpecError, match=f": {key}: missing"):
+        spec.load(path)
+

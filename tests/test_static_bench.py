@@ -131,3 +131,46 @@ def test_missing_or_garbled_currents_fail(edit, reason):
     with pytest.raises(transfer.TransferError, match=reason):
         on, off, _ = static.currents(sizing, edit(output))
         transfer.from_segments(on, off, 2, 2)
+
+
+def two_points(sizing, full_scale):
+    """ngspice's printout of the two points on the 4-bit stand-in, with i(vload) as given."""
+    names = [static.probe(sizing, segment, side) for side in ("p", "n")
+             for segment in transfer.segment_order(2, 2)]
+    values = ["8.1e-06", "7.9e-06", "8e-06", "2e-06", "1.1e-06", "8e-06", "8e-06", "8e-06", "2.1e-06", "1e-06"]
+    return "\n".join(f"{name} = {value}" for name, value in zip(names, values)) + f"\ni(vload) = {full_scale}\n"
+
+
+@pytest.mark.parametrize("full_scale, shown", [("nan", "nan"), ("-nan", "nan"), ("-inf", "inf"), ("inf", "-inf")])
+def test_a_full_scale_current_that_is_not_finite_fails(full_scale, shown):
+    with pytest.raises(transfer.TransferError, match=f"the full-scale current is {shown} mA, not a finite number"):
+        static.currents(four_bits(), two_points(four_bits(), full_scale))
+
+
+def test_a_full_scale_current_past_the_largest_float_fails():
+    with pytest.raises(transfer.TransferError, match="the full-scale current is inf mA"):
+        static.currents(four_bits(), two_points(four_bits(), "-1e306"))
+
+
+@pytest.mark.parametrize("current", [math.nan, math.inf])
+def test_a_swept_full_scale_current_that_is_not_finite_fails(current):
+    sweep = {"vout": [0.0, 1.0, 2.0, 4.0, 8.0, 12.0, 15.0], "iload": [3e-5] * 6 + [current]}
+    with pytest.raises(transfer.TransferError, match="the full-scale current is .* mA, not a finite number"):
+        static.figures(four_bits(), sweep)
+
+
+@pytest.mark.parametrize("full_scale, shown", [("nan", "nan"), ("-inf", "inf")])
+def test_bench_fails_in_one_line_and_prints_no_figure_on_a_full_scale_current_that_is_not_finite(
+        full_scale, shown, monkeypatch, tmp_path, capsys):
+    sizing = tmp_path / "sizing.json"
+    sizing.write_text(json.dumps(four_bits()))
+    output = two_points(four_bits(), full_scale)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "static_ports_continued.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setattr(spice, "run_measured", lambda deck, folder, name: (output, 0.1, 1e8))
+    assert static.main(["--sizing", str(sizing)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.strip().splitlines() == [f"static: the full-scale current is {shown} mA, not a finite number"]

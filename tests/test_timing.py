@@ -1,3 +1,4 @@
+import copy
 import math
 
 import pytest
@@ -25,13 +26,13 @@ def corners(process, devices):
 
 
 @pytest.fixture(scope="module")
-def block():
-    return spec.load(ROOT / "specs" / "dac10.toml")
+def block(dac10_spec):
+    return dac10_spec
 
 
 @pytest.fixture(scope="module")
-def dac10(block, process):
-    return sizing.size(block, process)
+def dac10(dac10_sizing):
+    return copy.deepcopy(dac10_sizing)
 
 
 # clock buffer
@@ -210,11 +211,11 @@ def worst_of(sizing_json):
 
 def test_a_limit_far_below_the_prediction_is_refused(tmp_path, dac10, process):
     # Half a nanosecond below the prediction is more than the whole of the cascode nodes' part, which is all
-    # that another stack could save. The closest miss is at tt, where the limit lies just under the prediction.
+    # that another stack could save, so at ss_hot the switches miss the limit before any stack is solved
     block = limited(tmp_path, worst_of(dac10) - 0.5, binary_bits=5)
     with pytest.raises(spec.SpecError, match=r"dac.settling_ns: no stack that stays saturated settles within "
-                                             r"1.7714 ns at every corner; the closest takes 1.7\d\d ns at tt, where "
-                                             r"the largest part is the "):
+                                             r"1.7717 ns at every corner; the closest takes at least 2.0\d\d "
+                                             r"ns at ss_hot, where the largest part is the clock buffer"):
         sizing.size(block, process)
 
 
@@ -225,12 +226,14 @@ def test_a_limit_just_below_the_prediction_takes_a_quicker_stack(tmp_path, dac10
     assert max(found["total_ns"] for found in split.settling.values()) <= block.settling_ns
 
 
-@pytest.mark.xfail(reason="the quicker stack, a 5/0.5 cascode with 1.5/0.5 switches, leaves its binary cascodes "
-                          "an estimated carry error of 0.114 LSB, and the carry is checked only at the chosen "
-                          "split, so the specification is refused where 4 + 6 would size", strict=True)
 def test_a_limit_just_below_the_prediction_still_sizes(tmp_path, dac10, process):
+    # The quicker stack at 5 + 5 leaves its binary cascodes too much carry error, so the search takes 4 + 6
     block = limited(tmp_path, worst_of(dac10) - 0.001)
-    assert worst_of(sizing.size(block, process)) <= block.settling_ns
+    found = sizing.size(block, process)
+    assert worst_of(found) <= block.settling_ns
+    splits = {entry["binary_bits"]: entry for entry in found["segmentation"]["splits"]}
+    assert splits[5]["refused"].startswith("error.carry_dnl_lsb:")
+    assert found["segmentation"]["binary_bits"] == 4
 
 
 def test_a_limit_just_above_the_prediction_sizes_the_same(tmp_path, dac10, process):

@@ -6,9 +6,10 @@ gate one cascode VGS above the lower diode, as in the array. The lower diode is 
 weak inversion, sized so that the unit drain lands where the stack's tightest corner wants it. Its VGS falls
 with temperature, and so does the unit drain that the tightest corner (low supply, hot) needs."""
 
+import functools
 import math
 
-from . import sizing as stack_sizing
+from .devices import SATURATION_MARGIN_V, switch_bias, threshold_shifts
 from ..process import ProcessError
 from ..spec import SpecError
 
@@ -29,8 +30,9 @@ DRAIN_TOLERANCE_V = 1e-6
 LOGIC_SIZES = {"n": (0.84, 0.5), "p": (1.68, 0.5), "driver_up": (4.0, 0.5), "driver_down": (0.42, 2.0)}
 
 BINARY_CASCODE_WIDTHS_UM = (0.42, 0.6, 0.84, 1.0, 1.25, 1.5, 2.0)
-BINARY_CASCODE_COARSE_STEPS = 10
 BINARY_CASCODE_LONGEST_UM = 8.0
+# Widths whose lengths are fitted again at their own drain voltage, after all are fitted at the table's VDS
+BINARY_CASCODE_REFINED_WIDTHS = 2
 
 # MOS capacitor on the cascode gate, this many times the gate capacitance of all the cascodes it holds. At
 # every full-scale step the switches' common nodes jump together and kick the cascode gates through their
@@ -61,27 +63,39 @@ def cascode_gate(source, corner, diode, fingers, cascode, current):
 
 
 def unit_drain(source, corner, cascode, segment_current, gate, common):
-    """Unit drain voltage of a segment whose cascode gate sits at gate, by bisection."""
+    """Unit drain voltage of a segment whose cascode gate sits at gate, by secant steps kept inside a bracket."""
+    def residual(drain):
+        return drain + source.operating_point(corner, cascode.w_um, cascode.l_um, segment_current, vsb_v=drain,
+                                              vds_v=max(common - drain, 0.2)).vgs - gate
+
     low, high = 0.0, min(gate, common)
-    while high - low > DRAIN_TOLERANCE_V:
-        drain = 0.5 * (low + high)
-        vgs = source.operating_point(corner, cascode.w_um, cascode.l_um, segment_current, vsb_v=drain,
-                                     vds_v=max(common - drain, 0.2)).vgs
-        low, high = (drain, high) if drain + vgs < gate else (low, drain)
-    return 0.5 * (low + high)
+    before, after = 0.5 * high, 0.5 * high + 0.01
+    error_before = residual(before)
+    for _ in range(SOLVER_STEPS):
+        error_after = residual(after)
+        low, high = (after, high) if error_after < 0 else (low, after)
+        slope = (error_after - error_before) / (after - before)
+        following = after - error_after / slope if slope > 0.5 else 0.5 * (low + high)
+        if not low < following < high:
+            following = 0.5 * (low + high)
+        if abs(following - after) < DRAIN_TOLERANCE_V or high - low < DRAIN_TOLERANCE_V:
+            return following
+        before, error_before, after = after, error_after, following
+    raise ProcessError(f"{source.name} at {corner}: the unit drain under a cascode gate of {gate:.4g} V did not "
+                       f"settle")
 
 
 def margins(spec, source, switch_device, corner, unit, cascode, switch, room, drain):
     """Unit and cascode margins of the largest segment's stack with the unit drain at drain."""
     segment_current = room["segment_current_a"]
-    shifts = stack_sizing.threshold_shifts(source, switch_device, unit, cascode, switch)
+    shifts = threshold_shifts(source, switch_device, unit, cascode, switch)
     unit_point = source.operating_point(corner, unit.w_um, unit.l_um, spec.unit_current_a, vds_v=drain)
     common = room["common_source_v"]
     cascode_point = source.operating_point(corner, cascode.w_um, cascode.l_um, segment_current, vsb_v=drain,
                                            vds_v=max(common - drain, 0.2))
     return {
-        "unit_margin_v": drain - unit_point.vdsat - stack_sizing.SATURATION_MARGIN_V - shifts["unit"],
-        "cascode_margin_v": (common - drain - cascode_point.vdsat - stack_sizing.SATURATION_MARGIN_V
+        "unit_margin_v": drain - unit_point.vdsat - SATURATION_MARGIN_V - shifts["unit"],
+        "cascode_margin_v": (common - drain - cascode_point.vdsat - SATURATION_MARGIN_V
                              - shifts["cascode"]),
     }
 
@@ -101,19 +115,39 @@ def _least(found):
     return min(min(entry["unit_margin_v"], entry["cascode_margin_v"]) for entry in found.values())
 
 
+def _cut_bracket(value, low, high):
+    """Neighbouring grid steps around the zero of a function that rises with the step, from a bracket with
+    value(low) < 0 <= value(high), cut at the secant's grid steps on either side of its zero. value gives None
+    where the table can't, and the cut stops there. value should remember what it gave."""
+    while high - low > 1:
+        guess = low + value(low) * (low - high) / (value(high) - value(low))
+        below = min(max(math.floor(guess), low + 1), high - 1)
+        for step in (below, below + 1):
+            if low < step < high:
+                found = value(step)
+                if found is None:
+                    return low, high
+                low, high = (step, high) if found < 0 else (low, step)
+    return low, high
+
+
 def _fitted_widths(drain_at, target):
     """The two finger widths on the grid whose unit drains bracket target, or none. A wider diode sits lower."""
     widths = [round(WIDTH_GRID_UM * step, 4) for step in range(round(DIODE_WIDTHS_UM[0] / WIDTH_GRID_UM),
                                                                   round(DIODE_WIDTHS_UM[1] / WIDTH_GRID_UM) + 1)]
-    low, high = 0, len(widths) - 1
+    known = {}
+
+    def below_target(index):
+        if index not in known:
+            known[index] = target - drain_at(widths[index])
+        return known[index]
+
     try:
-        if drain_at(widths[high]) > target:
+        if below_target(len(widths) - 1) < 0:
             return ()
-        if drain_at(widths[low]) <= target:
-            return (widths[low],)
-        while high - low > 1:
-            middle = (low + high) // 2
-            low, high = (middle, high) if drain_at(widths[middle]) > target else (low, middle)
+        if below_target(0) >= 0:
+            return (widths[0],)
+        low, high = _cut_bracket(below_target, 0, len(widths) - 1)
     except ProcessError:
         return ()
     return widths[low], widths[high]
@@ -194,7 +228,7 @@ def size_binary_cascodes(spec, source, switch_device, corners, unit, cascode, sw
     its units carry more current through their output conductance, which sets a DNL at every carry. Each
     binary cascode is the candidate of least worst-corner current error of its segment, in units: its units
     times the unit's gds/ID times its VGS difference, at the unit drain as body voltage and at its own drain
-    voltage below its switch's source. Lengths are tried around the one of equal current density."""
+    voltage below its switch's source. Lengths are searched from the one of equal current density."""
     found = []
     largest = segments.largest_units * spec.unit_current_a
     for bit in range(segments.binary_bits):
@@ -203,49 +237,111 @@ def size_binary_cascodes(spec, source, switch_device, corners, unit, cascode, sw
         targets, drains, slopes = {}, {}, {}
         for name, corner in corners.items():
             drain = bias["corners"][name]["unit_drain_v"]
-            common = stack_sizing.switch_bias(spec, switch_device, name, corner["vdd"], switch, current)["common"]
+            common = switch_bias(spec, switch_device, name, corner["vdd"], switch, current)["common"]
             targets[name] = source.operating_point(name, cascode.w_um, cascode.l_um, largest, vsb_v=drain,
                                                    vds_v=max(common - drain, 0.2)).vgs
             drains[name] = (drain, max(common - drain, 0.2))
             point = source.operating_point(name, unit.w_um, unit.l_um, spec.unit_current_a, vds_v=drain)
             slopes[name] = point.gds / spec.unit_current_a
 
-        def error_of(width, length):
+        def error_of(width, length, shifts=None):
+            """The candidate's entry, at its own drain voltage, or at the table's with shifts added to each
+            corner's VGS when given."""
             if source.bin(width, length) is None:
                 return None
             try:
-                errors = {name: source.operating_point(name, width, length, current, vsb_v=drains[name][0],
-                                                       vds_v=drains[name][1]).vgs - targets[name] for name in corners}
+                if shifts is None:
+                    found = {name: source.operating_point(name, width, length, current, vsb_v=drains[name][0],
+                                                          vds_v=drains[name][1]).vgs for name in corners}
+                else:
+                    found = {name: source.operating_point(name, width, length, current, vsb_v=drains[name][0]).vgs
+                             + shifts[name] for name in corners}
             except ProcessError:
                 return None
-            return max(units * slopes[name] * abs(error) for name, error in errors.items()), width, length, errors
+            errors = {name: found[name] - targets[name] for name in corners}
+            weighted = [units * slopes[name] * error for name, error in errors.items()]
+            return max(map(abs, weighted)), width, length, errors, max(weighted) + min(weighted)
 
-        # coarse lengths, then the grid around each width's best
-        coarse = BINARY_CASCODE_COARSE_STEPS * LENGTH_GRID_UM
-        tried = []
-        for width in BINARY_CASCODE_WIDTHS_UM:
-            equal = cascode.l_um * (width / cascode.w_um) * (segments.largest_units / units)
-            low = max(source.lmin_um, equal / 2)
-            high = min(BINARY_CASCODE_LONGEST_UM, equal * 2)
-            tried += [error_of(width, round(low + step * coarse, 4)) for step in range(round((high - low) / coarse) + 1)]
-        tried = [entry for entry in tried if entry]
-        best, widths = None, {}
-        for entry in tried:
-            if entry[1] not in widths or entry[0] < widths[entry[1]][0]:
-                widths[entry[1]] = entry
-        for coarse_best in widths.values():
-            near = [error_of(coarse_best[1], round(coarse_best[2] + step * LENGTH_GRID_UM, 4))
-                    for step in range(-BINARY_CASCODE_COARSE_STEPS // 2, BINARY_CASCODE_COARSE_STEPS // 2 + 1)]
-            best = min([entry for entry in near if entry] + ([best] if best else []), key=lambda entry: entry[0])
+        def step_of(width):
+            return lambda step, shifts=None: error_of(width, round(step * LENGTH_GRID_UM, 4), shifts)
+
+        shortest = math.ceil(source.lmin_um / LENGTH_GRID_UM - 1e-6)
+        longest = math.floor(BINARY_CASCODE_LONGEST_UM / LENGTH_GRID_UM + 1e-6)
+        starts = {width: round(cascode.l_um * (width / cascode.w_um) * (segments.largest_units / units)
+                               / LENGTH_GRID_UM) for width in BINARY_CASCODE_WIDTHS_UM}
+
+        # drain voltage's shift of VGS
+        zero = dict.fromkeys(corners, 0.0)
+        shifts = zero
+        for width, start in starts.items():
+            length = min(max(start, shortest), longest)
+            exact, table = step_of(width)(length), step_of(width)(length, zero)
+            if exact and table:
+                shifts = {name: exact[3][name] - table[3][name] for name in corners}
+                break
+
+        # every width at the table's VDS, then the best few at their own
+        quick = {}
+        for width, start in starts.items():
+            fitted = _fitted_length(functools.partial(step_of(width), shifts=shifts), start, shortest, longest)
+            if fitted:
+                quick[width] = fitted
+        best, refined = None, 0
+        for width in sorted(quick, key=lambda width: quick[width][0]):
+            if refined == BINARY_CASCODE_REFINED_WIDTHS:
+                break
+            fitted = _fitted_length(step_of(width), round(quick[width][2] / LENGTH_GRID_UM), shortest, longest, 1)
+            if fitted:
+                refined += 1
+                if best is None or fitted[0] < best[0]:
+                    best = fitted
         if best is None:
             raise SpecError(f"{spec.path}: segmentation: no cascode of the table's sizes carries binary segment "
                             f"{bit} at every corner")
-        _, width, length, errors = best
+        _, width, length, errors, _ = best
         found.append({"device": source.model, "w_um": width, "l_um": length, "bin": source.bin(width, length),
                       "units": units, "vgs_error_mv": {name: round(1e3 * error, 2) for name, error in errors.items()},
                       "current_error_units": {name: round(units * slopes[name] * error, 5)
                                               for name, error in errors.items()}})
     return found
+
+
+def _fitted_length(error_at, start, shortest, longest, jump=None):
+    """The entry of least worst-corner error between two grid steps of length, searched from start, or None
+    where start is outside the table or its bins.
+
+    Each corner's error rises with length, so the worst corner's error is least where the largest and the
+    smallest weighted errors balance, and their sum rises through zero there. From start the search steps
+    towards that zero, doubling its step, until the sum changes sign, and then cuts the bracket at the
+    secant's grid steps on either side. Where the table ends first, the last length it can bias is taken. The
+    first step is jump, or a tenth of start."""
+    known = {}
+
+    def at(step):
+        if step not in known:
+            known[step] = error_at(step)
+        return known[step]
+
+    start = min(max(start, shortest), longest)
+    if at(start) is None:
+        return None
+    direction = -1 if at(start)[4] > 0 else 1
+    here, jump = start, jump or max(1, start // 10)
+    while True:
+        there = min(max(here + direction * jump, shortest), longest)
+        if there == here:
+            return at(here)
+        if at(there) is None:
+            # last length the table biases
+            while abs(there - here) > 1:
+                middle = (here + there) // 2
+                here, there = (middle, there) if at(middle) is not None else (here, middle)
+            return at(here)
+        if (at(there)[4] > 0) != (at(here)[4] > 0):
+            break
+        here, jump = there, 2 * jump
+    low, high = _cut_bracket(lambda step: None if at(step) is None else at(step)[4], *sorted((here, there)))
+    return min(at(low), at(high), key=lambda entry: entry[0])
 
 
 def size_decoupling(source, corners, cascode, segments):

@@ -2,10 +2,17 @@
 
 import functools
 import math
+import numbers
 
 import numpy as np
+from numpy.lib.stride_tricks import sliding_window_view
 
-BINARY_DRAWS = 20_000
+# DNL law
+GRID_HALF_WIDTH_SIGMAS = 8.5
+GRID_NODES_EACH_SIDE = 30
+# A step whose window reaches this many of its sigmas either side fails with a chance near 1e-15, taken as none
+SAFE_STEP_SIGMAS = 8.0
+ROOT_TOLERANCE = 1e-9
 # Chebyshev fit of erfc with a fractional error below 1.2e-7 everywhere, so tail chances keep their digits
 ERFC_TERMS = (-1.26551223, 1.00002368, 0.37409196, 0.09678418, -0.18628806, 0.27886807, -1.13520398, 1.48851587,
               -0.82215223, 0.17087277)
@@ -61,48 +68,119 @@ def _normal_above(x):
     return np.where(np.asarray(x) >= 0, tail, 1 - tail)
 
 
-@functools.lru_cache(maxsize=64)
-def _binary_draws(binary_bits, draws, seed):
-    """Sum of the binary segments' errors and the largest |step error| inside the binary part, per draw, for
-    unit errors of sigma 1. A step into a code whose lowest set bit is k turns segment k on and the k segments
-    below it off, so the binary part has only binary_bits distinct steps."""
+def _check_positive(name, value):
+    if not (isinstance(value, numbers.Real) and math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be a finite positive number, not {value!r}")
+
+
+def _check_bits(unary_bits, binary_bits):
+    for name, bits in (("unary_bits", unary_bits), ("binary_bits", binary_bits)):
+        if not isinstance(bits, numbers.Integral) or bits < 0:
+            raise ValueError(f"{name} must be a whole number of bits, zero or more, not {bits!r}")
+    if unary_bits + binary_bits == 0:
+        raise ValueError("a DAC needs at least one bit")
+
+
+def _grid_passing(bound, unary_bits, binary_bits, half):
+    """P(max |DNL| < bound) for unit errors of sigma 1, with the density of the binary sum S_k carried from
+    segment to segment on 2 half + 1 nodes. Given S_{k-1} = x, the step into segment k passes while S_k stays
+    in (2x - bound, 2x + bound), so each node sends its mass to the cells of that window."""
+    carries = 2 ** unary_bits - 1
+    spread = math.sqrt(2 ** binary_bits)
+
+    def carrying(total):
+        inside = 1 - _normal_above((bound - total) / spread) - _normal_above((bound + total) / spread)
+        return np.clip(inside, 0, 1) ** carries
+
     if binary_bits == 0:
-        return np.zeros(draws), np.zeros(draws)
-    generator = np.random.default_rng(seed)
-    errors = generator.standard_normal((draws, binary_bits)) * np.sqrt(2.0 ** np.arange(binary_bits))
-    below = np.concatenate([np.zeros((draws, 1)), np.cumsum(errors, axis=1)[:, :-1]], axis=1)
-    return errors.sum(axis=1), np.abs(errors - below).max(axis=1)
+        return float(carrying(0.0))
+    first = next((k for k in range(binary_bits) if bound < SAFE_STEP_SIGMAS * math.sqrt(2 ** (k + 1) - 1)), binary_bits)
+    width = GRID_HALF_WIDTH_SIGMAS * math.sqrt(2 ** binary_bits - 1) / half
+    nodes = width * np.arange(-half, half + 1)
+    if first:
+        edges = width * np.arange(-half - 0.5, half + 1)
+        mass = -np.diff(_normal_above(edges / math.sqrt(2 ** first - 1)))
+    else:
+        mass = (nodes == 0).astype(float)
+    count = 2 * half + 1
+    # cell edges less nodes
+    offsets = width * np.arange(-count + 0.5, count)
+    sigmas = np.sqrt(2.0 ** np.arange(first, binary_bits))[:, None]
+    window_lows = _normal_above((nodes - bound) / sigmas)
+    window_highs = _normal_above((nodes + bound) / sigmas)
+    for beyond, window_low, window_high in zip(_normal_above(offsets / sigmas), window_lows, window_highs):
+        tails = sliding_window_view(beyond, count)[::-1]
+        lower, upper = tails[1:], tails[:-1]
+        moved = np.minimum(lower, window_low[:, None]) - np.maximum(upper, window_high[:, None])
+        mass = mass @ np.maximum(moved, 0)
+    return float(mass @ carrying(nodes))
 
 
-def dnl_yield(sigma_unit, unary_bits, binary_bits, bound_lsb, draws=BINARY_DRAWS, seed=1):
+def _passing(bound, unary_bits, binary_bits):
+    """The grid law with its h^2 error taken out by a second grid of half the spacing."""
+    coarse = _grid_passing(bound, unary_bits, binary_bits, GRID_NODES_EACH_SIDE)
+    fine = _grid_passing(bound, unary_bits, binary_bits, 2 * GRID_NODES_EACH_SIDE)
+    return (4 * fine - coarse) / 3
+
+
+def dnl_yield(sigma_unit, unary_bits, binary_bits, bound_lsb):
     """P(max |DNL| < bound) for unit errors of relative sigma sigma_unit.
 
-    Given the binary segments' errors, the carries into the 2^U - 1 unary segments are independent, so their
-    joint chance is taken exactly and only the binary part is drawn (with a fixed seed)."""
-    total, inside = _binary_draws(binary_bits, draws, seed)
-    passing = (sigma_unit * inside < bound_lsb).astype(float)
-    segments = 2 ** unary_bits - 1
-    if segments:
-        spread = sigma_unit * math.sqrt(2 ** binary_bits)
-        shift = sigma_unit * total
-        carry = 1 - _normal_above((bound_lsb - shift) / spread) - _normal_above((bound_lsb + shift) / spread)
-        passing *= np.clip(carry, 0, 1) ** segments
-    return float(passing.mean())
+    With unit errors of sigma 1, binary segment k has error e_k ~ N(0, 2^k) and the step into a code whose
+    lowest set bit is k errs by e_k - S_{k-1}, with S_k = e_0 + ... + e_k. Each unary segment errs by
+    u ~ N(0, 2^B), and the carry into it by u - S_{B-1}; given S_{B-1} the carries are independent."""
+    _check_positive("sigma_unit", sigma_unit)
+    _check_positive("bound_lsb", bound_lsb)
+    _check_bits(unary_bits, binary_bits)
+    return min(max(_passing(bound_lsb / sigma_unit, unary_bits, binary_bits), 0.0), 1.0)
+
+
+def _independent_bound(unary_bits, binary_bits, failure):
+    """Bound in unit sigmas at which independent steps of the same sigmas would fail with the given chance.
+    By Sidak's inequality the steps together fail less often, so the DNL law's own bound lies at or below."""
+    deviations = np.sqrt(2.0 ** np.arange(1, binary_bits + 2) - 1)
+    counts = np.append(np.ones(binary_bits), 2 ** unary_bits - 1)
+    bounds = deviations[-1] * np.linspace(0.1, 12, 600)
+    passing = np.log1p(-2 * _normal_above(bounds[:, None] / deviations)) @ counts
+    return float(np.interp(-math.log(failure), -np.log(-np.expm1(passing)), bounds))
 
 
 @functools.lru_cache(maxsize=256)
+def _critical_bound(unary_bits, binary_bits, failure):
+    """Bound in unit sigmas that max |DNL| exceeds with the given chance. Secant steps on log(failure) against
+    the squared bound, along which it runs nearly straight, kept inside a bracket that bisects when they leave."""
+    def excess(square):
+        chance = 1 - _passing(math.sqrt(square), unary_bits, binary_bits)
+        return math.log(max(chance, 1e-300)) - math.log(failure)
+
+    # zero bound always fails
+    low, high = 0.0, _independent_bound(unary_bits, binary_bits, failure) ** 2
+    last, last_excess = low, -math.log(failure)
+    square, square_excess = high, excess(high)
+    while square_excess > 0:
+        low, last, last_excess = square, square, square_excess
+        high = square = 1.1 * square
+        square_excess = excess(square)
+    while square_excess and abs(square - last) > ROOT_TOLERANCE * square:
+        guess = square - square_excess * (square - last) / (square_excess - last_excess)
+        if not low < guess < high:
+            guess = 0.5 * (low + high)
+        last, last_excess = square, square_excess
+        square, square_excess = guess, excess(guess)
+        if square_excess > 0:
+            low = square
+        else:
+            high = square
+    return math.sqrt(square)
+
+
 def sigma_for_dnl(unary_bits, binary_bits, bound_lsb, probability):
     """Largest relative unit sigma that keeps max |DNL| below the bound with the given probability."""
     if not 0 < probability < 1:
         raise ValueError(f"a probability strictly between 0 and 1 is needed, not {probability}")
-    low, high = 1e-3, 0.5
-    for _ in range(24):
-        middle = math.sqrt(low * high)
-        if dnl_yield(middle, unary_bits, binary_bits, bound_lsb) >= probability:
-            low = middle
-        else:
-            high = middle
-    return low
+    _check_positive("bound_lsb", bound_lsb)
+    _check_bits(unary_bits, binary_bits)
+    return bound_lsb / _critical_bound(unary_bits, binary_bits, 1 - probability)
 
 
 def transfer_errors(sigma_unit, unary_bits, binary_bits, draws=10_000, seed=1):
@@ -138,15 +216,10 @@ def median_worst_inl(sigma_unit, units, samples):
 
 
 def median_worst_dnl(sigma_unit, unary_bits, binary_bits, samples):
-    """Median of the worst |DNL| of a batch of samples, from the law of the carries."""
-    low, high = 1e-3, 10.0
-    for _ in range(30):
-        middle = math.sqrt(low * high)
-        if dnl_yield(sigma_unit, unary_bits, binary_bits, middle) ** samples < 0.5:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
+    """Median of the worst |DNL| of a batch of samples, from the law of the carries: P(max |DNL| < x)^n = 1/2."""
+    _check_positive("sigma_unit", sigma_unit)
+    _check_bits(unary_bits, binary_bits)
+    return sigma_unit * _critical_bound(unary_bits, binary_bits, -math.expm1(math.log(0.5) / samples))
 
 
 def median_worst(worst, samples):

@@ -74,10 +74,3 @@ def texts(sizing):
         check_no_multiplier(text)
     return found
 
-
-def block_text(sizing):
-    """The block's whole schematic for benches and, once the top cell is drawn, for LVS."""
-    from . import block
-
-    leaves = [line for role in ("unit", "cascode_switch") for line in [*WRITERS[role](sizing), ""]]
-    return block.text(sizing, leaves, cell(sizing, "unit"), cell(sizing, "cascode_switch"))

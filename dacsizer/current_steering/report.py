@@ -1,6 +1,6 @@
 """sizing.md, the readable view of sizing.json."""
 
-from .sizing import MISMATCH_SIGMAS, SATURATION_MARGIN_V
+from .devices import MISMATCH_SIGMAS, SATURATION_MARGIN_V
 from .timing import NAMES, PARTS
 
 
@@ -37,7 +37,9 @@ def segmentation_lines(segmentation):
     lines = ["## Segmentation", "",
              f"{how} Each split is sized to the smaller of its INL and DNL sigma targets at every corner, and the "
              f"area is that of the unit sources, a cascode and switch pair per segment, the reference and the "
-             f"digital periphery.", ""]
+             f"digital periphery. A split sizes only when its reference, its cascode bias and its binary cascodes "
+             f"size too, so that the one taken always builds. The state of a refused split names the key whose "
+             f"limit or share refused it, with the figure that missed.", ""]
     rows = []
     for entry in splits:
         area = entry.get("area_um2")
@@ -157,11 +159,23 @@ def markdown(sizing):
              else "a diode-connected mirror")
     other = (f"against {reference['other_worst_error_pct']:g} % for the other kind"
              if reference["other_worst_error_pct"] is not None else "and the other kind does not bias at every corner")
+    unit = sizing["unit"]
+    if reference["w_um"] == unit["w_um"] and reference["l_um"] == unit["l_um"]:
+        fingers = f"{reference['units']} units"
+        widened = ""
+    else:
+        fingers = f"{reference['units']} fingers of {reference['w_um']:g}/{reference['l_um']:g} um"
+        whole = (f"{reference['whole_unit_worst_error_pct']:g} % at the worst corner"
+                 if reference["whole_unit_worst_error_pct"] is not None else "a reference that does not bias at every "
+                 "corner")
+        widened = (f" The fingers are wider than the unit's {unit['w_um']:g} um so that they take IREF at the unit's "
+                   f"current density, because whole units would set the full scale "
+                   f"{abs(reference['whole_unit_ratio_pct']):.2f} % {_sense(reference['whole_unit_ratio_pct'])} before "
+                   f"any corner, and {whole}.")
     lines += ["## Reference", "",
-              f"IREF is shared by {reference['units']} units in {style}, so each carries "
-              f"{reference['unit_current_ua']:g} uA. Its worst full-scale error over the corners is "
-              f"{reference['worst_error_pct']:g} % {other}. The mismatch figure is 3 sigma of the full scale from "
-              f"the reference's and the array's units.", ""]
+              f"IREF is shared by {fingers} in {style}, so each carries {reference['unit_current_ua']:g} uA. Its "
+              f"worst full-scale error over the corners is {reference['worst_error_pct']:g} % {other}.{widened} The "
+              f"mismatch figure is 3 sigma of the full scale from the reference's and the array's units.", ""]
     lines += _table(["figure", *names], [
         ["unit gate (V)", *(f"{reference['corners'][name]['bias_v']:.3f}" for name in names)],
         ["reference drain (V)", *(f"{reference['corners'][name]['reference_drain_v']:.3f}" for name in names)],
@@ -172,6 +186,10 @@ def markdown(sizing):
     lines += settling_lines(sizing, names)
     lines += periphery(sizing, names)
     return "\n".join(lines)
+
+
+def _sense(error):
+    return "high" if error > 0 else "low"
 
 
 def settling_lines(sizing, names):

@@ -8,6 +8,7 @@ that the specification pins, or else the least total area of the splits that siz
 import dataclasses
 
 from . import mismatch
+from .devices import Part
 from .logic import digital_devices
 from ..spec import SpecError
 
@@ -39,19 +40,20 @@ class Area:
 
 
 def area(units, segments, unit, cascode, switch, reference, clock):
-    """Area of the unit sources, of a cascode and switch pair per segment, of the reference's units and cascodes,
-    and of the digital periphery with its clock buffer."""
+    """Area of the unit sources, of a cascode and switch pair per segment, of the reference's fingers and
+    cascodes, and of the digital periphery with its clock buffer."""
     devices = sum(digital_devices(segments.unary_bits, segments.binary_bits, clock).values())
     return Area(units=units * footprint_um2(unit),
                 stacks=segments.count * (footprint_um2(cascode) + 2 * footprint_um2(switch)),
-                reference=reference["units"] * footprint_um2(unit) + reference["cascodes"] * footprint_um2(cascode),
+                reference=(reference["units"] * footprint_um2(Part(reference["w_um"], reference["l_um"]))
+                           + reference["cascodes"] * footprint_um2(cascode)),
                 digital=devices * LOGIC_DEVICE_UM2,
                 digital_devices=devices)
 
 
 @dataclasses.dataclass(frozen=True)
 class Candidate:
-    """One split of the bits, sized with its reference and area, or refused with the reason."""
+    """One split of the bits, sized with its reference, periphery and area, or refused with the reason."""
 
     segments: object
     inl_target: float
@@ -60,6 +62,7 @@ class Candidate:
     sigmas: dict = None
     reference: dict = None
     area: Area = None
+    periphery: dict = None
     reason: str = None
 
     @property

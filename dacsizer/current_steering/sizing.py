@@ -7,13 +7,11 @@ import math
 
 import numpy as np
 
-from . import mismatch, segmentation, timing
+from . import bias, mismatch, segmentation, timing
+from .devices import (MISMATCH_SIGMAS, SATURATION_MARGIN_V, SOLVER_STEPS, SOLVER_TOLERANCE_V, Part, operating_point,
+                      switch_bias, threshold_shifts, threshold_sigma_v, unit_current_at)
 from ..process import ProcessError
 from ..spec import SpecError
-
-# VDS kept above vdsat by each stacked device at every corner, beyond its threshold shift
-SATURATION_MARGIN_V = 0.1
-MISMATCH_SIGMAS = 3
 
 # Unit width floor in kit minimum widths, so that a half-width unit still falls in a model bin
 WIDTH_FLOOR = 2
@@ -25,23 +23,12 @@ VSB_STEP_V = 0.05
 CASCODE_LENGTHS_UM = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0)
 CASCODE_WIDTHS_UM = (0.84, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0)
 SWITCH_WIDTHS_UM = (0.84, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0)
-SOLVER_STEPS = 40
 # How far below zero the stack search's quick margin figures may fall before a stack is dropped. The quick
 # bound has read up to 32 mV below the solved margins at ff_cold.
 BOUND_SLACK_V = 0.05
-SOLVER_TOLERANCE_V = 1e-5
 MONTE_CARLO_DRAWS = 10_000
-
-
-@dataclasses.dataclass(frozen=True)
-class Part:
-    w_um: float
-    l_um: float
-    fingers: int = 1
-
-    @property
-    def area_um2(self):
-        return self.w_um * self.l_um
+REFERENCE_WIDTH_GRID_UM = 0.005
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
 
 @dataclasses.dataclass(frozen=True)
@@ -66,10 +53,6 @@ class Segments:
     @property
     def largest_units(self):
         return 2 ** self.binary_bits if self.unary else 2 ** (self.binary_bits - 1)
-
-
-def threshold_sigma_v(device, part):
-    return device.avt_mv_um * 1e-3 / math.sqrt(part.w_um * part.l_um)
 
 
 def unit_sigma(device, corner, part, current_a, vds=None):
@@ -159,29 +142,6 @@ def unit_candidates(spec, device, corners, target, key="error.inl_lsb", known=No
     return found
 
 
-def _point(device, corner, part, current_a, vsb=0.0, vds=None):
-    return device.operating_point(corner, part.w_um, part.l_um, current_a, vsb_v=vsb, vds_v=vds)
-
-
-def common_source_voltage(device, corner, gate_v, switch, current_a, drain_v):
-    """Switch source voltage with its gate at gate_v, solved with the body effect it sets itself."""
-    def residual(source):
-        return gate_v - source - _point(device, corner, switch, current_a, vsb=source, vds=drain_v - source).vgs
-
-    # short secant steps
-    before, after = gate_v - 1.6, gate_v - 1.5
-    error_before, error_after = residual(before), residual(after)
-    for _ in range(SOLVER_STEPS):
-        if abs(error_after) < SOLVER_TOLERANCE_V:
-            return after
-        slope = (error_after - error_before) / (after - before) if after != before else -1.2
-        step = max(-0.3, min(0.3, -error_after / (slope if slope < -0.5 else -1.2)))
-        before, error_before = after, error_after
-        after = after + step
-        error_after = residual(after)
-    raise ProcessError(f"{device.name} at {corner}: the switch source voltage did not settle in {SOLVER_STEPS} steps")
-
-
 class NoRoom(ProcessError):
     """The unit and the cascode can't both keep their margins, whatever the unit drain voltage."""
 
@@ -194,41 +154,24 @@ def _unit_drain(source_device, corner, unit, cascode, unit_current, segment_curr
     The sum of the two rooms hardly moves with the drain voltage, so with give_up the search stops as soon as
     their mean margin falls below it."""
     drain = start if start and 0 < start < common else common / 2
+    before = None
     for _ in range(SOLVER_STEPS):
-        unit_point = _point(source_device, corner, unit, unit_current, vds=drain)
-        cascode_point = _point(source_device, corner, cascode, segment_current, vsb=drain, vds=common - drain)
+        unit_point = operating_point(source_device, corner, unit, unit_current, vds=drain)
+        cascode_point = operating_point(source_device, corner, cascode, segment_current, vsb=drain,
+                                        vds=common - drain)
         unit_room = drain - unit_point.vdsat - shifts["unit"]
         cascode_room = common - drain - cascode_point.vdsat - shifts["cascode"]
         if give_up is not None and (unit_room + cascode_room) / 2 - SATURATION_MARGIN_V < give_up:
             raise NoRoom(f"{source_device.name} at {corner}: no room for the unit and the cascode")
-        step = (cascode_room - unit_room) / 2
+        # secant steps, from a slope of -2
+        residual = cascode_room - unit_room
+        slope = (residual - before[1]) / (drain - before[0]) if before and drain != before[0] else -2.0
+        step = -residual / (slope if slope < -0.5 else -2.0)
         if abs(step) < SOLVER_TOLERANCE_V:
             return drain, unit_point, cascode_point
+        before = (drain, residual)
         drain = min(max(drain + step, 0.5 * drain), common - 0.5 * (common - drain))
     raise ProcessError(f"{source_device.name} at {corner}: the unit drain voltage did not settle in {SOLVER_STEPS} steps")
-
-
-def threshold_shifts(source_device, switch_device, unit, cascode, switch):
-    """Adverse threshold shifts of MISMATCH_SIGMAS sigma that eat into each device's room above vdsat.
-
-    The unit's drain falls with the cascode's threshold; the cascode's drain (the switch source) falls with the
-    switch's threshold while its source rises as its own falls; the switch's drain room shrinks as its
-    threshold falls."""
-    unit_vt, cascode_vt = threshold_sigma_v(source_device, unit), threshold_sigma_v(source_device, cascode)
-    switch_vt = threshold_sigma_v(switch_device, switch)
-    return {"unit": MISMATCH_SIGMAS * math.hypot(unit_vt, cascode_vt),
-            "cascode": MISMATCH_SIGMAS * math.hypot(cascode_vt, switch_vt),
-            "switch": MISMATCH_SIGMAS * switch_vt}
-
-
-def switch_bias(spec, switch_device, corner, vdd, switch, segment_current):
-    """Switch source voltage and the switch's room above vdsat, with the output at its lowest."""
-    gate = vdd - spec.gate_drop_v
-    output_low = vdd - spec.full_scale_ma * 1e-3 * spec.load_ohm
-    common = common_source_voltage(switch_device, corner, gate, switch, segment_current, output_low)
-    point = _point(switch_device, corner, switch, segment_current, vsb=common, vds=output_low - common)
-    return {"gate": gate, "output_low": output_low, "common": common, "point": point,
-            "room": output_low - common - point.vdsat}
 
 
 def stack(spec, source_device, switch_device, corner, vdd, unit, cascode, switch, segment_units, switched=None,
@@ -244,7 +187,8 @@ def stack(spec, source_device, switch_device, corner, vdd, unit, cascode, switch
                                                    segment_current, common, shifts, start, give_up)
 
     # body transconductance
-    shifted = _point(source_device, corner, cascode, segment_current, vsb=drain + VSB_STEP_V, vds=common - drain)
+    shifted = operating_point(source_device, corner, cascode, segment_current, vsb=drain + VSB_STEP_V,
+                              vds=common - drain)
     body = cascode_point.gm * (shifted.vgs - cascode_point.vgs) / VSB_STEP_V
     sources = 1 / (segment_units * unit_point.gds)
     segment = sources + (1 + (cascode_point.gm + body) * sources) / cascode_point.gds
@@ -329,7 +273,7 @@ def _biased(biases, spec, switch_device, corners, switch, name, segment_current)
 def _floor(device, corner, part, current_a, vsb=0.0):
     """vdsat at the table's VDS, a little below its value at the lower VDS that the stack gives."""
     try:
-        return _point(device, corner, part, current_a, vsb=vsb).vdsat
+        return operating_point(device, corner, part, current_a, vsb=vsb).vdsat
     except ProcessError:
         return math.inf
 
@@ -372,15 +316,43 @@ def size_stack(spec, source_device, switch_device, corners, unit, segment_units,
         return min(room["unit_margin_v"], room["cascode_margin_v"]) >= 0 and (
             not with_switch or room["switch_margin_v"] >= 0)
 
+    def keep_late(found, name, floor=False):
+        if late is not None and ("total_ns" not in late or found["total_ns"] < late["total_ns"]):
+            late.update(found, corner=name, floor=floor)
+
     def in_time(cascode, switch, name, room):
         if settles is None:
             return True
         found = settles(cascode, switch, name, room)
         if found["total_ns"] <= spec.settling_ns:
             return True
-        if late is not None and ("total_ns" not in late or found["total_ns"] < late["total_ns"]):
-            late.update(found, corner=name)
+        keep_late(found, name)
         return False
+
+    # Only the cascode nodes' part of the settling depends on the cascode. Its least is that of the smallest
+    # cascode with the most transconductance any device has at the segment current, ID / (kT/q), so a switch
+    # that misses the limit there misses it with every cascode.
+    smallest = Part(min(part.w_um for part in cascodes), min(part.l_um for part in cascodes))
+
+    def quick_enough(cascode, switch, names):
+        if settles is None:
+            return True
+        for name in names:
+            switched = biased(switch, name)
+            if switched is None:
+                return False
+            thermal_v = BOLTZMANN_OVER_CHARGE * (corners[name]["temp"] + 273.15)
+            room = {"switch_gm_over_id": switched["point"].gm_over_id, "cascode_gm_s": segment_current / thermal_v,
+                    "switch_gm_s": switched["point"].gm}
+            found = settles(cascode, switch, name, room)
+            if found["total_ns"] > spec.settling_ns:
+                keep_late(found, name, floor=True)
+                return False
+        return True
+
+    switches = [switch for switch in switches if quick_enough(smallest, switch, corners)]
+    if not switches:
+        return None
 
     unit_floor = {name: _floor(source_device, name, unit, spec.unit_current_a) for name in corners}
     cascode_floor = {}
@@ -415,6 +387,8 @@ def size_stack(spec, source_device, switch_device, corners, unit, segment_units,
     candidates = sorted(((cascode, switch) for switch in switches for cascode in cascodes),
                         key=lambda pair: (pair[0].area_um2 + 2 * pair[1].area_um2, pair[1].w_um, pair[0].l_um))
     for cascode, switch in candidates:
+        if not quick_enough(cascode, switch, corners):
+            continue
         if cascode not in screened:
             screened[cascode] = switch == widest or held(cascode, widest, with_switch=False) is not None
         if not screened[cascode]:
@@ -487,8 +461,9 @@ def size_unit_and_stack(spec, source, switch_device, corners, target, segments, 
             best = (total, unit, cascode, switch, rooms)
     if best is None and late:
         part = timing.largest_part(late)
+        closest = "the closest takes at least" if late["floor"] else "the closest takes"
         raise SpecError(f"{spec.path}: dac.settling_ns: no stack that stays saturated settles within "
-                        f"{spec.settling_ns:g} ns at every corner; the closest takes {late['total_ns']:.3f} ns at "
+                        f"{spec.settling_ns:g} ns at every corner; {closest} {late['total_ns']:.3f} ns at "
                         f"{late['corner']}, where the largest part is the {timing.NAMES[part]}, "
                         f"{late[part + '_ns']:.3f} ns")
     if best is None:
@@ -499,96 +474,138 @@ def size_unit_and_stack(spec, source, switch_device, corners, target, segments, 
     return best[1:]
 
 
-def unit_current_at(device, corner, part, vgs, vds, guess):
-    """Current of one unit at a given VGS and VDS, by Newton steps on its log from the table's VGS."""
-    current = guess
-    for _ in range(SOLVER_STEPS):
-        point = _point(device, corner, part, current, vds=vds)
-        if abs(point.vgs - vgs) < 1e-7:
-            return current
-        current *= math.exp(max(-0.5, min(0.5, point.gm_over_id * (vgs - point.vgs))))
-    raise ProcessError(f"{device.name} at {corner}: the unit current at VGS {vgs:.4g} V did not settle")
-
-
-def reference_bias(spec, device, corner, unit, cascode, room, count, cascodes):
-    """Gate voltage that the reference sets with IREF shared by its units, and their drain voltage.
-    With cascodes, each of that many copies of the segment's cascode carries an equal part of IREF."""
+def reference_bias(spec, device, corner, reference, cascode, room, count, cascodes):
+    """Gate voltage that the reference sets with IREF shared by count fingers of the reference part, and their
+    drain voltage. With cascodes, each of that many copies of the segment's cascode carries an equal part of
+    IREF."""
     iref = spec.iref_ua * 1e-6
     share = iref / count
     if not cascodes:
         vgs = room["unit_vgs_v"]
         for _ in range(SOLVER_STEPS):
-            updated = _point(device, corner, unit, share, vds=vgs).vgs
+            updated = operating_point(device, corner, reference, share, vds=vgs).vgs
             if abs(updated - vgs) < 1e-7:
                 return updated, updated
             vgs = updated
         raise ProcessError(f"{device.name} at {corner}: the diode reference did not settle")
     drain = room["unit_drain_v"]
     for _ in range(SOLVER_STEPS):
-        vgs = _point(device, corner, unit, share, vds=drain).vgs
-        updated = room["cascode_gate_v"] - _point(device, corner, cascode, iref / cascodes, vsb=drain,
-                                                  vds=vgs - drain).vgs
+        vgs = operating_point(device, corner, reference, share, vds=drain).vgs
+        updated = room["cascode_gate_v"] - operating_point(device, corner, cascode, iref / cascodes, vsb=drain,
+                                                           vds=vgs - drain).vgs
         if abs(updated - drain) < 1e-7:
             return vgs, updated
         drain = updated
     raise ProcessError(f"{device.name} at {corner}: the cascoded reference did not settle")
 
 
-def size_reference(spec, device, corners, unit, cascode, rooms, sigmas, segment_units):
-    """The reference mirror: how many units share IREF and whether they are cascoded.
+def _reference_figures(spec, device, corners, unit, reference, cascode, rooms, count, copies):
+    """Unit gate, reference drain and full scale at every corner for a reference of count fingers of the given
+    part, or None where it can't carry IREF at some corner."""
+    figures = {}
+    try:
+        for name in corners:
+            vgs, drain = reference_bias(spec, device, name, reference, cascode, rooms[name], count, copies)
+            current = unit_current_at(device, name, unit, vgs, rooms[name]["unit_drain_v"],
+                                      spec.iref_ua * 1e-6 / count)
+            figures[name] = {"bias_v": vgs, "reference_drain_v": drain, "full_scale_ma": 1e3 * current * spec.units}
+    except ProcessError:
+        return None
+    return figures
 
-    The count is IREF over the unit current, rounded, and nothing else can lower the reference's mismatch,
-    since a larger device would sit in another model bin than the array's units. Of the diode and the
-    cascoded mirror, the one with the smaller worst full-scale error over the corners is taken."""
-    count = round(spec.iref_ua * 1e-6 / spec.unit_current_a)
+
+def _full_scale_errors(spec, figures):
+    return [figure["full_scale_ma"] / spec.full_scale_ma - 1 for figure in figures.values()]
+
+
+def size_reference(spec, device, corners, unit, cascode, rooms, sigmas, segment_units):
+    """The reference mirror: how many fingers share IREF, how wide they are and whether they are cascoded.
+
+    Whole units are counted as IREF over the unit current, rounded, and nothing else can lower the reference's
+    mismatch, since a larger device would sit in another model bin than the array's units. Where IREF is not a
+    whole number of unit currents, that rounding alone sets the full scale off by up to half a unit in the
+    count. So the count below IREF over the unit current is also tried with fingers at the unit's length, widened
+    to take IREF at the unit's current density and then moved on the width grid to centre the corners, as long
+    as they stay in the unit's model bin. Of all these, diode or cascoded, the one of least worst full-scale
+    error over the corners whose mismatch stays inside its share is taken."""
+    iref = spec.iref_ua * 1e-6
+    count = round(iref / spec.unit_current_a)
     if count < 1:
         raise SpecError(f"{spec.path}: bias.iref_ua: {spec.iref_ua:g} uA is less than half a unit current")
-    mismatch_pct = {name: 100 * MISMATCH_SIGMAS * sigma * math.sqrt(1 / count + 1 / spec.units)
-                    for name, sigma in sigmas.items()}
-    if max(mismatch_pct.values()) > spec.reference_mismatch_share_pct:
-        raise SpecError(f"{spec.path}: bias.mismatch_share_pct: a reference of {count} units gives "
-                        f"{max(mismatch_pct.values()):.2f} % of full scale at 3 sigma, past "
-                        f"{spec.reference_mismatch_share_pct:g} %")
-    cascodes = max(1, round(spec.iref_ua * 1e-6 / (segment_units * spec.unit_current_a)))
+    cascodes = max(1, round(iref / (segment_units * spec.unit_current_a)))
+    ratio_pct = 100 * (iref / (count * spec.unit_current_a) - 1)
+    fewer = max(1, math.floor(iref / spec.unit_current_a + 1e-9))
+    unit_bin = device.bin(unit.w_um, unit.l_um)
 
-    target = spec.full_scale_ma
-    options = {}
+    def grid(width):
+        return round(round(width / REFERENCE_WIDTH_GRID_UM) * REFERENCE_WIDTH_GRID_UM, 4)
+
+    def spread(fingers, reference):
+        scale = unit.area_um2 / reference.area_um2
+        return {name: 100 * MISMATCH_SIGMAS * sigma * math.sqrt(scale / fingers + 1 / spec.units)
+                for name, sigma in sigmas.items()}
+
+    options, least_spread = [], None
     for copies in (0, cascodes):
-        try:
-            figures = {}
-            for name in corners:
-                vgs, drain = reference_bias(spec, device, name, unit, cascode, rooms[name], count, copies)
-                current = unit_current_at(device, name, unit, vgs, rooms[name]["unit_drain_v"],
-                                          spec.iref_ua * 1e-6 / count)
-                figures[name] = {"bias_v": vgs, "reference_drain_v": drain,
-                                 "full_scale_ma": 1e3 * current * spec.units}
-        except ProcessError:
-            continue
-        options[copies] = (max(abs(figure["full_scale_ma"] / target - 1) for figure in figures.values()), figures)
+        tries = [(count, unit.w_um), (fewer, grid(unit.w_um * iref / (fewer * spec.unit_current_a)))]
+        tried = set()
+        while tries:
+            fingers, width = tries.pop(0)
+            if (fingers, width) in tried or device.bin(width, unit.l_um) != unit_bin:
+                continue
+            tried.add((fingers, width))
+            reference = Part(width, unit.l_um)
+            figures = _reference_figures(spec, device, corners, unit, reference, cascode, rooms, fingers, copies)
+            if figures is None:
+                continue
+            errors = _full_scale_errors(spec, figures)
+            found_spread = max(spread(fingers, reference).values())
+            least_spread = found_spread if least_spread is None else min(least_spread, found_spread)
+            if found_spread <= spec.reference_mismatch_share_pct:
+                options.append((max(map(abs, errors)), width != unit.w_um, copies, fingers, reference, figures))
+            if width != unit.w_um and len(tried) < 3:
+                tries.append((fingers, grid(width * (1 + (max(errors) + min(errors)) / 2))))
     if not options:
+        least = least_spread if least_spread is not None else max(spread(count, unit).values())
+        if least > spec.reference_mismatch_share_pct:
+            raise SpecError(f"{spec.path}: bias.mismatch_share_pct: a reference of {count} units gives {least:.2f} % "
+                            f"of full scale at 3 sigma, past {spec.reference_mismatch_share_pct:g} %")
         raise SpecError(f"{spec.path}: bias.iref_ua: neither a diode nor a cascoded reference of {count} units "
                         f"can carry {spec.iref_ua:g} uA at every corner")
-    copies = min(options, key=lambda key: options[key][0])
-    worst, figures = options[copies]
+
+    def best(keep=lambda option: True):
+        kept = [option for option in options if keep(option)]
+        return min(kept, key=lambda option: option[:3]) if kept else None
+
+    worst, _, copies, fingers, reference, figures = best()
     if 100 * worst > spec.corner_share_pct:
-        raise SpecError(f"{spec.path}: bias.iref_ua: a reference of {count} units sets the full scale "
-                        f"{100 * worst:.2f} % away from {target:g} mA, past the {spec.corner_share_pct:g} % left for "
-                        f"the ratio and the corners")
-    other = [options[key][0] for key in options if key != copies]
+        raise SpecError(f"{spec.path}: bias.iref_ua: a reference of {fingers} fingers sets the full scale "
+                        f"{100 * worst:.2f} % away from {spec.full_scale_ma:g} mA at its worst corner, past the "
+                        f"{spec.corner_share_pct:g} % left for the ratio and the corners by "
+                        f"{100 * worst - spec.corner_share_pct:.3f} %; {count} whole units alone set it "
+                        f"{abs(ratio_pct):.2f} % {'high' if ratio_pct > 0 else 'low'} before any corner")
     kinds = {"diode": 0, "cascoded": cascodes}
+    other = best(lambda option: option[2] != copies)
+    whole = best(lambda option: not option[1])
+    corners_spread = spread(fingers, reference)
     return {
-        "units": count,
+        "units": fingers,
         "cascodes": copies,
-        "unit_current_ua": round(spec.iref_ua / count, 4),
+        "w_um": reference.w_um,
+        "l_um": reference.l_um,
+        "bin": device.bin(reference.w_um, reference.l_um),
+        "unit_current_ua": round(spec.iref_ua / fingers, 4),
+        "whole_unit_ratio_pct": round(ratio_pct, 3),
         "worst_error_pct": round(100 * worst, 3),
         "other_worst_error_pct": round(100 * other[0], 3) if other else None,
-        "full_scale_ma_by_kind": {kind: {name: round(figure["full_scale_ma"], 4)
-                                         for name, figure in options[key][1].items()} if key in options else None
+        "whole_unit_worst_error_pct": round(100 * whole[0], 3) if whole else None,
+        "full_scale_ma_by_kind": {kind: {name: round(figure["full_scale_ma"], 4) for name, figure in found[5].items()}
+                                  if (found := best(lambda option: option[2] == key)) else None
                                   for kind, key in kinds.items()},
         "corners": {name: {"bias_v": round(figure["bias_v"], 4),
                            "reference_drain_v": round(figure["reference_drain_v"], 4),
                            "full_scale_ma": round(figure["full_scale_ma"], 4),
-                           "mismatch_3sigma_pct": round(mismatch_pct[name], 3)}
+                           "mismatch_3sigma_pct": round(corners_spread[name], 3)}
                     for name, figure in figures.items()},
     }
 
@@ -644,7 +661,7 @@ def size_split(spec, process, binary_bits, known=None):
 
 
 def size_candidate(spec, process, binary_bits, known=None):
-    """One split sized with its reference and area, or refused with the reason in one line."""
+    """One split sized with its reference, periphery and area, or refused with the reason in one line."""
     segments = Segments(spec.bits, binary_bits)
     inl_target, dnl_target = sigma_targets(spec, segments)
     source = process.device(spec.source_device)
@@ -654,6 +671,7 @@ def size_candidate(spec, process, binary_bits, known=None):
         sigmas = _worst_sigma(source, process.corners, split.unit, spec.unit_current_a, drains)[1]
         reference = size_reference(spec, source, process.corners, split.unit, split.cascode, split.rooms, sigmas,
                                    segments.largest_units)
+        rest = periphery(spec, process, split)
     except SpecError as error:
         return segmentation.Candidate(segments, inl_target, dnl_target,
                                       reason=str(error).removeprefix(f"{spec.path}: "))
@@ -661,12 +679,26 @@ def size_candidate(spec, process, binary_bits, known=None):
         return segmentation.Candidate(segments, inl_target, dnl_target, reason=f"process: {error}")
     found = segmentation.area(spec.units, segments, split.unit, split.cascode, split.switch, reference,
                               split.clock)
-    return segmentation.Candidate(segments, inl_target, dnl_target, split, sigmas, reference, found)
+    return segmentation.Candidate(segments, inl_target, dnl_target, split, sigmas, reference, found, rest)
+
+
+def check_devices(spec, process):
+    """Refuse a source or switch device that is not an n-channel device of the table, since the units sink the
+    output current through NMOS switches."""
+    for key, name in (("devices.source", spec.source_device), ("devices.switch", spec.switch_device)):
+        try:
+            device = process.device(name)
+        except ProcessError as error:
+            raise SpecError(f"{spec.path}: {key}: {error}") from None
+        if device.polarity != "n":
+            raise SpecError(f"{spec.path}: {key}: {name} is a {device.polarity}-channel device, and the array's units "
+                            f"and switches sink the output current through n-channel devices")
 
 
 def search(spec, process):
     """Every split of the bits from all unary to all binary, sized or refused, with the unit candidates shared.
     A split that the specification pins is sized first, and its refusal ends the search."""
+    check_devices(spec, process)
     known, found = {}, {}
     if spec.binary_bits is not None:
         pinned = size_candidate(spec, process, spec.binary_bits, known)
@@ -685,6 +717,7 @@ def size(spec, process, candidates=None):
     source = process.device(spec.source_device)
     switch_device = process.device(spec.switch_device)
     corners = process.corners
+    check_devices(spec, process)
     candidates = candidates or search(spec, process)
     chosen = segmentation.choose(spec, candidates)
     split, sigmas, reference = chosen.split, chosen.sigmas, chosen.reference
@@ -702,7 +735,7 @@ def size(spec, process, candidates=None):
 
     per_corner = {}
     for name in corners:
-        point = _point(source, name, unit, spec.unit_current_a, vds=drains[name])
+        point = operating_point(source, name, unit, spec.unit_current_a, vds=drains[name])
         per_corner[name] = {
             "gm_over_id": round(point.gm_over_id, 4),
             "vgs_v": round(point.vgs, 4),
@@ -762,7 +795,7 @@ def size(spec, process, candidates=None):
         "reference": reference,
         "gate_area_um2": {"units": round(spec.units * unit.area_um2, 2),
                           "stacks": round(segments.count * stack_area, 2),
-                          "reference": round(reference["units"] * unit.area_um2
+                          "reference": round(reference["units"] * reference["w_um"] * reference["l_um"]
                                              + reference["cascodes"] * cascode.area_um2, 2)},
         "required_unit_impedance_ohm": float(f"{needed:.4g}"),
         "array": {"rows": rows, "columns": columns, "dummy_rings": 1},
@@ -771,14 +804,12 @@ def size(spec, process, candidates=None):
         "settling": {"limit_ns": spec.settling_ns,
                      "corners": split.settling,
                      "worst_corner": max(split.settling, key=lambda name: split.settling[name]["total_ns"])},
-        **periphery(spec, process, split),
+        **chosen.periphery,
     }
 
 
 def periphery(spec, process, split):
     """Cascode bias, logic devices and loads, which every split shares in kind."""
-    from . import bias
-
     source = process.device(spec.source_device)
     switch_device = process.device(spec.switch_device)
     pmos = process.polarity("p")

@@ -94,6 +94,9 @@ def check(sizing, source="sizing.json"):
         if not _whole(reference.get(key), least):
             raise SizingError(f"{source}: reference.{key} must be an integer of at least {least}, "
                               f"got {reference.get(key)!r}")
+    for key in ("w_um", "l_um"):
+        if not positive(reference.get(key)):
+            raise SizingError(f"{source}: reference.{key} must be a positive number, got {reference.get(key)!r}")
     bias = _table(sizing, "cascode_bias", source)
     if not _whole(bias.get("copy_units"), 1):
         raise SizingError(f"{source}: cascode_bias.copy_units must be a positive integer, got {bias.get('copy_units')!r}")

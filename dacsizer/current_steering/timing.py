@@ -7,8 +7,10 @@ The parts add, which overstates the settling of poles that overlap. The clock bu
 on purpose, as far as the period allows."""
 
 import dataclasses
+import functools
 import math
 
+from . import bias
 from ..process import ProcessError
 from ..spec import SpecError
 
@@ -56,12 +58,12 @@ class Timing:
 
     def drive(self, part):
         """On current of a part with its gate at VDD, at the table's VDS."""
-        if part not in self._drives:
-            polarity, w, l, fingers = part
+        polarity, w, l, fingers = part
+        if (polarity, w, l) not in self._drives:
             device = self.nmos if polarity == "n" else self.pmos
             vgs = min(self.vdd, TABLE_TOP_VGS_V)
-            self._drives[part] = fingers * on_current(device, self.corner, w, l, vgs)
-        return self._drives[part]
+            self._drives[polarity, w, l] = on_current(device, self.corner, w, l, vgs)
+        return fingers * self._drives[polarity, w, l]
 
     def switch_gate_ff(self, part):
         """Mean gate capacitance of a switch, whose source follows its gate, so that it draws less than a logic
@@ -175,6 +177,8 @@ def buffer_stages(count, segments, gate_ratio):
     return [max(1, round(high ** index)) for index in range(count)]
 
 
+# Every split of a search shares the stage delays
+@functools.lru_cache(maxsize=8)
 def corner_timings(process, nmos, pmos):
     return {name: Timing(process, nmos, pmos, name) for name in process.corners}
 
@@ -283,8 +287,6 @@ def predict(spec, timing, logic, clock, segments, unit, cascode, switch, room, l
 def model(spec, process, segments):
     """The clock buffer of a split and a function that predicts the settling of a unit, cascode, switch and
     stack at one corner."""
-    from . import bias
-
     nmos, pmos = process.device(spec.switch_device), process.polarity("p")
     logic = bias.logic_sizes(nmos, pmos)
     corners = corner_timings(process, nmos, pmos)

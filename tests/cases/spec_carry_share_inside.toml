@@ -1,4 +1,4 @@
-# dac10 with a carry share of 0.026 LSB, just above the 0.0247 LSB that the tool estimates for its binary cascodes
+# dac10 pinned at 5 binary bits with a carry share of 0.0215 LSB, just above the 0.0213 LSB that the tool estimates for its binary cascodes there
 name = "dac10"
 kit = "sky130A"
 process = "../../process/sky130_g5v0d10v5.json"
@@ -16,6 +16,9 @@ load_pf = 1.0
 load_mismatch_pct = 2.0
 
 # Limits of the specification and the systematic shares taken off them; mismatch gets the rest
+[segmentation]
+binary_bits = 5
+
 [error]
 inl_lsb = 1.0
 dnl_lsb = 0.5
@@ -24,7 +27,7 @@ gradient_inl_lsb = 0.04
 gradient_dnl_lsb = 0.02
 # Error left at each carry by the binary segments' own cascodes, whose drain voltages differ from the unary
 # segments'
-carry_dnl_lsb = 0.026
+carry_dnl_lsb = 0.0215
 
 # target is the chance that all of the sign-off Monte Carlo samples pass the INL row, and likewise the DNL row
 [yield]

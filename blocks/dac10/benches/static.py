@@ -8,6 +8,7 @@ cross-checks sweep the codes through the decoder instead (--method sweep or dire
 """
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -122,13 +123,21 @@ def read_currents(output, names):
     return found
 
 
+def full_scale_ma(current):
+    """The full-scale current in mA from the current in A drawn from VLOAD with every segment on."""
+    full_scale = current * 1e3
+    if not math.isfinite(full_scale):
+        raise transfer.TransferError(f"the full-scale current is {full_scale} mA, not a finite number")
+    return full_scale
+
+
 def currents(sizing, output):
     """Each segment's current when on and when off, and the full-scale current in mA, from the deck's output."""
     on, off = switch_probes(sizing)
     found = read_currents(output, [*off, *on, FULL_SCALE])
 
     # ngspice gives a source's current flowing into its positive node
-    full_scale = -found[FULL_SCALE] * 1e3
+    full_scale = full_scale_ma(-found[FULL_SCALE])
     return [found[name] for name in on], [found[name] for name in off], full_scale
 
 
@@ -166,7 +175,7 @@ def figures(sizing, sweep, direct=False):
     # output current, so its endpoint INL and DNL are those of the current
     outputs = sweep["vout"]
     whole = outputs if direct else transfer.superposed(outputs, unary_bits, binary_bits)
-    return whole, transfer.linearity(whole), sweep["iload"][-1] * 1e3
+    return whole, transfer.linearity(whole), full_scale_ma(sweep["iload"][-1])
 
 
 def main(argv=None):

@@ -2,14 +2,15 @@
 
 `dacsizer` sizes segmented current-steering DACs on one process point of SKY130, the 5 V
 transistors `nfet_g5v0d10v5` and `pfet_g5v0d10v5` at 3.3 V. From a block specification it tries
-every split of unary and binary bits and keeps the one of least area. For each split it picks the
-unit current source from Pelgrom mismatch at the corner where it matters most, for the INL and the
-DNL, and sizes the cascode and the switch pair for headroom with mismatch, for output impedance
-and for settling at the update rate. It sizes the clock buffer for its fan-out and predicts the
-settling from the clock edge at every corner. It then chooses the reference mirror from IREF,
-sizes the cascode bias, a cascode for each binary segment, the logic and the poly loads, and
-writes `sizing.json`, a readable `sizing.md` and the ngspice netlists, among them the whole block
-at transistor level. The layout generators read the same `sizing.json` and draw the cells with
+every split of unary and binary bits and keeps the one of least area that builds. For each split
+it picks the unit current source from Pelgrom mismatch at the corner where it matters most, for
+the INL and the DNL, and sizes the cascode and the switch pair for headroom with mismatch, for
+output impedance and for settling at the update rate. It sizes the clock buffer for its fan-out
+and predicts the settling from the clock edge at every corner. It chooses the reference mirror
+from IREF and sizes the cascode bias and a cascode for each binary segment, all for every split.
+For the split it keeps it sizes the logic and the poly loads, and writes `sizing.json`, a
+readable `sizing.md` and the ngspice netlists, among them the whole block at transistor level.
+The layout generators read the same `sizing.json` and draw the cells with
 laygo2 on our own SKY130 technology. Resistive DACs, the R-2R trim DAC and the string DAC of phase
 2, are not sized yet.
 
