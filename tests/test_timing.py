@@ -239,3 +239,17 @@ def test_a_limit_just_below_the_prediction_still_sizes(tmp_path, dac10, process)
 def test_a_limit_just_above_the_prediction_sizes_the_same(tmp_path, dac10, process):
     found = sizing.size(limited(tmp_path, worst_of(dac10) + 0.001), process)
     assert (found["unit"], found["cascode"], found["switch"]) == (dac10["unit"], dac10["cascode"], dac10["switch"])
+
+
+def test_a_pair_dropped_for_a_wider_unit_would_not_have_settled(process, monkeypatch):
+    # The same splits with every pair solved again for every unit; at 3 binary bits no stack settles
+    block = spec.load(CASES / "spec_settling_tight.toml")
+    pruned = sizing.size_split(block, process, 4)
+    with pytest.raises(spec.SpecError) as refused:
+        sizing.size_split(block, process, 3)
+    monkeypatch.setattr(sizing, "MISSED_MARGIN", math.inf)
+    full = sizing.size_split(block, process, 4)
+    assert (pruned.unit, pruned.cascode, pruned.switch) == (full.unit, full.cascode, full.switch)
+    with pytest.raises(spec.SpecError) as refused_in_full:
+        sizing.size_split(block, process, 3)
+    assert str(refused.value) == str(refused_in_full.value)

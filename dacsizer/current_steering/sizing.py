@@ -29,6 +29,11 @@ BOUND_SLACK_V = 0.05
 MONTE_CARLO_DRAWS = 10_000
 REFERENCE_WIDTH_GRID_UM = 0.005
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
+# A wider unit adds drain capacitance at the cascode's source and hardly moves the cascode's bias, so a pair
+# whose settling misses the limit by more than this share with one unit is not solved again with a wider one.
+# At dac10's 7 + 3 split at ss_hot, each of 48 sampled pairs settled at least 0.4 % more slowly with each
+# wider unit.
+MISSED_MARGIN = 0.002
 
 
 @dataclasses.dataclass(frozen=True)
@@ -279,10 +284,12 @@ def _floor(device, corner, part, current_a, vsb=0.0):
 
 
 def size_stack(spec, source_device, switch_device, corners, unit, segment_units, needed, biases=None,
-               settles=None, late=None):
+               settles=None, late=None, missed=None):
     """Least total area of cascode and switch pair that keeps the stack saturated at every corner, or None.
     settles, when given, takes the cascode, the switch, the corner and its stack and returns the predicted
     settling there; a pair whose settling passes spec.settling_ns is dropped and its least figure kept in late.
+    missed maps a pair and a corner to the narrowest unit width at which it passed the limit by more than
+    MISSED_MARGIN, and such a pair is not solved again with a unit at least as wide.
 
     Pairs are tried in order of area. A wider switch only raises its source, which gives the unit and the cascode
     more room and the cascode more impedance, so a cascode is first tried once with the widest switch and dropped
@@ -327,7 +334,13 @@ def size_stack(spec, source_device, switch_device, corners, unit, segment_units,
         if found["total_ns"] <= spec.settling_ns:
             return True
         keep_late(found, name)
+        if missed is not None and found["total_ns"] > spec.settling_ns * (1 + MISSED_MARGIN):
+            missed[cascode, switch, name] = min(missed.get((cascode, switch, name), math.inf), unit.w_um)
         return False
+
+    def missed_before(cascode, switch):
+        return missed is not None and any(unit.w_um >= missed.get((cascode, switch, name), math.inf)
+                                          for name in corners)
 
     # Only the cascode nodes' part of the settling depends on the cascode. Its least is that of the smallest
     # cascode with the most transconductance any device has at the segment current, ID / (kT/q), so a switch
@@ -387,7 +400,7 @@ def size_stack(spec, source_device, switch_device, corners, unit, segment_units,
     candidates = sorted(((cascode, switch) for switch in switches for cascode in cascodes),
                         key=lambda pair: (pair[0].area_um2 + 2 * pair[1].area_um2, pair[1].w_um, pair[0].l_um))
     for cascode, switch in candidates:
-        if not quick_enough(cascode, switch, corners):
+        if not quick_enough(cascode, switch, corners) or missed_before(cascode, switch):
             continue
         if cascode not in screened:
             screened[cascode] = switch == widest or held(cascode, widest, with_switch=False) is not None
@@ -435,14 +448,14 @@ def size_unit_and_stack(spec, source, switch_device, corners, target, segments, 
     best = None
     stack_floor = 3 * min(CASCODE_WIDTHS_UM) * source.lmin_um
     units = unit_candidates(spec, source, corners, target, key, known)
-    biases, late = {}, {}
+    biases, late, missed = {}, {}, {}
     hopeless = _hopeless(spec, source, switch_device, corners, units, segments.largest_units, biases)
     for unit in [] if hopeless else units:
         if best and spec.units * unit.area_um2 + segments.count * stack_floor >= best[0]:
             break
         while True:
             found = size_stack(spec, source, switch_device, corners, unit, segments.largest_units, needed, biases,
-                               settles and functools.partial(settles, unit), late)
+                               settles and functools.partial(settles, unit), late, missed)
             if found is None:
                 break
             cascode, switch, rooms = found

@@ -237,9 +237,9 @@ def _latch_and_driver(timing, gates, switch_part, opens_at, data_edge):
             "latch_ps": max(true, delayed) - opens_at}
 
 
-def predict(spec, timing, logic, clock, segments, unit, cascode, switch, room, load_ohm):
-    """Predicted settling in ns at the timing's corner and its parts, for the larger of a full-scale step up
-    and down. room is the largest segment's stack there and load_ohm the load at that corner."""
+def switching(timing, logic, clock, segments, switch, room):
+    """Times from the clock edge through the clock buffer, the latch and the driver to the switch pair's
+    crossing, and the switch edge, for a segment turning on and one turning off."""
     gates = logic_gates(logic)
     arrival = clock_path(timing, gates, clock["stages"], segments.count, clock["closing_fingers"])
     switch_part = ("n", switch.w_um, switch.l_um, switch.fingers)
@@ -260,6 +260,14 @@ def predict(spec, timing, logic, clock, segments, unit, cascode, switch, room, l
         crossing = (rising + falling) / 2
         steps[name] = {"clock": opens, "latch": found["latch_ps"],
                        "driver": crossing - opens - found["latch_ps"], "switch": steering_v / slopes / 2}
+    return steps
+
+
+def predict(spec, timing, logic, clock, segments, unit, cascode, switch, room, load_ohm, steps=None):
+    """Predicted settling in ns at the timing's corner and its parts, for the larger of a full-scale step up
+    and down. room is the largest segment's stack there and load_ohm the load at that corner. steps, when
+    given, are switching's for the same switch and room."""
+    steps = steps or switching(timing, logic, clock, segments, switch, room)
 
     # cascode nodes, each settled from its segment's current
     capacitance = timing.capacitance["n"]
@@ -293,8 +301,15 @@ def model(spec, process, segments):
     clock = size_clock_buffer(spec, corners, logic, segments.count)
     loads = bias.size_loads(spec, process)["ohm"]
 
+    # the switching parts depend on the switch and its bias alone
+    steps = {}
+
     def settles(unit, cascode, switch, corner, room):
-        return predict(spec, corners[corner], logic, clock, segments, unit, cascode, switch, room, loads[corner])
+        key = (corner, switch, room["switch_gm_over_id"])
+        if key not in steps:
+            steps[key] = switching(corners[corner], logic, clock, segments, switch, room)
+        return predict(spec, corners[corner], logic, clock, segments, unit, cascode, switch, room, loads[corner],
+                       steps[key])
 
     return clock, settles
 
