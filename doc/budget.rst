@@ -42,34 +42,34 @@ for the whole block.
      - 1.80
      - 9171
 
-The rows below come from one run of ``time .ci/run`` on a clean clone of commit a707256, with an
+The rows below come from one run of ``time .ci/run`` on a clean clone of commit c21d9bd, with an
 empty HOME and PDK_ROOT unset, and each sign-off row from the seconds that its check printed in
-that run. It is the CI run that the figures of this document and of "Design of dac10" come from.
-The machine was not idle: ``budget/settle_tolerance.py`` ran three transients at once throughout.
-That run ended in SIGNOFF FAIL, because the planted fault escaped (section "Prediction against
-Monte Carlo"), and so ``dacsizer compare`` did not run in it. We ran it by hand on the same
-report, and the escape is now a row of ``signoff/pending``.
+that run. It is the CI run that the sign-off figures of this document and of "Design of dac10"
+come from. The machine was not idle: ``budget/settle_tolerance.py`` ran four transients at once
+for the first half of it, and a test run and ``make sizing-rates`` shared it for a while. The run
+ended in SIGNOFF OPEN, with the escaped fault a row of ``signoff/pending``, and ``dacsizer
+compare`` passed.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - wall time
-   * - unit tests, 734 passed and 8 expected failures
-     - 419 s
+   * - unit tests, 803 passed and 8 expected failures
+     - 347 s
    * - sign-off drc of the three drawn cells
-     - 14 s
+     - 10 s
    * - sign-off lvs of the three drawn cells
      - 2 s
    * - sign-off pex of the three drawn cells
-     - 1 s
+     - 2 s
    * - sign-off spec: 123 runs of the static bench, 3 of the dynamic bench and 1 of the sine
        bench on the whole schematic
-     - 995 s
+     - 959 s
    * - sign-off faults, 120 runs of the static bench with the planted fault
-     - 96 s
+     - 82 s
    * - ``.ci/run`` in all, Python packages included
-     - 25 min 43 s
+     - 23 min 46 s
 
 Each bench's own log line gives its ngspice wall time in the same run, where sign-off ran up to
 eight benches at once.
@@ -82,30 +82,30 @@ eight benches at once.
      - ngspice wall time a run (s)
    * - static, tt samples
      - 40
-     - 7.4 on average, 9.8 at most
+     - 7.5 on average, 10.4 at most
    * - static, ss_hot samples
      - 40
-     - 7.4 on average, 10.1 at most
+     - 6.3 on average, 8.9 at most
    * - static, ff_cold samples
      - 40
-     - 7.6 on average, 13.7 at most
+     - 8.3 on average, 14.3 at most
    * - dynamic, tt
      - 1
-     - 641.2
+     - 623.2
    * - dynamic, ss_hot
      - 1
-     - 608.5
+     - 579.1
    * - dynamic, ff_cold
      - 1
-     - 622.3
+     - 664.4
    * - sine, tt (two operating points and 27 updates)
      - 1
-     - 871.1
+     - 834.2
 
 The whole CI run is well inside the 60 minutes on 8 cores of "alr-dac-sizer architecture", section
 "Budgets". The sine bench is the longest single run and sets the spec check's length once the
-static samples are done. On a machine of 2 cores the same runs add up to about 3,460 s of ngspice
-for the spec check and 960 s for the faults, about 37 minutes on two cores, and with the unit
+static samples are done. On a machine of 2 cores the same runs add up to about 3,610 s of ngspice
+for the spec check and 555 s for the faults, about 35 minutes on two cores, and with the unit
 tests and the build about 42 minutes, inside the 60 minutes too. That projection adds up the times
 above, which ran eight at once and so read long.
 
@@ -132,10 +132,10 @@ Headroom with mismatch
 The tool keeps each device of the stack 0.1 V above its vdsat beyond a 3-sigma threshold shift.
 ``pytest tests/test_ngspice.py -k mismatch -s`` runs one segment's stack (32 units, cascode and
 switch pair) at ss_hot with the kit's mismatch on seeds 1 to 10, at the tool's bias voltages and
-with the output at its lowest. On commit a707256 the least VDS less vdsat over the ten seeds was
-0.125 V for the unit with the largest vdsat, 0.139 V for the cascode and 1.156 V for the on switch,
+with the output at its lowest. On commit c21d9bd the least VDS less vdsat over the ten seeds was
+0.123 V for the unit with the largest vdsat, 0.136 V for the cascode and 1.156 V for the on switch,
 so every device kept the 0.1 V rule. The unit's figure is that close to 0.1 V because the tool
-spends the stack's room down to the 3-sigma allowance at ss_hot, where it leaves 22 mV.
+spends the stack's room down to the 3-sigma allowance at ss_hot, where it leaves 20 mV.
 
 Static bench
 ------------
@@ -263,34 +263,69 @@ The figures below are the ones ``signoff run signoff/dac10.toml`` printed in the
      - half LSB (uV)
      - supply current beyond full scale (mA)
    * - tt
-     - 1.455
-     - 1.424
-     - 99.26
-     - 0.287
+     - 1.458
+     - 1.425
+     - 98.31
+     - 0.286
    * - ss_hot
-     - 2.187
-     - 2.120
-     - 124.67
-     - 0.272
+     - 2.189
+     - 2.123
+     - 123.39
+     - 0.270
    * - ff_cold
-     - 1.073
-     - 1.057
-     - 81.80
-     - 0.305
+     - 1.074
+     - 1.059
+     - 81.11
+     - 0.304
 
-Against the 97.8, 124.5 and 82.0 uV of a full scale of exactly 2 mA the bands lie 1.5 % above,
-0.1 % above and 0.2 % below, as the run's own full scale does. The step up is the slower one at
-every corner, by 0.02 to 0.07 ns. The first runs of this sizing, before the clock buffer closed
+Against the 97.8, 124.5 and 82.0 uV of a full scale of exactly 2 mA the bands lie 0.5 % above,
+0.9 % below and 1.1 % below, where the run's own full scale lies 0.5 % above, 0.4 % below and
+0.8 % above 2 mA. At ff_cold the band falls about 2 % short of the full scale, as it did on the
+earlier sizing. The step up is the slower one at every corner, by 0.015 to 0.066 ns. The first runs of this sizing, before the clock buffer closed
 the latches softly and before the cascode gate had its capacitor, read 10.97 and then 3.15 ns at
 ss_hot (rows K1 and K2 of the design review).
 
 Tolerance
 ~~~~~~~~~
 
-The transient uses gear integration with a largest step of 100 ps, reltol 1e-6 and the KLU
-solver. reltol 1e-6 holds a node near 3.2 V to about 3.2 uV, a 25th of the smallest band. The
-second review found trap at a 100 ps step ringing by about 5 LSB, so we kept gear and did not try
-trap again.
+Every transient of the benches takes the same settings, set in ``blocks/dac10/benches/dynamic.py``
+and ``blocks/dac10/benches/sine.py``. reltol 1e-6 holds a node near 3.2 V to about 3.2 uV, a 25th
+of the smallest band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - transient
+     - method
+     - largest step
+     - reltol, trtol
+     - solver
+     - run that chose them
+   * - dynamic bench, every corner
+     - gear
+     - 100 ps
+     - 1e-6, 7
+     - KLU
+     - the reruns below at ss_hot on commit a707256 and at tt on commit c21d9bd
+   * - sine bench, step transient at tt
+     - gear
+     - 100 ps
+     - 1e-6, 7
+     - KLU
+     - the dynamic bench's runs, and the sine bench's cross-check against a direct transient
+       (section "Sine bench")
+   * - ``budget/sine_crosscheck.py`` and ``budget/switch_timing.py``
+     - gear
+     - 100 ps
+     - 1e-6, 7
+     - KLU
+     - the sine bench's, so that they see the same waveforms
+
+The second review found trap at a 100 ps step ringing by about 5 LSB in four updates at tt, and we
+kept gear. The rerun at tt below found no ringing with trap on this netlist. Trap at 100 ps read
+settle_ns within 0.002 ns of gear and took 0.78 of its time, and trap at 10 ps moved it by 0.0014 ns
+at twice gear's time. We keep gear, which damps the ringing that trap can show at the switching
+edges, at a cost of about 30 % more time in the dynamic bench.
 
 ``python3 budget/settle_tolerance.py --jobs 3`` reran the whole bench at ss_hot, the corner of the
 slowest step, once with each setting below, on the netlist of commit a707256 and while its CI run
@@ -347,6 +382,46 @@ and did both.
 
 settle_ns must move less than 0.5 ns, and it moves by at most 0.002 ns. KLU took 0.65 of the
 Sparse solver's time on the same run.
+
+``python3 budget/settle_tolerance.py --corner tt --jobs 4 --settings "trap in place of gear" "trap at
+a step ten times shorter" "Sparse solver in place of KLU"`` reran the whole bench at tt on the
+netlist of commit c21d9bd, while that commit's CI run and a test run shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - options of the bench
+     - settle_ns
+     - moved (ns)
+     - idd_over_fs_ma
+     - wall time (s)
+   * - the bench's own
+     - \-
+     - 1.45761
+     - 0
+     - 0.28589
+     - 619.2
+   * - Sparse solver in place of KLU
+     - ``--no-klu``
+     - 1.45704
+     - -0.00057
+     - 0.28589
+     - 1101.2
+   * - trap in place of gear
+     - ``--method trap``
+     - 1.45954
+     - +0.00193
+     - 0.28593
+     - 481.3
+   * - trap at a step ten times shorter
+     - ``--method trap --step-ps 10``
+     - 1.45901
+     - +0.00140
+     - 0.28592
+     - 1280.6
+
+KLU took 0.56 of the Sparse solver's time here.
 
 Sine bench
 ----------
@@ -529,10 +604,10 @@ either way. It also sets each corner's settling against the tool's prediction an
 25 %. ``make test`` runs it after sign-off. The planted fault halves every unit's width on the
 reference's gate, so each unit runs at its own current density and half its current. Its sigma is
 then sqrt(2) times the unit's at about the same gm/ID, and the tool gives the ratio at each corner
-from the process table as ``half_width_sigma_ratio``, 1.377, 1.299 and 1.441 at tt, ss_hot and
+from the process table as ``half_width_sigma_ratio``, 1.376, 1.299 and 1.440 at tt, ss_hot and
 ff_cold. The fault scales a sample's INL by that ratio, so a clean worst of 40 above 1 LSB over
-the ratio lets it be caught. In the CI run the fault's worst, ff_cold sample 40, read 0.829 LSB,
-and the clean worst was 0.598 LSB, a ratio of 1.39 against the tool's 1.441.
+the ratio lets it be caught. In the CI run the fault's worst, ff_cold sample 6, read 0.807 LSB,
+and the clean worst was 0.589 LSB, a ratio of 1.37 against the tool's 1.440.
 
 The comparison on the CI run's report, on the schematic:
 
@@ -548,34 +623,34 @@ The comparison on the CI run's report, on the schematic:
      - ratio
      - fault catch threshold (LSB)
    * - tt
-     - 0.496
-     - 0.486
-     - 0.979
-     - 0.267
-     - 0.234
-     - 0.876
-     - 0.726
+     - 0.490
+     - 0.484
+     - 0.988
+     - 0.265
+     - 0.279
+     - 1.052
+     - 0.727
    * - ss_hot
-     - 0.373
-     - 0.397
-     - 1.064
-     - 0.201
-     - 0.249
-     - 1.240
+     - 0.368
+     - 0.384
+     - 1.043
+     - 0.200
+     - 0.234
+     - 1.174
      - 0.770
    * - ff_cold
-     - 0.615
-     - 0.598
-     - 0.973
-     - 0.331
-     - 0.295
-     - 0.891
+     - 0.607
+     - 0.589
+     - 0.971
+     - 0.329
+     - 0.349
+     - 1.061
      - 0.694
 
-Every ratio lies between 0.88 and 1.24, inside the factor of 1.5. No clean worst lies above its
+Every ratio lies between 0.97 and 1.17, inside the factor of 1.5. No clean worst lies above its
 catch threshold, so the fault escapes at every corner. The carry share of the DNL made the unit
-longer and its sigma smaller, which moved the clean worst at ff_cold from 0.749 LSB in the earlier
-run to 0.598 LSB, below the threshold. Row R3 of the design review foresaw escapes, and the unit is
+longer and its sigma smaller, which moved the clean worst at ff_cold from 0.749 LSB in an earlier
+run to 0.598 LSB in the CI run of commit a707256 and 0.589 LSB in this one, below the threshold. Row R3 of the design review foresaw escapes, and the unit is
 not shrunk to catch the fault.
 
 .. list-table::
@@ -587,16 +662,16 @@ not shrunk to catch the fault.
      - difference
    * - tt
      - 1.583
-     - 1.455
-     - +8.8 %
+     - 1.458
+     - +8.6 %
    * - ss_hot
-     - 2.271
-     - 2.187
-     - +3.9 %
+     - 2.272
+     - 2.189
+     - +3.8 %
    * - ff_cold
      - 1.188
-     - 1.073
-     - +10.7 %
+     - 1.074
+     - +10.6 %
 
 The prediction lies above the bench at every corner. Section "Sine bench" sets its parts against
 the node times of one segment.
@@ -604,10 +679,11 @@ the node times of one segment.
 Sizing time
 -----------
 
-Any spec of up to 12 bits must size in under 10 s on one core, with every split of its bits tried
-as the segmentation search tries them. ``make sizing-rates`` runs the search on a fixed set of
-specs on one core, over every split even where a spec pins one, and then finishes the chosen
-split, or the pinned one (reference, Monte Carlo and corner figures). It is a benchmark and gates
+Any spec of up to 12 bits must size in under 10 s on one core on a loaded machine, with every split
+of its bits tried as the segmentation search tries them. Each split is sized whole, with its
+reference, cascode bias and binary cascodes. ``make sizing-rates`` runs the search on a fixed set
+of specs on one core, over every split even where a spec pins one, and then finishes the chosen
+split, or the pinned one (Monte Carlo, corner figures and loads). It is a benchmark and gates
 nothing.
 
 .. list-table::
@@ -620,43 +696,80 @@ nothing.
      - whole search (s)
    * - ``specs/dac10.toml``
      - 7 of 11
-     - 2.5
-     - 2.7
-     - 5.2
+     - 3.2
+     - 0.1
+     - 3.3
    * - ``tests/cases/spec_8bit_1ma.toml``
-     - 3 of 9
-     - 1.7
-     - 1.8
-     - 3.5
+     - 2 of 9
+     - 2.6
+     - 0.0
+     - 2.6
    * - ``tests/cases/spec_10ma.toml``
      - 5 of 11
-     - 2.6
-     - 2.1
-     - 4.7
+     - 3.6
+     - 0.1
+     - 3.7
    * - ``tests/cases/spec_12bit_8ma.toml``
-     - 6 of 13
-     - 3.9
-     - 2.5
-     - 6.5
+     - 4 of 13
+     - 8.5
+     - 0.2
+     - 8.7
    * - ``tests/cases/spec_12bit.toml``
      - 0 of 13
-     - 0.9
+     - 0.4
      - 0.0, refused
-     - 0.9
+     - 0.4
    * - ``tests/cases/spec_all_binary_6bit.toml``
      - 2 of 7
-     - 1.1
-     - 2.5
-     - 3.6
+     - 2.7
+     - 0.1
+     - 2.8
+   * - ``tests/cases/spec_9bit_1500ua.toml``
+     - 2 of 10
+     - 4.4
+     - 0.1
+     - 4.4
+   * - ``tests/cases/spec_11bit_3ma.toml``
+     - 6 of 12
+     - 4.5
+     - 0.1
+     - 4.6
+   * - ``tests/cases/spec_settling_tight.toml``
+     - 1 of 11
+     - 6.2
+     - 0.1
+     - 6.2
 
-These come from one run of ``make sizing-rates`` on commit a707256 while one ngspice run shared
-the machine. Each split now also sizes its clock buffer and predicts the settling of every stack
-that it solves, and finishing the chosen split also sizes the cascode bias with its capacitor, a
-cascode for each binary segment, the logic devices and the loads. Every spec stayed within the
-10 s target. The figures move from run to run on this machine, and an earlier run of an older
-tree gave 8.9 to 13.5 s for ``specs/dac10.toml``. The 12-bit 2 mA spec is refused at every split,
-because its 0.49 uA unit sits so deep in weak inversion that no unit of the widths tried reaches
-its sigma within 20 um of length.
+These come from one run of ``make sizing-rates`` on commit 56ba14c while the CI run of commit
+c21d9bd and four ngspice runs of the dynamic bench shared the machine, at a load average of 4.3 on
+its 8 cores. Every spec stayed within the 10 s target, the 12-bit 8 mA spec by the least. The
+figures move from run to run on this machine, and another run an hour earlier under the same kind
+of load gave 9.8 s for that spec. The last spec is dac10 with a settling limit 1 ps below the
+tool's own prediction, where most splits are refused only after every stack has been tried. Before
+the search dropped the switches and pairs that can't settle in time ahead of solving them, it
+took 64 s while one test run shared the machine. The 12-bit 2 mA spec is refused at every split, because its 0.49 uA
+unit sits so deep in weak inversion that no unit of the widths tried reaches its sigma within
+20 um of length.
+
+Sizing every split whole first took dac10's search from 3.0 s to about 18 s. Most of that went
+into the binary cascodes and the unit drain under the cascode bias, whose lengths and voltages
+were found by scanning and halving. They now take secant steps inside a bracket, the binary
+cascodes are first fitted at the table's VDS and only the two best widths at their own drain
+voltages, the stage delays of each corner are shared by all splits, and the stack's unit drain
+takes secant steps too.
+
+Test time
+---------
+
+The unit tests size dac10 once for the whole session and hand each module a copy, where five
+modules each sized it from scratch before. The decoder tests read the decoder's gates once for
+each split instead of writing the netlist again for each code, which took their nine cases from
+19.1 s to 0.9 s, and the test of an unwritable build folder now fails before any sizing. Run at
+the same time on an otherwise idle machine, the whole of ``pytest`` took 428 s for the 736 tests
+of commit 07edc07 and 252 s for the 804 tests of commit 56ba14c. Four tests of the dynamic and
+sine benches on the stand-in now take half of it. The two tests that size dac10 with a settling
+limit just above and just below its prediction took 63 s and 59 s before and now 5 s each, because
+the search drops the stacks that can't settle before it solves them.
 
 Chain budget
 ------------

@@ -305,11 +305,11 @@ winner change both ways.
 
 The footprint was checked against cells it was not fitted to. ``make layout`` drew the 5 + 5 cells
 from this sizing, and ``signoff run signoff/dac10.toml`` passed them through DRC, LVS and extraction
-in the CI run of commit a707256 and measured 20.940 um2 for the 0.84/7.35 unit, where the footprint
-gives 20.918 um2, and 22.952 um2 for the 3/0.5 cascode with two 2/0.5 switches, where it gives
-22.943 um2. Even an error of the whole stack area could not change the choice, because 5 + 5 beats
-every other split by more than the stacks of both splits together, by 5810 um2 against 1516 um2 for
-6 binary bits and by 2091 um2 against 1856 um2 for 4.
+in the CI run of commit c21d9bd and measured 21.179 um2 for the 0.84/7.45 unit, where the footprint
+gives 21.155 um2, and 22.952 um2 for the 3/0.5 cascode with two 2/0.5 switches, where it gives
+22.943 um2. 5 + 5 beats 4 + 6 by 5431 um2, more than the 1516 um2 of both splits' stacks together,
+and 6 + 4 by 1851 um2, just under the 1856 um2 of both splits' stacks, so only an error of nearly
+the whole stack footprint could change the choice.
 
 Stack and headroom
 ------------------
@@ -336,13 +336,22 @@ the impedance the INL share needs. A 10-bit 10 mA spec needs this. Its narrowest
 wide, leaves no stack that holds, and the tool takes a unit 1.68 um wide.
 
 At dac10's 5 + 5 split, with 32 units in the largest segment, the tool picks a cascode of 3/0.5
-and switches of 2/0.5. ss_hot is the binding corner, where the unit and cascode margins are 22 mV
+and switches of 2/0.5. ss_hot is the binding corner, where the unit and cascode margins are 20 mV
 above the rule. ``sizing.md`` gives the voltages at every corner.
 
 A stack must also settle in time. The tool predicts the settling of each candidate pair at every
 corner (section "Clock buffer and settling") and drops a pair whose prediction passes
 ``dac.settling_ns``, so a slow cascode node can't be chosen. At 50 MS/s dac10's least-area pair
 settles in 2.3 ns against 19.5 ns, so the settling does not decide its stack.
+
+Only the cascode nodes' part of the prediction depends on the cascode. Before a pair is solved,
+the tool bounds that part from below with the most transconductance any device can have at the
+segment's current, ID / (kT/q), and drops the pair, or a switch with every cascode, when even the
+bound misses the limit. A pair that misses the limit by more than 0.2 % with one unit is not solved
+again with a wider unit, because a wider unit only adds drain capacitance at the cascode's source.
+At dac10's 7 + 3 split each of 48 sampled pairs settled at least 0.4 % more slowly with each wider
+unit, and ``tests/test_timing.py`` checks that two splits of a tightly limited dac10 size and refuse
+alike with every pair solved.
 
 Bias and full scale
 -------------------
@@ -547,7 +556,7 @@ junctions are those of our drawn diffusion, which the schematic does not have.
      - 0.320
    * - predicted settling
      - 1.583
-     - 2.271
+     - 2.272
      - 1.188
 
 All figures are in ns and come from ``dacsizer size specs/dac10.toml``. The tool refuses a
@@ -568,7 +577,7 @@ the array, so the lower diode's voltage stands for the unit drain. The lower dio
 inversion, where its VGS falls with temperature, and the unit drain that the stack needs is
 lowest at ss_hot, where VDD is low and the temperature high. The tool fits the finger width at
 the corner with the least margin and takes the fewest fingers whose margins hold at every corner.
-For dac10 it takes 6 fingers of 4.31/0.5 and a mirror of 8 fingers of 5/2. The mirror is the
+For dac10 it takes 5 fingers of 4.92/0.5 and a mirror of 8 fingers of 5/2. The mirror is the
 longest that stays 0.2 V above vdsat, so that it copies the current well across the drop from its
 diode to the cascode gate. The table has no drain sweep of the PMOS to solve its current at the
 real VSD, and with 0.1 V the mirror lost 11 mV of cascode gate at ss_hot in ngspice.
@@ -585,23 +594,23 @@ and compares the cascode gate and the unit drain with the tool's figures.
      - unit drain, tool (V)
      - unit drain, ngspice (V)
    * - tt
-     - 2.213
-     - 2.217
-     - 0.864
-     - 0.870
+     - 2.215
+     - 2.218
+     - 0.866
+     - 0.872
    * - ss_hot
-     - 2.228
-     - 2.226
-     - 0.794
-     - 0.799
+     - 2.231
+     - 2.225
+     - 0.796
+     - 0.802
    * - ff_cold
-     - 2.165
-     - 2.173
-     - 0.893
-     - 0.900
+     - 2.168
+     - 2.175
+     - 0.895
+     - 0.902
 
 These come from ``pytest tests/test_ngspice.py -k cascode_bias -s``, which allows 10 mV. The unit
-drain sits 6 to 7 mV above the tool's figure, well inside the 22 mV that the tool leaves the unit
+drain sits 6 to 7 mV above the tool's figure, well inside the 20 mV that the tool leaves the unit
 and the cascode above their rule at ss_hot.
 
 The cascode gate carries a MOS capacitor, 9 fingers of 5/5 or at least 406 fF, five times the
@@ -728,7 +737,7 @@ Static figures on the schematic
 
 ``signoff run signoff/dac10.toml`` runs the static bench on the whole schematic at the three
 corners, with 40 seeded mismatch samples for the INL and DNL rows and none for the full scale.
-The figures below come from the CI run of commit a707256 that "Budgets and rates of dac10"
+The figures below come from the CI run of commit c21d9bd that "Budgets and rates of dac10"
 records in its section "Rates on this machine". The predicted rows are the tool's median
 worst-of-40 from ``sizing.json``.
 
@@ -741,44 +750,46 @@ worst-of-40 from ``sizing.json``.
      - ff_cold
      - limit
    * - worst of 40 INL (LSB)
-     - 0.486
-     - 0.397
-     - 0.598
+     - 0.484
+     - 0.384
+     - 0.589
      - 1
    * - predicted median worst of 40 INL (LSB)
-     - 0.496
-     - 0.373
-     - 0.615
+     - 0.490
+     - 0.368
+     - 0.607
      -
    * - worst of 40 DNL (LSB)
+     - 0.279
      - 0.234
-     - 0.249
-     - 0.295
+     - 0.349
      - 0.5
    * - predicted median worst of 40 DNL (LSB)
-     - 0.267
-     - 0.201
-     - 0.331
+     - 0.265
+     - 0.200
+     - 0.329
      -
    * - full scale (mA)
-     - 2.030
-     - 2.013
-     - 2.033
+     - 2.011
+     - 1.993
+     - 2.016
      - 1.8 to 2.2
    * - full scale, tool (mA)
-     - 2.034
-     - 2.011
-     - 2.040
+     - 2.010
+     - 1.986
+     - 2.016
      -
 
 All three schematic items pass. Each row stays in ``signoff/pending`` until the top cell is
-drawn. The worst DNL lies above the prediction at ss_hot by about a quarter, where the unit sits
-closest to the edge of saturation and the carries keep their largest systematic error, 0.056 LSB.
+drawn. The worst DNL lies above the prediction at ss_hot by about a sixth, where the unit sits
+closest to the edge of saturation and the carries keep their largest systematic error, 0.055 LSB.
+The full scale lies within 0.4 % of the tool's at every corner, and within 0.8 % of 2 mA, where
+the reference of whole units had it 1.5 % high at tt.
 
 The planted fault halves the width of every unit source and leaves the reference alone. In the
 same run it was not caught. It raises each sample's INL about 1.44 times, and the clean worst at
-ff_cold, 0.598 LSB, lies below the catch threshold of 0.694 LSB, so the faulty block's worst was
-0.829 LSB. The longer unit that the carry share asks for made the escape likely, as row R3 of the
+ff_cold, 0.589 LSB, lies below the catch threshold of 0.694 LSB, so the faulty block's worst was
+0.807 LSB. The longer unit that the carry share asks for made the escape likely, as row R3 of the
 design review foresaw, and the escape is a row of ``signoff/pending``. The unit is not shrunk to
 catch the fault.
 
@@ -788,7 +799,7 @@ Dynamic figures on the schematic
 The dynamic bench runs full-scale steps and a fixed random code sequence at 50 MS/s at each
 corner, and the sine bench builds the 1.9 MHz record at tt, both without mismatch. "Budgets and
 rates of dac10" gives their methods, tolerances and cross-checks. The figures come from the CI
-run of commit a707256, as the static ones do.
+run of commit c21d9bd, as the static ones do.
 
 .. list-table::
    :header-rows: 1
@@ -809,9 +820,9 @@ run of commit a707256, as the static ones do.
      - 1.19
      -
    * - supply current beyond full scale (mA)
-     - 0.287
-     - 0.272
-     - 0.305
+     - 0.286
+     - 0.270
+     - 0.304
      - at most 3
    * - SFDR (dBc)
      - 73.9
@@ -823,7 +834,7 @@ Settling and supply current pass with wide margins, and stay in ``signoff/pendin
 cell is drawn. The tool's prediction lies 4 to 11 % above the bench at every corner, and
 ``dacsizer compare`` fails past 25 %. The supply current is a tenth of its limit. By hand, IREF's
 20 uA and the cascode bias's two branches of one segment current, 62.6 uA each, draw 0.145 mA,
-and the rest at tt, 0.142 mA, is the logic switching about 0.86 pF a cycle at 3.3 V and 50 MHz.
+and the rest at tt, 0.141 mA, is the logic switching about 0.85 pF a cycle at 3.3 V and 50 MHz.
 
 The SFDR meets the stretch row on the schematic. With the clock buffer sized for its fan-out, CLKB
 and CLKI lie about 0.1 ns apart, and a unary segment's step loses the same share of its period
@@ -833,5 +844,5 @@ the two smallest inverters driving all 36 latches, the phases lay 1.2 ns apart a
 harmonic stood at 52.5 dBc.
 
 ``dacsizer compare`` sets the tool's predicted median worst of 40 against the Monte Carlo of the
-same run at each corner. The ratios are 0.98, 1.06 and 0.97 for the INL and 0.88, 1.24 and 0.89
+same run at each corner. The ratios are 0.99, 1.04 and 0.97 for the INL and 1.05, 1.17 and 1.06
 for the DNL, inside the factor of 1.5 that it allows.

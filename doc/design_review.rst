@@ -44,9 +44,9 @@ row is open while that test or run does not exist yet, and each open row has a l
      - The sizing stays at its yield target. The catch threshold is printed beside the clean
        figure, and an escape is a listed miss.
      - ``dacsizer compare`` prints each corner's catch threshold, 1 LSB over the half-width
-       unit's sigma ratio, 0.726, 0.770 and 0.694 LSB at tt, ss_hot and ff_cold. In the CI run
-       named in "Budgets and rates of dac10" every clean worst lies below its threshold, 0.598 LSB
-       at ff_cold, so the ``halved_units`` ``[[fault]]`` escapes with a worst of 0.829 LSB. The
+       unit's sigma ratio, 0.727, 0.770 and 0.694 LSB at tt, ss_hot and ff_cold. In the CI run
+       named in "Budgets and rates of dac10" every clean worst lies below its threshold, 0.589 LSB
+       at ff_cold, so the ``halved_units`` ``[[fault]]`` escapes with a worst of 0.807 LSB. The
        longer unit that the carry share of row V1 asks for made this likely
      - open; the escape is the row ``dac10:faults:halved_units`` of ``signoff/pending``
    * - R4
@@ -251,8 +251,8 @@ row is open while that test or run does not exist yet, and each open row has a l
      - The tool takes ``dac.update_rate_msps``, with ``dac.settling_ns`` defaulting to the bench's
        window, sizes the clock buffer for its fan-out, and predicts the settling from the clock
        edge through the clock buffer, latch and driver, the switch edge, the cascode nodes and the
-       output pole. In the CI run named in "Budgets and rates of dac10" the prediction lies 8.8,
-       3.9 and 10.7 % above the dynamic bench at tt, ss_hot and ff_cold.
+       output pole. In the CI run named in "Budgets and rates of dac10" the prediction lies 8.6,
+       3.8 and 10.6 % above the dynamic bench at tt, ss_hot and ff_cold.
      - ``dacsizer compare``, which fails past 25 % at any corner; ``tests/test_timing.py``
      - closed
    * - V3
