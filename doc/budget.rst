@@ -327,8 +327,8 @@ settle_ns within 0.002 ns of gear and took 0.78 of its time, and trap at 10 ps m
 at twice gear's time. We keep gear, which damps the ringing that trap can show at the switching
 edges, at a cost of about 30 % more time in the dynamic bench.
 
-``python3 budget/settle_tolerance.py --jobs 3`` reran the whole bench at ss_hot, the corner of the
-slowest step, once with each setting below, on the netlist of commit a707256 and while its CI run
+``python3 budget/settle_tolerance.py --jobs 3``, before it had the trap settings, reran the whole
+bench at ss_hot, the corner of the slowest step, once with each setting below, on the netlist of commit a707256 and while its CI run
 shared the machine. With reltol at 1e-7 and the truncation bound with it (trtol 7), ngspice stops
 at the first clock edge with "Timestep too small". We therefore tightened reltol ten times with
 trtol raised to 70, which keeps the truncation bound where it was, shortened the step ten times,

@@ -385,6 +385,8 @@ def test_layout_keys_are_written(tmp_path):
     text = (tmp_path / "dac10" / "sizing.md").read_text()
     assert text.startswith("# dac10 sizing")
     assert "## Reference" in text and "## Error budget" in text and "## Segmentation" in text
+    assert ("IREF is shared by 10 fingers of 0.855/7.45 um" in text
+            and "whole units would set the full scale 2.30 % high before any corner, and 1.997 % off" in text)
     assert math.isfinite(written["corners"]["ss_hot"]["headroom"]["cascode_margin_v"])
 
 

@@ -165,9 +165,8 @@ def markdown(sizing):
         widened = ""
     else:
         fingers = f"{reference['units']} fingers of {reference['w_um']:g}/{reference['l_um']:g} um"
-        whole = (f"{reference['whole_unit_worst_error_pct']:g} % at the worst corner"
-                 if reference["whole_unit_worst_error_pct"] is not None else "a reference that does not bias at every "
-                 "corner")
+        whole = (f"{reference['whole_unit_worst_error_pct']:g} % off at the worst corner"
+                 if reference["whole_unit_worst_error_pct"] is not None else "they do not bias at every corner")
         widened = (f" The fingers are wider than the unit's {unit['w_um']:g} um so that they take IREF at the unit's "
                    f"current density, because whole units would set the full scale "
                    f"{abs(reference['whole_unit_ratio_pct']):.2f} % {_sense(reference['whole_unit_ratio_pct'])} before "
