@@ -565,7 +565,7 @@ that takes the most, and a split whose clock buffer can't close the latches in t
 ``dac.update_rate_msps``. ``tests/test_timing.py`` checks the scaled stage delay against a
 transient of three inverters driving twelve at ss_hot, within 20 %, and sizes a 9-bit 100 MS/s
 specification and dac10 at 200 MS/s, where the 36 latches of 5 + 5 can't be closed within
-0.625 ns and the tool takes 6 + 4 with 21 latches.
+0.625 ns and the tool takes 4 + 6 with 21 latches.
 
 Cascode bias
 ------------

@@ -334,7 +334,7 @@ row is open while that test or run does not exist yet, and each open row has a l
        split taken is the least-area one that builds.
      - ``tests/test_sizing.py``: every split that sizes has its periphery, dac10 pinned at 6 binary
        bits builds, and the search leaves a split whose carry is past its share;
-       ``tests/test_timing.py``: a settling limit 1 ps below dac10's prediction now sizes at 4 + 6,
+       ``tests/test_timing.py``: a settling limit 1 ps below dac10's prediction now sizes at 6 + 4,
        where it was refused
      - closed
    * - F1

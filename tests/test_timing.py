@@ -227,7 +227,7 @@ def test_a_limit_just_below_the_prediction_takes_a_quicker_stack(tmp_path, dac10
 
 
 def test_a_limit_just_below_the_prediction_still_sizes(tmp_path, dac10, process):
-    # The quicker stack at 5 + 5 leaves its binary cascodes too much carry error, so the search takes 4 + 6
+    # The quicker stack at 5 + 5 leaves its binary cascodes too much carry error, so the search takes 6 + 4
     block = limited(tmp_path, worst_of(dac10) - 0.001)
     found = sizing.size(block, process)
     assert worst_of(found) <= block.settling_ns
