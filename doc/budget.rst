@@ -43,12 +43,12 @@ for the whole block.
      - 9171
 
 The rows below come from one run of ``time .ci/run`` on a clean clone of commit c21d9bd, with an
-empty HOME and PDK_ROOT unset, and each sign-off row from the seconds that its check printed in
-that run. It is the CI run that the sign-off figures of this document and of "Design of dac10"
-come from. The machine was not idle: ``budget/settle_tolerance.py`` ran four transients at once
-for the first half of it, and a test run and ``make sizing-rates`` shared it for a while. The run
-ended in SIGNOFF OPEN, with the escaped fault a row of ``signoff/pending``, and ``dacsizer
-compare`` passed.
+empty HOME and PDK_ROOT unset, and each sign-off row from the seconds that its check printed in that
+run. It is the CI run that the sign-off figures of this document and of "Design of dac10" come from.
+The machine was not idle: ``budget/settle_tolerance.py`` ran four transients at once for its first
+few minutes and two until about two thirds of it, and a test run and ``make sizing-rates`` shared it
+for a while. The run ended in SIGNOFF OPEN, with the escaped fault a row of ``signoff/pending``, and
+``dacsizer compare`` passed.
 
 .. list-table::
    :header-rows: 1
@@ -278,12 +278,12 @@ The figures below are the ones ``signoff run signoff/dac10.toml`` printed in the
      - 81.11
      - 0.304
 
-Against the 97.8, 124.5 and 82.0 uV of a full scale of exactly 2 mA the bands lie 0.5 % above,
-0.9 % below and 1.1 % below, where the run's own full scale lies 0.5 % above, 0.4 % below and
-0.8 % above 2 mA. At ff_cold the band falls about 2 % short of the full scale, as it did on the
-earlier sizing. The step up is the slower one at every corner, by 0.015 to 0.066 ns. The first runs of this sizing, before the clock buffer closed
-the latches softly and before the cascode gate had its capacitor, read 10.97 and then 3.15 ns at
-ss_hot (rows K1 and K2 of the design review).
+Against the 97.8, 124.5 and 82.0 uV of a full scale of exactly 2 mA the bands lie 0.5 % above, 0.9 %
+below and 1.1 % below, where the run's own full scale lies 0.5 % above, 0.4 % below and 0.8 % above
+2 mA. At ff_cold the band falls about 2 % short of the full scale, as it did on the earlier sizing.
+The step up is the slower one at every corner, by 0.015 to 0.066 ns. The first runs of this sizing,
+before the clock buffer closed the latches softly and before the cascode gate had its capacitor,
+read 10.97 and then 3.15 ns at ss_hot (rows K1 and K2 of the design review).
 
 Tolerance
 ~~~~~~~~~
@@ -328,11 +328,11 @@ at twice gear's time. We keep gear, which damps the ringing that trap can show a
 edges, at a cost of about 30 % more time in the dynamic bench.
 
 ``python3 budget/settle_tolerance.py --jobs 3``, before it had the trap settings, reran the whole
-bench at ss_hot, the corner of the slowest step, once with each setting below, on the netlist of commit a707256 and while its CI run
-shared the machine. With reltol at 1e-7 and the truncation bound with it (trtol 7), ngspice stops
-at the first clock edge with "Timestep too small". We therefore tightened reltol ten times with
-trtol raised to 70, which keeps the truncation bound where it was, shortened the step ten times,
-and did both.
+bench at ss_hot, the corner of the slowest step, once with each setting below, on the netlist of
+commit a707256 and while its CI run shared the machine. With reltol at 1e-7 and the truncation bound
+with it (trtol 7), ngspice stops at the first clock edge with "Timestep too small". We therefore
+tightened reltol ten times with trtol raised to 70, which keeps the truncation bound where it was,
+shortened the step ten times, and did both.
 
 .. list-table::
    :header-rows: 1
@@ -650,8 +650,8 @@ The comparison on the CI run's report, on the schematic:
 Every ratio lies between 0.97 and 1.17, inside the factor of 1.5. No clean worst lies above its
 catch threshold, so the fault escapes at every corner. The carry share of the DNL made the unit
 longer and its sigma smaller, which moved the clean worst at ff_cold from 0.749 LSB in an earlier
-run to 0.598 LSB in the CI run of commit a707256 and 0.589 LSB in this one, below the threshold. Row R3 of the design review foresaw escapes, and the unit is
-not shrunk to catch the fault.
+run to 0.598 LSB in the CI run of commit a707256 and 0.589 LSB in this one, below the threshold. Row
+R3 of the design review foresaw escapes, and the unit is not shrunk to catch the fault.
 
 .. list-table::
    :header-rows: 1
@@ -741,15 +741,16 @@ nothing.
      - 6.2
 
 These come from one run of ``make sizing-rates`` on commit 56ba14c while the CI run of commit
-c21d9bd and four ngspice runs of the dynamic bench shared the machine, at a load average of 4.3 on
+c21d9bd and two ngspice runs of the dynamic bench shared the machine, at a load average of 4.3 on
 its 8 cores. Every spec stayed within the 10 s target, the 12-bit 8 mA spec by the least. The
-figures move from run to run on this machine, and another run an hour earlier under the same kind
-of load gave 9.8 s for that spec. The last spec is dac10 with a settling limit 1 ps below the
-tool's own prediction, where most splits are refused only after every stack has been tried. Before
-the search dropped the switches and pairs that can't settle in time ahead of solving them, it
-took 64 s while one test run shared the machine. The 12-bit 2 mA spec is refused at every split, because its 0.49 uA
-unit sits so deep in weak inversion that no unit of the widths tried reaches its sigma within
-20 um of length.
+figures move from run to run on this machine. A run of commit c21d9bd a few minutes before, under
+the same kind of load and without the last two speed-ups of the stack search, gave 9.8 s for that
+spec and 16.0 s for the last one. The last spec is dac10 with a settling limit 1 ps below the tool's
+own prediction, where most splits are refused only after every stack has been tried. Before the
+search dropped the switches and pairs that can't settle in time ahead of solving them, it took 64 s
+while one test run shared the machine. The 12-bit 2 mA spec is refused at every split, because its
+0.49 uA unit sits so deep in weak inversion that no unit of the widths tried reaches its sigma
+within 20 um of length.
 
 Sizing every split whole first took dac10's search from 3.0 s to about 18 s. Most of that went
 into the binary cascodes and the unit drain under the cascode bias, whose lengths and voltages

@@ -139,8 +139,9 @@ INL and DNL sigma targets at every corner, and the unit candidates found for one
 for the next split that has it. Every split is sized whole, with its reference, its cascode bias
 and its binary cascodes, so that the split taken always builds. A split of which any part can't
 be sized is listed as refused with its reason and is never chosen. The reason names the key whose
-limit or share refused it, with the figure that missed. ``segmentation.binary_bits`` in a specification pins
-the split instead, and the table still lists every split with the pinned one marked.
+limit or share refused it, with the figure that missed. ``segmentation.binary_bits`` in a
+specification pins the split instead, and the table still lists every split with the pinned one
+marked.
 ``specs/dac10.toml`` pins nothing.
 
 The area of a split is the drawn area of its 1023 unit sources, a cascode and switch pair per
@@ -401,8 +402,8 @@ Whole units also decided splits without saying so. An 11-bit 3 mA spec with the 
 full scale 2.5 % low before any corner. With the sizing of commit 07edc07 that refused its splits
 of 2, 3, 5, 6 and 7 binary bits by the 3 % share, and the least-area split that sized was 4 binary
 bits at 81151 um2. With 13 widened fingers it takes 5 binary bits at 68334 um2, 16 % smaller. A
-9-bit 1.5 mA spec (``tests/cases/spec_9bit_1500ua.toml``) was refused at every split by the
-mismatch and ratio shares, and now sizes at 5 binary bits at 15181 um2 with 6 widened fingers.
+9-bit 1.5 mA spec (``tests/cases/spec_9bit_1500ua.toml``) was refused at every split, at 4 to 6
+binary bits by the ratio share, and now sizes at 5 binary bits at 15181 um2 with 6 widened fingers.
 Both specs are in the sizing time table of "Budgets and rates of dac10". The bias
 cell that holds the reference and the cascode gate voltage is not drawn yet.
 
