@@ -1,26 +1,38 @@
 # Size, netlist, layout, guard-ring check, tests and sign-off of one block
 
-PYTHON ?= python3
+VENV := .venv
+PYTHON ?= $(VENV)/bin/python
 BLOCK ?= dac10
 SPEC := specs/$(BLOCK).toml
 SIZING := build/$(BLOCK)/sizing.json
 ARRAY := $(BLOCK)_unit_array
 export PYTHONPATH := $(CURDIR)
+export PDK_ROOT ?= /opt/pdk
+
+# The packages are installed only into the project's own .venv, and only when PYTHON is its interpreter
+PACKAGES := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
 .PHONY: all size netlist layout check-layout check-extracted process signoff compare rates sizing-rates test
 
 all: netlist check-layout
 
-size:
+# Python packages, again whenever requirements.txt is newer
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --no-cache-dir --quiet --upgrade pip
+	$(VENV)/bin/python -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+size: $(PACKAGES)
 	$(PYTHON) -m dacsizer size $(SPEC)
 
-netlist: size
+netlist: size $(PACKAGES)
 	$(PYTHON) -m dacsizer netlist $(SIZING)
 
-layout: size
+layout: size $(PACKAGES)
 	$(PYTHON) -m layout.generate $(SIZING) build/gds
 
-check-layout: layout
+check-layout: layout $(PACKAGES)
 	$(PYTHON) -m checks.guard_ring build/gds/$(ARRAY).gds $(ARRAY)
 
 # Every unit source must stay its own device after extraction
@@ -28,22 +40,22 @@ check-extracted: all
 	signoff extract signoff/$(BLOCK).toml $(ARRAY)
 	$(PYTHON) -m dacsizer count-units build/extracted/$(ARRAY).spice $(SIZING)
 
-process:
+process: $(PACKAGES)
 	$(PYTHON) process/characterise.py signoff/dac10.limits.toml process/sky130_g5v0d10v5.json
 
 signoff: all
 	signoff run signoff/$(BLOCK).toml
 
-compare:
+compare: $(PACKAGES)
 	$(PYTHON) -m dacsizer compare build/signoff/$(BLOCK)/report.json $(SIZING)
 
 rates: check-extracted sizing-rates
 	$(PYTHON) budget/run_rates.py
 
-sizing-rates:
+sizing-rates: $(PACKAGES)
 	$(PYTHON) budget/sizing_rates.py
 
-test:
+test: $(PACKAGES)
 	$(PYTHON) -m pytest -q -rxX
 	$(MAKE) check-extracted
 	@echo "Open items in signoff/pending:"
