@@ -132,6 +132,15 @@ def test_dnl_sigma_is_the_largest_that_meets_the_yield():
     assert tighter > sample > looser
 
 
+@pytest.mark.parametrize("unary, binary", [(10, 0), (6, 4)])
+def test_dnl_sigma_at_a_yield_just_below_one(unary, binary):
+    # A target of 0.999999 for all 40 samples leaves each a failure chance of 2.5e-8. At 10 + 0 two secant
+    # points gave the same excess there and the search divided by zero.
+    probability = mismatch.per_sample_yield(0.999999, 40)
+    sigma = mismatch.sigma_for_dnl(unary, binary, 0.44, probability)
+    assert 1 - mismatch.dnl_yield(sigma, unary, binary, 0.44) == pytest.approx(1 - probability, rel=1e-3)
+
+
 def test_median_worst_dnl_is_where_a_batch_passes_half_the_time():
     median = mismatch.median_worst_dnl(0.012, 5, 5, 40)
     assert mismatch.dnl_yield(0.012, 5, 5, median * (1 - 1e-6)) ** 40 < 0.5

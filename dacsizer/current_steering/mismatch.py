@@ -162,7 +162,8 @@ def _critical_bound(unary_bits, binary_bits, failure):
         high = square = 1.1 * square
         square_excess = excess(square)
     while square_excess and abs(square - last) > ROOT_TOLERANCE * square:
-        guess = square - square_excess * (square - last) / (square_excess - last_excess)
+        rise = square_excess - last_excess
+        guess = square - square_excess * (square - last) / rise if rise else 0.5 * (low + high)
         if not low < guess < high:
             guess = 0.5 * (low + high)
         last, last_excess = square, square_excess
