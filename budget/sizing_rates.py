@@ -1,4 +1,5 @@
-"""Wall time of the sizing of a fixed set of specs, at every split of their bits, on one core."""
+"""Wall time and operating point count of the sizing of a fixed set of specs, at every split of their bits, on
+one core."""
 
 import dataclasses
 import os
@@ -33,11 +34,14 @@ BUDGET_S = 10.0
 
 
 def measure(path):
-    """Seconds that the segmentation search spends on every split, how many splits sized, and the seconds that
-    finishing the chosen split takes (reference, Monte Carlo and corner figures). The search tries every split
-    even where the spec pins one, and the pinned split is the one finished."""
+    """Seconds that the segmentation search spends on every split, how many splits sized, the seconds that
+    finishing the chosen split takes (reference, Monte Carlo and corner figures), and the operating points that
+    the search and the finishing solved and the table crossings they took. The search tries every split even
+    where the spec pins one, and the pinned split is the one finished."""
     block = spec.load(path)
     process = Process.load(block.process)
+    if any(process.counts().values()):
+        raise RuntimeError(f"{block.process}: a freshly loaded process table has counted solves already")
 
     # cold caches, as in a run of its own
     for cached in (mismatch.sigma_for_yield, mismatch._critical_bound):
@@ -53,18 +57,20 @@ def measure(path):
     except (spec.SpecError, ProcessError):
         finished = "refused"
     sized = sum(candidate.sized for candidate in candidates)
-    return block, splits, sized, time.perf_counter() - start, finished
+    return block, splits, sized, time.perf_counter() - start, finished, process.counts()
 
 
 def main():
-    print("| spec | bits | splits sized | all splits (s) | finishing the chosen split (s) | whole search (s) |")
-    print("| --- | --- | --- | --- | --- | --- |")
+    # An operating point answered from memory, for arguments asked before, is not a solve
+    print("| spec | bits | splits sized | all splits (s) | finishing the chosen split (s) | whole search (s) "
+          "| operating points solved, not those answered from memory | table crossings |")
+    print("| --- | --- | --- | --- | --- | --- | --- | --- |")
     over = []
     for path in SPECS:
-        block, splits, sized, finishing, finished = measure(path)
+        block, splits, sized, finishing, finished, counts = measure(path)
         whole = splits + finishing
         print(f"| {path} | {block.bits} | {sized} of {block.bits + 1} | {splits:.1f} | {finishing:.1f} ({finished}) "
-              f"| {whole:.1f} |")
+              f"| {whole:.1f} | {counts['solves']} | {counts['crossings']} |")
         if whole > BUDGET_S:
             over.append(path)
     if over:

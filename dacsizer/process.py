@@ -16,6 +16,7 @@ MAXIMUM_STEP = 0.5
 HALVINGS = 32
 NEWTON_STEPS = 30
 MEMORY = 256
+ANSWERS = 16384
 BIN_COLUMNS = ["name", "lmin_um", "lmax_um", "wmin_um", "wmax_um"]
 OTHER_NODES = tuple(tuple(other for other in range(4) if other != index) for index in range(4))
 
@@ -89,7 +90,10 @@ class LogicTiming:
 
 class Device:
     """One transistor's curves. An operating point is solved on cubic Hermite segments of log ID, whose slopes are
-    the simulated gm/ID, and combined in log W, log L and VSB without leaving a model bin or extrapolating."""
+    the simulated gm/ID, and combined in log W, log L and VSB without leaving a model bin or extrapolating.
+
+    solves counts the calls of operating_point and crossings the table crossings they took, a measure of the
+    sizing's cost that does not move with the machine's load."""
 
     def __init__(self, name, data, path):
         self.name = name
@@ -120,6 +124,8 @@ class Device:
         self._increasing = {corner: (np.diff(table[0], axis=-1) > 0).all(axis=-1)
                             for corner, table in self._tables.items()}
         self._curves, self._memory = {}, {}
+        self.solves = self.crossings = 0
+        self._answers, self._settled = {}, {}
         self._grids = (_Grid.of(self._w, self._w_edges, True), _Grid.of(self._l, self._l_edges, True),
                        _Grid.of(self._vsb, (), False))
         output, here = _section(data, "output", where), f"{where}.output"
@@ -250,7 +256,7 @@ class Device:
                 return name
         return None
 
-    def operating_point(self, corner, w_um, l_um, id_a, vsb_v=0.0, vds_v=None):
+    def operating_point(self, corner, w_um, l_um, id_a, vsb_v=0.0, vds_v=None, warm=False):
         """Bias of a finger W x L carrying id_a at VSB, at the table's VDS or, when given, at vds_v.
 
         At vds_v, VGS is solved so that the current at vds_v is id_a. gds/ID is the table's at its VDS and that VGS
@@ -258,7 +264,11 @@ class Device:
         the slope in VGS of the sweep's ln(ID at vds_v / ID at the table's VDS). vdsat stays the table's value at
         its VDS and that VGS. The drain sweep covers fewer sizes (W, L, VSB) and a narrower VDS range than the
         transfer curves, and a device without one takes no vds_v.
+
+        With warm, the Newton steps at vds_v start where the last points of this size, corner and current settled,
+        and start again from id_a if that start leads outside the table.
         """
+        self.solves += 1
         what = f"{self._path}: {self.name} at {corner}"
         if corner not in self._tables:
             raise ProcessError(f"{what}: no such corner (the table has {', '.join(self._tables)})")
@@ -273,11 +283,30 @@ class Device:
         if self._drain is None:
             raise ProcessError(f"{what}: the table has no drain sweep for this device, so VDS stays {self.vds:g} V")
         drain = self._drain_neighbours(what, corner, w_um, l_um, vsb_v, vds_v)
+        history = self._settled.get((corner, w_um, l_um, id_a)) if warm else None
+        if history:
+            try:
+                return self._settle(what, corner, w_um, l_um, id_a, vsb_v, vds_v, drain, history)
+            except ProcessError:
+                pass
+        return self._settle(what, corner, w_um, l_um, id_a, vsb_v, vds_v, drain)
+
+    def _settle(self, what, corner, w_um, l_um, id_a, vsb_v, vds_v, drain, history=None):
+        """The point at vds_v, by Newton steps from id_a. history holds the ln ratios of the current at the table's
+        VDS to id_a that the last two points of this size, corner and current settled at, against their VDS, and
+        how far the last one's Newton slope was off its secants. With it, the steps start from the ratio drawn out
+        to vds_v, the first step takes that slope scaled and the others secant slopes."""
+        current, scale = id_a, 1.0
+        if history:
+            (first_vds, first), (last_vds, last) = history["ratios"][0], history["ratios"][-1]
+            if first_vds != last_vds:
+                last += (last - first) / (last_vds - first_vds) * (vds_v - last_vds)
+            current, scale = id_a * math.exp(last), history["scale"]
 
         # Current at the table's VDS that carries id_a at vds_v, by Newton steps on its log. A step is held to
         # MAXIMUM_STEP and kept inside the bracket found so far, because the slope is far from constant in triode.
-        low, high, current = -math.inf, math.inf, id_a
-        neighbours = None
+        low, high = -math.inf, math.inf
+        neighbours = before = None
         for _ in range(SETTLING_STEPS):
             try:
                 neighbours = neighbours or self._neighbours(what, corner, w_um, l_um, vsb_v)
@@ -290,7 +319,13 @@ class Device:
                 break
             place = math.log(current)
             low, high = (place, high) if residual < 0 else (low, place)
-            step = max(-MAXIMUM_STEP, min(MAXIMUM_STEP, -residual / (1 + slope / point.gm_over_id)))
+            newton = 1 + slope / point.gm_over_id
+            derivative = newton * scale
+            if history and before and before[0] != place:
+                derivative = (residual - before[1]) / (place - before[0])
+                scale = derivative / newton
+            before = (place, residual)
+            step = max(-MAXIMUM_STEP, min(MAXIMUM_STEP, -residual / derivative))
             following = place + step
             if not low < following < high:
                 following = ((low + high) / 2 if math.isfinite(low + high)
@@ -298,8 +333,33 @@ class Device:
             current = math.exp(following)
         else:
             raise ProcessError(f"{what}: VGS for {id_a:.4g} A at VDS {vds_v:g} V does not settle")
+        found = self._settled.setdefault((corner, w_um, l_um, id_a), {"ratios": [], "scale": 1.0})
+        found["ratios"] = [*found["ratios"][-1:], (vds_v, math.log(current / id_a))]
+        if history:
+            found["scale"] = scale
         return OperatingPoint(corner, w_um, l_um, id_a, vsb_v, vds_v, point.vgs, (point.gm_over_id + slope) * id_a,
                               point.gds / current * math.exp(shift_gds) * id_a, point.vdsat)
+
+    def recalled(self, key, solve):
+        """What solve() gave for key before, or what it gives now. A refusal is remembered like an answer."""
+        found = self._answers.get(key)
+        if found is None:
+            try:
+                found = solve()
+            except ProcessError as error:
+                found = error
+            if len(self._answers) >= ANSWERS:
+                del self._answers[next(iter(self._answers))]
+            self._answers[key] = found
+        if isinstance(found, ProcessError):
+            raise ProcessError(str(found))
+        return found
+
+    def recalled_point(self, corner, w_um, l_um, id_a, vsb_v=0.0, vds_v=None):
+        """operating_point with warm Newton steps, remembered by its exact arguments. An answer from memory is not
+        a solve and is not counted as one."""
+        return self.recalled(("point", corner, w_um, l_um, id_a, vsb_v, vds_v),
+                             lambda: self.operating_point(corner, w_um, l_um, id_a, vsb_v, vds_v, warm=True))
 
     def _neighbours(self, what, corner, w_um, l_um, vsb_v):
         """Grid places around W x L at VSB: their shares, curves (see _crossing), W and L, and whether all their
@@ -370,6 +430,7 @@ class Device:
         """The point at the table's VDS that carries current and the drain sweep's shift there, from one crossing of
         both sets of curves."""
         targets = [_targets(current, w_um, l_um, part) for part in (neighbours, drain)]
+        self.crossings += 1
         found = _crossing(neighbours["curves"] + drain["curves"], targets[0] + targets[1],
                           neighbours["rising"] and drain["rising"])
         if found is None:
@@ -384,6 +445,7 @@ class Device:
         if found is None:
             # same current per square
             targets = _targets(id_a, w_um, l_um, neighbours)
+            self.crossings += 1
             found = _crossing(neighbours["curves"], targets, neighbours["rising"])
             if found is None:
                 log_id = np.array([curve[0] for curve in neighbours["curves"]])
@@ -402,6 +464,7 @@ class Device:
         carries current (scaled to its size) at the table's VDS. drain holds the neighbours and the sweep's ratios
         at that VDS."""
         if vgs is None:
+            self.crossings += 1
             found = _crossing(drain["curves"], _targets(current, w_um, l_um, drain), drain["rising"])
             if found is None:
                 raise ProcessError(f"{what}: {current:.4g} A at W {w_um:g} L {l_um:g} is outside the table's current "
@@ -551,6 +614,11 @@ class Process:
         if len(found) != 1:
             raise ProcessError(f"{self.path}: {len(found)} devices of polarity {polarity!r}, not one")
         return found[0]
+
+    def counts(self):
+        """Operating points solved and table crossings taken so far, summed over the devices."""
+        return {"solves": sum(device.solves for device in self._devices.values()),
+                "crossings": sum(device.crossings for device in self._devices.values())}
 
     def device(self, name):
         if name not in self._devices:

@@ -759,6 +759,72 @@ cascodes are first fitted at the table's VDS and only the two best widths at the
 voltages, the stage delays of each corner are shared by all splits, and the stack's unit drain
 takes secant steps too.
 
+``make sizing-rates`` also prints how many operating points each spec's search and finishing solved
+and how many table crossings those took, counts that do not move with the machine's load. An
+operating point asked for again with the same arguments is answered from memory and is not
+counted. The counts below are from commit 1d22c28 (before) and from the sizing that remembers the
+operating points, switch source voltages and diode references it solved and starts each solve from
+the last of its kind (after). The cascode bias and the binary cascodes ask the table directly and
+made the same 5,246 solves and 11,049 crossings for dac10 and 4,732 and 12,223 for the 12-bit 8 mA
+spec both times; the rest of dac10's sizing went from 9,901 solves to 3,545 and from 23,957
+crossings to 8,936, and the rest of the 12-bit 8 mA spec's from 10,876 to 5,465 and from 32,161 to
+15,625. No figure of the sizing.json of any of these specs or of the test cases that size moved by
+more than its last printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - spec
+     - solves before
+     - solves after
+     - crossings before
+     - crossings after
+   * - ``specs/dac10.toml``
+     - 15,147
+     - 8,791
+     - 35,006
+     - 19,985
+   * - ``tests/cases/spec_8bit_1ma.toml``
+     - 12,268
+     - 5,885
+     - 27,999
+     - 14,071
+   * - ``tests/cases/spec_10ma.toml``
+     - 13,230
+     - 7,176
+     - 33,404
+     - 18,734
+   * - ``tests/cases/spec_12bit_8ma.toml``
+     - 15,608
+     - 10,197
+     - 44,384
+     - 27,848
+   * - ``tests/cases/spec_12bit.toml``
+     - 347
+     - 95
+     - 347
+     - 95
+   * - ``tests/cases/spec_all_binary_6bit.toml``
+     - 9,536
+     - 4,455
+     - 19,353
+     - 9,671
+   * - ``tests/cases/spec_9bit_1500ua.toml``
+     - 13,219
+     - 6,292
+     - 29,319
+     - 15,237
+   * - ``tests/cases/spec_11bit_3ma.toml``
+     - 14,271
+     - 8,955
+     - 34,911
+     - 21,257
+   * - ``tests/cases/spec_settling_tight.toml``
+     - 15,536
+     - 8,781
+     - 42,054
+     - 23,102
+
 Test time
 ---------
 

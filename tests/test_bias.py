@@ -86,17 +86,34 @@ def test_fitted_widths_bracket_the_target(drains, target, widths):
 # binary cascodes
 
 def test_each_binary_cascode_beats_the_unary_one(block, process, result):
+    """With the switch gates at VDD less the driver's drop, each binary segment's unit drain sits nearer the
+    unary segments' under its own cascode than under a copy of the unary cascode."""
+    from dacsizer.current_steering.devices import Part, common_source_voltage
+
     source = process.device(block.source_device)
-    cascode = result["cascode"]
+    cascode = Part(result["cascode"]["w_um"], result["cascode"]["l_um"])
+    switch = Part(result["switch"]["w_um"], result["switch"]["l_um"])
     for entry in result["binary_cascodes"]:
         current = entry["units"] * block.unit_current_a
-        for name in process.corners:
-            drain = result["cascode_bias"]["corners"][name]["unit_drain_v"]
-            shared = source.operating_point(name, cascode["w_um"], cascode["l_um"], current, vsb_v=drain).vgs
-            largest = source.operating_point(name, cascode["w_um"], cascode["l_um"],
-                                             result["segmentation"]["units_per_segment"] * block.unit_current_a,
-                                             vsb_v=drain).vgs
-            assert abs(entry["vgs_error_mv"][name]) < 1e3 * abs(largest - shared)
+        for name, corner in process.corners.items():
+            found = result["cascode_bias"]["corners"][name]
+            room = result["corners"][name]["headroom"]
+            common = common_source_voltage(source, name, room["switch_gate_v"], switch, current, room["output_low_v"])
+            shared = bias.unit_drain(source, name, cascode, current, found["cascode_gate_v"], common)
+            assert abs(entry["drain_difference_mv"]["gate_at_drop"][name]) < 1e3 * abs(shared - found["unit_drain_v"])
+
+
+def test_carry_estimate_sign_by_hand(block, process, result):
+    """A binary segment whose unit drain sits above the unary segments' carries more current per unit, so its
+    current error is positive: units x gds/ID x drain difference, with gds/ID of the unit at the unary drain."""
+    source = process.device(block.source_device)
+    unit = result["unit"]
+    entry = result["binary_cascodes"][-1]
+    for name in process.corners:
+        drain = result["cascode_bias"]["corners"][name]["unit_drain_v"]
+        slope = source.operating_point(name, unit["w_um"], unit["l_um"], block.unit_current_a, vds_v=drain).gds
+        expected = entry["units"] * slope / block.unit_current_a * entry["drain_difference_mv"]["gate_at_drop"][name]
+        assert entry["current_error_units"]["gate_at_drop"][name] == pytest.approx(expected / 1e3, abs=2e-5)
 
 
 def test_binary_cascodes_follow_the_bits(result):

@@ -266,26 +266,28 @@ def test_driver_outputs_cross_where_both_switches_conduct(sizing, corners, corne
         assert crossing > common + conducting
 
 
-def carry_errors(sizing, corners, corner, folder, own_cascodes=True):
+def carry_errors(sizing, corners, corner, folder, own_cascodes=True, level="gate_at_drop"):
     """Current errors of the binary segments' units over the unary segment's, in units, from one operating
-    point of one unary segment and every binary segment on the bias cell, each into its own output source.
-    Without own_cascodes, every binary segment takes the unary segment's cascode and switch pair."""
+    point of one unary segment and every binary segment on the bias cell, each into its own output source,
+    with the switch gates at VDD less the driver's drop or at VDD. Without own_cascodes, every binary segment
+    takes the unary segment's cascode and switch pair."""
     from dacsizer.current_steering import block
 
     room = sizing["corners"][corner]["headroom"]
     vdd = room["vdd_v"]
+    gate = {"gate_at_drop": vdd - sizing["spec"]["switch_gate_drop_v"], "gate_at_vdd": vdd}[level]
     lines = header(corners, corner, False)
     lines += [line for text in netlist.texts(sizing).values() for line in text.splitlines()]
     lines += [*block.bias(sizing), *block.binary_stacks(sizing)]
-    lines += [f"vdd vdd 0 {vdd}", "iref vdd iref 20u", f"xbias iref vcas vdd 0 {block.name(sizing, 'bias')}",
-              f"vn outn 0 {vdd}"]
+    lines += [f"vdd vdd 0 {vdd}", f"vgate swp 0 {gate}", "iref vdd iref 20u",
+              f"xbias iref vcas vdd 0 {block.name(sizing, 'bias')}", f"vn outn 0 {vdd}"]
     unary = netlist.cell(sizing, "cascode_switch")
     segments = {"u": (sizing["segmentation"]["units_per_segment"], unary)}
     segments.update({f"b{bit}": (entry["units"], block.name(sizing, f"cascode_switch_b{bit}") if own_cascodes
                                  else unary) for bit, entry in enumerate(sizing["binary_cascodes"])})
     for label, (units, stack) in segments.items():
         lines += [f"vp{label} outp{label} 0 {room['output_low_v']}",
-                  f"xstack{label} s{label} vcas vdd 0 outp{label} outn 0 {stack}"]
+                  f"xstack{label} s{label} vcas swp 0 outp{label} outn 0 {stack}"]
         lines += [f"xunit{label}_{index} s{label} iref 0 {netlist.cell(sizing, 'unit')}" for index in range(units)]
     lines += [".control", "op", *(f"print i(vp{label})" for label in segments), ".endc", ".end"]
     output = spice.run("\n".join(lines) + "\n", folder)
@@ -293,8 +295,7 @@ def carry_errors(sizing, corners, corner, folder, own_cascodes=True):
     return [units * (per_unit[label] / per_unit["u"] - 1) for label, (units, _) in segments.items() if label != "u"]
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_hot", pytest.param("ff_cold", marks=pytest.mark.xfail(
-    reason="at ff_cold the own cascodes cut the carry error from 0.066 to 0.021 LSB, only 3.1 times", strict=True))])
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 def test_binary_cascodes_cut_the_carry_error(sizing, corners, corner, tmp_path, capsys):
     """The binary segments' current errors add up at every carry. With their own cascodes the sum must be
     under a quarter of its value with the unary cascode in every binary segment."""
@@ -316,11 +317,14 @@ def test_carry_error_stays_inside_its_share(sizing, corners, corner, tmp_path, c
     assert abs(sum(own)) <= sizing["error"]["carry_dnl_lsb"]
 
 
-@pytest.mark.xfail(reason="the table's VGS of the small binary cascodes is off by 10 to 40 mV, so the tool's "
-                          "carry error misses ngspice's by up to 0.08 LSB", strict=True)
+@pytest.mark.parametrize("level", ["gate_at_drop", "gate_at_vdd"])
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
-def test_carry_error_of_the_tool_against_an_operating_point(sizing, corners, corner, tmp_path):
-    """The tool's sum of the binary segments' current errors against ngspice's, within 0.02 LSB."""
-    own = carry_errors(sizing, corners, corner, tmp_path)
-    predicted = [entry["current_error_units"][corner] for entry in sizing["binary_cascodes"]]
-    assert sum(own) == pytest.approx(sum(predicted), abs=0.02)
+def test_carry_error_of_the_tool_against_an_operating_point(sizing, corners, corner, level, tmp_path, capsys):
+    """The tool's sum of the binary segments' current errors against ngspice's, within 0.02 LSB, and of the
+    same sign where ngspice's is over 0.005 LSB."""
+    own = carry_errors(sizing, corners, corner, tmp_path, level=level)
+    predicted = sizing["carry_error_lsb"][level][corner]
+    with capsys.disabled():
+        print(f"\n{corner} {level}: carry error {sum(own):.4f} LSB in ngspice, {predicted:.4f} LSB by the tool")
+    assert sum(own) == pytest.approx(predicted, abs=0.02)
+    assert abs(sum(own)) <= 0.005 or (sum(own) > 0) == (predicted > 0)

@@ -233,6 +233,35 @@ def test_table_vds_gives_the_plain_point(nfet, corner, w, l, current, vsb):
         assert getattr(moved, name) == pytest.approx(getattr(plain, name), rel=1e-6), name
 
 
+def test_a_point_counts_one_solve_and_its_crossings(process, nfet):
+    before = process.counts()
+    nfet.operating_point("tt", 0.84, 5.95, UNIT_CURRENT, vds_v=0.9)
+    after = process.counts()
+    assert after["solves"] == before["solves"] + 1
+    assert after["crossings"] >= before["crossings"] + 1
+
+
+def test_a_recalled_point_is_solved_once(process, nfet):
+    first = nfet.recalled_point("ss_hot", 1.0, 2.0, 5e-6, 0.3, 0.7)
+    counts = process.counts()
+    assert nfet.recalled_point("ss_hot", 1.0, 2.0, 5e-6, 0.3, 0.7) is first
+    assert process.counts() == counts
+    with pytest.raises(ProcessError, match="W \\(drain sweep\\) 0.83 is outside"):
+        nfet.recalled_point("tt", 0.83, 2.0, 5e-6, 0.0, 0.7)
+    with pytest.raises(ProcessError, match="W \\(drain sweep\\) 0.83 is outside"):
+        nfet.recalled_point("tt", 0.83, 2.0, 5e-6, 0.0, 0.7)
+    assert process.counts()["solves"] == counts["solves"] + 1
+
+
+def test_warm_points_settle_where_plain_ones_do(nfet):
+    for vds in (0.5, 0.55, 0.9, 0.3, 2.0):
+        warm = nfet.operating_point("ff_cold", 2.0, 1.0, 20e-6, 0.4, vds, warm=True)
+        plain = nfet.operating_point("ff_cold", 2.0, 1.0, 20e-6, 0.4, vds)
+        assert warm.vgs == pytest.approx(plain.vgs, abs=1e-10)
+        for name in ("gm", "gds", "vdsat"):
+            assert getattr(warm, name) == pytest.approx(getattr(plain, name), rel=1e-9), name
+
+
 def test_unit_moves_the_right_way_with_vds(nfet):
     points = [nfet.operating_point("tt", 0.84, 5.95, UNIT_CURRENT, vds_v=vds) for vds in (0.2, 0.3, 0.5, 1.0, 2.5)]
     assert all(later.gds < earlier.gds for earlier, later in zip(points, points[1:]))

@@ -39,9 +39,10 @@ def test_missing_or_garbled_report_fails(tmp_path, text):
 @pytest.mark.parametrize("case, splits, finished", [("spec_all_binary_6bit.toml", 2, "sized"),
                                                     ("spec_12bit.toml", 0, "refused")])
 def test_sizing_rates_count_the_splits_that_size(case, splits, finished):
-    block, seconds, sized, finishing, outcome = sizing_rates.measure(CASES / case)
+    block, seconds, sized, finishing, outcome, counts = sizing_rates.measure(CASES / case)
     assert (sized, outcome) == (splits, finished)
     assert seconds > 0 and finishing > 0
+    assert counts["solves"] > 0 and counts["crossings"] > 0
 
 
 def test_measure_gives_wall_time_and_peak_memory_of_a_child(tmp_path):

@@ -2,12 +2,14 @@ import copy
 import dataclasses
 import json
 import math
+import re
+import tomllib
 
 import pytest
 
 from dacsizer import cli, spec
 from dacsizer.current_steering import mismatch, report, segmentation, sizing
-from dacsizer.process import ProcessError
+from dacsizer.process import Process, ProcessError
 from conftest import CASES, ROOT
 
 # CELL.area_um2 of the drawn cells in the report of `signoff run signoff/dac10.toml`
@@ -40,10 +42,29 @@ def four_binary(block, process, candidates):
     return sizing.size(dataclasses.replace(block, binary_bits=4), process, candidates)
 
 
-def fake(binary_bits, total=None, reason=None):
+def fake(binary_bits, total=None, reason=None, also=None):
     """A candidate of 10 bits with the given total area, or refused with the reason."""
     area = segmentation.Area(total, 0.0, 0.0, 0.0, 0) if total is not None else None
-    return segmentation.Candidate(sizing.Segments(10, binary_bits), 0.015, 0.02, area=area, reason=reason)
+    return segmentation.Candidate(sizing.Segments(10, binary_bits), 0.015, 0.02, area=area, reason=reason, also=also)
+
+
+def refused_in_one_line(path, tmp_path, capsys):
+    """The refusal of `dacsizer size` after the specification's path, with nothing written."""
+    build = tmp_path / "build"
+    assert cli.main(["size", str(path), "--build", str(build)]) == 1
+    error = capsys.readouterr().err
+    assert len(error.strip().splitlines()) == 1
+    assert not build.exists() or not any(build.rglob("*.*"))
+    return error.split(f"{path}: ", 1)[1].strip()
+
+
+def held_keys(path):
+    tables = tomllib.loads(path.read_text())
+    return {f"{table}.{name}" for table, entries in tables.items() if isinstance(entries, dict) for name in entries}
+
+
+def named_keys(message):
+    return set(re.findall(r"\b[a-z]+\.[a-z_]+\b", message))
 
 
 # area
@@ -60,17 +81,17 @@ def test_footprint_gives_both_drawn_cells_within_ten_percent():
 
 
 def test_area_of_the_chosen_split_by_hand(result):
-    # 5 + 5: a unit of 0.84/7.45 is 2.369 x 8.93 = 21.1552 um2, and 1023 of them 21641.7 um2. 36 segments of a
-    # 3/0.5 cascode and two 2/0.5 switches are 36 x (4.529 + 2 x 3.529) x 1.98 = 825.9 um2, and 10 diode fingers
-    # of 0.855/7.45 are 10 x 2.384 x 8.93 = 212.9 um2. The periphery has 48 + 12 row and column decoder devices, 31 x 6 in the local decode,
+    # 5 + 5: a unit of 0.84/6.75 is 2.369 x 8.23 = 19.4969 um2, and 1023 of them 19945.3 um2. 36 segments of a
+    # 4/0.5 cascode and two 1.5/0.5 switches are 36 x (5.529 + 2 x 3.029) x 1.98 = 825.9 um2, and 10 diode fingers
+    # of 0.855/6.75 are 10 x 2.384 x 8.23 = 196.2 um2. The periphery has 48 + 12 row and column decoder devices, 31 x 6 in the local decode,
     # 5 x (2 x 2 x 2 + 6) on the binary path, 36 x 14 in the latches and drivers, and 2 x (1 + 4) + 2 x (13 + 2)
     # in the clock buffer, whose two last stages open with 13 fingers and close with 2, 860 devices or 6880 um2.
     area = result["segmentation"]["area_um2"]
-    assert area["units"] == pytest.approx(21641.7, abs=0.1)
+    assert area["units"] == pytest.approx(19945.3, abs=0.1)
     assert area["stacks"] == pytest.approx(825.9, abs=0.1)
-    assert area["reference"] == pytest.approx(212.9, abs=0.1)
+    assert area["reference"] == pytest.approx(196.2, abs=0.1)
     assert area["digital"] == pytest.approx(6880.0)
-    assert area["total"] == pytest.approx(29560.5, abs=0.2)
+    assert area["total"] == pytest.approx(27847.4, abs=0.2)
 
 
 # choice
@@ -185,6 +206,69 @@ def test_the_key_that_refuses_most_splits_is_named_in_either_order(block):
                                                                         block, second).value)
 
 
+def test_a_split_that_a_later_check_refuses_as_well_counts_for_both_keys(block):
+    late, slow, full = ("dac.update_rate_msps: closes late", "dac.settling_ns: settles late",
+                        "dac.full_scale_ma: no room")
+    hidden = [fake(bits, reason=late) for bits in range(3)]
+    found = [fake(bits, reason=late, also=slow) for bits in range(3)]
+    rest = [*(fake(bits, reason=slow) for bits in range(3, 6)), *(fake(bits, reason=full) for bits in range(6, 11))]
+    assert "dac.full_scale_ma: every split of the 10 bits is refused, 5 of 11" in str(
+        pytest.raises(spec.SpecError, segmentation.choose, block, hidden + rest).value)
+    assert str(pytest.raises(spec.SpecError, segmentation.choose, block, found + rest).value) == (
+        f"{block.path}: dac.settling_ns: every split of the 10 bits is refused, 6 of 11 by this key, 3 of them also "
+        f"by dac.update_rate_msps, and the rest by dac.full_scale_ma; at 3 binary bits, settles late")
+    assert str(pytest.raises(spec.SpecError, segmentation.choose, block, found).value) == (
+        f"{block.path}: dac.update_rate_msps: every split of the 10 bits is refused; at 0 binary bits, closes late")
+
+
+def test_a_search_that_no_split_survives_names_no_split(tmp_path, capsys):
+    # 20 mA leaves no stack of 4 or more units saturated, and the reference of 1 and 2 units past its mismatch
+    # share. The search chose the splits, so segmentation.binary_bits is no key to change.
+    path = CASES / "spec_10bit_20ma.toml"
+    message = refused_in_one_line(path, tmp_path, capsys)
+    assert message.startswith("dac.full_scale_ma: every split of the 10 bits is refused, 9 of 11 by this key and the "
+                              "rest by bias.mismatch_share_pct; at 2 binary bits, the largest segment of 4 units "
+                              "carries 0.0782 mA, and no unit, cascode and switch stay saturated")
+    assert "segmentation" not in message
+    assert named_keys(message) <= held_keys(path)
+
+
+def test_a_pinned_split_that_no_stack_holds_names_the_pin(process):
+    pinned = spec.load(CASES / "spec_full_scale_headroom.toml")
+    searched = dataclasses.replace(pinned, binary_bits=None)
+    assert sizing.size_candidate(pinned, process, 4).reason.startswith(
+        "dac.full_scale_ma and segmentation.binary_bits: the largest segment of 16 units carries 0.626 mA")
+    assert sizing.size_candidate(searched, process, 4).reason.startswith(
+        "dac.full_scale_ma: the largest segment of 16 units carries 0.626 mA")
+
+
+def test_a_settling_limit_that_no_split_meets_leads_the_refusal(tmp_path, capsys):
+    # The clock buffers of 127, 64 and 33 latches can't close them within an eighth of the 5 ns period, and
+    # behind the quickest buffer to open they miss 1.5 ns as well, like 3 to 5 binary bits. The 64-unit
+    # segments of 6 and 7 binary bits have no room at 1 mA.
+    path = CASES / "spec_7bit_200msps_settling.toml"
+    message = refused_in_one_line(path, tmp_path, capsys)
+    assert message.startswith("dac.settling_ns: every split of the 7 bits is refused, 6 of 8 by this key, 3 of them "
+                              "also by dac.update_rate_msps, and the rest by dac.full_scale_ma; at 3 binary bits, no "
+                              "stack that stays saturated settles within 1.5 ns at every corner; the closest takes at "
+                              "least 1.8")
+    assert re.search(r"where the largest part is the [a-z ]+, \d\.\d{3} ns$", message)
+    assert named_keys(message) <= held_keys(path)
+    clock = sizing.size_candidate(spec.load(path), Process.load(spec.load(path).process), 0)
+    assert clock.reason.startswith("dac.update_rate_msps: the clock buffer of 127 latches closes them")
+    assert clock.also.startswith("dac.settling_ns: no stack that stays saturated settles within 1.5 ns")
+
+
+def test_the_window_of_the_update_period_sizes_the_spec_that_1_5_ns_refuses(tmp_path):
+    text = (CASES / "spec_7bit_200msps_settling.toml").read_text().replace('"../../process/', f'"{ROOT}/process/')
+    assert "settling_ns = 1.5\n" in text
+    path = tmp_path / "spec.toml"
+    path.write_text(text.replace("settling_ns = 1.5\n", ""))
+    assert cli.main(["size", str(path), "--build", str(tmp_path / "build")]) == 0
+    found = json.loads((tmp_path / "build" / "dac7" / "sizing.json").read_text())
+    assert max(corner["total_ns"] for corner in found["settling"]["corners"].values()) > 1.5
+
+
 @pytest.mark.parametrize("error, reason", [
     (ProcessError("nfet_g5v0d10v5 at ff_cold: the switch source voltage did not settle"),
      "process: nfet_g5v0d10v5 at ff_cold: the switch source voltage did not settle"),
@@ -256,9 +340,9 @@ def test_bridge_law_against_monte_carlo_at_the_chosen_sigma(result):
 
 
 def test_bridge_law_by_hand_at_the_chosen_sigma(result):
-    # x = 0.95 / (0.012302 sqrt(1023)) = 2.4144, and 1 - 2 exp(-2 x^2) = 1 - 2 exp(-11.6587) = 1 - 2 x 0.0000086435
-    # = 0.999983, the next term exp(-8 x^2) being below 1e-20
+    # x = 0.95 / (0.013586 sqrt(1023)) = 2.1862, and 1 - 2 exp(-2 x^2) = 1 - 2 exp(-9.5591) = 1 - 2 x 0.0000705542
+    # = 0.999859, the next term exp(-8 x^2) being below 1e-16
     corner = result["corners"][result["governing_corner"]]
-    assert 0.95 / (0.012302 * math.sqrt(1023)) == pytest.approx(2.4144, abs=1e-4)
-    assert mismatch.inl_yield(0.012302, 1023, 0.95) == pytest.approx(0.999983, abs=1e-6)
-    assert corner["inl_yield"] == pytest.approx(0.999983, abs=2e-6)
+    assert 0.95 / (0.013586 * math.sqrt(1023)) == pytest.approx(2.1862, abs=1e-4)
+    assert mismatch.inl_yield(0.013586, 1023, 0.95) == pytest.approx(0.999859, abs=1e-6)
+    assert corner["inl_yield"] == pytest.approx(0.999859, abs=2e-6)

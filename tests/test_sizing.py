@@ -6,7 +6,8 @@ import math
 import pytest
 
 from dacsizer import cli, spec
-from dacsizer.current_steering import mismatch, sizing
+from dacsizer.current_steering import mismatch, segmentation, sizing, timing
+from dacsizer.process import Process
 from conftest import CASES, ROOT
 
 
@@ -209,11 +210,11 @@ def test_a_wider_unit_is_tried_when_the_narrowest_leaves_no_stack(process, nfet)
 
 def test_predicted_worst_of_forty_by_hand(result):
     # The worst of 40 has the distribution K(x / (sigma sqrt(N)))^40, so its median solves
-    # 1 - 2 exp(-2 y^2) = 0.5^(1/40), y = 1.5423, and x = 1.5423 x 0.012302 x sqrt(1023) = 0.6069 LSB.
+    # 1 - 2 exp(-2 y^2) = 0.5^(1/40), y = 1.5423, and x = 1.5423 x 0.013586 x sqrt(1023) = 0.6702 LSB.
     corner = result["corners"][result["governing_corner"]]
-    assert corner["sigma_unit_pct"] == pytest.approx(1.2302, abs=0.001)
-    assert corner["median_worst_inl_lsb"] == pytest.approx(0.6069, abs=0.002)
-    assert result["yield"]["monte_carlo_median_worst_inl_lsb"] == pytest.approx(0.6069, abs=0.03)
+    assert corner["sigma_unit_pct"] == pytest.approx(1.3586, abs=0.001)
+    assert corner["median_worst_inl_lsb"] == pytest.approx(0.6702, abs=0.002)
+    assert result["yield"]["monte_carlo_median_worst_inl_lsb"] == pytest.approx(0.6702, abs=0.03)
 
 
 def test_half_width_sigma_ratio_by_hand(result, nfet):
@@ -237,7 +238,7 @@ def test_monte_carlo_of_the_sizing_meets_its_laws(result):
 def test_mismatch_gets_what_the_systematic_shares_leave(result):
     error = result["error"]
     assert error["mismatch_inl_lsb"] == pytest.approx(1.0 - 0.01 - 0.04)
-    assert error["mismatch_dnl_lsb"] == pytest.approx(0.5 - 0.01 - 0.02 - 0.07)
+    assert error["mismatch_dnl_lsb"] == pytest.approx(0.5 - 0.01 - 0.02 - 0.03)
 
 
 def test_dnl_sets_the_unit_where_the_carries_are_wide(process):
@@ -336,20 +337,19 @@ def test_reference_fits_its_shares_of_the_full_scale_tolerance(result, block):
 
 
 def test_reference_mismatch_by_hand(result):
-    # Fingers of 0.855 um have 0.84 / 0.855 of a unit's area, so 3 x 1.2302 % x sqrt(0.9825 / 10 + 1/1023)
-    # = 1.163 % at ff_cold
-    assert result["reference"]["corners"]["ff_cold"]["mismatch_3sigma_pct"] == pytest.approx(1.163, abs=0.002)
+    # Fingers of 0.855 um have 0.84 / 0.855 of a unit's area, so 3 x 1.3586 % x sqrt(0.9825 / 10 + 1/1023)
+    # = 1.284 % at ff_cold
+    assert result["reference"]["corners"]["ff_cold"]["mismatch_3sigma_pct"] == pytest.approx(1.284, abs=0.002)
 
 
-# At its chosen 5 + 5 split dac10's reference is 0.802 % off at its worst corner and has 1.163 % of mismatch at
-# 3 sigma. Fingers of 0.86 um have 1.159 %, at 1.066 % off. The split is pinned, so that the search can't move
-# away from a refused reference.
+# At its chosen 5 + 5 split dac10's reference is 0.766 % off at its worst corner and has 1.284 % of mismatch at
+# 3 sigma. The split is pinned, so that the search can't move away from a refused reference.
 @pytest.mark.parametrize("edit, reason", [
-    (("mismatch_share_pct = 2.0", "mismatch_share_pct = 1.15"),
-     "bias.mismatch_share_pct: a reference of 10 units gives 1.16 %"),
-    (("iref_share_pct = 5.0", "iref_share_pct = 7.2"),
-     r"bias.iref_ua: a reference of 10 fingers sets the full scale 0.80 % away from 2 mA at its worst corner, past "
-     r"the 0.8 % left for the ratio and the corners by 0.002 %; 10 whole units alone set it 2.30 % high"),
+    (("mismatch_share_pct = 2.0", "mismatch_share_pct = 1.28"),
+     "bias.mismatch_share_pct: a reference of 10 units gives 1.28 %"),
+    (("iref_share_pct = 5.0", "iref_share_pct = 7.24"),
+     r"bias.iref_ua: a reference of 10 fingers sets the full scale 0.77 % away from 2 mA at its worst corner, past "
+     r"the 0.76 % left for the ratio and the corners by 0.006 %; 10 whole units alone set it 2.30 % high"),
     (("iref_ua = 20.0", "iref_ua = 0.9"), "bias.iref_ua: 0.9 uA is less than half a unit current"),
 ])
 def test_a_reference_past_its_share_is_refused(tmp_path, process, edit, reason):
@@ -357,8 +357,8 @@ def test_a_reference_past_its_share_is_refused(tmp_path, process, edit, reason):
         at_its_split(spec.load(edited(tmp_path, edit, binary_bits=5)), process)
 
 
-@pytest.mark.parametrize("edit", [("mismatch_share_pct = 2.0", "mismatch_share_pct = 1.17"),
-                                  ("iref_share_pct = 5.0", "iref_share_pct = 7.19")])
+@pytest.mark.parametrize("edit", [("mismatch_share_pct = 2.0", "mismatch_share_pct = 1.29"),
+                                  ("iref_share_pct = 5.0", "iref_share_pct = 7.23")])
 def test_a_reference_just_inside_its_share_is_taken(tmp_path, process, edit):
     assert at_its_split(spec.load(edited(tmp_path, edit, binary_bits=5)), process)["reference"]["units"] == 10
 
@@ -385,8 +385,8 @@ def test_layout_keys_are_written(tmp_path):
     text = (tmp_path / "dac10" / "sizing.md").read_text()
     assert text.startswith("# dac10 sizing")
     assert "## Reference" in text and "## Error budget" in text and "## Segmentation" in text
-    assert ("IREF is shared by 10 fingers of 0.855/7.45 um" in text
-            and "whole units would set the full scale 2.30 % high before any corner, and 1.997 % off" in text)
+    assert ("IREF is shared by 10 fingers of 0.855/6.75 um" in text
+            and "whole units would set the full scale 2.30 % high before any corner, and 1.964 % off" in text)
     assert math.isfinite(written["corners"]["ss_hot"]["headroom"]["cascode_margin_v"])
 
 
@@ -427,18 +427,77 @@ def test_dac10_pinned_at_six_binary_bits_builds(block, process, candidates):
     assert min(found["cascode_bias"]["mirror"]["room_v"].values()) >= 0.2
 
 
+# settling refusals
+
+def test_the_settling_limit_is_named_by_the_key_that_sets_it(block):
+    assert sizing.settling_key(block) == "dac.update_rate_msps"
+    assert sizing.settling_key(spec.load(CASES / "spec_settling_window.toml")) == "dac.update_rate_msps"
+    assert sizing.settling_key(spec.load(CASES / "spec_settling_tight.toml")) == "dac.settling_ns"
+
+
+def test_a_window_that_no_stack_settles_in_names_the_update_rate(block, process, nfet):
+    def slow(unit, cascode, switch, corner, room):
+        return {**{f"{part}_ns": 1.0 for part in timing.PARTS}, "output_ns": 90.0, "total_ns": 95.0}
+
+    segments = sizing.Segments(10, 5)
+    with pytest.raises(sizing.LateSettling) as refused:
+        sizing.size_unit_and_stack(block, nfet, nfet, process.corners, 0.0125, segments,
+                                   sizing.required_impedance(block), settles=slow)
+    assert str(refused.value).startswith(
+        f"{block.path}: dac.update_rate_msps: no stack that stays saturated settles within the 19.5 ns window of the "
+        f"update period at every corner; the closest takes at least 95.000 ns at ")
+    assert str(refused.value).endswith("where the largest part is the output pole, 90.000 ns")
+    assert sizing.late_settling(block, process, segments) is None
+
+
+@pytest.mark.parametrize("slowest", ["tt", "ff_cold"])
+def test_a_settling_refusal_gives_the_slowest_corner_of_the_closest_pair(block, process, nfet, slowest):
+    """Every pair misses the limit, and the least settling at one corner is well past the others'. The refusal
+    gives that corner, whichever comes first."""
+    def slow(unit, cascode, switch, corner, room):
+        total = 50.0 if corner == slowest else 30.0
+        return {**{f"{part}_ns": 1.0 for part in timing.PARTS}, "output_ns": total - 5.0, "total_ns": total}
+
+    with pytest.raises(sizing.LateSettling, match=rf"the closest takes at least 50.000 ns at {slowest}, "):
+        sizing.size_unit_and_stack(block, nfet, nfet, process.corners, 0.0125, sizing.Segments(10, 5),
+                                   sizing.required_impedance(block), settles=slow)
+
+
 # carry share
 
 def test_a_carry_estimate_past_its_share_is_refused(process):
     with pytest.raises(spec.SpecError, match="error.carry_dnl_lsb: the binary cascodes leave an estimated carry "
-                                             "error of 0.0213 LSB at ss_hot, past the share of 0.0212 LSB"):
+                                             "error of -0.0309 LSB at ff_cold with the switch gates at VDD, past "
+                                             "the share of 0.0135 LSB"):
         at_its_split(spec.load(CASES / "spec_carry_share_past.toml"), process)
 
 
-def test_a_carry_estimate_just_inside_its_share_sizes(process):
+def test_a_carry_estimate_inside_its_share_sizes(process):
     found = at_its_split(spec.load(CASES / "spec_carry_share_inside.toml"), process)
-    assert max(abs(value) for value in found["carry_error_lsb"].values()) <= 0.0215
-    assert found["error"]["carry_dnl_lsb"] == 0.0215
+    carries = [value for values in found["carry_error_lsb"].values() for value in values.values()]
+    assert max(map(abs, carries)) == pytest.approx(0.0125, abs=1e-4)
+    assert found["error"]["carry_dnl_lsb"] == 0.014
+
+
+@pytest.mark.parametrize("step, refused", [(-2e-4, True), (2e-4, False)])
+def test_the_carry_check_at_its_edge(dac10_spec, process, dac10_candidates, step, refused):
+    """dac10's periphery again, with the carry share just under and just over the largest estimate, whatever its
+    sign, corner and gate level."""
+    chosen = segmentation.choose(dac10_spec, dac10_candidates)
+    carries = chosen.periphery["carry_error_lsb"]
+    worst = max(abs(value) for values in carries.values() for value in values.values() if value is not None)
+    edited = dataclasses.replace(dac10_spec, carry_dnl_lsb=worst + step)
+    if refused:
+        with pytest.raises(spec.SpecError, match="error.carry_dnl_lsb: the binary cascodes leave an estimated carry"):
+            sizing.periphery(edited, process, chosen.split)
+    else:
+        assert sizing.periphery(edited, process, chosen.split)["carry_error_lsb"] == carries
+
+
+@pytest.mark.xfail(reason="the stack search does not see the carry, so a split whose least stack leaves its carry past "
+                          "the share is refused without another stack being tried", strict=True)
+def test_a_split_refused_by_its_carry_tries_another_stack(process):
+    assert at_its_split(spec.load(CASES / "spec_carry_share_past.toml"), process)["binary_cascodes"]
 
 
 def test_the_search_leaves_a_split_whose_carry_is_past_its_share(process):
@@ -448,3 +507,15 @@ def test_the_search_leaves_a_split_whose_carry_is_past_its_share(process):
     assert splits[5]["refused"].startswith("error.carry_dnl_lsb: the binary cascodes leave an estimated carry")
     assert found["segmentation"]["binary_bits"] != 5
     assert not splits[found["segmentation"]["binary_bits"]].get("refused")
+
+
+# cost
+
+# About 10 % above the 7,430 solves and 16,108 crossings that the search and the finishing took
+def test_dac10_sizes_within_its_count_of_solves(block):
+    process = Process.load(ROOT / block.process)
+    assert process.counts() == {"solves": 0, "crossings": 0}
+    sizing.size(block, process, sizing.search(block, process))
+    counts = process.counts()
+    assert counts["solves"] < 8200
+    assert counts["crossings"] < 17700

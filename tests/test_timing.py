@@ -213,9 +213,9 @@ def test_a_limit_far_below_the_prediction_is_refused(tmp_path, dac10, process):
     # Half a nanosecond below the prediction is more than the whole of the cascode nodes' part, which is all
     # that another stack could save, so at ss_hot the switches miss the limit before any stack is solved
     block = limited(tmp_path, worst_of(dac10) - 0.5, binary_bits=5)
-    with pytest.raises(spec.SpecError, match=r"dac.settling_ns: no stack that stays saturated settles within "
-                                             r"1.7717 ns at every corner; the closest takes at least 2.0\d\d "
-                                             r"ns at ss_hot, where the largest part is the clock buffer"):
+    with pytest.raises(spec.SpecError, match=rf"dac.settling_ns: no stack that stays saturated settles within "
+                                             rf"{block.settling_ns:g} ns at every corner; the closest takes at least "
+                                             rf"2.0\d\d ns at ss_hot, where the largest part is the clock buffer"):
         sizing.size(block, process)
 
 
@@ -227,13 +227,12 @@ def test_a_limit_just_below_the_prediction_takes_a_quicker_stack(tmp_path, dac10
 
 
 def test_a_limit_just_below_the_prediction_still_sizes(tmp_path, dac10, process):
-    # The quicker stack at 5 + 5 leaves its binary cascodes too much carry error, so the search takes 6 + 4
+    # The quicker stack at 5 + 5 keeps its binary cascodes' carry error inside the share, so 5 + 5 stays
     block = limited(tmp_path, worst_of(dac10) - 0.001)
     found = sizing.size(block, process)
     assert worst_of(found) <= block.settling_ns
-    splits = {entry["binary_bits"]: entry for entry in found["segmentation"]["splits"]}
-    assert splits[5]["refused"].startswith("error.carry_dnl_lsb:")
-    assert found["segmentation"]["binary_bits"] == 4
+    assert found["segmentation"]["binary_bits"] == 5
+    assert found["cascode"]["w_um"] != dac10["cascode"]["w_um"]
 
 
 def test_a_limit_just_above_the_prediction_sizes_the_same(tmp_path, dac10, process):

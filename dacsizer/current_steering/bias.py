@@ -9,7 +9,7 @@ with temperature, and so does the unit drain that the tightest corner (low suppl
 import functools
 import math
 
-from .devices import SATURATION_MARGIN_V, switch_bias, threshold_shifts
+from .devices import SATURATION_MARGIN_V, Part, common_source_voltage, threshold_shifts
 from ..process import ProcessError
 from ..spec import SpecError
 
@@ -29,10 +29,14 @@ DRAIN_TOLERANCE_V = 1e-6
 # so its outputs rise faster than they fall and cross high, keeping one switch of the pair on
 LOGIC_SIZES = {"n": (0.84, 0.5), "p": (1.68, 0.5), "driver_up": (4.0, 0.5), "driver_down": (0.42, 2.0)}
 
-BINARY_CASCODE_WIDTHS_UM = (0.42, 0.6, 0.84, 1.0, 1.25, 1.5, 2.0)
+# Widths up to the unary cascode's own are tried
+BINARY_CASCODE_WIDTHS_UM = (0.42, 0.6, 0.84, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0)
 BINARY_CASCODE_LONGEST_UM = 8.0
-# Widths whose lengths are fitted again at their own drain voltage, after all are fitted at the table's VDS
+# Widths whose lengths are fitted again with the Newton step, after all are fitted from the table
 BINARY_CASCODE_REFINED_WIDTHS = 2
+# Ends of the switch gate's high level: VDD less driver.high_drop_v, and VDD
+GATE_LEVELS = ("gate_at_drop", "gate_at_vdd")
+GATE_LEVEL_NAMES = {"gate_at_drop": "VDD less driver.high_drop_v", "gate_at_vdd": "VDD"}
 
 # MOS capacitor on the cascode gate, this many times the gate capacitance of all the cascodes it holds. At
 # every full-scale step the switches' common nodes jump together and kick the cascode gates through their
@@ -45,13 +49,15 @@ LENGTH_GRID_UM = 0.01
 
 
 def _diode_vgs(device, corner, w_um, l_um, current, vsb=0.0):
-    """VGS of a diode-connected finger, with its drain at its gate."""
-    vgs = device.operating_point(corner, w_um, l_um, current, vsb_v=vsb).vgs
+    """VGS of a diode-connected finger, with its drain at its gate, by Newton steps from its VGS at the table's
+    VDS. At a fixed current VGS falls by gds/gm for each volt of VDS."""
+    vgs = device.recalled_point(corner, w_um, l_um, current, vsb_v=vsb).vgs
     for _ in range(SOLVER_STEPS):
-        updated = device.operating_point(corner, w_um, l_um, current, vsb_v=vsb, vds_v=vgs).vgs
-        if abs(updated - vgs) < 1e-7:
-            return updated
-        vgs = updated
+        point = device.recalled_point(corner, w_um, l_um, current, vsb_v=vsb, vds_v=vgs)
+        step = (point.vgs - vgs) / (1 + point.gds / point.gm)
+        vgs += step
+        if abs(step) < 1e-7:
+            return vgs
     raise ProcessError(f"{device.name} at {corner}: the diode of {w_um:g}/{l_um:g} did not settle")
 
 
@@ -62,14 +68,22 @@ def cascode_gate(source, corner, diode, fingers, cascode, current):
     return lower, lower + upper
 
 
-def unit_drain(source, corner, cascode, segment_current, gate, common):
-    """Unit drain voltage of a segment whose cascode gate sits at gate, by secant steps kept inside a bracket."""
+def drain_residual(source, corner, part, current, gate, common, drain):
+    """How far drain sits above the unit drain that a cascode of part sets, carrying current with its gate at gate
+    and its drain at common."""
+    return drain + source.recalled_point(corner, part.w_um, part.l_um, current, vsb_v=drain,
+                                          vds_v=max(common - drain, 0.2)).vgs - gate
+
+
+def unit_drain(source, corner, cascode, segment_current, gate, common, start=None):
+    """Unit drain voltage of a segment whose cascode gate sits at gate, by secant steps kept inside a bracket,
+    from start when given."""
     def residual(drain):
-        return drain + source.operating_point(corner, cascode.w_um, cascode.l_um, segment_current, vsb_v=drain,
-                                              vds_v=max(common - drain, 0.2)).vgs - gate
+        return drain_residual(source, corner, cascode, segment_current, gate, common, drain)
 
     low, high = 0.0, min(gate, common)
-    before, after = 0.5 * high, 0.5 * high + 0.01
+    before = start if start is not None and low < start < high - 0.01 else 0.5 * high
+    after = before + 0.01
     error_before = residual(before)
     for _ in range(SOLVER_STEPS):
         error_after = residual(after)
@@ -89,9 +103,9 @@ def margins(spec, source, switch_device, corner, unit, cascode, switch, room, dr
     """Unit and cascode margins of the largest segment's stack with the unit drain at drain."""
     segment_current = room["segment_current_a"]
     shifts = threshold_shifts(source, switch_device, unit, cascode, switch)
-    unit_point = source.operating_point(corner, unit.w_um, unit.l_um, spec.unit_current_a, vds_v=drain)
+    unit_point = source.recalled_point(corner, unit.w_um, unit.l_um, spec.unit_current_a, vds_v=drain)
     common = room["common_source_v"]
-    cascode_point = source.operating_point(corner, cascode.w_um, cascode.l_um, segment_current, vsb_v=drain,
+    cascode_point = source.recalled_point(corner, cascode.w_um, cascode.l_um, segment_current, vsb_v=drain,
                                            vds_v=max(common - drain, 0.2))
     return {
         "unit_margin_v": drain - unit_point.vdsat - SATURATION_MARGIN_V - shifts["unit"],
@@ -209,7 +223,7 @@ def _size_mirror(spec, pmos, corners, found, current):
         try:
             rooms = {}
             for name, corner in corners.items():
-                point = pmos.operating_point(name, w, l, current / fingers)
+                point = pmos.recalled_point(name, w, l, current / fingers)
                 rooms[name] = corner["vdd"] - found[name]["cascode_gate_v"] - point.vdsat
         except ProcessError:
             continue
@@ -221,88 +235,140 @@ def _size_mirror(spec, pmos, corners, found, current):
 
 
 def size_binary_cascodes(spec, source, switch_device, corners, unit, cascode, switch, bias, segments):
-    """A cascode for each binary segment whose VGS at its own current matches the segment cascode's, so that
-    every segment's units sit at the same drain voltage.
+    """A cascode for each binary segment that sets its units at the unary segments' drain voltage, under the
+    cascode gate that the bias gives.
 
     With one cascode for all, a segment of fewer units has a smaller cascode VGS and a higher unit drain, and
     its units carry more current through their output conductance, which sets a DNL at every carry. Each
     binary cascode is the candidate of least worst-corner current error of its segment, in units: its units
-    times the unit's gds/ID times its VGS difference, at the unit drain as body voltage and at its own drain
-    voltage below its switch's source. Lengths are searched from the one of equal current density."""
-    found = []
+    times the unit's gds/ID times the difference of its unit drain from the unary segments', with the cascode
+    at its own current and below its own switch source, the switch gates at VDD less driver.high_drop_v. The
+    drain comes from one Newton step off the unary drain. Each width up to the unary cascode's is searched from
+    the length of equal current density on table points at the table's VDS, set to agree with the Newton step
+    at that length, and the best two are searched again with the Newton step. The chosen cascode's error is
+    also given with the switch gates at VDD, where the table's body voltages reach that far."""
+    gates = {name: bias["corners"][name]["cascode_gate_v"] for name in corners}
     largest = segments.largest_units * spec.unit_current_a
+    switch_source_at, drains = {}, {}
+    for name, corner in corners.items():
+        output_low = corner["vdd"] - spec.full_scale_ma * 1e-3 * spec.load_ohm
+        for level, switch_gate in zip(GATE_LEVELS, (corner["vdd"] - spec.gate_drop_v, corner["vdd"])):
+            switch_source_at[level, name] = functools.partial(common_source_voltage, switch_device, name, switch_gate,
+                                                              switch, drain_v=output_low)
+    drains.update({(GATE_LEVELS[0], name): bias["corners"][name]["unit_drain_v"] for name in corners})
+    for name in corners:
+        try:
+            drains[GATE_LEVELS[1], name] = unit_drain(source, name, cascode, largest, gates[name],
+                                                      switch_source_at[GATE_LEVELS[1], name](current_a=largest),
+                                                      drains[GATE_LEVELS[0], name])
+        except ProcessError:
+            pass
+    slopes = {case: source.recalled_point(case[1], unit.w_um, unit.l_um, spec.unit_current_a,
+                                           vds_v=drain).gds / spec.unit_current_a for case, drain in drains.items()}
+    fitted_cases = [(GATE_LEVELS[0], name) for name in corners]
+    shortest = math.ceil(source.lmin_um / LENGTH_GRID_UM - 1e-6)
+    longest = math.floor(BINARY_CASCODE_LONGEST_UM / LENGTH_GRID_UM + 1e-6)
+    found, switch_sources = [], {}
     for bit in range(segments.binary_bits):
         units = 2 ** bit
         current = units * spec.unit_current_a
-        targets, drains, slopes = {}, {}, {}
-        for name, corner in corners.items():
-            drain = bias["corners"][name]["unit_drain_v"]
-            common = switch_bias(spec, switch_device, name, corner["vdd"], switch, current)["common"]
-            targets[name] = source.operating_point(name, cascode.w_um, cascode.l_um, largest, vsb_v=drain,
-                                                   vds_v=max(common - drain, 0.2)).vgs
-            drains[name] = (drain, max(common - drain, 0.2))
-            point = source.operating_point(name, unit.w_um, unit.l_um, spec.unit_current_a, vds_v=drain)
-            slopes[name] = point.gds / spec.unit_current_a
+        before = switch_sources
+        switch_sources = {case: switch_source_at[case](current_a=current, start=before.get(case))
+                          for case in fitted_cases}
 
-        def error_of(width, length, shifts=None):
-            """The candidate's entry, at its own drain voltage, or at the table's with shifts added to each
-            corner's VGS when given."""
+        def entry_of(width, length, drops):
+            weighted = [units * slopes[case] * drop for case, drop in drops.items()]
+            return max(map(abs, weighted)), width, length, drops, max(weighted) + min(weighted)
+
+        def newton(part, case, top, slope=None):
+            """Drop of the unit drain below the unary segments' under part, and the slope of the residual
+            there, from a second point 10 mV lower unless given."""
+            here = drain_residual(source, case[1], part, current, gates[case[1]], top, drains[case])
+            if slope is None:
+                lower = drain_residual(source, case[1], part, current, gates[case[1]], top, drains[case] - 0.01)
+                slope = (here - lower) / 0.01
+            return here / slope, slope
+
+        def solved(width, length, slopes_at):
             if source.bin(width, length) is None:
                 return None
             try:
-                if shifts is None:
-                    found = {name: source.operating_point(name, width, length, current, vsb_v=drains[name][0],
-                                                          vds_v=drains[name][1]).vgs for name in corners}
-                else:
-                    found = {name: source.operating_point(name, width, length, current, vsb_v=drains[name][0]).vgs
-                             + shifts[name] for name in corners}
+                return entry_of(width, length, {case: newton(Part(width, length), case, switch_sources[case],
+                                                             slopes_at[case])[0] for case in fitted_cases})
             except ProcessError:
                 return None
-            errors = {name: found[name] - targets[name] for name in corners}
-            weighted = [units * slopes[name] * error for name, error in errors.items()]
-            return max(map(abs, weighted)), width, length, errors, max(weighted) + min(weighted)
 
-        def step_of(width):
-            return lambda step, shifts=None: error_of(width, round(step * LENGTH_GRID_UM, 4), shifts)
+        def vgs_at(width, length):
+            return {case: source.recalled_point(case[1], width, length, current, vsb_v=drains[case]).vgs
+                    for case in fitted_cases}
 
-        shortest = math.ceil(source.lmin_um / LENGTH_GRID_UM - 1e-6)
-        longest = math.floor(BINARY_CASCODE_LONGEST_UM / LENGTH_GRID_UM + 1e-6)
-        starts = {width: round(cascode.l_um * (width / cascode.w_um) * (segments.largest_units / units)
-                               / LENGTH_GRID_UM) for width in BINARY_CASCODE_WIDTHS_UM}
+        def quick(width, length, base):
+            """The Newton step at one length, drawn out to this one by the change of VGS at the table's VDS."""
+            if source.bin(width, length) is None:
+                return None
+            try:
+                found = vgs_at(width, length)
+            except ProcessError:
+                return None
+            return entry_of(width, length, {case: drop + (found[case] - vgs) / slope
+                                            for case, (drop, vgs, slope) in base.items()})
 
-        # drain voltage's shift of VGS
-        zero = dict.fromkeys(corners, 0.0)
-        shifts = zero
-        for width, start in starts.items():
-            length = min(max(start, shortest), longest)
-            exact, table = step_of(width)(length), step_of(width)(length, zero)
-            if exact and table:
-                shifts = {name: exact[3][name] - table[3][name] for name in corners}
-                break
+        def at_step(evaluate, width, **given):
+            return lambda step: evaluate(width, round(step * LENGTH_GRID_UM, 4), **given)
 
-        # every width at the table's VDS, then the best few at their own
-        quick = {}
-        for width, start in starts.items():
-            fitted = _fitted_length(functools.partial(step_of(width), shifts=shifts), start, shortest, longest)
+        # each width from the table, drawn out from the Newton step at equal density; the residual's slope in
+        # the drain hardly moves with the size, so it is taken once
+        rough, calibration = {}, None
+        for width in (width for width in BINARY_CASCODE_WIDTHS_UM if width <= cascode.w_um):
+            start = round(cascode.l_um * (width / cascode.w_um) * (segments.largest_units / units) / LENGTH_GRID_UM)
+            start = min(max(start, shortest), longest)
+            length = round(start * LENGTH_GRID_UM, 4)
+            if source.bin(width, length) is None:
+                continue
+            try:
+                points = {case: newton(Part(width, length), case, switch_sources[case],
+                                       calibration and calibration[case]) for case in fitted_cases}
+                table = vgs_at(width, length)
+            except ProcessError:
+                continue
+            calibration = calibration or {case: points[case][1] for case in fitted_cases}
+            base = {case: (points[case][0], table[case], calibration[case]) for case in fitted_cases}
+            fitted = _fitted_length(at_step(quick, width, base=base), start, shortest, longest)
             if fitted:
-                quick[width] = fitted
-        best, refined = None, 0
-        for width in sorted(quick, key=lambda width: quick[width][0]):
-            if refined == BINARY_CASCODE_REFINED_WIDTHS:
-                break
-            fitted = _fitted_length(step_of(width), round(quick[width][2] / LENGTH_GRID_UM), shortest, longest, 1)
-            if fitted:
-                refined += 1
-                if best is None or fitted[0] < best[0]:
-                    best = fitted
+                rough[width] = fitted
+
+        # the best two again with the Newton step
+        best = None
+        for width in sorted(rough, key=lambda width: rough[width][0])[:BINARY_CASCODE_REFINED_WIDTHS]:
+            fitted = _fitted_length(at_step(solved, width, slopes_at=calibration),
+                                    round(rough[width][2] / LENGTH_GRID_UM), shortest, longest, 1)
+            if fitted and (best is None or fitted[0] < best[0]):
+                best = fitted
         if best is None:
-            raise SpecError(f"{spec.path}: segmentation: no cascode of the table's sizes carries binary segment "
+            raise SpecError(f"{spec.path}: dac.full_scale_ma: no cascode of the table's sizes carries binary segment "
                             f"{bit} at every corner")
-        _, width, length, errors, _ = best
+
+        # both gate levels for the one chosen
+        _, width, length, _, _ = best
+        differences = {}
+        for case in drains:
+            try:
+                if case not in switch_sources:
+                    switch_sources[case] = switch_source_at[case](current_a=current, start=before.get(case))
+                differences[case] = -newton(Part(width, length), case, switch_sources[case])[0]
+            except ProcessError:
+                if case in fitted_cases:
+                    raise SpecError(f"{spec.path}: dac.full_scale_ma: the table can't bias binary segment {bit} "
+                                    f"under its cascode {width:g}/{length:g} at {case[1]}") from None
         found.append({"device": source.model, "w_um": width, "l_um": length, "bin": source.bin(width, length),
-                      "units": units, "vgs_error_mv": {name: round(1e3 * error, 2) for name, error in errors.items()},
-                      "current_error_units": {name: round(units * slopes[name] * error, 5)
-                                              for name, error in errors.items()}})
+                      "units": units,
+                      "drain_difference_mv": {level: {name: round(1e3 * differences[level, name], 2)
+                                                      if (level, name) in differences else None
+                                                      for name in corners} for level in GATE_LEVELS},
+                      "current_error_units": {level: {name: round(units * slopes[level, name]
+                                                                  * differences[level, name], 5)
+                                                      if (level, name) in differences else None
+                                                      for name in corners} for level in GATE_LEVELS}})
     return found
 
 

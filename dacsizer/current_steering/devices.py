@@ -28,18 +28,36 @@ def threshold_sigma_v(device, part):
 
 
 def operating_point(device, corner, part, current_a, vsb=0.0, vds=None):
-    return device.operating_point(corner, part.w_um, part.l_um, current_a, vsb_v=vsb, vds_v=vds)
+    return device.recalled_point(corner, part.w_um, part.l_um, current_a, vsb_v=vsb, vds_v=vds)
 
 
-def common_source_voltage(device, corner, gate_v, switch, current_a, drain_v):
-    """Switch source voltage with its gate at gate_v, solved with the body effect it sets itself."""
+def common_source_voltage(device, corner, gate_v, switch, current_a, drain_v, start=None):
+    """Switch source voltage with its gate at gate_v, solved with the body effect it sets itself, and remembered
+    by the device for the same switch and voltages. The search starts at start when given, and again from its
+    own guesses if that start fails."""
+    def solve():
+        if start is not None:
+            try:
+                return _common_source(device, corner, gate_v, switch, current_a, drain_v, start)
+            except ProcessError:
+                pass
+        return _common_source(device, corner, gate_v, switch, current_a, drain_v)
+
+    return device.recalled(("common source", corner, gate_v, switch, current_a, drain_v), solve)
+
+
+def _common_source(device, corner, gate_v, switch, current_a, drain_v, start=None):
     def residual(source):
         return gate_v - source - operating_point(device, corner, switch, current_a, vsb=source,
                                                  vds=drain_v - source).vgs
 
     # short secant steps
-    before, after = gate_v - 1.6, gate_v - 1.5
-    error_before, error_after = residual(before), residual(after)
+    if start is None:
+        before, after = gate_v - 1.6, gate_v - 1.5
+        error_before, error_after = residual(before), residual(after)
+    else:
+        before = after = start
+        error_before = error_after = residual(start)
     for _ in range(SOLVER_STEPS):
         if abs(error_after) < SOLVER_TOLERANCE_V:
             return after
@@ -64,11 +82,12 @@ def threshold_shifts(source_device, switch_device, unit, cascode, switch):
             "switch": MISMATCH_SIGMAS * switch_vt}
 
 
-def switch_bias(spec, switch_device, corner, vdd, switch, segment_current):
-    """Switch source voltage and the switch's room above vdsat, with the output at its lowest."""
+def switch_bias(spec, switch_device, corner, vdd, switch, segment_current, start=None):
+    """Switch source voltage and the switch's room above vdsat, with the output at its lowest. start is a guess
+    of the source voltage."""
     gate = vdd - spec.gate_drop_v
     output_low = vdd - spec.full_scale_ma * 1e-3 * spec.load_ohm
-    common = common_source_voltage(switch_device, corner, gate, switch, segment_current, output_low)
+    common = common_source_voltage(switch_device, corner, gate, switch, segment_current, output_low, start)
     found = operating_point(switch_device, corner, switch, segment_current, vsb=common, vds=output_low - common)
     return {"gate": gate, "output_low": output_low, "common": common, "point": found,
             "room": output_low - common - found.vdsat}

@@ -12,6 +12,10 @@ def _table(header, rows):
     return [_row(header), _row(["---"] * len(header)), *map(_row, rows), ""]
 
 
+def _figure(value, form):
+    return "-" if value is None else format(value, form)
+
+
 def _part(entry, name):
     return f"{entry[name]['w_um']:g}/{entry[name]['l_um']:g}" if name in entry else "-"
 
@@ -243,19 +247,40 @@ def periphery(sizing, names):
     if sizing["binary_cascodes"]:
         lines += ["## Binary cascodes", "",
                   "Each binary segment has its own cascode, chosen for the least current error at its worst corner, "
-                  "so that its units sit near the unary segments' drain voltage. The current error is the "
-                  "segment's units times the unit's gds/ID times the VGS difference, and the errors add at every "
-                  "carry.", ""]
-        lines += _table(["binary bit", "units", "W/L (um)", *(f"VGS difference at {name} (mV)" for name in names),
+                  "so that its units sit near the unary segments' drain voltage under the same cascode gate. The "
+                  "current error is the segment's units times the unit's gds/ID times its unit drain less the "
+                  "unary segments', so it is positive where the binary units carry more current, and the errors "
+                  "add at every carry. The switch sources, and with them the cascodes' drains, follow the switch "
+                  "gate's high level, so each error is given at both ends of that level, VDD less the driver's "
+                  "drop and VDD.", ""]
+        levels = {"gate_at_drop": f"VDD - {sizing['spec']['switch_gate_drop_v']:g} V", "gate_at_vdd": "VDD"}
+        lines += _table(["binary bit", "units", "W/L (um)", "switch gate",
+                         *(f"unit drain difference at {name} (mV)" for name in names),
                          *(f"current error at {name} (units)" for name in names)],
-                        [[bit, entry["units"], f"{entry['w_um']:g}/{entry['l_um']:g}",
-                          *(f"{entry['vgs_error_mv'][name]:.1f}" for name in names),
-                          *(f"{entry['current_error_units'][name]:.4f}" for name in names)]
-                         for bit, entry in enumerate(sizing["binary_cascodes"])])
+                        [[bit, entry["units"], f"{entry['w_um']:g}/{entry['l_um']:g}", label,
+                          *(_figure(entry['drain_difference_mv'][level][name], ".1f") for name in names),
+                          *(_figure(entry['current_error_units'][level][name], ".4f") for name in names)]
+                         for bit, entry in enumerate(sizing["binary_cascodes"]) for level, label in levels.items()])
         carries = sizing["carry_error_lsb"]
         lines += ["Summed, the estimate gives a carry error of "
-                  + ", ".join(f"{carries[name]:.3f} LSB at {name}" for name in names)
-                  + f", against the carry share of {sizing['error']['carry_dnl_lsb']:g} LSB.", ""]
+                  + "; and with the switch gates at VDD, ".join(
+                      ", ".join(f"{_figure(carries[level][name], '.3f')} LSB at {name}" for name in names)
+                      for level in levels)
+                  + f", against the carry share of {sizing['error']['carry_dnl_lsb']:g} LSB. The first figures are "
+                  f"with the switch gates at {levels['gate_at_drop']}.", ""]
+        if None in carries["gate_at_vdd"].values():
+            lines[-2] += (" A dash marks a switch source at VDD past the table's body voltages, where no figure is "
+                          "estimated.")
+    bound = sizing["unit_cascodes"]
+    verdict = ("so no cascode per unit can win" if not bound["could_win"] else
+               "so a cascode per unit might win, but the tool sizes and draws segment cascodes only")
+    lines += ["## A cascode in every unit", "",
+              "A cascode in each unit would set every unit's drain alike and free the carry share for mismatch. At "
+              f"the sigma target of {bound['sigma_target_pct']:.4g} % that this leaves, the least unit is "
+              f"{bound['unit_w_um']:g}/{bound['unit_l_um']:g} um, and with a {bound['cascode_w_um']:g}/"
+              f"{bound['cascode_l_um']:g} um cascode in each unit and no segment cascodes, the units and the stacks "
+              f"would take at least {bound['units_and_stacks_bound_um2']:.0f} um2, against "
+              f"{bound['units_and_stacks_um2']:.0f} um2 here, {verdict}.", ""]
     lines += ["## Logic and loads", ""]
     labels = {"n": "gate and latch NMOS", "p": "gate and latch PMOS", "driver_up": "driver pull-up",
               "driver_down": "driver pull-down"}

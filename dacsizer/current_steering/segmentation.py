@@ -53,7 +53,8 @@ def area(units, segments, unit, cascode, switch, reference, clock):
 
 @dataclasses.dataclass(frozen=True)
 class Candidate:
-    """One split of the bits, sized with its reference, periphery and area, or refused with the reason."""
+    """One split of the bits, sized with its reference, periphery and area, or refused with the reason. also is
+    the reason of a later check that refuses the split as well, where the first check's refusal hid it."""
 
     segments: object
     inl_target: float
@@ -64,6 +65,7 @@ class Candidate:
     area: Area = None
     periphery: dict = None
     reason: str = None
+    also: str = None
 
     @property
     def binary_bits(self):
@@ -82,16 +84,33 @@ def _key(reason):
     return reason.split(": ", 1)[0]
 
 
+def _ordered(keys):
+    return ", ".join(sorted(set(keys), key=keys.index))
+
+
 def refusal(spec, candidates):
-    """One line for a specification refused at every split, naming the key that refuses the most splits."""
-    keys = [_key(candidate.reason) for candidate in candidates]
-    key = max(keys, key=keys.count)
-    first = next(candidate for candidate in candidates if _key(candidate.reason) == key)
-    others = sorted(set(keys) - {key}, key=keys.index)
-    share = (f", {keys.count(key)} of {len(keys)} by this key and the rest by {', '.join(others)}" if others
-             else "")
-    return (f"{spec.path}: {key}: every split of the {spec.bits} bits is refused{share}; at "
-            f"{first.binary_bits} binary bits, {first.reason.split(': ', 1)[1]}")
+    """One line for a specification refused at every split, naming the key that refuses the most splits. A split
+    that a later check refuses as well counts for both keys, and the example is a split that the key refused
+    first where there is one."""
+    refusers = [[_key(candidate.reason)] + ([_key(candidate.also)] if candidate.also else [])
+                for candidate in candidates]
+    counted = [key for found in refusers for key in found]
+    key = max(counted, key=counted.count)
+    examples = ([(candidate, candidate.reason) for candidate in candidates if _key(candidate.reason) == key]
+                + [(candidate, candidate.also) for candidate in candidates
+                   if candidate.also and _key(candidate.also) == key])
+    example, reason = examples[0]
+    refused = [found for found in refusers if key in found]
+    before = [found[0] for found in refused if found[0] != key]
+    rest = [found[0] for found in refusers if key not in found]
+    parts = [f"{len(refused)} of {len(candidates)} by this key"] if rest else []
+    if before:
+        parts.append(f"{len(before)} of them also by {_ordered(before)}")
+    share = "".join(f", {part}" for part in parts)
+    if rest:
+        share += f"{',' if before else ''} and the rest by {_ordered(rest)}"
+    return (f"{spec.path}: {key}: every split of the {spec.bits} bits is refused{share}; at {example.binary_bits} "
+            f"binary bits, {reason.split(': ', 1)[1]}")
 
 
 def choose(spec, candidates):

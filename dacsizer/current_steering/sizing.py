@@ -11,7 +11,7 @@ from . import bias, mismatch, segmentation, timing
 from .devices import (MISMATCH_SIGMAS, SATURATION_MARGIN_V, SOLVER_STEPS, SOLVER_TOLERANCE_V, Part, operating_point,
                       switch_bias, threshold_shifts, threshold_sigma_v, unit_current_at)
 from ..process import ProcessError
-from ..spec import SpecError
+from ..spec import WINDOW_MARGIN_NS, SpecError
 
 # Unit width floor in kit minimum widths, so that a half-width unit still falls in a model bin
 WIDTH_FLOOR = 2
@@ -62,7 +62,7 @@ class Segments:
 
 def unit_sigma(device, corner, part, current_a, vds=None):
     """Relative sigma of the unit current, gm/ID x sigma(VT)."""
-    point = device.operating_point(corner, part.w_um, part.l_um, current_a, vds_v=vds)
+    point = operating_point(device, corner, part, current_a, vds=vds)
     return point.gm_over_id * threshold_sigma_v(device, part)
 
 
@@ -84,19 +84,33 @@ def _longest(device):
     return min(device.lmax_um, device.table_lmax_um)
 
 
-def _meets(device, corners, width, length, current_a, target):
-    try:
-        return _worst_sigma(device, corners, Part(width, length), current_a)[0] <= target
-    except ProcessError:
-        return False
+def _meets(device, order, width, length, current_a, target):
+    """Whether the unit sigma meets the target at every corner of order. The first corner that misses, or that
+    the table can't bias, ends the check and moves to the front of order."""
+    for corner in order:
+        try:
+            missed = unit_sigma(device, corner, Part(width, length), current_a) > target
+        except ProcessError:
+            missed = True
+        if missed:
+            order.remove(corner)
+            order.insert(0, corner)
+            return False
+    return True
 
 
-def _shortest_length(device, corners, width, current_a, target):
-    """Shortest length on the layout grid whose worst-corner sigma meets the target, or None.
+def _on_grid(length):
+    return round(math.ceil(length / LENGTH_GRID_UM - 1e-6) * LENGTH_GRID_UM, 4)
+
+
+def _shortest_length(device, order, width, current_a, target):
+    """Shortest length on the layout grid whose worst-corner sigma meets the target, or None. order lists the
+    corners, each that misses moved to its front.
 
     Lengths are stepped up by LENGTH_STEP from the shortest to the table's longest, and the first step that
     meets the target is bisected from the one before it. Where the longest length can carry the current and
-    misses the target, no shorter one is tried."""
+    misses the target, no shorter one is tried. The bisection ends once both ends round up to the same grid
+    length."""
     shortest = math.ceil(device.lmin_um / LENGTH_GRID_UM - 1e-6) * LENGTH_GRID_UM
     longest = math.floor(_longest(device) / LENGTH_GRID_UM + 1e-6) * LENGTH_GRID_UM
     lengths = [shortest]
@@ -104,21 +118,21 @@ def _shortest_length(device, corners, width, current_a, target):
         lengths.append(lengths[-1] * LENGTH_STEP)
     lengths.append(longest)
     try:
-        if _worst_sigma(device, corners, Part(width, longest), current_a)[0] > target:
+        if _worst_sigma(device, order, Part(width, longest), current_a)[0] > target:
             return None
     except ProcessError:
         pass
     for short, long in zip([None, *lengths], lengths):
-        if not _meets(device, corners, width, long, current_a, target):
+        if not _meets(device, order, width, long, current_a, target):
             continue
         if short is None:
             return round(long, 4)
         low, high = short, long
-        while high - low > LENGTH_GRID_UM / 50:
+        while high - low > LENGTH_GRID_UM / 50 and _on_grid(low) != _on_grid(high):
             middle = 0.5 * (low + high)
-            low, high = (low, middle) if _meets(device, corners, width, middle, current_a, target) else (middle, high)
-        length = round(math.ceil(high / LENGTH_GRID_UM - 1e-6) * LENGTH_GRID_UM, 4)
-        while not _meets(device, corners, width, length, current_a, target):
+            low, high = (low, middle) if _meets(device, order, width, middle, current_a, target) else (middle, high)
+        length = _on_grid(high)
+        while not _meets(device, order, width, length, current_a, target):
             length = round(length + LENGTH_GRID_UM, 4)
             if length > longest + 1e-9:
                 return None
@@ -132,10 +146,10 @@ def unit_candidates(spec, device, corners, target, key="error.inl_lsb", known=No
     known = {} if known is None else known
     if target in known:
         return list(known[target])
-    found = []
+    found, order = [], list(corners)
     for step in UNIT_WIDTH_STEPS:
         width = round(WIDTH_FLOOR * device.wmin_um * step, 4)
-        length = _shortest_length(device, corners, width, spec.unit_current_a, target)
+        length = _shortest_length(device, order, width, spec.unit_current_a, target)
         if length is not None and _in_bins(device, Part(width, length)):
             found.append(Part(width, length))
     if not found:
@@ -152,14 +166,17 @@ class NoRoom(ProcessError):
 
 
 def _unit_drain(source_device, corner, unit, cascode, unit_current, segment_current, common, shifts, start=None,
-                give_up=None):
+                give_up=None, slopes=None):
     """Unit drain voltage that leaves the unit and the cascode equal room above vdsat, margin and threshold
     shift, with each at its own drain and body voltage.
 
     The sum of the two rooms hardly moves with the drain voltage, so with give_up the search stops as soon as
-    their mean margin falls below it."""
+    their mean margin falls below it, and it ends with NoRoom too where the balanced margins settle below zero.
+    slopes maps a corner to the secant slope that its last search ended with, which the first step takes, and
+    receives this search's."""
     drain = start if start and 0 < start < common else common / 2
-    before = None
+    slopes = {} if slopes is None else slopes
+    first, before = slopes.get(corner, -2.0), None
     for _ in range(SOLVER_STEPS):
         unit_point = operating_point(source_device, corner, unit, unit_current, vds=drain)
         cascode_point = operating_point(source_device, corner, cascode, segment_current, vsb=drain,
@@ -168,11 +185,17 @@ def _unit_drain(source_device, corner, unit, cascode, unit_current, segment_curr
         cascode_room = common - drain - cascode_point.vdsat - shifts["cascode"]
         if give_up is not None and (unit_room + cascode_room) / 2 - SATURATION_MARGIN_V < give_up:
             raise NoRoom(f"{source_device.name} at {corner}: no room for the unit and the cascode")
-        # secant steps, from a slope of -2
+        # secant steps, from a slope near -2
         residual = cascode_room - unit_room
-        slope = (residual - before[1]) / (drain - before[0]) if before and drain != before[0] else -2.0
+        slope = (residual - before[1]) / (drain - before[0]) if before and drain != before[0] else first
         step = -residual / (slope if slope < -0.5 else -2.0)
         if abs(step) < SOLVER_TOLERANCE_V:
+            if before:
+                slopes[corner] = slope
+            if give_up is not None and min(drain - unit_point.vdsat - SATURATION_MARGIN_V - shifts["unit"],
+                                           common - drain - cascode_point.vdsat - SATURATION_MARGIN_V
+                                           - shifts["cascode"]) < 0:
+                raise NoRoom(f"{source_device.name} at {corner}: no room for the unit and the cascode")
             return drain, unit_point, cascode_point
         before = (drain, residual)
         drain = min(max(drain + step, 0.5 * drain), common - 0.5 * (common - drain))
@@ -180,16 +203,17 @@ def _unit_drain(source_device, corner, unit, cascode, unit_current, segment_curr
 
 
 def stack(spec, source_device, switch_device, corner, vdd, unit, cascode, switch, segment_units, switched=None,
-          start=None, give_up=None):
+          start=None, give_up=None, slopes=None):
     """Bias, margins and unit impedance of one segment's stack at one corner, with the output at its lowest.
-    give_up ends a stack whose unit and cascode margins fall below it early, with NoRoom."""
+    give_up ends a stack whose unit and cascode margins fall below it early, or settle below zero, with NoRoom.
+    start and slopes start the search for the unit drain voltage as in _unit_drain."""
     unit_current = spec.unit_current_a
     segment_current = segment_units * unit_current
     switched = switched or switch_bias(spec, switch_device, corner, vdd, switch, segment_current)
     shifts = threshold_shifts(source_device, switch_device, unit, cascode, switch)
     common = switched["common"]
     drain, unit_point, cascode_point = _unit_drain(source_device, corner, unit, cascode, unit_current,
-                                                   segment_current, common, shifts, start, give_up)
+                                                   segment_current, common, shifts, start, give_up, slopes)
 
     # body transconductance
     shifted = operating_point(source_device, corner, cascode, segment_current, vsb=drain + VSB_STEP_V,
@@ -265,11 +289,14 @@ def _switches(device):
 
 
 def _biased(biases, spec, switch_device, corners, switch, name, segment_current):
-    """switch_bias remembered in biases, or None where the table can't bias the switch."""
+    """switch_bias remembered in biases, or None where the table can't bias the switch. The last switch biased at
+    the same corner gives the first guess of the source voltage."""
     if (switch, name) not in biases:
+        start = next((found["common"] for (_, corner), found in reversed(biases.items()) if corner == name and found),
+                     None)
         try:
             biases[switch, name] = switch_bias(spec, switch_device, name, corners[name]["vdd"], switch,
-                                               segment_current)
+                                               segment_current, start)
         except ProcessError:
             biases[switch, name] = None
     return biases[switch, name]
@@ -300,7 +327,7 @@ def size_stack(spec, source_device, switch_device, corners, unit, segment_units,
     cascodes = _cascodes(source_device)
     switches = _switches(switch_device)
     biases = {} if biases is None else biases
-    drains = {}
+    drains, slopes = {}, {}
 
     def biased(switch, name):
         return _biased(biases, spec, switch_device, corners, switch, name, segment_current)
@@ -311,7 +338,7 @@ def size_stack(spec, source_device, switch_device, corners, unit, segment_units,
             return None
         try:
             room = stack(spec, source_device, switch_device, name, corners[name]["vdd"], unit, cascode, switch,
-                         segment_units, switched, drains.get(name), -BOUND_SLACK_V)
+                         segment_units, switched, drains.get(name), -BOUND_SLACK_V, slopes)
         except ProcessError:
             return None
         drains[name] = room["unit_drain_v"]
@@ -348,8 +375,11 @@ def size_stack(spec, source_device, switch_device, corners, unit, segment_units,
     smallest = Part(min(part.w_um for part in cascodes), min(part.l_um for part in cascodes))
 
     def quick_enough(cascode, switch, names):
+        """Whether the pair's least settling passes the limit at every corner. Where it misses, the slowest corner's
+        least settling is kept."""
         if settles is None:
             return True
+        floors = {}
         for name in names:
             switched = biased(switch, name)
             if switched is None:
@@ -357,10 +387,11 @@ def size_stack(spec, source_device, switch_device, corners, unit, segment_units,
             thermal_v = BOLTZMANN_OVER_CHARGE * (corners[name]["temp"] + 273.15)
             room = {"switch_gm_over_id": switched["point"].gm_over_id, "cascode_gm_s": segment_current / thermal_v,
                     "switch_gm_s": switched["point"].gm}
-            found = settles(cascode, switch, name, room)
-            if found["total_ns"] > spec.settling_ns:
-                keep_late(found, name, floor=True)
-                return False
+            floors[name] = settles(cascode, switch, name, room)
+        slowest = max(floors, key=lambda name: floors[name]["total_ns"])
+        if floors[slowest]["total_ns"] > spec.settling_ns:
+            keep_late(floors[slowest], slowest, floor=True)
+            return False
         return True
 
     switches = [switch for switch in switches if quick_enough(smallest, switch, corners)]
@@ -431,14 +462,31 @@ def _hopeless(spec, source, switch_device, corners, units, segment_units, biases
             return True
         common, switch = max(commons, key=lambda pair: pair[0])
         unit_floor = min(_floor(source, name, unit, spec.unit_current_a) for unit in units)
-        cascode_floor = min(_floor(source, name, cascode, segment_current, vsb=unit_floor + SATURATION_MARGIN_V)
-                            for cascode in cascodes)
         shifts = min((threshold_shifts(source, switch_device, unit, largest, switch) for unit in units),
                      key=lambda shift: shift["unit"] + shift["cascode"])
-        room = common - unit_floor - cascode_floor - 2 * SATURATION_MARGIN_V - shifts["unit"] - shifts["cascode"]
-        if room < -BOUND_SLACK_V:
+
+        # The room falls as the cascode floor rises, so one cascode with room is as good as the least floor.
+        # Wide short cascodes have the least vdsat and come first.
+        for cascode in sorted(cascodes, key=lambda part: part.l_um / part.w_um):
+            cascode_floor = _floor(source, name, cascode, segment_current, vsb=unit_floor + SATURATION_MARGIN_V)
+            room = common - unit_floor - cascode_floor - 2 * SATURATION_MARGIN_V - shifts["unit"] - shifts["cascode"]
+            if room >= -BOUND_SLACK_V:
+                break
+        else:
             return True
     return False
+
+
+class LateSettling(SpecError):
+    """No stack that stays saturated settles within the settling limit."""
+
+
+def settling_key(spec):
+    """The key that sets the settling limit: dac.settling_ns where the specification sets it below the bench's
+    window, or else the update rate, whose period sets the window."""
+    if spec.settling_ns < spec.period_ns - WINDOW_MARGIN_NS - 1e-9:
+        return "dac.settling_ns"
+    return "dac.update_rate_msps"
 
 
 def size_unit_and_stack(spec, source, switch_device, corners, target, segments, needed, key="error.inl_lsb",
@@ -475,12 +523,16 @@ def size_unit_and_stack(spec, source, switch_device, corners, target, segments, 
     if best is None and late:
         part = timing.largest_part(late)
         closest = "the closest takes at least" if late["floor"] else "the closest takes"
-        raise SpecError(f"{spec.path}: dac.settling_ns: no stack that stays saturated settles within "
-                        f"{spec.settling_ns:g} ns at every corner; {closest} {late['total_ns']:.3f} ns at "
-                        f"{late['corner']}, where the largest part is the {timing.NAMES[part]}, "
-                        f"{late[part + '_ns']:.3f} ns")
+        settling = settling_key(spec)
+        limit = (f"{spec.settling_ns:g} ns" if settling == "dac.settling_ns"
+                 else f"the {spec.settling_ns:g} ns window of the update period")
+        raise LateSettling(f"{spec.path}: {settling}: no stack that stays saturated settles within {limit} at every "
+                           f"corner; {closest} {late['total_ns']:.3f} ns at {late['corner']}, where the largest part "
+                           f"is the {timing.NAMES[part]}, {late[part + '_ns']:.3f} ns")
     if best is None:
-        raise SpecError(f"{spec.path}: dac.full_scale_ma and segmentation.binary_bits: the largest segment of "
+        # The split is a key of the specification only where the specification pins it.
+        pinned = " and segmentation.binary_bits" if segments.binary_bits == spec.binary_bits else ""
+        raise SpecError(f"{spec.path}: dac.full_scale_ma{pinned}: the largest segment of "
                         f"{segments.largest_units} units carries {segments.largest_units * spec.unit_current_a * 1e3:.3g} "
                         f"mA, and no unit, cascode and switch stay saturated with their mismatch, with the unit "
                         f"impedance the INL needs, at every corner")
@@ -490,25 +542,35 @@ def size_unit_and_stack(spec, source, switch_device, corners, target, segments, 
 def reference_bias(spec, device, corner, reference, cascode, room, count, cascodes):
     """Gate voltage that the reference sets with IREF shared by count fingers of the reference part, and their
     drain voltage. With cascodes, each of that many copies of the segment's cascode carries an equal part of
-    IREF."""
+    IREF. A diode reference settles where it does whatever its first guess, so the device remembers it."""
     iref = spec.iref_ua * 1e-6
     share = iref / count
     if not cascodes:
-        vgs = room["unit_vgs_v"]
-        for _ in range(SOLVER_STEPS):
-            updated = operating_point(device, corner, reference, share, vds=vgs).vgs
-            if abs(updated - vgs) < 1e-7:
-                return updated, updated
-            vgs = updated
-        raise ProcessError(f"{device.name} at {corner}: the diode reference did not settle")
-    drain = room["unit_drain_v"]
+        def diode():
+            vgs = room["unit_vgs_v"]
+            for _ in range(SOLVER_STEPS):
+                updated = operating_point(device, corner, reference, share, vds=vgs).vgs
+                if abs(updated - vgs) < 1e-7:
+                    return updated, updated
+                vgs = updated
+            raise ProcessError(f"{device.name} at {corner}: the diode reference did not settle")
+
+        return device.recalled(("diode reference", corner, reference, share), diode)
+    drain, before = room["unit_drain_v"], None
     for _ in range(SOLVER_STEPS):
         vgs = operating_point(device, corner, reference, share, vds=drain).vgs
         updated = room["cascode_gate_v"] - operating_point(device, corner, cascode, iref / cascodes, vsb=drain,
                                                            vds=vgs - drain).vgs
         if abs(updated - drain) < 1e-7:
             return vgs, updated
-        drain = updated
+
+        # secant steps on the change, whose slope a plain step takes as -1
+        change, following = updated - drain, updated
+        if before is not None and drain != before[0]:
+            slope = (change - before[1]) / (drain - before[0])
+            if -3 < slope < -0.5:
+                following = drain - change / slope
+        before, drain = (drain, change), following
     raise ProcessError(f"{device.name} at {corner}: the cascoded reference did not settle")
 
 
@@ -656,6 +718,26 @@ def sigma_targets(spec, segments):
             mismatch.sigma_for_dnl(segments.unary_bits, segments.binary_bits, spec.mismatch_dnl_lsb, sample_yield))
 
 
+def late_settling(spec, process, segments, known=None):
+    """The settling limit's refusal of a split whose clock buffer can't close its latches in time, so that its
+    stacks are never tried, behind the buffer that opens the quickest; or None. Only a limit that the
+    specification sets below the bench's window is looked at, since the update rate sets the window."""
+    if settling_key(spec) != "dac.settling_ns":
+        return None
+    inl_target, dnl_target = sigma_targets(spec, segments)
+    key = "error.inl_lsb" if inl_target <= dnl_target else "error.dnl_lsb"
+    settles = timing.model(spec, process, segments, late=True)[1]
+    try:
+        size_unit_and_stack(spec, process.device(spec.source_device), process.device(spec.switch_device),
+                            process.corners, min(inl_target, dnl_target), segments, required_impedance(spec), key,
+                            known, settles)
+    except LateSettling as error:
+        return str(error).removeprefix(f"{spec.path}: ")
+    except (SpecError, ProcessError):
+        pass
+    return None
+
+
 def size_split(spec, process, binary_bits, known=None):
     """Unit, cascode and switch pair for one split of the bits, at the yield target of both rows. known carries
     the unit candidates from split to split."""
@@ -685,6 +767,10 @@ def size_candidate(spec, process, binary_bits, known=None):
         reference = size_reference(spec, source, process.corners, split.unit, split.cascode, split.rooms, sigmas,
                                    segments.largest_units)
         rest = periphery(spec, process, split)
+    except timing.LateClosing as error:
+        return segmentation.Candidate(segments, inl_target, dnl_target,
+                                      reason=str(error).removeprefix(f"{spec.path}: "),
+                                      also=late_settling(spec, process, segments, known))
     except SpecError as error:
         return segmentation.Candidate(segments, inl_target, dnl_target,
                                       reason=str(error).removeprefix(f"{spec.path}: "))
@@ -722,6 +808,28 @@ def search(spec, process):
         if binary_bits not in found:
             found[binary_bits] = size_candidate(spec, process, binary_bits, known)
     return [found[binary_bits] for binary_bits in range(spec.bits + 1)]
+
+
+def unit_cascode_bound(spec, process, chosen):
+    """Least area that a cascode in every unit could give the chosen split, against the area it has.
+
+    A cascode in each unit at the unit's current sets every unit's drain alike, whatever its segment, so the
+    carry share would go to mismatch and a shorter unit would do. The bound takes the least unit for that
+    target, adds the kit's smallest device to each unit and drops the segments' cascodes. Where it is not under
+    the split's area, no cascode per unit can win. The tool sizes and draws segment cascodes only."""
+    source = process.device(spec.source_device)
+    segments, split = chosen.segments, chosen.split
+    released = dataclasses.replace(spec, carry_dnl_lsb=0.0)
+    target = min(sigma_targets(released, segments))
+    unit = min(unit_candidates(released, source, process.corners, target), key=segmentation.footprint_um2)
+    smallest = Part(source.wmin_um, source.lmin_um)
+    bound = (spec.units * (segmentation.footprint_um2(unit) + segmentation.footprint_um2(smallest))
+             + segments.count * 2 * segmentation.footprint_um2(split.switch))
+    area = chosen.area.units + chosen.area.stacks
+    return {"unit_w_um": unit.w_um, "unit_l_um": unit.l_um, "sigma_target_pct": round(100 * target, 4),
+            "cascode_w_um": smallest.w_um, "cascode_l_um": smallest.l_um,
+            "units_and_stacks_bound_um2": round(bound, 1), "units_and_stacks_um2": round(area, 1),
+            "could_win": bound < area}
 
 
 def size(spec, process, candidates=None):
@@ -818,6 +926,7 @@ def size(spec, process, candidates=None):
                      "corners": split.settling,
                      "worst_corner": max(split.settling, key=lambda name: split.settling[name]["total_ns"])},
         **chosen.periphery,
+        "unit_cascodes": unit_cascode_bound(spec, process, chosen),
     }
 
 
@@ -833,15 +942,22 @@ def periphery(spec, process, split):
                                                 split.cascode, split.switch, cascode_bias, split.segments)
 
     # carry estimate against its share
-    carries = {name: sum(entry["current_error_units"][name] for entry in binary_cascodes) for name in process.corners}
-    worst = max(carries, key=lambda name: abs(carries[name]))
-    if abs(carries[worst]) > spec.carry_dnl_lsb:
+    def summed(level, name):
+        errors = [entry["current_error_units"][level][name] for entry in binary_cascodes]
+        return None if None in errors else sum(errors)
+
+    carries = {level: {name: summed(level, name) for name in process.corners} for level in bias.GATE_LEVELS}
+    level, worst = max(((level, name) for level in carries for name in carries[level]
+                        if carries[level][name] is not None), key=lambda case: abs(carries[case[0]][case[1]]))
+    if abs(carries[level][worst]) > spec.carry_dnl_lsb:
         raise SpecError(f"{spec.path}: error.carry_dnl_lsb: the binary cascodes leave an estimated carry error of "
-                        f"{carries[worst]:.3g} LSB at {worst}, past the share of {spec.carry_dnl_lsb:g} LSB")
+                        f"{carries[level][worst]:.3g} LSB at {worst} with the switch gates at "
+                        f"{bias.GATE_LEVEL_NAMES[level]}, past the share of {spec.carry_dnl_lsb:g} LSB")
     return {
         "cascode_bias": cascode_bias,
         "binary_cascodes": binary_cascodes,
-        "carry_error_lsb": {name: round(value, 4) for name, value in carries.items()},
+        "carry_error_lsb": {level: {name: None if value is None else round(value, 4) for name, value in values.items()}
+                            for level, values in carries.items()},
         "logic": bias.logic_sizes(switch_device, pmos),
         "load": bias.size_loads(spec, process),
     }

@@ -57,12 +57,16 @@ class Timing:
         self.gate_ff_per_um2 = self.inverter_ff / sum(w * l for w, l in reference.values())
 
     def drive(self, part):
-        """On current of a part with its gate at VDD, at the table's VDS."""
+        """On current of a part with its gate at VDD, at the table's VDS, from a guess scaled by W/L from the last
+        part of the same polarity."""
         polarity, w, l, fingers = part
         if (polarity, w, l) not in self._drives:
             device = self.nmos if polarity == "n" else self.pmos
             vgs = min(self.vdd, TABLE_TOP_VGS_V)
-            self._drives[polarity, w, l] = on_current(device, self.corner, w, l, vgs)
+            known = [(current, width, length) for (side, width, length), current in self._drives.items()
+                     if side == polarity]
+            guess = known[-1][0] * known[-1][2] / known[-1][1] * w / l if known else None
+            self._drives[polarity, w, l] = on_current(device, self.corner, w, l, vgs, guess)
         return fingers * self._drives[polarity, w, l]
 
     def switch_gate_ff(self, part):
@@ -100,17 +104,21 @@ class Timing:
         return (intrinsic + getattr(self.logic, f"{edge}_ps_per_ff") * load_ff) / strength
 
 
-def on_current(device, corner, w_um, l_um, vgs):
+def on_current(device, corner, w_um, l_um, vgs, guess=None):
     """Drain current of one finger at a gate voltage, by Newton steps on its log, halved where a step leaves
-    the table."""
-    current, step = 1e-6 * w_um / l_um, 0.0
+    the table. They start from guess, or from a small current where guess is missing or outside the table."""
+    small = 1e-6 * w_um / l_um
+    current, step, guessed = guess or small, 0.0, guess is not None
     for _ in range(60):
         try:
             point = device.operating_point(corner, w_um, l_um, current * math.exp(step))
         except ProcessError:
-            if abs(step) < 1e-6:
+            if abs(step) >= 1e-6:
+                step /= 2
+            elif guessed and current == guess:
+                current, guessed = small, False
+            else:
                 raise
-            step /= 2
             continue
         current *= math.exp(step)
         if abs(point.vgs - vgs) < 1e-6:
@@ -183,11 +191,16 @@ def corner_timings(process, nmos, pmos):
     return {name: Timing(process, nmos, pmos, name) for name in process.corners}
 
 
-def size_clock_buffer(spec, timings, logic, segments):
+class LateClosing(SpecError):
+    """No clock buffer closes the latches within an eighth of the period."""
+
+
+def size_clock_buffer(spec, timings, logic, segments, late=False):
     """The stage count of least CLKI arrival at the slowest corner and the fingers of each stage, with the
     fewest closing fingers that close the latches in time at every corner. A fast closing edge kicks every
     latch output, and through the drivers the switch gates, by a few LSB of output. timings holds a Timing
-    of every corner."""
+    of every corner. With late, a buffer that can't close the latches in time is kept with one closing finger,
+    the quickest to open, rather than refused."""
     gates = logic_gates(logic)
     some = next(iter(timings.values()))
     ratio = (some.gate_ff(gates["n"]) + some.gate_ff(gates["p"])) / some.input_ff(gates["inverter"])
@@ -205,10 +218,13 @@ def size_clock_buffer(spec, timings, logic, segments):
         if max(arrival["closing_clki_ps"] for arrival in arrivals.values()) <= limit:
             break
     else:
-        slowest = max(arrivals, key=lambda name: arrivals[name]["closing_clki_ps"])
-        raise SpecError(f"{spec.path}: dac.update_rate_msps: the clock buffer of {segments} latches closes them "
-                        f"{arrivals[slowest]['closing_clki_ps'] / 1e3:.3f} ns after CLK falls at {slowest}, past "
-                        f"{limit / 1e3:.3f} ns, an eighth of the period")
+        if not late:
+            slowest = max(arrivals, key=lambda name: arrivals[name]["closing_clki_ps"])
+            raise LateClosing(f"{spec.path}: dac.update_rate_msps: the clock buffer of {segments} latches closes "
+                              f"them {arrivals[slowest]['closing_clki_ps'] / 1e3:.3f} ns after CLK falls at "
+                              f"{slowest}, past {limit / 1e3:.3f} ns, an eighth of the period")
+        soft = 1
+        arrivals = {name: clock_path(timing, gates, stages, segments, soft) for name, timing in timings.items()}
     return {"stages": stages, "closing_fingers": soft, "closing_limit_ps": round(limit, 1),
             "corners": {name: {key: round(value, 1) for key, value in arrival.items()}
                         for name, arrival in arrivals.items()}}
@@ -292,13 +308,13 @@ def predict(spec, timing, logic, clock, segments, unit, cascode, switch, room, l
     return found
 
 
-def model(spec, process, segments):
+def model(spec, process, segments, late=False):
     """The clock buffer of a split and a function that predicts the settling of a unit, cascode, switch and
-    stack at one corner."""
+    stack at one corner. late keeps a buffer that can't close the latches in time, as size_clock_buffer does."""
     nmos, pmos = process.device(spec.switch_device), process.polarity("p")
     logic = bias.logic_sizes(nmos, pmos)
     corners = corner_timings(process, nmos, pmos)
-    clock = size_clock_buffer(spec, corners, logic, segments.count)
+    clock = size_clock_buffer(spec, corners, logic, segments.count, late)
     loads = bias.size_loads(spec, process)["ohm"]
 
     # the switching parts depend on the switch and its bias alone

@@ -1,4 +1,4 @@
-# dac10 pinned at 5 binary bits with a carry share of 0.0215 LSB, just above the 0.0213 LSB that the tool estimates for its binary cascodes there
+# dac10 pinned at 5 binary bits with a carry share of 0.014 LSB, where the stack search takes a 4/0.5 cascode whose binary cascodes leave an estimated 0.0125 LSB at tt
 name = "dac10"
 kit = "sky130A"
 process = "../../process/sky130_g5v0d10v5.json"
@@ -27,7 +27,7 @@ gradient_inl_lsb = 0.04
 gradient_dnl_lsb = 0.02
 # Error left at each carry by the binary segments' own cascodes, whose drain voltages differ from the unary
 # segments'
-carry_dnl_lsb = 0.0215
+carry_dnl_lsb = 0.014
 
 # target is the chance that all of the sign-off Monte Carlo samples pass the INL row, and likewise the DNL row
 [yield]

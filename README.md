@@ -28,7 +28,7 @@ The first block is dac10, the transmit-baseband DAC of our SKY130 test radio: 10
 Other targets are `make process`, which regenerates the committed process table
 `process/sky130_g5v0d10v5.json` from ngspice sweeps, `make rates`, which measures what a bench
 run costs on this machine, `make sizing-rates`, which times the sizing of a fixed set of specs
-at every split of their bits, and `make compare`, which reads the last sign-off report. After `pip install .` the tool runs as `dacsizer size specs/dac10.toml`,
+at every split of their bits and counts the operating points it solves, and `make compare`, which reads the last sign-off report. After `pip install .` the tool runs as `dacsizer size specs/dac10.toml`,
 `dacsizer netlist build/dac10/sizing.json`, `dacsizer count-units NETLIST SIZING_JSON` and
 `dacsizer compare REPORT_JSON SIZING_JSON`. The last sets the tool's predicted worst-of-40 INL and
 DNL at each corner against sign-off's Monte Carlo and fails where they differ by more than a factor
@@ -55,9 +55,11 @@ generators and benches.
 
 ## Tools the project needs
 
-ngspice 45, Magic, Netgen and KLayout with its Python module, the SKY130A kit under `$PDK_ROOT`,
-and the Python packages in `requirements.txt` (laygo2 among them). `.ci/run` installs the Python
-packages into `.venv` and runs `make test`.
+ngspice 45, Magic, Netgen and KLayout with its Python module, the SKY130A kit under `$PDK_ROOT`
+(`/opt/pdk` where it is not set), Python 3.11 or newer as `python3` with its venv module, and the
+Python packages in `requirements.txt` (laygo2 among them). `make` installs those packages into `.venv`
+on its first run, and again whenever `requirements.txt` is newer, so `make` and `make test` work on a
+fresh clone. `.ci/run` checks that the tools are there and runs `make test`.
 
 The sign-off is `signoff`, the machine's sign-off command. `signoff run signoff/dac10.toml` runs
 DRC, LVS and extraction of the drawn cells and the benches of every row of the specification.
