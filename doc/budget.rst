@@ -42,34 +42,33 @@ for the whole block.
      - 1.80
      - 9171
 
-The rows below come from one run of ``time .ci/run`` on a clean clone of commit c21d9bd, with an
+The rows below come from one run of ``time .ci/run`` on a clean clone of commit 27c561e, with an
 empty HOME and PDK_ROOT unset, and each sign-off row from the seconds that its check printed in that
 run. It is the CI run that the sign-off figures of this document and of "Design of dac10" come from.
-The machine was not idle: ``budget/settle_tolerance.py`` ran four transients at once for its first
-few minutes and two until about two thirds of it, and a test run and ``make sizing-rates`` shared it
-for a while. The run ended in SIGNOFF OPEN, with the escaped fault a row of ``signoff/pending``, and
-``dacsizer compare`` passed.
+The machine was not idle: a run of ``make`` on another clean clone, the sizing of every spec in
+``tests/cases`` twice and ``make sizing-rates`` shared it for its first minutes. The run ended in
+SIGNOFF OPEN, with the escaped fault a row of ``signoff/pending``, and ``dacsizer compare`` passed.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - wall time
-   * - unit tests, 803 passed and 8 expected failures
-     - 347 s
+   * - unit tests, 829 passed and 5 expected failures
+     - 240 s
    * - sign-off drc of the three drawn cells
-     - 10 s
+     - 6 s
    * - sign-off lvs of the three drawn cells
-     - 2 s
+     - 1 s
    * - sign-off pex of the three drawn cells
-     - 2 s
+     - 1 s
    * - sign-off spec: 123 runs of the static bench, 3 of the dynamic bench and 1 of the sine
        bench on the whole schematic
-     - 959 s
+     - 1133 s
    * - sign-off faults, 120 runs of the static bench with the planted fault
-     - 82 s
-   * - ``.ci/run`` in all, Python packages included
-     - 23 min 46 s
+     - 91 s
+   * - ``.ci/run`` in all, ``.venv`` built from ``requirements.txt`` included
+     - 24 min 48 s
 
 Each bench's own log line gives its ngspice wall time in the same run, where sign-off ran up to
 eight benches at once.
@@ -82,31 +81,31 @@ eight benches at once.
      - ngspice wall time a run (s)
    * - static, tt samples
      - 40
-     - 7.5 on average, 10.4 at most
+     - 5.4 on average, 7.8 at most
    * - static, ss_hot samples
      - 40
-     - 6.3 on average, 8.9 at most
+     - 4.7 on average, 5.5 at most
    * - static, ff_cold samples
      - 40
-     - 8.3 on average, 14.3 at most
+     - 7.4 on average, 8.7 at most
    * - dynamic, tt
      - 1
-     - 623.2
+     - 772.7
    * - dynamic, ss_hot
      - 1
-     - 579.1
+     - 745.3
    * - dynamic, ff_cold
      - 1
-     - 664.4
+     - 819.9
    * - sine, tt (two operating points and 27 updates)
      - 1
-     - 834.2
+     - 1036.7
 
 The whole CI run is well inside the 60 minutes on 8 cores of "alr-dac-sizer architecture", section
 "Budgets". The sine bench is the longest single run and sets the spec check's length once the
-static samples are done. On a machine of 2 cores the same runs add up to about 3,610 s of ngspice
-for the spec check and 555 s for the faults, about 35 minutes on two cores, and with the unit
-tests and the build about 42 minutes, inside the 60 minutes too. That projection adds up the times
+static samples are done. On a machine of 2 cores the same runs add up to about 4,090 s of ngspice
+for the spec check and 650 s for the faults, about 40 minutes on two cores, and with the unit
+tests and the build about 45 minutes, inside the 60 minutes too. That projection adds up the times
 above, which ran eight at once and so read long.
 
 What the first table shows, with ngspice's own timings from the same run of ``make rates`` under
@@ -132,9 +131,9 @@ Headroom with mismatch
 The tool keeps each device of the stack 0.1 V above its vdsat beyond a 3-sigma threshold shift.
 ``pytest tests/test_ngspice.py -k mismatch -s`` runs one segment's stack (32 units, cascode and
 switch pair) at ss_hot with the kit's mismatch on seeds 1 to 10, at the tool's bias voltages and
-with the output at its lowest. On commit c21d9bd the least VDS less vdsat over the ten seeds was
-0.123 V for the unit with the largest vdsat, 0.136 V for the cascode and 1.156 V for the on switch,
-so every device kept the 0.1 V rule. The unit's figure is that close to 0.1 V because the tool
+with the output at its lowest. In the CI run of commit 27c561e the least VDS less vdsat over the
+ten seeds was 0.112 V for the unit with the largest vdsat, 0.124 V for the cascode and 1.196 V for
+the on switch, so every device kept the 0.1 V rule. The unit's figure is that close to 0.1 V because the tool
 spends the stack's room down to the 3-sigma allowance at ss_hot, where it leaves 20 mV.
 
 Static bench
@@ -221,8 +220,8 @@ alone. The same run timed the whole bench command, as sign-off starts it, once a
      - 2.0397
 
 In the CI run named in "Rates on this machine", where ``signoff run signoff/dac10.toml`` starts
-eight samples at once, the bench's own log gave a mean ngspice time a sample of 7.4 s at tt, 7.4 s
-at ss_hot and 7.6 s at ff_cold, the longest 13.7 s, against the 24 s of row R4.
+eight samples at once, the bench's own log gave a mean ngspice time a sample of 5.4 s at tt, 4.7 s
+at ss_hot and 7.4 s at ff_cold, the longest 8.7 s, against the 24 s of row R4.
 
 Dynamic bench
 -------------
@@ -263,25 +262,25 @@ The figures below are the ones ``signoff run signoff/dac10.toml`` printed in the
      - half LSB (uV)
      - supply current beyond full scale (mA)
    * - tt
-     - 1.458
-     - 1.425
-     - 98.31
-     - 0.286
+     - 1.398
+     - 1.368
+     - 98.22
+     - 0.285
    * - ss_hot
-     - 2.189
-     - 2.123
-     - 123.39
+     - 2.076
+     - 1.990
+     - 123.15
      - 0.270
    * - ff_cold
-     - 1.074
-     - 1.059
-     - 81.11
-     - 0.304
+     - 1.034
+     - 1.019
+     - 81.05
+     - 0.303
 
-Against the 97.8, 124.5 and 82.0 uV of a full scale of exactly 2 mA the bands lie 0.5 % above, 0.9 %
-below and 1.1 % below, where the run's own full scale lies 0.5 % above, 0.4 % below and 0.8 % above
-2 mA. At ff_cold the band falls about 2 % short of the full scale, as it did on the earlier sizing.
-The step up is the slower one at every corner, by 0.015 to 0.066 ns. The first runs of this sizing,
+Against the 97.8, 124.5 and 82.0 uV of a full scale of exactly 2 mA the bands lie 0.4 % above, 1.1 %
+below and 1.2 % below, where the run's own full scale lies 0.4 % above, 0.6 % below and 0.7 % above
+2 mA. At ff_cold the band falls about 2 % short of the full scale, as it did on the earlier sizings.
+The step up is the slower one at every corner, by 0.015 to 0.086 ns. The first runs of this sizing,
 before the clock buffer closed the latches softly and before the cascode gate had its capacitor,
 read 10.97 and then 3.15 ns at ss_hot (rows K1 and K2 of the design review).
 
@@ -451,42 +450,42 @@ that the record repeats. sfdr_dbc is the tone over the largest other bin of its 
      - loss switching off, to 256
      - loss switching off, to 768
    * - unary
-     - 0.0450
-     - 0.0444
-     - 0.0437
-     - 0.0436
+     - 0.0448
+     - 0.0442
+     - 0.0434
+     - 0.0432
    * - B4
-     - 0.0452
-     - 0.0446
-     - 0.0438
-     - 0.0436
-   * - B3
-     - 0.0480
-     - 0.0474
+     - 0.0447
+     - 0.0442
      - 0.0437
-     - 0.0436
+     - 0.0435
+   * - B3
+     - 0.0462
+     - 0.0456
+     - 0.0437
+     - 0.0435
    * - B2
-     - 0.0553
-     - 0.0547
-     - 0.0489
-     - 0.0487
+     - 0.0517
+     - 0.0511
+     - 0.0455
+     - 0.0454
    * - B1
-     - 0.0702
-     - 0.0696
-     - 0.0632
-     - 0.0630
+     - 0.0631
+     - 0.0625
+     - 0.0563
+     - 0.0561
    * - B0
-     - 0.0995
-     - 0.0990
-     - 0.0916
-     - 0.0914
+     - 0.0857
+     - 0.0852
+     - 0.0780
+     - 0.0778
 
-The losses come from the bench's log line in the CI run. The record gives 73.88 dBc, against the
+The losses come from the bench's log line in the CI run. The record gives 73.91 dBc, against the
 stretch row's 60 dBc, with the largest spur in bin 229. The rounding of the codes puts its spur
 there: the ideal codes of the record alone give 73.1 dBc in that bin. A unary step switching on
-now loses 0.0013 of a period more than one switching off, where it lost 0.044 more with the
-clock inverters of the first schematic. By the hand calculation below, a second harmonic from
-that difference alone lies 20 log10(1 / (2 x 0.1191 x 0.4244 x 0.00065)) = 83.6 dB below the tone.
+now loses 0.0010 to 0.0014 of a period more than one switching off, where it lost 0.044 more with
+the clock inverters of the first schematic. By the hand calculation below, a second harmonic from
+that difference alone lies 20 log10(1 / (2 x 0.1191 x 0.4244 x 0.0007)) = 83.0 dB below the tone.
 
 The first schematic's record gave 52.53 dBc, with the largest spur in bin 38, the second
 harmonic. A step that switched on missed about 0.04 of a period more than one that switched off,
@@ -587,7 +586,7 @@ should lie about 0.7 dB below the bench's.
 
 On the netlist of commit a707256, with the clock buffer sized for its fan-out,
 ``python3 budget/sine_crosscheck.py --updates 120`` ran again while CI runs shared the machine.
-Its own sine bench gave 73.88 dBc, as in the CI run. The direct transient took 4,833 s of ngspice.
+Its own sine bench gave 73.88 dBc, as in that commit's CI run. The direct transient took 4,833 s of ngspice.
 After the fit, of 50.02 ohm and an LSB of 198.5 uV, the period averages differ from the record by
 0.060 LSB rms, and by 0.198 LSB at most, at the first update, which follows the operating point.
 
@@ -604,10 +603,10 @@ either way. It also sets each corner's settling against the tool's prediction an
 25 %. ``make test`` runs it after sign-off. The planted fault halves every unit's width on the
 reference's gate, so each unit runs at its own current density and half its current. Its sigma is
 then sqrt(2) times the unit's at about the same gm/ID, and the tool gives the ratio at each corner
-from the process table as ``half_width_sigma_ratio``, 1.376, 1.299 and 1.440 at tt, ss_hot and
+from the process table as ``half_width_sigma_ratio``, 1.379, 1.302 and 1.444 at tt, ss_hot and
 ff_cold. The fault scales a sample's INL by that ratio, so a clean worst of 40 above 1 LSB over
-the ratio lets it be caught. In the CI run the fault's worst, ff_cold sample 6, read 0.807 LSB,
-and the clean worst was 0.589 LSB, a ratio of 1.37 against the tool's 1.440.
+the ratio lets it be caught. In the CI run the fault's worst, ff_cold sample 19, read 0.883 LSB,
+and the clean worst, the same sample, 0.647 LSB, a ratio of 1.37 against the tool's 1.444.
 
 The comparison on the CI run's report, on the schematic:
 
@@ -623,35 +622,41 @@ The comparison on the CI run's report, on the schematic:
      - ratio
      - fault catch threshold (LSB)
    * - tt
-     - 0.490
-     - 0.484
-     - 0.988
-     - 0.265
-     - 0.279
-     - 1.052
-     - 0.727
+     - 0.541
+     - 0.545
+     - 1.008
+     - 0.293
+     - 0.396
+     - 1.350
+     - 0.725
    * - ss_hot
-     - 0.368
-     - 0.384
-     - 1.043
-     - 0.200
-     - 0.234
-     - 1.174
-     - 0.770
+     - 0.405
+     - 0.501
+     - 1.237
+     - 0.220
+     - 0.313
+     - 1.425
+     - 0.768
    * - ff_cold
-     - 0.607
-     - 0.589
-     - 0.971
-     - 0.329
-     - 0.349
-     - 1.061
-     - 0.694
+     - 0.670
+     - 0.647
+     - 0.965
+     - 0.363
+     - 0.488
+     - 1.342
+     - 0.693
 
-Every ratio lies between 0.97 and 1.17, inside the factor of 1.5. No clean worst lies above its
-catch threshold, so the fault escapes at every corner. The carry share of the DNL made the unit
-longer and its sigma smaller, which moved the clean worst at ff_cold from 0.749 LSB in an earlier
-run to 0.598 LSB in the CI run of commit a707256 and 0.589 LSB in this one, below the threshold. Row
-R3 of the design review foresaw escapes, and the unit is not shrunk to catch the fault.
+Every ratio lies between 0.96 and 1.43, inside the factor of 1.5. The DNL ratios are the largest
+yet, and one sample makes them. Seed 5 gives the worst DNL at every corner, at the carry into code
+320, and at ff_cold it reads 0.488 LSB where the next worst sample reads 0.369 LSB. By the tool's
+law a worst of 40 that high, less the 0.014 LSB of systematic carry error that the nominal run
+gives, comes once in 80 runs. The median of the 40 samples' DNL at ff_cold, 0.220 LSB, lies 2.5 %
+above the law's median of one sample, 0.215 LSB, so the spread of the samples agrees with the law
+and the worst sample is a tail. No clean worst lies above its catch threshold, so the fault
+escapes at every corner. The carry share of 0.03 LSB made the unit shorter than the 0.07 LSB share
+before it, which moved the clean worst at ff_cold from 0.589 LSB in the CI run of commit c21d9bd
+to 0.647 LSB in this one, still below the threshold. Row R3 of the design review foresaw escapes,
+and the unit is sized to its yield target, never for the fault.
 
 .. list-table::
    :header-rows: 1
@@ -661,17 +666,17 @@ R3 of the design review foresaw escapes, and the unit is not shrunk to catch the
      - settling, dynamic bench (ns)
      - difference
    * - tt
-     - 1.583
-     - 1.458
-     - +8.6 %
+     - 1.569
+     - 1.398
+     - +12.2 %
    * - ss_hot
-     - 2.272
-     - 2.189
-     - +3.8 %
+     - 2.251
+     - 2.076
+     - +8.4 %
    * - ff_cold
-     - 1.188
-     - 1.074
-     - +10.6 %
+     - 1.182
+     - 1.034
+     - +14.4 %
 
 The prediction lies above the bench at every corner. Section "Sine bench" sets its parts against
 the node times of one segment.
@@ -679,151 +684,112 @@ the node times of one segment.
 Sizing time
 -----------
 
-Any spec of up to 12 bits must size in under 10 s on one core on a loaded machine, with every split
-of its bits tried as the segmentation search tries them. Each split is sized whole, with its
-reference, cascode bias and binary cascodes. ``make sizing-rates`` runs the search on a fixed set
-of specs on one core, over every split even where a spec pins one, and then finishes the chosen
-split, or the pinned one (Monte Carlo, corner figures and loads). It is a benchmark and gates
-nothing.
+Any spec of up to 12 bits must size in under 10 s on one core, with every split of its bits tried
+as the segmentation search tries them. Each split is sized whole, with its reference, cascode bias
+and binary cascodes. The machine is shared, so a time moves with its load, and we measure the
+sizing by how many operating points it solves and how many table crossings those take, which do
+not move. ``make sizing-rates`` runs the search on a fixed set of specs on one core, over every
+split even where a spec pins one, then finishes the chosen split, or the pinned one (Monte Carlo,
+corner figures and loads), and prints both counts beside the times. An operating point asked for
+again with the same arguments is answered from memory and is not counted. It is a benchmark and
+gates nothing, and ``tests/test_sizing.py`` holds dac10 under 8,200 solves and 17,700 crossings.
 
 .. list-table::
    :header-rows: 1
 
    * - spec
      - splits that size
-     - all splits (s)
-     - finishing the chosen split (s)
-     - whole search (s)
+     - solves at 1d22c28
+     - solves now
+     - crossings at 1d22c28
+     - crossings now
+     - whole search now (s)
    * - ``specs/dac10.toml``
      - 7 of 11
-     - 3.2
-     - 0.1
-     - 3.3
+     - 15,147
+     - 7,430
+     - 35,006
+     - 16,108
+     - 2.3
    * - ``tests/cases/spec_8bit_1ma.toml``
-     - 2 of 9
-     - 2.6
-     - 0.0
-     - 2.6
+     - 3 of 9
+     - 12,268
+     - 6,022
+     - 27,999
+     - 13,237
+     - 1.8
    * - ``tests/cases/spec_10ma.toml``
      - 5 of 11
-     - 3.6
-     - 0.1
-     - 3.7
+     - 13,230
+     - 7,166
+     - 33,404
+     - 17,116
+     - 2.4
    * - ``tests/cases/spec_12bit_8ma.toml``
      - 4 of 13
-     - 8.5
-     - 0.2
-     - 8.7
+     - 15,608
+     - 9,749
+     - 44,384
+     - 24,367
+     - 3.8
    * - ``tests/cases/spec_12bit.toml``
      - 0 of 13
-     - 0.4
-     - 0.0, refused
-     - 0.4
+     - 347
+     - 95
+     - 347
+     - 95
+     - 0.3
    * - ``tests/cases/spec_all_binary_6bit.toml``
      - 2 of 7
-     - 2.7
-     - 0.1
-     - 2.8
+     - 9,536
+     - 3,151
+     - 19,353
+     - 6,720
+     - 0.9
    * - ``tests/cases/spec_9bit_1500ua.toml``
      - 2 of 10
-     - 4.4
-     - 0.1
-     - 4.4
-   * - ``tests/cases/spec_11bit_3ma.toml``
-     - 6 of 12
-     - 4.5
-     - 0.1
-     - 4.6
-   * - ``tests/cases/spec_settling_tight.toml``
-     - 1 of 11
-     - 6.2
-     - 0.1
-     - 6.2
-
-These come from one run of ``make sizing-rates`` on commit 56ba14c while the CI run of commit
-c21d9bd and two ngspice runs of the dynamic bench shared the machine, at a load average of 4.3 on
-its 8 cores. Every spec stayed within the 10 s target, the 12-bit 8 mA spec by the least. The
-figures move from run to run on this machine. A run of commit c21d9bd a few minutes before, under
-the same kind of load and without the last two speed-ups of the stack search, gave 9.8 s for that
-spec and 16.0 s for the last one. The last spec is dac10 with a settling limit 1 ps below the tool's
-own prediction, where most splits are refused only after every stack has been tried. Before the
-search dropped the switches and pairs that can't settle in time ahead of solving them, it took 64 s
-while one test run shared the machine. The 12-bit 2 mA spec is refused at every split, because its
-0.49 uA unit sits so deep in weak inversion that no unit of the widths tried reaches its sigma
-within 20 um of length.
-
-Sizing every split whole first took dac10's search from 3.0 s to about 18 s. Most of that went
-into the binary cascodes and the unit drain under the cascode bias, whose lengths and voltages
-were found by scanning and halving. They now take secant steps inside a bracket, the binary
-cascodes are first fitted at the table's VDS and only the two best widths at their own drain
-voltages, the stage delays of each corner are shared by all splits, and the stack's unit drain
-takes secant steps too.
-
-``make sizing-rates`` also prints how many operating points each spec's search and finishing solved
-and how many table crossings those took, counts that do not move with the machine's load. An
-operating point asked for again with the same arguments is answered from memory and is not
-counted. The counts below are from commit 1d22c28 (before) and from the sizing that remembers the
-operating points, switch source voltages and diode references it solved and starts each solve from
-the last of its kind (after). The cascode bias and the binary cascodes ask the table directly and
-made the same 5,246 solves and 11,049 crossings for dac10 and 4,732 and 12,223 for the 12-bit 8 mA
-spec both times; the rest of dac10's sizing went from 9,901 solves to 3,545 and from 23,957
-crossings to 8,936, and the rest of the 12-bit 8 mA spec's from 10,876 to 5,465 and from 32,161 to
-15,625. No figure of the sizing.json of any of these specs or of the test cases that size moved by
-more than its last printed digit.
-
-.. list-table::
-   :header-rows: 1
-
-   * - spec
-     - solves before
-     - solves after
-     - crossings before
-     - crossings after
-   * - ``specs/dac10.toml``
-     - 15,147
-     - 8,791
-     - 35,006
-     - 19,985
-   * - ``tests/cases/spec_8bit_1ma.toml``
-     - 12,268
-     - 5,885
-     - 27,999
-     - 14,071
-   * - ``tests/cases/spec_10ma.toml``
-     - 13,230
-     - 7,176
-     - 33,404
-     - 18,734
-   * - ``tests/cases/spec_12bit_8ma.toml``
-     - 15,608
-     - 10,197
-     - 44,384
-     - 27,848
-   * - ``tests/cases/spec_12bit.toml``
-     - 347
-     - 95
-     - 347
-     - 95
-   * - ``tests/cases/spec_all_binary_6bit.toml``
-     - 9,536
-     - 4,455
-     - 19,353
-     - 9,671
-   * - ``tests/cases/spec_9bit_1500ua.toml``
      - 13,219
-     - 6,292
+     - 6,236
      - 29,319
-     - 15,237
+     - 13,918
+     - 1.9
    * - ``tests/cases/spec_11bit_3ma.toml``
+     - 7 of 12
      - 14,271
-     - 8,955
+     - 7,204
      - 34,911
-     - 21,257
+     - 17,078
+     - 2.5
    * - ``tests/cases/spec_settling_tight.toml``
+     - 2 of 11
      - 15,536
-     - 8,781
+     - 8,909
      - 42,054
-     - 23,102
+     - 22,845
+     - 4.0
+
+The counts at 1d22c28 were taken by counting each call of the table's operating point on that
+commit's code, and the counts now come from one run of ``make sizing-rates`` on commit 27c561e,
+while its CI run shared the machine at a load average of 1.6. The times are
+from the same run. dac10 now takes 49 % of its solves and 46 % of its crossings of 1d22c28, and the
+12-bit 8 mA spec 62 % and 55 %, short of half (row N1 of "Design review of dac10").
+
+Three changes cut the counts. The table's device remembers each operating point, switch source
+voltage and diode reference that it solved, and answers the same question again from memory. The
+Newton steps of a point at a given VDS start from where the last points of the same size, corner
+and current settled. And the diodes of the cascode bias take Newton steps, with VGS falling by
+gds/gm for each volt of VDS, where they took plain steps. None of these moved a figure of the
+sizing.json of dac10 or of the specs in ``tests/cases`` by more than its last printed digit. The new
+carry estimate of the binary cascodes, section "Binary cascodes" of "Design of dac10", costs more
+than the old one, since it solves a drain for each candidate, and its quick pass and its slope
+are shared to keep that down.
+
+What is left of the 12-bit 8 mA spec is mostly its stack search. At 64 and 128 units a segment
+leaves no stack with room at every corner, and the search solves about 1,100 stacks there that all
+fail, each with about three secant steps. Ending it sooner would mean dropping stacks from what
+failed before, which could change what the search takes. The 12-bit 2 mA spec is refused at every
+split, because its 0.49 uA unit sits so deep in weak inversion that no unit of the widths tried
+reaches its sigma within 20 um of length.
 
 Test time
 ---------

@@ -96,26 +96,28 @@ shares off each limit and leaves the rest to mismatch.
      - the switching order and the gradient study of the layout
    * - binary cascodes at the carries
      - \-
-     - 0.07
+     - 0.03
      - each binary segment's own cascode, checked in ngspice at each corner
    * - mismatch
      - 0.95
-     - 0.40
+     - 0.44
      - the unit's area
 
 The tool refuses shares that leave nothing for mismatch. The unit is sized so that each of the
 INL and DNL rows passes all 40 sign-off samples with probability 0.95. At dac10's 5 + 5 split
 the DNL sets the unit, which sits right at the DNL target at ff_cold. There all 40 samples pass
-the DNL row with probability 0.955 and the INL row with 0.999, by the tool's yield laws at the
-unit sigma of 1.230 % that ``dacsizer size specs/dac10.toml`` gives. A systematic 0.05 LSB
-beyond the shares would take these to about 0.72 and 0.998, so the DNL has no room for
+the DNL row with probability 0.952 and the INL row with 0.994, by the tool's yield laws at the
+unit sigma of 1.359 % that ``dacsizer size specs/dac10.toml`` gives. A systematic 0.05 LSB
+beyond the shares would take these to about 0.74 and 0.985, so the DNL has no room for
 systematic error beyond its shares. The array's gradient study must therefore show that the
 gradients stay within their shares.
 
 The carry share covers the current error that the binary segments' own cascodes leave at every
-carry (section "Binary cascodes"). It was first left out, and the nominal carry error that
-ngspice gives at ss_hot would then have come on top of a DNL budget already spent. It is taken
-from mismatch, which makes the unit 17 % longer, 0.84/7.45 against 0.84/6.35.
+carry (section "Binary cascodes"). It is taken from mismatch. The tool's estimate of that error
+lies within 0.007 LSB of ngspice's at every corner and is 0.0125 LSB at most for dac10, so we set
+the share to 0.03 LSB, which holds the estimate with more than twice that miss. The unit is then
+0.84/6.75, against 0.84/7.45 at the 0.07 LSB that the share had while the estimate was wrong, and
+0.84/6.35 with no share at all.
 
 The DNL is decided at the carries from the binary LSBs into the next unary segment, where the step
 holds one unary segment's error and, with the opposite sign, all the binary segments' errors. All
@@ -125,8 +127,8 @@ along a grid, keeps at each segment only what passes that segment's step, and ta
 joint chance exactly for each value of the whole sum. With a second grid of half the spacing
 this is within 0.2 % of the failure chance, where the 20,000 seeded draws that it replaced were
 12 % off at dac10's split (row Y1 of the design review). At a 6 + 4 split of dac10 the DNL allows
-a unit sigma of 1.70 %, and the INL's 1.55 % governs. At the 5 + 5 split that the tool chooses the
-DNL allows 1.24 % and governs. At an 8-bit 1 mA spec split 4 + 4 the DNL governs too, and an
+a unit sigma of 1.87 %, and the INL's 1.55 % governs. At the 5 + 5 split that the tool chooses the
+DNL allows 1.36 % and governs. At an 8-bit 1 mA spec split 4 + 4 the DNL governs too, and an
 estimate with independent steps and carries would put the chance that all 40 samples pass at
 0.950 where the shared binary errors make it 0.953.
 
@@ -159,7 +161,7 @@ The table comes from ``python3 -m dacsizer size specs/dac10.toml``. Areas are in
 split that sizes has ff_cold as its governing corner. Splits of 7 and 8 binary bits are refused
 because no unit, cascode and switch of the largest segment (128 or 256 units, 0.25 or 0.5 mA)
 stay saturated with their mismatch and the impedance the INL needs at every corner. At 9 and 10
-binary bits the DNL target of about 0.39 % is out of reach of any unit in the table.
+binary bits the DNL target of about 0.43 % is out of reach of any unit in the table.
 
 .. list-table::
    :header-rows: 1
@@ -232,30 +234,30 @@ binary bits the DNL target of about 0.39 % is out of reach of any unit in the ta
      - 31412
    * - 5 (chosen)
      - 36
-     - 0.84/7.45
-     - 1.238
+     - 0.84/6.75
+     - 1.362
      - DNL
-     - 3/0.5, 2/0.5
-     - 21642
+     - 4/0.5, 1.5/0.5
+     - 19945
      - 826
-     - 213
+     - 196
      - 6880
-     - 29561
+     - 27847
    * - 6
      - 21
-     - 1.05/9.9
-     - 0.909
+     - 0.84/9.2
+     - 1.000
      - DNL
-     - 4/0.5, 4/0.5
-     - 30024
-     - 690
-     - 294
+     - 5/0.5, 5/0.5
+     - 25883
+     - 814
+     - 255
      - 3984
-     - 34992
+     - 30936
    * - 7
      - 14
      - refused
-     - 0.672
+     - 0.740
      - DNL
      - refused
      - \-
@@ -266,7 +268,7 @@ binary bits the DNL target of about 0.39 % is out of reach of any unit in the ta
    * - 8
      - 11
      - refused
-     - 0.503
+     - 0.554
      - DNL
      - refused
      - \-
@@ -277,7 +279,7 @@ binary bits the DNL target of about 0.39 % is out of reach of any unit in the ta
    * - 9
      - 10
      - refused
-     - 0.388
+     - 0.427
      - DNL
      - refused
      - \-
@@ -288,7 +290,7 @@ binary bits the DNL target of about 0.39 % is out of reach of any unit in the ta
    * - 10
      - 10
      - refused
-     - 0.388
+     - 0.427
      - DNL
      - refused
      - \-
@@ -297,20 +299,23 @@ binary bits the DNL target of about 0.39 % is out of reach of any unit in the ta
      - \-
      - \-
 
-dac10 takes 5 + 5 at 29561 um2. Fewer binary bits add unary segments, each with its own stack,
+dac10 takes 5 + 5 at 27847 um2. Fewer binary bits add unary segments, each with its own stack,
 latch, driver and decode gate, and more binary bits tighten the carries' DNL target, so the unit
 grows. The choice leans on the digital estimate. With the same analog figures 5 + 5 stays the
-least while a logic device costs between 5.2 um2 and 23.0 um2. Below that 6 + 4 wins and above it
+least while a logic device costs between 2.6 um2 and 16.5 um2. Below that 6 + 4 wins and above it
 4 + 6 does, and ``tests/test_segmentation.py`` moves the figure to 0.5 and 30 um2 to see the
 winner change both ways.
 
 The footprint was checked against cells it was not fitted to. ``make layout`` drew the 5 + 5 cells
 from this sizing, and ``signoff run signoff/dac10.toml`` passed them through DRC, LVS and extraction
-in the CI run of commit c21d9bd and measured 21.179 um2 for the 0.84/7.45 unit, where the footprint
-gives 21.155 um2, and 22.952 um2 for the 3/0.5 cascode with two 2/0.5 switches, where it gives
-22.943 um2. 5 + 5 beats 4 + 6 by 5431 um2, more than the 1516 um2 of both splits' stacks together,
-and 6 + 4 by 1851 um2, just under the 1856 um2 of both splits' stacks, so only an error of nearly
-the whole stack footprint could change the choice.
+in the CI run of commit 27c561e. It measured 19.509 um2 for the 0.84/6.75 unit, where the footprint
+gives 19.497 um2, and 28.002 um2 for the 4/0.5 cascode with two 1.5/0.5 switches, where it gives
+22.942 um2. The drawn cascode and switch cell grows in height with the cascode's width, which the
+footprint does not model. It was 5.050 x 4.545 um with a 3/0.5 cascode and is 5.050 x 5.545 um with
+the 4/0.5 one, so the drawn cell is 22 % larger than the footprint gives, 182 um2 across the 36
+segments. 5 + 5 beats 4 + 6 by 3089 um2, more than the 1640 um2 of both splits' stacks together,
+and 6 + 4 by 3565 um2, more than the 1856 um2 of both splits' stacks, so even an error of the whole
+stack footprint could not change the choice.
 
 Stack and headroom
 ------------------
@@ -336,9 +341,9 @@ tried first, and a wider one follows only when no cascode and switch pair keeps 
 the impedance the INL share needs. A 10-bit 10 mA spec needs this. Its narrowest unit, 0.84 um
 wide, leaves no stack that holds, and the tool takes a unit 1.68 um wide.
 
-At dac10's 5 + 5 split, with 32 units in the largest segment, the tool picks a cascode of 3/0.5
-and switches of 2/0.5. ss_hot is the binding corner, where the unit and cascode margins are 20 mV
-above the rule. ``sizing.md`` gives the voltages at every corner.
+At dac10's 5 + 5 split, with 32 units in the largest segment, the tool picks a cascode of 4/0.5
+and switches of 1.5/0.5. ss_hot is the binding corner, where the unit and cascode margins are
+8.3 mV above the rule. ``sizing.md`` gives the voltages at every corner.
 
 A stack must also settle in time. The tool predicts the settling of each candidate pair at every
 corner (section "Clock buffer and settling") and drops a pair whose prediction passes
@@ -380,10 +385,10 @@ The full_scale row allows 10 %. ``specs/dac10.toml`` splits it as below.
      - outside this block
    * - reference mismatch, 3 sigma
      - 2 %
-     - 1.16 % at ff_cold
+     - 1.28 % at ff_cold
    * - mirror ratio and corners
      - 3 %
-     - 0.80 % at ff_cold
+     - 0.77 % at ff_cold
 
 The row itself assumes IREF is exactly 20 uA, as the benches supply it from an ideal source. The
 IREF share is kept for the bias generator's own error, which this block can't see. The tool
@@ -391,9 +396,9 @@ refuses a split whose reference misses either of its own shares, and its reason 
 error, the share it passed and by how much, and how far whole units alone would set the full scale.
 The reference's mismatch can't be lowered by much larger devices, because they sit in another
 model bin than the array's units and move the ratio by more than they save. For dac10 the
-diode-connected reference of widened fingers gives 2.010, 1.986 and 2.016 mA at tt, ss_hot and
-ff_cold, 0.80 % off at its worst, where whole units gave 2.0 %. The cascoded one would take a copy
-of the segment's 3/0.5 cascode, which can't carry IREF at every corner, so the tool takes the
+diode-connected reference of widened fingers gives 2.008, 1.985 and 2.015 mA at tt, ss_hot and
+ff_cold, 0.77 % off at its worst, where whole units gave 2.0 %. The cascoded one would take a copy
+of the segment's 4/0.5 cascode, which can't carry IREF at every corner, so the tool takes the
 diode. These figures come from ``dacsizer size specs/dac10.toml``, and ``tests/test_ngspice.py``
 matches each corner's full scale within 0.5 % in ngspice, with the widened fingers.
 
@@ -467,15 +472,15 @@ which a switch carries 1 % of the segment current, so the cascode always has a s
    * - tt
      - 3.274
      - 3.186
-     - 2.745
+     - 2.669
    * - ss_hot
      - 2.977
      - 2.937
-     - 2.292
+     - 2.194
    * - ff_cold
      - 3.569
      - 3.394
-     - 3.149
+     - 3.086
 
 These come from ``pytest tests/test_ngspice.py -k driver_outputs -s`` on the schematic. The
 extracted cells and their delays are not characterised yet.
@@ -540,25 +545,25 @@ junctions are those of our drawn diffusion, which the schematic does not have.
      - 0.506
      - 0.276
    * - switch driver
-     - 0.213
-     - 0.367
-     - 0.134
+     - 0.206
+     - 0.356
+     - 0.130
    * - switch edge
-     - 0.025
-     - 0.050
-     - 0.013
+     - 0.029
+     - 0.059
+     - 0.017
    * - cascode nodes
-     - 0.201
-     - 0.318
-     - 0.135
+     - 0.192
+     - 0.303
+     - 0.132
    * - output pole
-     - 0.390
-     - 0.496
-     - 0.320
+     - 0.388
+     - 0.493
+     - 0.318
    * - predicted settling
-     - 1.583
-     - 2.272
-     - 1.188
+     - 1.569
+     - 2.251
+     - 1.182
 
 All figures are in ns and come from ``dacsizer size specs/dac10.toml``. The tool refuses a
 specification whose least-area stack can't settle within ``dac.settling_ns``, naming the part
@@ -578,7 +583,7 @@ the array, so the lower diode's voltage stands for the unit drain. The lower dio
 inversion, where its VGS falls with temperature, and the unit drain that the stack needs is
 lowest at ss_hot, where VDD is low and the temperature high. The tool fits the finger width at
 the corner with the least margin and takes the fewest fingers whose margins hold at every corner.
-For dac10 it takes 5 fingers of 4.92/0.5 and a mirror of 8 fingers of 5/2. The mirror is the
+For dac10 it takes 9 fingers of 4.89/0.5 and a mirror of 8 fingers of 5/4. The mirror is the
 longest that stays 0.2 V above vdsat, so that it copies the current well across the drop from its
 diode to the cascode gate. The table has no drain sweep of the PMOS to solve its current at the
 real VSD, and with 0.1 V the mirror lost 11 mV of cascode gate at ss_hot in ngspice.
@@ -595,26 +600,29 @@ and compares the cascode gate and the unit drain with the tool's figures.
      - unit drain, tool (V)
      - unit drain, ngspice (V)
    * - tt
-     - 2.215
-     - 2.218
-     - 0.866
-     - 0.872
+     - 2.111
+     - 2.113
+     - 0.829
+     - 0.836
    * - ss_hot
-     - 2.231
-     - 2.225
-     - 0.796
-     - 0.802
+     - 2.091
+     - 2.089
+     - 0.750
+     - 0.759
    * - ff_cold
-     - 2.168
-     - 2.175
-     - 0.895
-     - 0.902
+     - 2.088
+     - 2.093
+     - 0.865
+     - 0.870
 
 These come from ``pytest tests/test_ngspice.py -k cascode_bias -s``, which allows 10 mV. The unit
-drain sits 6 to 7 mV above the tool's figure, well inside the 20 mV that the tool leaves the unit
-and the cascode above their rule at ss_hot.
+drain sits 6 to 10 mV above the tool's figure, which gives the unit that much more room and takes it
+from the cascode. At ss_hot the tool leaves the cascode 8.3 mV above its rule of 0.1 V beyond vdsat
+and a 3-sigma threshold shift, so by ngspice's drain it sits about 1 mV inside that rule there. The
+stack run with the kit's mismatch in "Budgets and rates of dac10", section "Headroom with mismatch",
+found every cascode at least 0.124 V above its vdsat at ss_hot.
 
-The cascode gate carries a MOS capacitor, 9 fingers of 5/5 or at least 406 fF, five times the
+The cascode gate carries a MOS capacitor, 11 fingers of 5/5 or at least 496 fF, five times the
 gate capacitance of the 36 cascodes it holds. At every full-scale step the switches' common
 nodes jump together by about 0.12 V at the crossing and kick the cascode gate through the
 cascodes' overlap. Without the capacitor a transient of a full-scale step at ss_hot showed the
@@ -633,18 +641,31 @@ segments sat up to 0.6 V higher at ss_hot, where the unit is close to the edge o
 its gds/ID is 0.11 /V. Their units carried a few percent more current, and the carries' DNL reached
 0.66 LSB in the first run of the static bench, with 22 of 120 samples past 0.5 LSB.
 
-The tool now gives each binary segment its own cascode. It tries widths from 0.42 to 2 um, and at
-each width searches the length from the one of equal current density. Every corner's error rises
-with the length, so the worst corner's is least where the largest and the smallest balance, and a
-secant on the 10 nm grid finds it. All widths are fitted at the table's VDS with the drain voltage's
-shift of VGS taken from one point, and the two best are fitted again at their own drain voltages.
-The tool takes the one whose segment current error is least at its worst corner. That error, in
-units, is the segment's units times the unit's gds/ID times the difference of the cascode VGS from
-the unary cascode's, each at its own current and drain voltage and with the unit drain as body
-voltage. A single length can't match the VGS at every corner, because the temperature drift of VGS
-changes with the current density and the length. Fitting all seven widths again at their own drain
-voltages picked the same cascodes in all 21 sized splits of dac10 and of four other specs in
-``tests/cases``, and took 1.4 to 1.7 times as long.
+The tool now gives each binary segment its own cascode. All segments' cascodes share one gate,
+which the bias sets, so a binary segment's unit drain is the drain at which its own cascode,
+carrying the segment's current, drops from that gate to the unit drain, with its own switch
+source above it. The tool finds that drain by one Newton step from the unary segments' unit drain,
+whose residual is the drain plus the cascode's VGS at that drain as body voltage less the gate.
+The segment's current error, in units, is its units times the unit's gds/ID times its drain less
+the unary drain. It is positive where the binary units carry more current, as a carry sees it.
+
+For each width from 0.42 um up to the unary cascode's own, the tool searches the length from the
+one of equal current density. Every corner's error falls with the length, so the worst corner's
+is least where the largest and the smallest balance, and a secant on the 10 nm grid finds it. The
+search runs first on table points at the table's VDS, drawn out from a Newton step at the first
+length, and the two best widths are searched again with the Newton step itself. The tool takes the
+cascode whose segment current error is least at its worst corner, with the switch gates at VDD
+less the driver's drop, which is where the stack sizing puts them. A single length can't match the
+unary drain at every corner, because the temperature drift of VGS changes with the current density
+and the length. Searching every width again with the Newton step, and not only the best two,
+picked the same cascodes for all 87 binary segments of the sized splits of dac10 and of five other
+specs in ``tests/cases``.
+
+The switch sources follow the switch gate's high level, and the driver of the schematic pulls its
+outputs to VDD, above the lowest high level that the sizing assumes. The tool therefore gives each
+chosen cascode's error at both ends, VDD less 0.1 V and VDD, and checks the worse sum against the
+carry share. Where a small segment's switch source at VDD passes the table's highest body voltage,
+2.4 V, that end is left out and marked. For dac10 that happens at none of the chosen split's segments.
 
 .. list-table::
    :header-rows: 1
@@ -652,75 +673,110 @@ voltages picked the same cascodes in all 21 sized splits of dac10 and of four ot
    * - binary bit
      - units
      - cascode W/L (um)
-     - VGS difference at tt, ss_hot, ff_cold (mV)
-     - current error at tt, ss_hot, ff_cold (units)
+     - unit drain less the unary one at tt, ss_hot, ff_cold (mV), switch gates at VDD - 0.1 V
+     - current error at tt, ss_hot, ff_cold (units), switch gates at VDD - 0.1 V
+     - current error at tt, ss_hot, ff_cold (units), switch gates at VDD
    * - 0
      - 1
-     - 0.84/1.98
-     - 52.1, -26.2, 114.2
-     - 0.0015, -0.0023, 0.0024
+     - 0.84/1.72
+     - -46.8, 19.0, -92.4
+     - -0.0015, 0.0020, -0.0021
+     - -0.0016, 0.0011, -0.0022
    * - 1
      - 2
-     - 0.84/1.11
-     - 39.4, -21.7, 92.0
-     - 0.0023, -0.0039, 0.0038
+     - 0.84/0.96
+     - -36.5, 16.3, -74.3
+     - -0.0024, 0.0035, -0.0034
+     - -0.0026, 0.0018, -0.0035
    * - 2
      - 4
-     - 0.84/0.71
-     - 29.9, -12.1, 62.8
-     - 0.0035, -0.0043, 0.0052
+     - 0.84/0.64
+     - -26.3, 7.4, -45.5
+     - -0.0034, 0.0032, -0.0042
+     - -0.0036, 0.0008, -0.0042
    * - 3
      - 8
-     - 1/0.55
-     - 11.1, -0.7, 19.4
-     - 0.0026, -0.0005, 0.0032
+     - 1/0.5
+     - -0.5, 3.0, 5.9
+     - -0.0001, 0.0026, 0.0011
+     - -0.0003, -0.0007, 0.0010
    * - 4
      - 16
-     - 2/0.56
-     - 15.7, -9.7, 34.3
-     - 0.0073, -0.0138, 0.0114
+     - 2/0.51
+     - -8.0, -0.7, -7.1
+     - -0.0042, -0.0011, -0.0026
+     - -0.0044, -0.0062, -0.0027
 
-The errors add at the carry of every unary segment. By this first-order estimate they come to
-0.017, -0.025 and 0.026 LSB at tt, ss_hot and ff_cold. These figures come from
-``dacsizer size specs/dac10.toml``, which refuses a sizing whose estimate passes the carry share,
-``error.carry_dnl_lsb``, 0.07 LSB for dac10.
+The errors add at the carry of every unary segment. By this estimate they come to -0.012, 0.010
+and -0.011 LSB at tt, ss_hot and ff_cold with the switch gates at VDD less 0.1 V, and -0.013,
+-0.003 and -0.011 LSB with them at VDD. These figures come from ``dacsizer size specs/dac10.toml``,
+which refuses a sizing whose estimate passes the carry share, ``error.carry_dnl_lsb``, 0.03 LSB for
+dac10.
 
-``pytest tests/test_ngspice.py -k carry`` runs one unary segment and every binary segment on the
-bias cell, each into its own output source, and sums the binary segments' current errors as a
-carry sees them.
+``pytest tests/test_ngspice.py -k carry -s`` runs one unary segment and every binary segment on
+the bias cell, each into its own output source, with the switch gates at either level, and sums
+the binary segments' current errors as a carry sees them.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - switch gates
      - carry error, tool (LSB)
      - carry error, ngspice (LSB)
      - same with the unary cascode everywhere, ngspice (LSB)
    * - tt
-     - 0.017
-     - -0.009
+     - VDD - 0.1 V
+     - -0.0116
+     - -0.0143
      - 0.102
+   * - tt
+     - VDD
+     - -0.0125
+     - -0.0153
+     -
    * - ss_hot
-     - -0.025
-     - 0.055
-     - 0.300
+     - VDD - 0.1 V
+     - 0.0101
+     - 0.0032
+     - 0.330
+   * - ss_hot
+     - VDD
+     - -0.0033
+     - -0.0091
+     -
    * - ff_cold
-     - 0.026
-     - -0.021
-     - 0.066
+     - VDD - 0.1 V
+     - -0.0112
+     - -0.0135
+     - 0.064
+   * - ff_cold
+     - VDD
+     - -0.0115
+     - -0.0139
+     -
 
-The own cascodes cut the carry error 11 and 5 times at tt and ss_hot, but only 3.1 times at
-ff_cold, and the tool's estimate misses ngspice's by up to 0.080 LSB and often in sign. The
-table's VGS of these small, long devices is off by 10 to 40 mV, which is as large as the
-differences the search tries to cancel. Both are listed misses in ``tests/test_ngspice.py``. No
-one device matches the unary cascode at every corner anyway, since the temperature drift of VGS
-changes with current density and length. A cascode per unit at one length for all segments would
-match by construction, at about 1,400 um2 more gate area.
+The tool's estimate lies within 0.007 LSB of ngspice's in all six, and of the same sign wherever
+ngspice's passes 0.005 LSB. ``tests/test_ngspice.py`` checks each within 0.02 LSB, and checks that
+the own cascodes cut ngspice's carry error to under a quarter of that with the unary cascode
+everywhere, which they do 7.1, 103 and 4.7 times at tt, ss_hot and ff_cold. The remaining miss is
+mostly the table's VGS of these small devices, a few mV off the kit's.
 
-The carry therefore has its own share of the DNL. ngspice's carry error stays inside the 0.07 LSB
-share at every corner, with 0.014 LSB to spare at ss_hot, where it is 0.056 LSB, and
-``tests/test_ngspice.py -k carry`` checks each corner against the share. The binary segments'
-cascode and switch pairs are schematic cells, ``dac10_cascode_switch_b0`` to
+The old estimate compared each binary cascode's VGS with the unary cascode's taken below the
+binary segment's own, higher, switch source, where it reads low, and counted a larger VGS as more
+current, so its carry error had the wrong sign at every corner. Its cascodes left ngspice's carry
+at -0.009, 0.055 and -0.021 LSB, and the 0.07 LSB carry share was set to cover that.
+
+A cascode in every unit, at the unit's current, would set every unit's drain alike and so take the
+carry error away, and the carry share would go to mismatch. The tool bounds that choice for the
+split it takes and writes the bound to ``sizing.json``: the least unit for the target without the
+carry share, 0.84/6.35, with the kit's smallest device, 0.42/0.5, as a cascode in each unit and
+no segment cascodes, would give the units and the stacks at least 23,356 um2, against 20,771 um2
+with segment cascodes and the 0.03 LSB share. A cascode per unit therefore loses by at least
+2,585 um2 for dac10, and the tool takes segment cascodes. It sizes and draws only those, and where
+the bound lies below the split's area it says so in ``sizing.md``.
+
+The binary segments' cascode and switch pairs are schematic cells, ``dac10_cascode_switch_b0`` to
 ``dac10_cascode_switch_b4``, and are not drawn yet.
 
 Loads
@@ -738,7 +794,7 @@ Static figures on the schematic
 
 ``signoff run signoff/dac10.toml`` runs the static bench on the whole schematic at the three
 corners, with 40 seeded mismatch samples for the INL and DNL rows and none for the full scale.
-The figures below come from the CI run of commit c21d9bd that "Budgets and rates of dac10"
+The figures below come from the CI run of commit 27c561e that "Budgets and rates of dac10"
 records in its section "Rates on this machine". The predicted rows are the tool's median
 worst-of-40 from ``sizing.json``.
 
@@ -751,48 +807,52 @@ worst-of-40 from ``sizing.json``.
      - ff_cold
      - limit
    * - worst of 40 INL (LSB)
-     - 0.484
-     - 0.384
-     - 0.589
+     - 0.545
+     - 0.501
+     - 0.647
      - 1
    * - predicted median worst of 40 INL (LSB)
-     - 0.490
-     - 0.368
-     - 0.607
+     - 0.541
+     - 0.405
+     - 0.670
      -
    * - worst of 40 DNL (LSB)
-     - 0.279
-     - 0.234
-     - 0.349
+     - 0.396
+     - 0.313
+     - 0.488
      - 0.5
    * - predicted median worst of 40 DNL (LSB)
-     - 0.265
-     - 0.200
-     - 0.329
+     - 0.293
+     - 0.220
+     - 0.363
      -
    * - full scale (mA)
-     - 2.011
-     - 1.993
-     - 2.016
+     - 2.009
+     - 1.989
+     - 2.015
      - 1.8 to 2.2
    * - full scale, tool (mA)
-     - 2.010
-     - 1.986
-     - 2.016
+     - 2.008
+     - 1.985
+     - 2.015
      -
 
 All three schematic items pass. Each row stays in ``signoff/pending`` until the top cell is
-drawn. The worst DNL lies above the prediction at ss_hot by about a sixth, where the unit sits
-closest to the edge of saturation and the carries keep their largest systematic error, 0.055 LSB.
-The full scale lies within 0.4 % of the tool's at every corner, and within 0.8 % of 2 mA, where
-the reference of whole units had it 1.5 % high at tt.
+drawn. The worst DNL lies above the prediction at every corner, by about 0.1 LSB, and all three
+worsts come from one sample, seed 5, at the carry into code 320. At ff_cold it reads 0.488 LSB,
+12 mLSB inside the limit, where the next worst sample reads 0.369 LSB. The nominal run, without
+mismatch, gives 0.014 LSB of DNL at ff_cold, the carry error of the binary cascodes, and the
+median of the 40 samples lies 2.5 % above the tool's law. "Budgets and rates of dac10", section
+"Prediction against Monte Carlo", works out how rare that sample is. The full scale lies within
+0.2 % of the tool's at every corner, and within 0.8 % of 2 mA.
 
 The planted fault halves the width of every unit source and leaves the reference alone. In the
 same run it was not caught. It raises each sample's INL about 1.44 times, and the clean worst at
-ff_cold, 0.589 LSB, lies below the catch threshold of 0.694 LSB, so the faulty block's worst was
-0.807 LSB. The longer unit that the carry share asks for made the escape likely, as row R3 of the
-design review foresaw, and the escape is a row of ``signoff/pending``. The unit is not shrunk to
-catch the fault.
+ff_cold, 0.647 LSB, lies below the catch threshold of 0.693 LSB, so the faulty block's worst was
+0.883 LSB. The unit that the 0.03 LSB carry share gives is shorter than that of the 0.07 LSB share
+before it and brought the clean worst from 0.589 LSB up to 0.647 LSB, still below the threshold,
+as row R3 of the design review foresaw. The escape is a row of ``signoff/pending``, and the unit is
+sized to its yield target, never for the fault.
 
 Dynamic figures on the schematic
 --------------------------------
@@ -800,7 +860,7 @@ Dynamic figures on the schematic
 The dynamic bench runs full-scale steps and a fixed random code sequence at 50 MS/s at each
 corner, and the sine bench builds the 1.9 MHz record at tt, both without mismatch. "Budgets and
 rates of dac10" gives their methods, tolerances and cross-checks. The figures come from the CI
-run of commit c21d9bd, as the static ones do.
+run of commit 27c561e, as the static ones do.
 
 .. list-table::
    :header-rows: 1
@@ -811,19 +871,19 @@ run of commit c21d9bd, as the static ones do.
      - ff_cold
      - limit
    * - settling, slower step (ns)
-     - 1.46
-     - 2.19
-     - 1.07
+     - 1.40
+     - 2.08
+     - 1.03
      - at most 20
    * - settling, tool (ns)
-     - 1.58
-     - 2.27
-     - 1.19
+     - 1.57
+     - 2.25
+     - 1.18
      -
    * - supply current beyond full scale (mA)
-     - 0.286
+     - 0.285
      - 0.270
-     - 0.304
+     - 0.303
      - at most 3
    * - SFDR (dBc)
      - 73.9
@@ -832,18 +892,19 @@ run of commit c21d9bd, as the static ones do.
      - at least 60, stretch
 
 Settling and supply current pass with wide margins, and stay in ``signoff/pending`` until the top
-cell is drawn. The tool's prediction lies 4 to 11 % above the bench at every corner, and
+cell is drawn. The tool's prediction lies 8 to 15 % above the bench at every corner, and
 ``dacsizer compare`` fails past 25 %. The supply current is a tenth of its limit. By hand, IREF's
 20 uA and the cascode bias's two branches of one segment current, 62.6 uA each, draw 0.145 mA,
-and the rest at tt, 0.141 mA, is the logic switching about 0.85 pF a cycle at 3.3 V and 50 MHz.
+and the rest at tt, 0.140 mA, is the logic switching about 0.85 pF a cycle at 3.3 V and 50 MHz.
 
 The SFDR meets the stretch row on the schematic. With the clock buffer sized for its fan-out, CLKB
 and CLKI lie about 0.1 ns apart, and a unary segment's step loses the same share of its period
-switching on and off within 0.0013, against 0.044 before. The largest spur is in bin 229, where the
+switching on and off within 0.0014, against 0.044 before. The largest spur is in bin 229, where the
 rounding of the codes puts it. The ideal codes of the record alone give 73.1 dBc there. Before, with
 the two smallest inverters driving all 36 latches, the phases lay 1.2 ns apart and the second
 harmonic stood at 52.5 dBc.
 
 ``dacsizer compare`` sets the tool's predicted median worst of 40 against the Monte Carlo of the
-same run at each corner. The ratios are 0.99, 1.04 and 0.97 for the INL and 1.05, 1.17 and 1.06
-for the DNL, inside the factor of 1.5 that it allows.
+same run at each corner. The ratios are 1.01, 1.24 and 0.97 for the INL and 1.35, 1.43 and 1.34
+for the DNL, inside the factor of 1.5 that it allows. The DNL's come from the one sample of seed 5
+named above.

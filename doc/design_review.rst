@@ -3,8 +3,8 @@ Design review of dac10
 
 This table carries the findings of the design review of the dac10 plan, the cases of the second
 reading of the plan, the cases found when the first cells' sizing was read and run, and the
-faults found when our own checks and command line were probed with bad input, into the
-project. Each row names the test or run that covers it. A
+faults found when our own checks and command line were probed with bad input, and the cases of
+the third review into the project. Each row names the test or run that covers it. A
 row is open while that test or run does not exist yet, and each open row has a line in
 ``signoff/pending``.
 
@@ -44,10 +44,11 @@ row is open while that test or run does not exist yet, and each open row has a l
      - The sizing stays at its yield target. The catch threshold is printed beside the clean
        figure, and an escape is a listed miss.
      - ``dacsizer compare`` prints each corner's catch threshold, 1 LSB over the half-width
-       unit's sigma ratio, 0.727, 0.770 and 0.694 LSB at tt, ss_hot and ff_cold. In the CI run
-       named in "Budgets and rates of dac10" every clean worst lies below its threshold, 0.589 LSB
-       at ff_cold, so the ``halved_units`` ``[[fault]]`` escapes with a worst of 0.807 LSB. The
-       longer unit that the carry share of row V1 asks for made this likely
+       unit's sigma ratio, 0.725, 0.768 and 0.693 LSB at tt, ss_hot and ff_cold. In the CI run
+       named in "Budgets and rates of dac10" every clean worst lies below its threshold, 0.647 LSB
+       at ff_cold, so the ``halved_units`` ``[[fault]]`` escapes with a worst of 0.883 LSB. The
+       carry share of row V1, now 0.03 LSB, gives a shorter unit than before and brought the
+       clean worst from 0.589 LSB nearer the threshold
      - open; the escape is the row ``dac10:faults:halved_units`` of ``signoff/pending``
    * - R4
      - The CI time budget does not close with a 1024-code sweep per sample or a direct sine
@@ -228,18 +229,19 @@ row is open while that test or run does not exist yet, and each open row has a l
        of 120 samples past 0.5 LSB.
      - high
      - Each binary segment gets its own cascode, chosen for the least current error at its worst
-       corner. ngspice puts the remaining carry error at -0.009, 0.055 and -0.021 LSB at tt, ss_hot
-       and ff_cold, against 0.102, 0.300 and 0.066 LSB with the unary cascode everywhere.
+       corner. ngspice puts the remaining carry error at -0.014, 0.003 and -0.014 LSB at tt, ss_hot
+       and ff_cold, against 0.102, 0.330 and 0.064 LSB with the unary cascode everywhere.
      - ``tests/test_ngspice.py -k carry``; the static bench in ``signoff run``
-     - closed for the rows, with two listed misses on the tool's estimate
+     - closed
    * - V1
      - The carry error had no share. The shares spent the whole 0.03 LSB of systematic DNL on
        impedance and gradients while ngspice put the nominal carry error of the binary cascodes at
        -0.017, 0.063 and -0.033 LSB at tt, ss_hot and ff_cold, which at ff_cold would drop the chance
        that all 40 samples pass DNL from 0.949 to 0.915.
      - high
-     - ``error.carry_dnl_lsb`` gives the carry 0.07 LSB, taken from mismatch, so the unit is sized
-       to 0.40 LSB of DNL. The tool refuses a sizing whose own estimate of the carry passes the share.
+     - ``error.carry_dnl_lsb`` gives the carry its own share, taken from mismatch. It was 0.07 LSB
+       while the tool's estimate was wrong (row C2) and is now 0.03 LSB, so the unit is sized to
+       0.44 LSB of DNL. The tool refuses a sizing whose own estimate of the carry passes the share.
      - ``tests/test_ngspice.py -k carry``, which checks the nominal carry error of each corner in
        ngspice against the share; ``tests/test_spec.py`` and ``tests/test_sizing.py`` for the share
      - closed
@@ -251,8 +253,8 @@ row is open while that test or run does not exist yet, and each open row has a l
      - The tool takes ``dac.update_rate_msps``, with ``dac.settling_ns`` defaulting to the bench's
        window, sizes the clock buffer for its fan-out, and predicts the settling from the clock
        edge through the clock buffer, latch and driver, the switch edge, the cascode nodes and the
-       output pole. In the CI run named in "Budgets and rates of dac10" the prediction lies 8.6,
-       3.8 and 10.6 % above the dynamic bench at tt, ss_hot and ff_cold.
+       output pole. In the CI run named in "Budgets and rates of dac10" the prediction lies 12.2,
+       8.4 and 14.4 % above the dynamic bench at tt, ss_hot and ff_cold.
      - ``dacsizer compare``, which fails past 25 % at any corner; ``tests/test_timing.py``
      - closed
    * - V3
@@ -288,7 +290,7 @@ row is open while that test or run does not exist yet, and each open row has a l
      - medium
      - A MOS capacitor of five times the cascodes' gate capacitance holds the cascode gate. With
        0.5 pF added by hand to the same transient the kick was 4.7 mV and the step settled in
-       2.17 ns, and with the tool's capacitor the dynamic bench reads 2.19 ns at ss_hot.
+       2.17 ns, and with the tool's capacitor the dynamic bench reads 2.08 ns at ss_hot.
      - the dynamic bench in ``signoff run``; ``dacsizer compare``, which sets each corner's settling
        against the tool's within 25 %
      - closed
@@ -302,7 +304,7 @@ row is open while that test or run does not exist yet, and each open row has a l
      - low
      - The tool sizes the clock buffer for its fan-out, and CLKI comes one large stage after
        CLKB, about 0.1 ns. A unary step now loses the same share of its period both ways within
-       0.0013, and the record gives 73.9 dBc.
+       0.0014, and the record gives 73.9 dBc.
      - the sine bench; ``budget/switch_timing.py``; the hand calculation of the second harmonic
        in ``tests/test_spectrum.py``
      - closed for the schematic; the row stays in ``signoff/pending`` until the top cell is drawn
@@ -315,8 +317,8 @@ row is open while that test or run does not exist yet, and each open row has a l
      - The law carries the density of the binary errors' running sum along a grid from segment to
        segment and takes the carries' joint chance exactly for each value of the sum. A second grid
        of half the spacing takes out the grid's error. Over every split of 4 to 14 bits at failure
-       chances from 1e-4 to 0.05 it lies within 0.22 % of a grid 13 times finer. dac10's target is
-       now 1.238 %, 0.8 % tighter.
+       chances from 1e-4 to 0.05 it lies within 0.22 % of a grid 13 times finer. dac10's target came
+       out 0.8 % tighter, 1.238 % at the carry share of that time.
      - ``tests/test_mismatch.py``, against 2e6 transfers drawn whole at 5 + 5 (2586 failures
        against 2563 by the law, within 2 % and three standard deviations) and against 4e6 draws of
        the old sampled law at 6 + 4 and 0 + 8, within 2 %
@@ -334,8 +336,8 @@ row is open while that test or run does not exist yet, and each open row has a l
        split taken is the least-area one that builds.
      - ``tests/test_sizing.py``: every split that sizes has its periphery, dac10 pinned at 6 binary
        bits builds, and the search leaves a split whose carry is past its share;
-       ``tests/test_timing.py``: a settling limit 1 ps below dac10's prediction now sizes at 6 + 4,
-       where it was refused
+       ``tests/test_timing.py``: a settling limit 1 ps below dac10's prediction sizes, where it
+       was refused
      - closed
    * - F1
      - A reference of IREF over the unit current, rounded to whole units, sets the full scale off
@@ -352,4 +354,77 @@ row is open while that test or run does not exist yet, and each open row has a l
      - ``tests/test_sizing.py``: the widened fingers by hand, the 11-bit spec at 5 binary bits, and
        each share of the reference just past and just inside; ``tests/test_ngspice.py``: the full
        scale of the widened reference within 0.5 % of ngspice at every corner
+     - closed
+   * - C2
+     - The tool's carry error had the wrong sign at every corner: 0.017, -0.025 and 0.026 LSB at tt,
+       ss_hot and ff_cold, where ngspice gave -0.009, 0.055 and -0.021 LSB for the same binary
+       cascodes. The tool set each binary cascode's VGS against the unary cascode's taken below the
+       binary segment's own switch source, and counted a larger VGS as more current. The 0.07 LSB
+       carry share was set to cover ngspice's figure and made the unit 0.84/7.45 where 0.03 LSB
+       gives 0.84/6.75.
+     - high
+     - Each binary segment's unit drain is found under the bias's cascode gate, with its cascode at
+       its own current and below its own switch source, by a Newton step off the unary drain, and
+       a higher drain counts as more current. The widths tried reach the unary cascode's. The error
+       is given at both ends of the switch gate's high level, VDD less the driver's drop and VDD,
+       and the check takes the worst. The estimate now lies within 0.007 LSB of ngspice at every
+       corner and both levels, and dac10's share is 0.03 LSB.
+     - ``tests/test_ngspice.py``: the tool's carry error against an operating point at three
+       corners and two gate levels within 0.02 LSB and of the same sign; ``tests/test_bias.py``:
+       the sign by hand; ``tests/test_sizing.py``: the check at its edge
+     - closed
+   * - M1
+     - ``make`` on a fresh clone with the system Python sized and wrote the netlists, then stopped in
+       the layout with ``No module named 'laygo2'``. Only ``.ci/run`` installed the packages.
+     - medium
+     - ``make`` builds ``.venv`` from ``requirements.txt`` when it is missing or older, and runs the
+       tool in it. ``.ci/run`` calls ``make test`` alone.
+     - ``make`` on a clean clone with an empty HOME and no ``.venv``; ``.ci/run`` on a clean clone
+     - closed
+   * - N1
+     - Sizing dac10 took up to 10.9 s against a budget of 10 s, and the 12-bit 8 mA spec 12.1 s
+       under load, so a time was no stable target.
+     - medium
+     - ``make sizing-rates`` prints the operating points each spec's sizing solves and the table
+       crossings they take. The device remembers what it solved, starts each solve from the last
+       of its kind, and the diodes take Newton steps. dac10 went from 15,147 solves and 35,006
+       crossings to 7,430 and 16,108. The 12-bit 8 mA spec went from 15,608 and 44,384 to 9,749
+       and 24,367, short of half, because its stack search solves about 1,100 stacks that all fail
+       at the 64- and 128-unit splits.
+     - ``tests/test_sizing.py`` holds dac10 under 8,200 solves and 17,700 crossings;
+       ``make sizing-rates``
+     - closed for dac10; open for the 12-bit 8 mA spec, the row
+       ``dacsizer:sizing_count:spec_12bit_8ma`` of ``signoff/pending``
+   * - E3
+     - A 10-bit 20 mA spec at IREF 20 uA was refused naming ``segmentation.binary_bits``, a key the
+       spec does not hold.
+     - low
+     - The headroom refusal names ``segmentation.binary_bits`` only where the spec pins that split.
+     - ``tests/test_segmentation.py`` with ``tests/cases/spec_10bit_20ma.toml``
+     - closed
+   * - E4
+     - A 7-bit 200 MS/s spec with ``dac.settling_ns = 1.5`` was refused leading with
+       ``dac.update_rate_msps`` and the clock buffer's miss. The clock buffer refused three splits
+       before their stacks were tried, which tied three to three with the settling limit.
+     - low
+     - A split whose clock buffer can't close its latches in time is also tried behind the buffer
+       that opens quickest, where the spec sets its own settling limit, and counts under both keys.
+       The refusal now leads with ``dac.settling_ns`` and the part that missed. A settling limit
+       left at its default is named as ``dac.update_rate_msps``.
+     - ``tests/test_segmentation.py`` with ``tests/cases/spec_7bit_200msps_settling.toml``;
+       ``tests/test_sizing.py``
+     - closed
+   * - E5
+     - A settling refusal gave the least settling of the first corner that missed, 2.293 ns at tt
+       for dac10's all-unary split under a limit of 2.2496 ns, where ss_hot needs at least 2.522 ns.
+     - low
+     - The quick bound of each pair is taken at every corner and the slowest is kept.
+     - ``tests/test_sizing.py``, with the slowest corner first and last
+     - closed
+   * - E6
+     - A yield target of 0.999999 crashed the sizing with a division by zero in the DNL law's
+       search at the all-unary split.
+     - medium
+     - The search bisects where two secant points give the same excess.
+     - ``tests/test_mismatch.py``
      - closed

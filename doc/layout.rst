@@ -160,8 +160,8 @@ Results
 -------
 
 The sizes below come from ``make layout`` on the sizing of ``specs/dac10.toml`` (split 5 + 5,
-unit 0.84/7.45, cascode 3/0.5, switches 2/0.5, array 8 x 4 with one dummy ring), in the CI run of
-commit c21d9bd.
+unit 0.84/6.75, cascode 4/0.5, switches 1.5/0.5, array 8 x 4 with one dummy ring), in the CI run of
+commit 27c561e.
 
 .. list-table::
    :header-rows: 1
@@ -169,15 +169,15 @@ commit c21d9bd.
    * - cell
      - width x height (um)
    * - ``dac10_unit``
-     - 8.880 x 2.385
+     - 8.180 x 2.385
    * - ``dac10_cascode_switch``
-     - 5.050 x 4.545
+     - 5.050 x 5.545
    * - ``dac10_unit_array``
-     - 53.310 x 24.750
+     - 49.110 x 24.750
 
 ``signoff run signoff/dac10.toml`` passes drc, lvs and pex for all three cells, and the array's
 LVS matches 32 devices and 3 ports. ``make check-layout`` prints ``guard ring: closed around
-60 gates, 448 of 448 contacts tied to VSS``, and ``make check-extracted`` counts 32 unit sources
+60 gates, 422 of 422 contacts tied to VSS``, and ``make check-extracted`` counts 32 unit sources
 and 28 dummies in the extracted array, one device each.
 
 The half-width unit of the planted fault was drawn, at the earlier 6 + 4 sizing with a unit of

@@ -387,6 +387,7 @@ def test_layout_keys_are_written(tmp_path):
     assert "## Reference" in text and "## Error budget" in text and "## Segmentation" in text
     assert ("IREF is shared by 10 fingers of 0.855/6.75 um" in text
             and "whole units would set the full scale 2.30 % high before any corner, and 1.964 % off" in text)
+    assert "would take at least 23356 um2, against 20771 um2 here, so no cascode per unit can win" in text
     assert math.isfinite(written["corners"]["ss_hot"]["headroom"]["cascode_margin_v"])
 
 
@@ -507,6 +508,27 @@ def test_the_search_leaves_a_split_whose_carry_is_past_its_share(process):
     assert splits[5]["refused"].startswith("error.carry_dnl_lsb: the binary cascodes leave an estimated carry")
     assert found["segmentation"]["binary_bits"] != 5
     assert not splits[found["segmentation"]["binary_bits"]].get("refused")
+
+
+# a cascode in every unit
+
+def test_unit_cascode_bound_by_hand(result):
+    # 1023 x ((0.84 + 1.529) x (6.35 + 1.48) + (0.42 + 1.529) x (0.5 + 1.48)) = 1023 x (18.5493 + 3.8590)
+    # = 22923.7 um2, and 36 segments keep two 1.5/0.5 switches, 72 x 3.029 x 1.98 = 431.8 um2
+    bound = result["unit_cascodes"]
+    assert (bound["unit_w_um"], bound["unit_l_um"]) == (0.84, 6.35)
+    assert bound["units_and_stacks_bound_um2"] == pytest.approx(23355.5, abs=0.1)
+    assert bound["units_and_stacks_um2"] == pytest.approx(19945.3 + 825.9, abs=0.2)
+    assert not bound["could_win"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unit_cascode_bound_takes_the_least_unit(dac10_spec, process, dac10_candidates, monkeypatch, order):
+    small, large = sizing.Part(0.84, 1.0), sizing.Part(3.36, 20.0)
+    monkeypatch.setattr(sizing, "unit_candidates", lambda *args, **kwargs: [small, large][::order])
+    bound = sizing.unit_cascode_bound(dac10_spec, process, segmentation.choose(dac10_spec, dac10_candidates))
+    assert (bound["unit_w_um"], bound["unit_l_um"]) == (0.84, 1.0)
+    assert bound["could_win"]
 
 
 # cost

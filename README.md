@@ -22,13 +22,14 @@ The first block is dac10, the transmit-baseband DAC of our SKY130 test radio: 10
 
 | command | what it does |
 | --- | --- |
-| `make` | sizes `specs/dac10.toml`, writes the netlists under `build/dac10/`, draws the cells into `build/gds/` and checks the array's guard ring |
+| `make` | builds `.venv` from `requirements.txt` where it is missing or older, sizes `specs/dac10.toml`, writes the netlists under `build/dac10/`, draws the cells into `build/gds/` and checks the array's guard ring |
 | `make test` | runs the unit tests, builds as `make` does, counts the unit sources of the extracted array, prints `signoff/pending`, runs `signoff run signoff/dac10.toml` and then `dacsizer compare` on its report |
 
 Other targets are `make process`, which regenerates the committed process table
 `process/sky130_g5v0d10v5.json` from ngspice sweeps, `make rates`, which measures what a bench
 run costs on this machine, `make sizing-rates`, which times the sizing of a fixed set of specs
-at every split of their bits and counts the operating points it solves, and `make compare`, which reads the last sign-off report. After `pip install .` the tool runs as `dacsizer size specs/dac10.toml`,
+at every split of their bits and counts the operating points it solves, and `make compare`, which
+reads the last sign-off report. After `pip install .` the tool runs as `dacsizer size specs/dac10.toml`,
 `dacsizer netlist build/dac10/sizing.json`, `dacsizer count-units NETLIST SIZING_JSON` and
 `dacsizer compare REPORT_JSON SIZING_JSON`. The last sets the tool's predicted worst-of-40 INL and
 DNL at each corner against sign-off's Monte Carlo and fails where they differ by more than a factor
