@@ -9,7 +9,7 @@ with temperature, and so does the unit drain that the tightest corner (low suppl
 import functools
 import math
 
-from .devices import SATURATION_MARGIN_V, Part, common_source_voltage, threshold_shifts
+from .devices import SATURATION_MARGIN_V, Part, common_source_voltage, output_low_v, threshold_shifts
 from ..process import ProcessError
 from ..spec import SpecError
 
@@ -48,10 +48,10 @@ LOAD_WIDTH_UM = 10.0
 LENGTH_GRID_UM = 0.01
 
 
-def _diode_vgs(device, corner, w_um, l_um, current, vsb=0.0):
-    """VGS of a diode-connected finger, with its drain at its gate, by Newton steps from its VGS at the table's
-    VDS. At a fixed current VGS falls by gds/gm for each volt of VDS."""
-    vgs = device.recalled_point(corner, w_um, l_um, current, vsb_v=vsb).vgs
+def diode_vgs(device, corner, w_um, l_um, current, vsb=0.0, start=None):
+    """VGS of a diode-connected finger, with its drain at its gate, by Newton steps from start or else from its
+    VGS at the table's VDS. At a fixed current VGS falls by gds/gm for each volt of VDS."""
+    vgs = start if start is not None else device.recalled_point(corner, w_um, l_um, current, vsb_v=vsb).vgs
     for _ in range(SOLVER_STEPS):
         point = device.recalled_point(corner, w_um, l_um, current, vsb_v=vsb, vds_v=vgs)
         step = (point.vgs - vgs) / (1 + point.gds / point.gm)
@@ -63,8 +63,8 @@ def _diode_vgs(device, corner, w_um, l_um, current, vsb=0.0):
 
 def cascode_gate(source, corner, diode, fingers, cascode, current):
     """Lower diode voltage and cascode gate voltage of the bias stack at one corner."""
-    lower = _diode_vgs(source, corner, diode[0], diode[1], current / fingers)
-    upper = _diode_vgs(source, corner, cascode.w_um, cascode.l_um, current, vsb=lower)
+    lower = diode_vgs(source, corner, diode[0], diode[1], current / fingers)
+    upper = diode_vgs(source, corner, cascode.w_um, cascode.l_um, current, vsb=lower)
     return lower, lower + upper
 
 
@@ -249,13 +249,12 @@ def size_binary_cascodes(spec, source, switch_device, corners, unit, cascode, sw
     also given with the switch gates at VDD, where the table's body voltages reach that far."""
     gates = {name: bias["corners"][name]["cascode_gate_v"] for name in corners}
     largest = segments.largest_units * spec.unit_current_a
-    switch_source_at, drains = {}, {}
+    switch_source_at = {}
     for name, corner in corners.items():
-        output_low = corner["vdd"] - spec.full_scale_ma * 1e-3 * spec.load_ohm
         for level, switch_gate in zip(GATE_LEVELS, (corner["vdd"] - spec.gate_drop_v, corner["vdd"])):
             switch_source_at[level, name] = functools.partial(common_source_voltage, switch_device, name, switch_gate,
-                                                              switch, drain_v=output_low)
-    drains.update({(GATE_LEVELS[0], name): bias["corners"][name]["unit_drain_v"] for name in corners})
+                                                              switch, drain_v=output_low_v(spec, corner["vdd"]))
+    drains = {(GATE_LEVELS[0], name): bias["corners"][name]["unit_drain_v"] for name in corners}
     for name in corners:
         try:
             drains[GATE_LEVELS[1], name] = unit_drain(source, name, cascode, largest, gates[name],

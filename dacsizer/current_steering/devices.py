@@ -82,11 +82,16 @@ def threshold_shifts(source_device, switch_device, unit, cascode, switch):
             "switch": MISMATCH_SIGMAS * switch_vt}
 
 
+def output_low_v(spec, vdd):
+    """The output at its lowest, VDD less the full scale into the load."""
+    return vdd - spec.full_scale_ma * 1e-3 * spec.load_ohm
+
+
 def switch_bias(spec, switch_device, corner, vdd, switch, segment_current, start=None):
     """Switch source voltage and the switch's room above vdsat, with the output at its lowest. start is a guess
     of the source voltage."""
     gate = vdd - spec.gate_drop_v
-    output_low = vdd - spec.full_scale_ma * 1e-3 * spec.load_ohm
+    output_low = output_low_v(spec, vdd)
     common = common_source_voltage(switch_device, corner, gate, switch, segment_current, output_low, start)
     found = operating_point(switch_device, corner, switch, segment_current, vsb=common, vds=output_low - common)
     return {"gate": gate, "output_low": output_low, "common": common, "point": found,

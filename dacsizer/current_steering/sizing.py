@@ -547,13 +547,8 @@ def reference_bias(spec, device, corner, reference, cascode, room, count, cascod
     share = iref / count
     if not cascodes:
         def diode():
-            vgs = room["unit_vgs_v"]
-            for _ in range(SOLVER_STEPS):
-                updated = operating_point(device, corner, reference, share, vds=vgs).vgs
-                if abs(updated - vgs) < 1e-7:
-                    return updated, updated
-                vgs = updated
-            raise ProcessError(f"{device.name} at {corner}: the diode reference did not settle")
+            vgs = bias.diode_vgs(device, corner, reference.w_um, reference.l_um, share, start=room["unit_vgs_v"])
+            return vgs, vgs
 
         return device.recalled(("diode reference", corner, reference, share), diode)
     drain, before = room["unit_drain_v"], None
