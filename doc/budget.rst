@@ -707,30 +707,30 @@ gates nothing, and ``tests/test_sizing.py`` holds dac10 under 8,200 solves and 1
    * - ``specs/dac10.toml``
      - 7 of 11
      - 15,147
-     - 7,430
+     - 7,423
      - 35,006
-     - 16,108
-     - 2.3
+     - 16,093
+     - 2.1
    * - ``tests/cases/spec_8bit_1ma.toml``
      - 3 of 9
      - 12,268
-     - 6,022
+     - 6,007
      - 27,999
-     - 13,237
-     - 1.8
+     - 13,215
+     - 1.7
    * - ``tests/cases/spec_10ma.toml``
      - 5 of 11
      - 13,230
-     - 7,166
+     - 7,150
      - 33,404
-     - 17,116
-     - 2.4
+     - 17,096
+     - 2.3
    * - ``tests/cases/spec_12bit_8ma.toml``
      - 4 of 13
      - 15,608
-     - 9,749
+     - 9,743
      - 44,384
-     - 24,367
+     - 24,354
      - 3.8
    * - ``tests/cases/spec_12bit.toml``
      - 0 of 13
@@ -738,50 +738,50 @@ gates nothing, and ``tests/test_sizing.py`` holds dac10 under 8,200 solves and 1
      - 95
      - 347
      - 95
-     - 0.3
+     - 0.2
    * - ``tests/cases/spec_all_binary_6bit.toml``
      - 2 of 7
      - 9,536
-     - 3,151
+     - 3,150
      - 19,353
-     - 6,720
-     - 0.9
+     - 6,716
+     - 0.8
    * - ``tests/cases/spec_9bit_1500ua.toml``
      - 2 of 10
      - 13,219
-     - 6,236
+     - 6,207
      - 29,319
-     - 13,918
-     - 1.9
+     - 13,888
+     - 2.0
    * - ``tests/cases/spec_11bit_3ma.toml``
      - 7 of 12
      - 14,271
-     - 7,204
+     - 7,195
      - 34,911
-     - 17,078
-     - 2.5
+     - 17,060
+     - 2.6
    * - ``tests/cases/spec_settling_tight.toml``
      - 2 of 11
      - 15,536
-     - 8,909
+     - 8,907
      - 42,054
-     - 22,845
-     - 4.0
+     - 22,843
+     - 4.2
 
 The counts at 1d22c28 were taken by counting each call of the table's operating point on that
-commit's code, and the counts now come from one run of ``make sizing-rates`` on commit 27c561e,
-while its CI run shared the machine at a load average of 1.6. The times are
-from the same run. dac10 now takes 49 % of its solves and 46 % of its crossings of 1d22c28, and the
-12-bit 8 mA spec 62 % and 55 %, short of half (row N1 of "Design review of dac10").
+commit's code, and the counts now come from one run of ``make sizing-rates`` on commit 1c923fc, at a
+load average of 1.1 on the machine. The times are from the same run. dac10 now takes 49 % of its
+solves and 46 % of its crossings of 1d22c28, and the 12-bit 8 mA spec 62 % and 55 %, short of half
+(row N1 of "Design review of dac10").
 
 Three changes cut the counts. The table's device remembers each operating point, switch source
 voltage and diode reference that it solved, and answers the same question again from memory. The
-Newton steps of a point at a given VDS start from where the last points of the same size, corner
-and current settled. And the diodes of the cascode bias take Newton steps, with VGS falling by
-gds/gm for each volt of VDS, where they took plain steps. None of these moved a figure of the
-sizing.json of dac10 or of the specs in ``tests/cases`` by more than its last printed digit. The new
-carry estimate of the binary cascodes, section "Binary cascodes" of "Design of dac10", costs more
-than the old one, since it solves a drain for each candidate, and its quick pass and its slope
+Newton steps of a point at a given VDS start from where the last points of the same size, corner and
+current settled. And the diodes of the cascode bias and of the reference take Newton steps, with VGS
+falling by gds/gm for each volt of VDS, where they took plain steps. None of these moved a figure of
+the sizing.json of dac10 or of the specs in ``tests/cases`` by more than its last printed digit. The
+new carry estimate of the binary cascodes, section "Binary cascodes" of "Design of dac10", costs
+more than the old one, since it solves a drain for each candidate, and its quick pass and its slope
 are shared to keep that down.
 
 What is left of the 12-bit 8 mA spec is mostly its stack search. At 64 and 128 units a segment

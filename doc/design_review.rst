@@ -388,8 +388,8 @@ row is open while that test or run does not exist yet, and each open row has a l
      - ``make sizing-rates`` prints the operating points each spec's sizing solves and the table
        crossings they take. The device remembers what it solved, starts each solve from the last
        of its kind, and the diodes take Newton steps. dac10 went from 15,147 solves and 35,006
-       crossings to 7,430 and 16,108. The 12-bit 8 mA spec went from 15,608 and 44,384 to 9,749
-       and 24,367, short of half, because its stack search solves about 1,100 stacks that all fail
+       crossings to 7,423 and 16,093. The 12-bit 8 mA spec went from 15,608 and 44,384 to 9,743
+       and 24,354, short of half, because its stack search solves about 1,100 stacks that all fail
        at the 64- and 128-unit splits.
      - ``tests/test_sizing.py`` holds dac10 under 8,200 solves and 17,700 crossings;
        ``make sizing-rates``

@@ -533,7 +533,7 @@ def test_unit_cascode_bound_takes_the_least_unit(dac10_spec, process, dac10_cand
 
 # cost
 
-# About 10 % above the 7,430 solves and 16,108 crossings that the search and the finishing took
+# About 10 % above the 7,423 solves and 16,093 crossings that the search and the finishing took
 def test_dac10_sizes_within_its_count_of_solves(block):
     process = Process.load(ROOT / block.process)
     assert process.counts() == {"solves": 0, "crossings": 0}
