@@ -6,13 +6,16 @@ BLOCK ?= dac10
 SPEC := specs/$(BLOCK).toml
 SIZING := build/$(BLOCK)/sizing.json
 ARRAY := $(BLOCK)_unit_array
+SIGNOFF_DIR ?= build/signoff/$(BLOCK)
+RUN ?= in $(SIGNOFF_DIR) on commit $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 
 # The packages are installed only into the project's own .venv, and only when PYTHON is its interpreter
 PACKAGES := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
-.PHONY: all size netlist layout check-layout check-extracted process signoff compare rates sizing-rates test
+.PHONY: all size netlist layout check-layout check-extracted process signoff compare rates sizing-rates chain \
+	datasheet test
 
 all: netlist check-layout
 
@@ -48,12 +51,21 @@ signoff: all
 
 compare: $(PACKAGES)
 	$(PYTHON) -m dacsizer compare build/signoff/$(BLOCK)/report.json $(SIZING)
+	$(PYTHON) -m dacsizer chain specs/tx_chain.toml
+	$(PYTHON) -m blocks.$(BLOCK).datasheet build/datasheet --signoff build/signoff/$(BLOCK) --run "of this CI run"
 
 rates: check-extracted sizing-rates
 	$(PYTHON) budget/run_rates.py
 
 sizing-rates: $(PACKAGES)
 	$(PYTHON) budget/sizing_rates.py
+
+chain: $(PACKAGES)
+	$(PYTHON) -m dacsizer chain specs/tx_chain.toml
+
+# The committed datasheet, from the last sign-off run; RUN names that run
+datasheet: $(PACKAGES)
+	$(PYTHON) -m blocks.$(BLOCK).datasheet doc --signoff $(SIGNOFF_DIR) --run "$(RUN)"
 
 test: $(PACKAGES)
 	$(PYTHON) -m pytest -q -rxX
@@ -62,3 +74,5 @@ test: $(PACKAGES)
 	@grep -v '^#' signoff/pending | grep . || echo "none"
 	signoff run signoff/$(BLOCK).toml
 	$(PYTHON) -m dacsizer compare build/signoff/$(BLOCK)/report.json $(SIZING)
+	$(PYTHON) -m dacsizer chain specs/tx_chain.toml
+	$(PYTHON) -m blocks.$(BLOCK).datasheet build/datasheet --signoff build/signoff/$(BLOCK) --run "of this CI run"

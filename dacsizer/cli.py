@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import spec
+from . import chain, spec
 from .current_steering import block, compare, extracted, netlist, report, sizing, sizing_json
 from .process import Process, ProcessError
 from .publish import check_writable, write_texts
@@ -50,6 +50,10 @@ def command_compare(arguments):
         raise compare.CompareError("a prediction and its Monte Carlo differ by more than the allowed ratio")
 
 
+def command_chain(arguments):
+    print(chain.markdown(chain.study(chain.load(arguments.chain))), end="")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dacsizer", description="Sizing tool for current-steering DACs on SKY130.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -69,6 +73,9 @@ def main(argv=None):
     against.add_argument("report", help="build/signoff/NAME/report.json, with spec/values.csv beside it")
     against.add_argument("sizing")
     against.set_defaults(run=command_compare)
+    budget = commands.add_parser("chain", help="the error and power budget of a transmit chain")
+    budget.add_argument("chain", help="the chain's TOML file under specs/")
+    budget.set_defaults(run=command_chain)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -114,7 +114,7 @@ def _check_keys(table, path, prefix=""):
         _check_keys(value, path, dotted + ".")
 
 
-class _Reader:
+class Reader:
     """Reads keys from the parsed table, naming the key in every refusal."""
 
     def __init__(self, table, path):
@@ -177,7 +177,7 @@ def load(path):
     path = Path(path)
     table = _parse(path)
     _check_keys(table, path)
-    read = _Reader(table, path)
+    read = Reader(table, path)
 
     kit = read.text("kit")
     if kit not in KITS:

@@ -908,3 +908,20 @@ harmonic stood at 52.5 dBc.
 same run at each corner. The ratios are 1.01, 1.24 and 0.97 for the INL and 1.35, 1.43 and 1.34
 for the DNL, inside the factor of 1.5 that it allows. The DNL's come from the one sample of seed 5
 named above.
+
+Datasheet
+---------
+
+``doc/dac10_datasheet.md`` is generated from one sign-off run by ``make datasheet``, which runs
+``python3 -m blocks.dac10.datasheet``. It gives every row of the locked limits with its worst
+figure, the corner and sample of that figure and its margin to the nearer bound, read from
+sign-off's ``spec/values.csv``. Each worst must equal the figure in ``report.json``, and each row
+must have its line in ``spec/table.md``, whose status the datasheet repeats with any pending reason.
+For the plots, each static run writes the INL and DNL of every code to ``linearity.csv`` in its
+own folder, and the sine bench writes the level of every bin against the tone to
+``spectrum.csv``. The datasheet plots the sample with the largest INL and the one with the largest
+DNL at each corner. ``make test`` writes the same datasheet into ``build/datasheet`` from the run
+that it has just made, so a report that the generator can't read fails CI.
+
+The chain budget in "Chain budget of the transmit baseband" sets dac10's rows against the error
+that the transmit chain allows it. Every row leaves margin there, the INL row least, by 7.2 dB.

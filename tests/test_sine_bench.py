@@ -109,6 +109,14 @@ def test_bench_prints_the_range(signoff, stand_in, capsys):
     # a 4-bit record is limited by its own quantisation, about 6 dB a bit and a little more
     assert 25 < figures["sfdr_dbc"] < 45
 
+    # the table that the datasheet plots: the tone at 1.9 MHz and the largest spur at minus the printed range
+    lines = (signoff / sine.SPECTRUM).read_text().splitlines()
+    assert lines[0] == "bin,frequency_mhz,dbc" and len(lines) == 251
+    levels = {int(line.split(",")[0]): line.split(",") for line in lines[1:]}
+    assert levels[19][1:] == ["1.9", "0"]
+    spurs = [float(level[2]) for index, level in levels.items() if index != 19 and level[2]]
+    assert max(spurs) == pytest.approx(-figures["sfdr_dbc"], abs=1e-4)
+
 
 def test_the_stand_in_steps_lose_a_small_share_of_a_period(signoff, stand_in):
     sizing = json.loads(stand_in[0].read_text())

@@ -203,3 +203,15 @@ def test_the_spectrum_of_the_rounded_codes_alone():
     found, spur = spectrum.sfdr(spectrum.sine_codes(10, 19, 500), 19)
     assert spur == 229
     assert found == pytest.approx(73.14, abs=0.01)
+
+
+def test_levels_of_a_tone_and_one_spur_by_hand():
+    levels = dict(spectrum.levels_dbc(tone(500, 19, spurs=[(57, 0.001)]), 19))
+    assert len(levels) == 250 and levels[19] == pytest.approx(0.0, abs=1e-9)
+    assert levels[57] == pytest.approx(-60.0, abs=1e-6)
+    assert levels[58] is None or levels[58] < -200
+
+
+def test_levels_refuse_a_record_without_a_tone():
+    with pytest.raises(transfer.TransferError, match="no tone"):
+        spectrum.levels_dbc([0.0] * 500, 19)

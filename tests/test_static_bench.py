@@ -100,6 +100,14 @@ def test_bench_prints_the_three_figures(signoff, stand_in, capsys, method):
     assert set(figures) == {"inl_lsb", "dnl_lsb", "ifs_ma"}
     assert all(math.isfinite(value) and value >= 0 for value in figures.values())
 
+    # the table that the datasheet plots holds the printed worst figures
+    lines = (signoff / static.PROFILE).read_text().splitlines()
+    assert lines[0] == "code,inl_lsb,dnl_lsb" and len(lines) == 17 and lines[1] == "0,0,"
+    inl = [abs(float(line.split(",")[1])) for line in lines[1:]]
+    dnl = [abs(float(line.split(",")[2])) for line in lines[2:]]
+    assert max(inl) == pytest.approx(figures["inl_lsb"], rel=1e-5)
+    assert max(dnl) == pytest.approx(figures["dnl_lsb"], rel=1e-5)
+
 
 # printed currents
 

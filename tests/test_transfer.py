@@ -272,3 +272,15 @@ def test_bad_switch_currents_fail(on, off, reason):
 def test_segment_order_of_dac10():
     order = transfer.segment_order(5, 5)
     assert order[:2] == ["U0", "U1"] and order[30:] == ["U30", "B0", "B1", "B2", "B3", "B4"]
+
+
+def test_profile_of_a_transfer_by_hand(tmp_path):
+    lsb, inl, dnl = transfer.profile([0.0, 1.0, 2.5, 3.0])
+    assert lsb == 1.0 and inl == [0.0, 0.0, 0.5, 0.0] and dnl == [0.0, 0.5, -0.5]
+    transfer.write_profile(tmp_path / "linearity.csv", [0.0, 1.0, 2.5, 3.0])
+    assert (tmp_path / "linearity.csv").read_text() == "code,inl_lsb,dnl_lsb\n0,0,\n1,0,0\n2,0.5,0.5\n3,0,-0.5\n"
+
+
+def test_profile_refuses_a_transfer_that_is_not_finite():
+    with pytest.raises(transfer.TransferError):
+        transfer.profile([0.0, float("nan"), 2.0, 3.0])

@@ -90,9 +90,7 @@ def period_averages(codes, on, off, unary_bits, binary_bits, losses):
     return averages
 
 
-def sfdr(record, cycles):
-    """Spurious-free dynamic range in dBc of a record of whole cycles of one tone over the first Nyquist
-    zone, and the bin of the largest spur."""
+def _magnitudes(record, cycles):
     values = numpy.asarray(record, dtype=float)
     if values.ndim != 1 or len(values) < 4:
         raise TransferError(f"a record needs at least 4 samples, not {values.shape}")
@@ -101,12 +99,28 @@ def sfdr(record, cycles):
     if not 0 < cycles < len(values) / 2:
         raise TransferError(f"{cycles} cycles in {len(values)} samples lie outside the first Nyquist zone")
     magnitudes = numpy.abs(numpy.fft.rfft(values - values.mean()))
+    if not magnitudes[cycles] > 0:
+        raise TransferError("the record holds no tone")
+    return magnitudes
+
+
+def sfdr(record, cycles):
+    """Spurious-free dynamic range in dBc of a record of whole cycles of one tone over the first Nyquist
+    zone, and the bin of the largest spur."""
+    magnitudes = _magnitudes(record, cycles)
     tone = magnitudes[cycles]
     spurs = numpy.delete(magnitudes[1:], cycles - 1)
     bins = numpy.delete(numpy.arange(1, len(magnitudes)), cycles - 1)
     largest = int(numpy.argmax(spurs))
-    if not tone > 0:
-        raise TransferError("the record holds no tone")
     if not spurs[largest] > 0:
         raise TransferError("the record holds no spur, so its range is unbounded")
     return 20 * math.log10(tone / spurs[largest]), int(bins[largest])
+
+
+def levels_dbc(record, cycles):
+    """Level of every bin of the first Nyquist zone but DC against the tone, in dBc. A bin that holds nothing
+    reads None."""
+    magnitudes = _magnitudes(record, cycles)
+    tone = magnitudes[cycles]
+    return [(index, 20 * math.log10(value / tone) if value > 0 else None)
+            for index, value in enumerate(magnitudes) if index > 0]

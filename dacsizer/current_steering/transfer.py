@@ -114,9 +114,9 @@ def worst(errors, first_code):
     return magnitude, first_code - index
 
 
-def linearity(transfer):
-    """Endpoint LSB, and the largest |INL| and |DNL| in LSB with their codes, of a transfer over every code.
-    An affine map of the transfer leaves both figures as they are."""
+def profile(transfer):
+    """Endpoint LSB, and the INL of every code and the DNL of every step in LSB, of a transfer over every code.
+    The DNL list starts with the step into code 1."""
     transfer = _finite(transfer, "the transfer")
     count = len(transfer)
     if count < 2 or count & (count - 1):
@@ -126,7 +126,22 @@ def linearity(transfer):
         raise TransferError(f"the transfer does not rise from the first code to the last (LSB {lsb:.4g})")
     inl = [(value - transfer[0]) / lsb - code for code, value in enumerate(transfer)]
     dnl = [(after - before) / lsb - 1 for before, after in zip(transfer, transfer[1:])]
+    return lsb, inl, dnl
+
+
+def linearity(transfer):
+    """Endpoint LSB, and the largest |INL| and |DNL| in LSB with their codes, of a transfer over every code.
+    An affine map of the transfer leaves both figures as they are."""
+    lsb, inl, dnl = profile(transfer)
     return Linearity(lsb, *worst(inl, 0), *worst(dnl, 1))
+
+
+def write_profile(path, transfer):
+    """The INL and DNL of every code as CSV, for the datasheet's plots."""
+    _, inl, dnl = profile(transfer)
+    lines = ["code,inl_lsb,dnl_lsb"]
+    lines += [f"{code},{inl[code]:.6g},{'' if code == 0 else f'{dnl[code - 1]:.6g}'}" for code in range(len(inl))]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def largest_difference(first, second, lsb):

@@ -16,7 +16,7 @@ from dacsizer import spice
 from dacsizer.current_steering import sizing_json, spectrum, transfer, waveform
 
 from . import static
-from .common import SIZING, BenchError, check_ports, setting, supply, transient_deck
+from .common import RATE_MSPS, SIZING, BenchError, check_ports, setting, supply, transient_deck
 
 SAMPLES = 500
 CYCLES = 19
@@ -26,6 +26,7 @@ TRTOL = 7.0
 STEP_PS = 100.0
 SETTINGS = {"method": METHOD, "reltol": RELTOL, "trtol": TRTOL, "step_ps": STEP_PS, "klu": True}
 WAVEFORM = "sine_steps.txt"
+SPECTRUM = "spectrum.csv"
 COLUMNS = {"vout": "v(outn) - v(outp)", "clock": "v(clk)"}
 
 # A step's settled level is read from the second half of its period, clear of the next edge
@@ -126,13 +127,23 @@ def simulate(header, netlist, folder, sizing, vdd, settings=SETTINGS):
             "seconds": static_seconds + seconds, "peak": max(static_peak, peak)}
 
 
+def write_spectrum(path, record, rate_msps):
+    """Level of every bin against the tone as CSV, for the datasheet's plot."""
+    lines = ["bin,frequency_mhz,dbc"]
+    lines += [f"{index},{index * rate_msps / SAMPLES:.6g},{'' if level is None else f'{level:.6g}'}"
+              for index, level in spectrum.levels_dbc(record, CYCLES)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--sizing", default=SIZING, help="sizing.json with the split of the bits")
     arguments = parser.parse_args(argv)
     try:
         header, netlist, folder = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), setting("SIGNOFF_DIR")
-        found = simulate(header, netlist, folder, sizing_json.read(arguments.sizing), supply())
+        sizing = sizing_json.read(arguments.sizing)
+        found = simulate(header, netlist, folder, sizing, supply())
+        write_spectrum(Path(folder) / SPECTRUM, found["record"], RATE_MSPS)
     except (BenchError, transfer.TransferError, sizing_json.SizingError, spice.SpiceError, OSError) as error:
         print(f"sine: {error}", file=sys.stderr)
         return 1

@@ -20,6 +20,7 @@ from .common import SIZING, BenchError, check_ports, dut, setting, supply
 from . import common
 
 SWEEP = "static.txt"
+PROFILE = "linearity.csv"
 COLUMNS = ["applied", "vout", "iload"]
 METHODS = ("currents", "sweep", "direct")
 FULL_SCALE = "i(vload)"
@@ -193,11 +194,13 @@ def main(argv=None):
         folder = setting("SIGNOFF_DIR")
         sizing = sizing_json.read(arguments.sizing)
         if arguments.method == "currents":
-            _, found, full_scale, seconds, peak = simulate_currents(header, netlist, folder, sizing, supply(), klu)
+            whole, found, full_scale, seconds, peak = simulate_currents(header, netlist, folder, sizing, supply(),
+                                                                        klu)
         else:
             direct = arguments.method == "direct"
             _, sweep, seconds, peak = simulate(header, netlist, folder, sizing, direct, klu)
-            _, found, full_scale = figures(sizing, sweep, direct)
+            whole, found, full_scale = figures(sizing, sweep, direct)
+        transfer.write_profile(Path(folder) / PROFILE, whole)
     except (BenchError, transfer.TransferError, sizing_json.SizingError, spice.SpiceError, OSError) as error:
         print(f"static: {error}", file=sys.stderr)
         return 1
