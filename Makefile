@@ -52,7 +52,7 @@ signoff: all
 compare: $(PACKAGES)
 	$(PYTHON) -m dacsizer compare build/signoff/$(BLOCK)/report.json $(SIZING)
 	$(PYTHON) -m dacsizer chain specs/tx_chain.toml
-	$(PYTHON) -m blocks.$(BLOCK).datasheet build/datasheet --signoff build/signoff/$(BLOCK) --run "of this CI run"
+	$(PYTHON) -m blocks.$(BLOCK).datasheet build/datasheet --signoff build/signoff/$(BLOCK) --run "in this CI run"
 
 rates: check-extracted sizing-rates
 	$(PYTHON) budget/run_rates.py
@@ -75,4 +75,4 @@ test: $(PACKAGES)
 	signoff run signoff/$(BLOCK).toml
 	$(PYTHON) -m dacsizer compare build/signoff/$(BLOCK)/report.json $(SIZING)
 	$(PYTHON) -m dacsizer chain specs/tx_chain.toml
-	$(PYTHON) -m blocks.$(BLOCK).datasheet build/datasheet --signoff build/signoff/$(BLOCK) --run "of this CI run"
+	$(PYTHON) -m blocks.$(BLOCK).datasheet build/datasheet --signoff build/signoff/$(BLOCK) --run "in this CI run"

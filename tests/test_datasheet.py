@@ -52,7 +52,7 @@ def run_folder(tmp_path):
 
 
 def write(tmp_path, folder=None):
-    return datasheet.write(folder or run_folder(tmp_path), tmp_path / "doc", "of the test",
+    return datasheet.write(folder or run_folder(tmp_path), tmp_path / "doc", "in the test",
                            limits=ROOT / "signoff" / "dac10.limits.toml", design=ROOT / "doc" / "design.rst",
                            pending=ROOT / "signoff" / "pending")
 
@@ -65,7 +65,7 @@ def test_a_run_gives_every_row_with_its_worst_corner_and_margin(tmp_path):
     assert "| core_area | at most 200000 um2 |  |  |  | not measured; pending: the top cell" in text
     assert "| sfdr | at least 60 dBc | 73.91 dBc | tt | 13.91 dBc | met on the schematic (stretch); pending:" in text
     assert "| CLK | input | 50 MHz update clock |" in text
-    assert "from the sign-off run of the test" in text
+    assert "from sign-off's figures in the test, whose verdict was SIGNOFF OPEN" in text
     for name in ("linearity.png", "spectrum.png"):
         assert (tmp_path / "doc" / "dac10_datasheet" / name).read_bytes().startswith(b"\x89PNG")
 
@@ -158,7 +158,7 @@ def test_a_missing_or_garbled_input_is_refused_in_one_line(tmp_path, edit, messa
     folder = run_folder(tmp_path)
     edit(folder)
     monkeypatch.chdir(ROOT)
-    assert datasheet.main([str(tmp_path / "doc"), "--signoff", str(folder), "--run", "of the test"]) == 1
+    assert datasheet.main([str(tmp_path / "doc"), "--signoff", str(folder), "--run", "in the test"]) == 1
     error = capsys.readouterr().err
     assert message in error and error.count("\n") == 1
     assert not (tmp_path / "doc").exists()

@@ -30,17 +30,24 @@ class CompareError(SpecError):
     pass
 
 
+def load_report(path, error=CompareError):
+    """report.json and its spec check, which must hold a list of items; error is raised with one line."""
+    path = Path(path)
+    text = read_text(path, error, "a sign-off report", "no such file; run 'signoff run' first")
+    try:
+        report = json.loads(text)
+    except json.JSONDecodeError as failure:
+        raise error(f"{path}: not JSON ({failure})") from None
+    spec = report.get("checks", {}).get("spec") if isinstance(report, dict) else None
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise error(f"{path}: no spec section, so the Monte Carlo did not run")
+    return report, spec
+
+
 def read_report(path):
     """report.json, which must hold the spec check and its inl and dnl items."""
     path = Path(path)
-    text = read_text(path, CompareError, "a sign-off report", "no such file; run 'signoff run' first")
-    try:
-        report = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise CompareError(f"{path}: not JSON ({error})") from None
-    spec = report.get("checks", {}).get("spec") if isinstance(report, dict) else None
-    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
-        raise CompareError(f"{path}: no spec section, so the Monte Carlo did not run")
+    report, spec = load_report(path)
     names = {item.get("name") for item in spec["items"] if isinstance(item, dict)}
     missing = [row for row in ROWS if row not in names]
     if missing:
