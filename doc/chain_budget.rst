@@ -9,7 +9,7 @@ its share, finds the filter order that the DAC's images need and derives the row
 phase-2 DACs. The thesis' 22 nm figures are context only. We take its method and a few of its
 signal levels.
 
-Every figure below comes from one command, run on the commit that added this document.
+Every figure below comes from one command, run on commit 389d333, which added this document.
 
 .. code-block:: sh
 
@@ -215,7 +215,8 @@ the band edge, and look for the least order that puts the image 45 dB under the 
 
 At 50 MS/s a second-order filter meets the image with 3.1 dB to spare, and a first-order one
 would give 10.4 dB against the 25.9 dB needed. The plan's second-order active-RC filter is
-therefore enough, though only just. At 50 MS/s it serves a channel of at most 11.1 MHz.
+therefore enough, though only just, as the thesis found a second order enough for its own
+transmitter. At 50 MS/s it serves a channel of at most 11.1 MHz.
 
 A rate of 100 MS/s moves the image to 95 MHz and deepens the sinc's own rejection of it by
 6.5 dB. The same second-order filter then puts the image 67.6 dB down, or it serves a 22.3 MHz
@@ -264,8 +265,9 @@ Rows of the phase-2 DACs
 **String DAC of the VGA.** The VGA must span the 9.5 dB of back-off, the spread of dac10's output
 at its corners and the full scale's tolerance. dac10's current is fixed by IREF, so its output
 voltage follows its loads, 63.35 ohm at ss_hot against 41.15 ohm at ff_cold, a spread of 3.75 dB.
-The full-scale row allows 1.8 to 2.2 mA, 1.74 dB more. That makes 14.99 dB, 30 steps of the
-thesis' 0.5 dB VGA step (its section 5.1.3.1, Table 25), which 5 bits cover with 15.5 dB.
+The full-scale row allows 1.8 to 2.2 mA, 1.74 dB more. That makes 14.99 dB, 30 steps of 0.5 dB,
+the step of the thesis' receive VGA (its section 5.1.3.1, Table 25), which 5 bits cover with
+15.5 dB.
 
 **Bias-trim DAC.** The radio's bias generator makes the bias currents of the filter's and the
 VGA's op-amps as a voltage across a kit poly resistor, so they fall as the sheet resistance rises.
