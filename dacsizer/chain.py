@@ -324,10 +324,10 @@ def study(chain):
     # error allowed at the baseband's output
     allowed = chain.baseband_share * (chain.transmitter_evm_pct / 100) ** 2
 
-    # noise of the DAC's loads and the Friis cascade behind them
+    # noise of the DAC's loads from DC to the band edge, and the Friis cascade behind them
     peak_v = dac.full_scale_ma * 1e-3 * dac.load_ohm
     signal_v2 = peak_v ** 2 / ratio(chain.papr_db)
-    floor_v2 = 4 * BOLTZMANN * FRIIS_KELVIN * 2 * dac.load_ohm * 2 * edge * 1e6
+    floor_v2 = 4 * BOLTZMANN * FRIIS_KELVIN * 2 * dac.load_ohm * edge * 1e6
     load_noise = floor_v2 / signal_v2
     factors = [(1.0, 1.0)] + [(stage.gain, stage.noise_factor) for stage in chain.stages]
     total_factor = friis(factors)

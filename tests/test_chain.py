@@ -96,6 +96,16 @@ def test_the_dac_share_of_the_committed_chain(found):
     assert rows["inl"]["margin_db"] > 0 and rows["all rows"]["margin_db"] > 0
 
 
+def test_the_dac_level_and_its_loads_noise_by_hand(found):
+    # 0.1 V peak in 100 ohm is -10 dBm, and 9.5 dB lower on the mean. 4 k 290 K 100 ohm 5 MHz is 8.0076e-12 V2
+    # against 0.01 / 10^0.95 = 1.12202e-3 V2 of signal, 81.465 dB.
+    assert found["signal_dbm"] == pytest.approx(-19.5, abs=1e-9)
+    assert found["load_noise_db"] == pytest.approx(81.465, abs=1e-3)
+    levels = {level["name"]: level for level in found["levels"]}
+    assert levels["vga"]["mean_dbm"] == pytest.approx(-10.0, abs=1e-9)
+    assert levels["vga"]["largest_dbm"] == pytest.approx(-10.0, abs=1e-9)
+
+
 def test_the_images_of_the_committed_chain(found):
     first = found["images"][0]
     assert first["rate_msps"] == 50.0 and first["image_mhz"] == 45.0
