@@ -9,7 +9,7 @@ its share, finds the filter order that the DAC's images need and derives the row
 phase-2 DACs. The thesis' 22 nm figures are context only. We take its method and a few of its
 signal levels.
 
-Every figure below comes from one command, run on commit 389d333, which added this document.
+Every figure below comes from one command, run on commit e844d1d.
 
 .. code-block:: sh
 
@@ -28,7 +28,8 @@ block gets a share of the baseband's allowed error power, and what the shares le
 
 Noise is cascaded as the thesis does in section 2.1.1.2 "Noise budget", by the Friis formula
 (its equation 5), with the thermal noise of dac10's two 50 ohm loads as the source and the noise
-factors referred to 290 K. Every other error, quantisation, INL, ripple and distortion, is taken
+factors referred to 290 K. Each of I and Q is one real signal, so its noise counts from DC to the
+band edge. Every other error, quantisation, INL, ripple and distortion, is taken
 relative to the signal where it arises. Gain moves signal and error together, so those errors add
 in power wherever they sit in the chain. A block's share pays first for its noise, and the rest is
 what its own signal-borne error may reach.
@@ -67,7 +68,7 @@ The inputs
 
 The baseband may thus add an error vector of 2.12 %, a signal-to-error ratio of 33.5 dB. dac10's
 differential output swings 0.1 V either way of zero, 2 mA into 50 ohm, so a signal whose peaks
-reach full scale has a mean power of -19.5 dBm in the 100 ohm between the outputs. Its loads' noise in the channel lies 78.5 dB below that, and the
+reach full scale has a mean power of -19.5 dBm in the 100 ohm between the outputs. Its loads' noise from DC to the 5 MHz band edge lies 81.5 dB below that, and the
 filter, VGA and buffer behind it have a noise figure of 21.3 dB by the Friis formula.
 
 Shares
@@ -86,31 +87,31 @@ Shares
      -
      -
      - 0.40
-     - 78.5, its loads
+     - 81.5, its loads
      - SNDR 37.4 dB, see below
    * - filter
      - 0
      - 15
      - 0.25
-     - 63.6
+     - 66.6
      - in-band ripple of 0.26 dB peak to peak
    * - VGA, at its highest gain
      - 9.5
      - 20
      - 0.20
-     - 58.5
+     - 61.5
      - distortion 40.5 dB under the signal
    * - buffer
      - 0
      - 15
      - 0.10
-     - 73.1
+     - 76.1
      - distortion 43.5 dB under the signal
 
 The shares leave 0.05 as margin. The gains and noise figures are our first guesses for blocks not
 designed yet, and the VGA's gain is its highest, which it has when the DAC runs at its lowest level.
 
-Noise costs almost nothing here. The signal is about 60 dB above every block's noise, so each
+Noise costs almost nothing here. The signal is more than 60 dB above every block's noise, so each
 share goes almost whole to the block's own signal-borne error. The filter's ripple is counted as
 if no equaliser removed it, which is the pessimistic case for OFDM. A gain that ripples by r dB
 peak to peak across the channel has an error of (10^(r/20) - 1) / (2 sqrt 2) rms.
@@ -351,7 +352,7 @@ What the study leaves out
 
 - The unit sources' own channel noise. With gm/ID near 2.7/V at 1.955 uA and a noise factor of
   2/3, the 1023 units add about a tenth to the two loads' noise current, 0.4 dB on a figure that
-  lies 78.5 dB under the signal.
+  lies 81.5 dB under the signal.
 - Clipping of the OFDM signal at full scale, which the 9.5 dB of peak over mean is taken to avoid.
 - Where spurs and distortion fall. They are all counted inside the channel, so the figures above
   are pessimistic.
