@@ -483,8 +483,9 @@ def markdown(found):
     lines += ["", f"Margin share {found['margin_share']:.2f}. With the DAC at its rows and every block at its "
                   f"allowance, the baseband's EVM is {found['spent_evm_pct']:.2f} %.", "",
               "## Images", "",
-              "| rate (MS/s) | first image (MHz) | droop at the edge (dB) | image before the filter (dBc) | "
-              "filter must give (dB) | least order | corner (MHz) | image after it (dBc) | widest channel (MHz) |",
+              "| rate (MS/s) | first image (MHz) | droop at the edge (dB) | image under the edge before the filter (dB) "
+              "| filter must give (dB) | least order | corner (MHz) | image under the edge after it (dB) | "
+              "widest channel at that order (MHz) |",
               "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for image in found["images"]:
         lines.append(f"| {image['rate_msps']:g} | {image['image_mhz']:g} | {image['droop_db']:.2f} | "
@@ -520,13 +521,14 @@ def phase2_rows(found):
         {"dac": "vgastring", "row": "bits", "limit": f"{string['bits']}", "unit": "bits",
          "reason": f"{string['steps']} steps of {step:g} dB span the VGA's {string['range_db']:.2f} dB"},
         {"dac": "vgastring", "row": "monotonic", "limit": "yes", "unit": "",
-         "reason": "a higher code must never lower the gain, since the power loop steps one code at a time"},
+         "reason": "a higher code must never lower the gain, since the gain is stepped one code at a time"},
         {"dac": "vgastring", "row": "dnl", "limit": "0.5 max", "unit": "LSB",
          "reason": f"each step lies between {step / 2:g} and {1.5 * step:g} dB"},
         {"dac": "vgastring", "row": "inl", "limit": "0.5 max", "unit": "LSB",
          "reason": f"the gain lands within {step / 2:g} dB of its code's value, nearer it than any other code's"},
         {"dac": "vgastring", "row": "settling", "limit": f"{found['vga_settling_us']:g} max", "unit": "us",
-         "reason": "a gain change is over well inside one OFDM symbol's cyclic prefix"},
+         "reason": "a gain change lands between OFDM symbols and must be over within a few microseconds of "
+                   "cyclic prefix"},
         {"dac": "trim6", "row": "bits", "limit": f"{trim['bits']}", "unit": "bits",
          "reason": f"{trim['least_bits']} bits are the fewest with a step of at most "
                    f"{found['trim_step_limit_pct']:g} % over the range"},
