@@ -9,7 +9,7 @@ its share, finds the filter order that the DAC's images need and derives the row
 phase-2 DACs. The thesis' 22 nm figures are context only. We take its method and a few of its
 signal levels.
 
-Every figure below comes from one command, run on commit e844d1d.
+Every figure below comes from one command, run on commit 00d07cd.
 
 .. code-block:: sh
 
