@@ -86,17 +86,9 @@ def read_table(path):
 
 def read_values(path):
     """{row: [(corner, sample or None, value)]} of the schematic's figures in sign-off's values.csv."""
-    text = read_text(path, DatasheetError, "sign-off's values", "no such file; sign-off wrote no figures")
-    reader = csv.DictReader(io.StringIO(text))
-    if not reader.fieldnames or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-        raise DatasheetError(f"{path}: not sign-off's values (columns {reader.fieldnames})")
     found = {}
-    for number, line in enumerate(reader, 2):
+    for number, line, value in compare.value_lines(path, error=DatasheetError):
         where = SAMPLE.match(line["where"] or "")
-        try:
-            value = float(line["value"])
-        except (TypeError, ValueError):
-            raise DatasheetError(f"{path}: line {number} holds {line['value']!r}, which is not a number") from None
         if not where or not math.isfinite(value):
             raise DatasheetError(f"{path}: line {number} can't be read ({line['where']!r}, {line['value']!r})")
         if line["netlist"] != NETLIST:

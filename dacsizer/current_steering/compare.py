@@ -55,19 +55,20 @@ def read_report(path):
     return report
 
 
-def _lines(path, rows):
-    """(line number, line, value) of each line of sign-off's values.csv that gives one of rows."""
-    text = read_text(path, CompareError, "sign-off's values", "no such file; sign-off wrote no figures")
+def value_lines(path, rows=None, error=CompareError):
+    """(line number, line, value) of each line of sign-off's values.csv that gives one of rows, or every line
+    where rows is None; error is raised with one line."""
+    text = read_text(path, error, "sign-off's values", "no such file; sign-off wrote no figures")
     reader = csv.DictReader(io.StringIO(text))
     if not reader.fieldnames or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-        raise CompareError(f"{path}: not sign-off's values (columns {reader.fieldnames})")
+        raise error(f"{path}: not sign-off's values (columns {reader.fieldnames})")
     for number, line in enumerate(reader, 2):
-        if line["row"] not in rows:
+        if rows is not None and line["row"] not in rows:
             continue
         try:
             value = float(line["value"])
         except (TypeError, ValueError):
-            raise CompareError(f"{path}: line {number} holds {line['value']!r}, which is not a number") from None
+            raise error(f"{path}: line {number} holds {line['value']!r}, which is not a number") from None
         yield number, line, value
 
 
@@ -75,7 +76,7 @@ def read_values(path, rows=tuple(ROWS)):
     """{(netlist, corner): {row: {sample: value}}} of the seeded samples in sign-off's values.csv."""
     path = Path(path)
     found = {}
-    for number, line, value in _lines(path, rows):
+    for number, line, value in value_lines(path, rows):
         where = SAMPLE.match(line["where"] or "")
         if not where:
             raise CompareError(f"{path}: line {number} gives {line['row']} at {line['where']!r}, not at a sample")
@@ -95,7 +96,7 @@ def read_corner_values(path, row):
     """{(netlist, corner): value} of a row that sign-off measures once a corner."""
     path = Path(path)
     found = {}
-    for number, line, value in _lines(path, (row,)):
+    for number, line, value in value_lines(path, (row,)):
         if not (math.isfinite(value) and value > 0):
             raise CompareError(f"{path}: line {number} holds {value}, which is not a positive figure")
         key = (line["netlist"], line["where"])
