@@ -94,13 +94,19 @@ def evm_pct_of_snr(snr_db):
     return 100 * 10 ** (-snr_db / 20)
 
 
+def friis_terms(stages):
+    """Each stage's term of the Friis formula, for stages in order, each a pair of power gain and noise factor,
+    both linear."""
+    terms, gain = [], 1.0
+    for index, (stage_gain, factor) in enumerate(stages):
+        terms.append(factor if index == 0 else (factor - 1) / gain)
+        gain *= stage_gain
+    return terms
+
+
 def friis(stages):
     """Noise factor of stages in order, each a pair of power gain and noise factor, both linear."""
-    total, gain = 0.0, 1.0
-    for index, (stage_gain, factor) in enumerate(stages):
-        total += factor if index == 0 else (factor - 1) / gain
-        gain *= stage_gain
-    return total
+    return sum(friis_terms(stages))
 
 
 def sinc_db(frequency, rate):
@@ -329,18 +335,17 @@ def study(chain):
     signal_v2 = peak_v ** 2 / ratio(chain.papr_db)
     floor_v2 = 4 * BOLTZMANN * FRIIS_KELVIN * 2 * dac.load_ohm * edge * 1e6
     load_noise = floor_v2 / signal_v2
-    factors = [(1.0, 1.0)] + [(stage.gain, stage.noise_factor) for stage in chain.stages]
-    total_factor = friis(factors)
-    stages, gain = [], 1.0
-    for stage in chain.stages:
-        noise = load_noise * (stage.noise_factor - 1) / gain
+    terms = friis_terms([(1.0, 1.0)] + [(stage.gain, stage.noise_factor) for stage in chain.stages])
+    total_factor = sum(terms)
+    stages = []
+    for stage, term in zip(chain.stages, terms[1:]):
+        noise = load_noise * term
         left = stage.share * allowed - noise
         entry = {"name": stage.name, "gain_db": db(stage.gain), "nf_db": db(stage.noise_factor),
                  "share": stage.share, "noise": noise, "left": left, "error": stage.error}
         if left > 0:
             entry["allowed"] = ripple_db_of_error(left) if stage.error == "ripple" else -db(left)
         stages.append(entry)
-        gain *= stage.gain
 
     # the DAC's share and what its rows give
     dac_allowed = chain.dac_share * allowed
