@@ -18,8 +18,10 @@ Ports
      - description
    * - D[9:0]
      - input
-     - offset-binary data, 3.3 V CMOS, changed while CLK is low and stable while it is high. The
-       latches pass it on the rising edge, so every switch changes then
+     - offset-binary data, 3.3 V CMOS. It must hold until a quarter period after CLK falls, may
+       change from then until CLK rises, and is stable while CLK is high. The latches pass it on
+       the rising edge, so every switch changes then. Data that changes early in the low phase
+       passes the latches before they close and moves the output half a period early
    * - CLK
      - input
      - 50 MHz update clock
@@ -448,10 +450,13 @@ but only the 38 codes that its superposition needs for dac10, not all 1024.
 Latch and driver
 ----------------
 
-Each segment has a transmission-gate latch that is transparent while CLK is high, so D must be
-stable while CLK is high and may change while it is low. The latch outputs change right after the
-rising edge, which aligns all switch edges. In DC a bench holds CLK high and sees the decoder
-straight through. The clock buffer makes the latch clocks CLKB and CLKI for every latch.
+Each segment has a transmission-gate latch that is transparent while CLK is high. D must be
+stable while CLK is high, must hold until a quarter period after CLK falls, and may change from
+then until CLK rises. The latches close only when CLKI has fallen, which the soft closing edge of
+section "Clock buffer and settling" makes late, and a new D that reaches them sooner passes them.
+The latch outputs change right after the rising edge, which aligns all switch edges. In DC a
+bench holds CLK high and sees the decoder straight through. The clock buffer makes the latch
+clocks CLKB and CLKI for every latch.
 
 The driver's two inverters pull up with a 4/0.5 PMOS and down with a 0.42/2 NMOS, so each output
 rises faster than it falls and the two switch gates cross high. The latch's QB leads its Q by one

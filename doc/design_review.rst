@@ -267,9 +267,10 @@ row is open while that test or run does not exist yet, and each open row has a l
    * - V5
      - D is not latched on the rising edge. The latch is transparent while CLK is high.
      - medium
-     - The port table says that D changes while CLK is low and holds while it is high, and that
-       every switch changes at the rising edge. The dynamic and sine benches change D in the middle
-       of the low phase.
+     - The port table says that D must hold until a quarter period after CLK falls, may change
+       from then until CLK rises and is stable while CLK is high, and that every switch changes at
+       the rising edge. The dynamic and sine benches change D in the middle of the low phase,
+       inside that window.
      - ``tests/test_dynamic_bench.py`` on the stimulus that both benches take from
        ``blocks/dac10/benches/common.py``
      - closed
